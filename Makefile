@@ -1,0 +1,48 @@
+# vicringmix: make targets as the chip team types them.
+#   make tb BENCH=gain CORNER=tt_2v5_27C   one bench at one corner (signoff sim)
+#   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
+#   make signoff                           signoff run on every configuration in signoff/
+#   make test                              what CI runs: the make tests, then make signoff, then the pending list
+CONFIG  := signoff/vicringmix.toml
+BENCH   ?= gain
+CORNER  ?= tt_2v5_27C
+PYTHON  ?= python3
+
+# Bench and corner names, read from the configuration and its locked limits.
+BENCHES := $(shell $(PYTHON) -c "import tomllib;print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)','rb')).get('bench',[])))")
+CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c in tomllib.load(open('signoff/vicringmix.limits.toml','rb'))['corner']))")
+
+SEQ_VVP := build/seq/seq.vvp
+
+.PHONY: tb wake signoff test rtl check-args
+all: rtl
+
+rtl: $(SEQ_VVP)
+
+# The sequencer compiled for d_cosim (Icarus): one input and one output vector.
+$(SEQ_VVP): rtl/seq.sv benches/seq_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s seq_cosim rtl/seq.sv benches/seq_cosim.sv
+
+check-args:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) \
+	  echo "make tb: unknown bench '$(BENCH)'; valid benches: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
+	  echo "make tb: unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2;; esac
+
+tb: check-args rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+wake:
+	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
+
+signoff: rtl
+	@rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
+	done; exit $$rc
+
+test: rtl
+	bash tests/make_tb_args.sh
+	$(MAKE) signoff
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
