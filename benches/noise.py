@@ -8,9 +8,9 @@ $SIGNOFF_NETLIST (the kit's models and the project's leaf cells):
        F1  noise factor from a 100 ohm differential source (IEEE: source at 290 K)
        G1  available gain, |Voc|^2 / (4 Re Zout) over |Vs|^2 / (4 * 100 ohm)
        Isc = Voc / Zout, the Norton equivalent that drives the ring in B
-  B  the pumped ring (core, lobuf, biasgen, LO 0 dBm) in two transients:
-       1: driven at 77.1 GHz by rfbuf's Norton equivalent, IF open: Voc_IF at 100 MHz
-       2: RF source off, 10 uA at 100 MHz into the IF port: Z_IF = V / I
+  B  the pumped ring (core, lobuf, biasgen, LO 0 dBm) in one transient, 3 ns settle and a
+     10 ns window: driven at 77.1 GHz by rfbuf's Norton equivalent, IF port open, Voc_IF at
+     100 MHz; a 10 uA probe at 200 MHz into the IF port gives Z_IF = V / I
        L = P_av,RF / P_av,IF = (|Voc,RF|^2 / (8 Re Zout)) / (|Voc_IF|^2 / (8 Re Z_IF))
   C  ifamp with biasgen, .noise at 100 MHz from a source of Re(Z_IF), into its load:
        F3  noise factor (source at 290 K)
@@ -40,6 +40,7 @@ t_sim = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 # Supplies, reference and the bias generator, shared by the three decks. Blocks that a deck
 # leaves out have their bias pins ended in 1 kohm stand-ins (a 100 uA source makes 0.1 V).
 BIAS = """
+.options rshunt=1e12
 VDD VDD 0 {vdd}
 BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
 XBG IREF VDD ITL ITI VBCE VBCB VCM VG RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
@@ -95,7 +96,6 @@ echo "zo_im = $&zo_im"
 alter @VS[acmag] = 1
 alter @IINJ[acmag] = 0
 noise v(RFAO,RFBO) VS lin 1 {F_RF} {F_RF}
-setplot noise1
 let inoise2 = inoise_spectrum^2
 echo "inoise2 = $&inoise2"
 .endc
@@ -132,29 +132,25 @@ IRF RFB RFA dc 0 sin(0 {i_pk:.6g} {F_RF} 0 0 0)
 {shunt}
 RDA RFA VCM 1meg
 RDB RFB VCM 1meg
-* IF port open: DC at VCM through 1 Mohm; the probe current is off in the first run
+* IF port open: DC at VCM through 1 Mohm. A 10 uA probe at 2 x 100 MHz reads Z_IF in the same
+* run: over the 10 ns window the 100 MHz and 200 MHz parts are orthogonal.
 RDIA IFA VCM 1meg
 RDIB IFB VCM 1meg
-IIF IFB IFA dc 0 sin(0 0 {F_IF} 0 0 0)
-.options method=gear reltol=1e-4
+IIF IFB IFA dc 0 sin(0 10u {2 * F_IF} 0 0 0)
+.options method=gear reltol=1e-3 trtol=50 klu rshunt=1e12
 .save v(IFA) v(IFB)
 .control
-tran 0.5p 20n 10n 0.5p
+tran 0.5p 13n 3n 0.5p
 linearize v(IFA) v(IFB)
 let vd = v(IFA) - v(IFB)
-let wif = 2*pi*{F_IF}
-let voc_if_re = 2*mean(vd*cos(wif*time))
-let voc_if_im = 2*mean(vd*sin(wif*time))
+let w1 = 2*pi*{F_IF}
+let w2 = 2*pi*{2 * F_IF}
+let voc_if_re = 2*mean(vd*cos(w1*time))
+let voc_if_im = 2*mean(vd*sin(w1*time))
+let zif_a = 2*mean(vd*cos(w2*time))/10u
+let zif_b = 2*mean(vd*sin(w2*time))/10u
 echo "voc_if_re = $&voc_if_re"
 echo "voc_if_im = $&voc_if_im"
-alter @IRF[sin] = [ 0 0 {F_RF} 0 0 0 ]
-alter @IIF[sin] = [ 0 10u {F_IF} 0 0 0 ]
-tran 0.5p 20n 10n 0.5p
-linearize v(IFA) v(IFB)
-let vd = v(IFA) - v(IFB)
-let wif = 2*pi*{F_IF}
-let zif_a = 2*mean(vd*cos(wif*time))/10u
-let zif_b = 2*mean(vd*sin(wif*time))/10u
 echo "zif_a = $&zif_a"
 echo "zif_b = $&zif_b"
 .endc
@@ -186,7 +182,6 @@ CLP IFP 0 0.3p
 CLN IFN 0 0.3p
 .control
 noise v(IFP,IFN) VS lin 1 {F_IF} {F_IF}
-setplot noise1
 let inoise2 = inoise_spectrum^2
 echo "inoise2 = $&inoise2"
 .endc

@@ -1,6 +1,6 @@
 vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimmed
 * One mismatch sample a run (signoff draws 20 fixed-seed samples at typical). The chain
-* settles 4 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 2 ns (154 LO periods).
+* settles 3 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 1 ns (77 LO periods).
 .include cells/vicringmix.sp
 .param vlo={0.5*sqrt(800*1e-3)}
 
@@ -21,13 +21,19 @@ CLN IFN 0 0.3p
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-.options method=gear reltol=1e-4
+* 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by tmax; a loose
+* trtol stops local truncation error from cutting the step further (at tt the gain moved 0.003 dB
+* between 3 ns and 10 ns of settling, and each run costs about a third less). KLU: faster solver.
+* rshunt: 1 Tohm from every node to ground; without it one mismatch sample's operating point
+* failed (offset bench, sample 5 at tt), with it every sample converged.
+.options method=gear reltol=1e-3 trtol=50 klu rshunt=1e12
 .save v(IFP) v(IFN)
-.tran 0.5p 6n 4n 0.5p
+.tran 0.5p 4n 3n 0.5p
 .control
 run
-meas tran vos avg v(IFP,IFN) from=4n to=6n
-let vmv = vos*1e3
+meas tran vp avg v(IFP) from=3n to=4n
+meas tran vn avg v(IFN) from=3n to=4n
+let vmv = (vp - vn)*1e3
 echo "if_offset_mv = $&vmv"
 .endc
 .end

@@ -31,14 +31,73 @@ AOUT [DBIAS DCLAMP DREADY] [BIAS_EN CLAMP READY] dac_out
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-.options method=gear reltol=1e-4
-* TBD: saves
+* KLU: the faster sparse solver for this size of netlist (no .noise here). rshunt: 1 Tohm
+* from every node to ground, for a robust operating point (see gain.sp).
+.options method=gear klu rshunt=1e12
+* bias currents: IF tail, LO tail, RF buffer's two CE collectors
+.save v(EN) v(READY) v(VDDD) v(IFP) v(IFN)
++ @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_hv_nmos[ids]
++ @q.xdut.xrf.xq1p.qnpn13g2[ic] @q.xdut.xrf.xq1n.qnpn13g2[ic]
++ v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
++ v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
++ v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
++ v(xdut.ga) v(xdut.gb) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
 .tran 0.1n 1500n 0 0.5n
 .control
 run
-meas tran ten when v(EN)=0.6 rise=1
-meas tran trdy when v(READY)=0.6 rise=1
+let half = v(VDDD)[0]/2
+meas tran ten when v(EN)=$&half rise=1
+meas tran trdy when v(READY)=$&half rise=1
 let twake = (trdy - ten)*1e9
 echo "wake_ns = $&twake"
+* ---- bias currents at READY against their values at 1090 ns (settled, before EN falls)
+let ib = vector(4)
+meas tran i0r find @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] at=$&trdy
+meas tran i0f find @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] at=1090n
+meas tran i1r find @n.xdut.xlo.xmt.nsg13_hv_nmos[ids] at=$&trdy
+meas tran i1f find @n.xdut.xlo.xmt.nsg13_hv_nmos[ids] at=1090n
+meas tran i2r find @q.xdut.xrf.xq1p.qnpn13g2[ic] at=$&trdy
+meas tran i2f find @q.xdut.xrf.xq1p.qnpn13g2[ic] at=1090n
+meas tran i3r find @q.xdut.xrf.xq1n.qnpn13g2[ic] at=$&trdy
+meas tran i3f find @q.xdut.xrf.xq1n.qnpn13g2[ic] at=1090n
+let ib[0] = abs(i0r/i0f - 1)*100
+let ib[1] = abs(i1r/i1f - 1)*100
+let ib[2] = abs(i2r/i2f - 1)*100
+let ib[3] = abs(i3r/i3f - 1)*100
+let iberr = vecmax(ib)
+echo "bias errors at READY, % (IF tail, LO tail, RF CE+, RF CE-): $&ib"
+echo "bias_error_pct = $&iberr"
+* ---- IF common mode at READY against its settled value
+let cm = (v(IFP) + v(IFN))/2
+meas tran cmr find cm at=$&trdy
+meas tran cmf find cm at=1090n
+let cmerr = abs(cmr - cmf)*1e3
+echo "ifcm_error_mv = $&cmerr"
+* ---- npn13G2 Vce over the whole run: power-down, wake, active, enable fall, power-down
+let vce = vector(9)
+let vce[0] = vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))
+let vce[1] = vecmax(v(xdut.xrf.c1n) - v(xdut.xrf.e1n))
+let vce[2] = vecmax(v(xdut.xrf.c2p) - v(xdut.xrf.c1p))
+let vce[3] = vecmax(v(xdut.xrf.c2n) - v(xdut.xrf.c1n))
+let vce[4] = vecmax(v(xdut.vbce) - v(xdut.xrf.eref))
+let vce[5] = vecmax(v(xdut.locp) - v(xdut.loe))
+let vce[6] = vecmax(v(xdut.locn) - v(xdut.loe))
+let vce[7] = vecmax(v(IFN) - v(xdut.xif.ea))
+let vce[8] = vecmax(v(IFP) - v(xdut.xif.eb))
+let vcemax = vecmax(vce)
+echo "Vce peaks (rfbuf CE+ CE- CB+ CB- ref, LO pair +/-, IF pair A/B): $&vce"
+echo "vce_max_v = $&vcemax"
+* ---- ring Vgs and Vgd (absolute) over the whole run, both edges
+let vg = vector(8)
+let vg[0] = vecmax(abs(v(xdut.ga) - v(xdut.rfa)))
+let vg[1] = vecmax(abs(v(xdut.ga) - v(xdut.ifa)))
+let vg[2] = vecmax(abs(v(xdut.ga) - v(xdut.rfb)))
+let vg[3] = vecmax(abs(v(xdut.ga) - v(xdut.ifb)))
+let vg[4] = vecmax(abs(v(xdut.gb) - v(xdut.rfa)))
+let vg[5] = vecmax(abs(v(xdut.gb) - v(xdut.ifb)))
+let vg[6] = vecmax(abs(v(xdut.gb) - v(xdut.rfb)))
+let vg[7] = vecmax(abs(v(xdut.gb) - v(xdut.ifa)))
+let vgsmax = vecmax(vg)
+echo "vgs_max_v = $&vgsmax"
 .endc
 .end

@@ -57,16 +57,18 @@ XNBON A DS BONB VDD VSS biasgen_nor2 wn=2u wp=4u
 XIBON BONB BON VDD VSS biasgen_inv wn=4u wp=8u
 * header gate drivers, HG high = header off. Off: strong pull-up (1-2 ns into
 * the 6-9 pF gate) so a rail collapses before the tails stop. On: a weak nMOS
-* (2u/1u, ~0.5 mA) discharges HG (soft start): ~10 ns to threshold, then the
-* Miller plateau ramps the rail over ~10 ns (no inrush step). Not a mirror of
-* IREF: its drain swing kicked NI and upset the tails by 12 %.
+* (L = 5 um, about 0.1 mA) discharges HG (soft start), and the Miller plateau
+* ramps the rail over tens of ns. With L = 1 um the rail rose 1.75 V in 5 ns,
+* faster than the LO pair's base bias (RC of about 2 ns) could follow, and the
+* LO pair saw Vce = 1.72 V at wake (wake bench, tt). Not a mirror of IREF: its
+* drain swing kicked NI and upset the tails by 12 %.
 XIH1  RONB H1 VDD VSS biasgen_inv wn=6u wp=12u
 XPHRF HGRF H1 VDD VDD sg13_hv_pmos w=40u l=0.4u
-XNHRF HGRF RON VSS VSS sg13_hv_nmos w=2u l=1u
+XNHRF HGRF RON VSS VSS sg13_hv_nmos w=2u l=5u
 XPHLO HGLO H1 VDD VDD sg13_hv_pmos w=60u l=0.4u
-XNHLO HGLO RON VSS VSS sg13_hv_nmos w=3u l=1u
+XNHLO HGLO RON VSS VSS sg13_hv_nmos w=3u l=5u
 XPHIF HGIF H1 VDD VDD sg13_hv_pmos w=40u l=0.4u
-XNHIF HGIF RON VSS VSS sg13_hv_nmos w=2u l=1u
+XNHIF HGIF RON VSS VSS sg13_hv_nmos w=2u l=5u
 
 * ---------------- headers and rail pull-downs ----------------
 * Ron*W = 8.8 ohm*mm at ss_2v375_125C (worst), 6.7 at ss_2v375_m40C, L = 0.4u (min)
@@ -185,16 +187,19 @@ XCB1 B1 VSS cap_cmim w=36.5u l=36.5u
 XPDC VCM BONB VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * ---------------- VG = VCM + Vgs(replica) ----------------
-* replica: eight ring-unit instances (5u, 2 fingers of 2.5u, L = 0.13u, RF card),
-* 1 uA each: Vgs = Vth(VSB = VCM) - 0.1 V at tt. Source on VCM, bulk VSS.
-XRP1 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP2 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP3 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP4 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP5 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP6 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP7 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
-XRP8 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=1
+* replica: eight ring-unit instances (5u, 2 fingers of 2.5u, L = 0.13u), 1 uA each:
+* Vgs = Vth(VSB = VCM) - 0.1 V at tt. Source on VCM, bulk VSS. rfmode=0: the RF card
+* differs from the plain one only in charge (NQS, dlq, dwq); at 1 uA DC the two give the
+* same Vgs within 20 nV at tt, ss_m40C and ff_125C, and the plain card costs 45 % less
+* simulation time in every 77 GHz transient.
+XRP1 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP2 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP3 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP4 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP5 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP6 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP7 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
+XRP8 VGR VGR VCM VSS sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
 * feed 18 uA = 8 uA replica + 10 uA level shift; gated by A through XSG1
 * (VG path rises with the bias, with VCM, and falls first, with the rails)
 XMPG1 G1 PGV VDD VDD sg13_hv_pmos w=7.2u l=0.5u

@@ -43,6 +43,12 @@ XCrail RAIL VSS cap_cmim w=30u l=30u
 XCsp LOCP GA cap_cmim w=5.1u l=5.1u
 XCsn LOCN GB cap_cmim w=5.1u l=5.1u
 XLg GA GB coil l=92p
+* --- neutralisation: with a tuned input (Lin) and a tuned output (Lcp/Lcn and the gate network)
+* the pair's Cbc closed a loop that oscillated at 44 GHz, differentially, with no LO applied (seen
+* in the wake bench once the rails came up). Cross-coupled caps of about the pair's Cbc cancel it:
+* 3.65 x 3.65 um (20 fF) each; a kicked LO path then decays within 0.3 ns at tt.
+XCnp LOCP LOBN cap_cmim w=3.65u l=3.65u
+XCnn LOCN LOBP cap_cmim w=3.65u l=3.65u
 * --- tail: sg13_hv (LOE ~1.2-1.7 V over corners), mirror of ITL, ratio 580/5 = 116 (~12.4 mA with
 * the tail's higher Vds). L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
 XMr ITL ITL VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
