@@ -14,7 +14,7 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c i
 
 SEQ_VVP := build/seq/seq.vvp
 
-.PHONY: tb wake signoff test rtl check-args
+.PHONY: tb wake signoff test rtl check-args times
 all: rtl
 
 rtl: $(SEQ_VVP)
@@ -44,5 +44,14 @@ signoff: rtl
 
 test: rtl
 	bash tests/make_tb_args.sh
-	$(MAKE) signoff
-	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
+	$(MAKE) --no-print-directory times; \
+	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
+
+# Wall time of every bench run of the last sign-off, slowest first (from its run folders).
+times:
+	@echo "== bench run times of the last sign-off, seconds, slowest first"
+	@for cmd in build/signoff/*/spec/*/*/*.log.cmd; do \
+	  [ -f "$$cmd" ] || continue; log=$${cmd%.cmd}; [ -f "$$log" ] || continue; \
+	  d=$$(dirname $$cmd); echo "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$cmd) )) $${d#build/signoff/}"; \
+	done | sort -rn

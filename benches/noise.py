@@ -137,7 +137,7 @@ RDB RFB VCM 1meg
 RDIA IFA VCM 1meg
 RDIB IFB VCM 1meg
 IIF IFB IFA dc 0 sin(0 10u {2 * F_IF} 0 0 0)
-.options method=gear reltol=1e-3 trtol=50 klu rshunt=1e12
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(IFA) v(IFB)
 .control
 tran 0.5p 13n 3n 0.5p

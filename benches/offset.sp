@@ -23,10 +23,11 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
 * 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by tmax; a loose
 * trtol stops local truncation error from cutting the step further (at tt the gain moved 0.003 dB
-* between 3 ns and 10 ns of settling, and each run costs about a third less). KLU: faster solver.
-* rshunt: 1 Tohm from every node to ground; without it one mismatch sample's operating point
-* failed (offset bench, sample 5 at tt), with it every sample converged.
-.options method=gear reltol=1e-3 trtol=50 klu rshunt=1e12
+* between 3 ns and 10 ns of settling, and each run costs about a third less). rshunt: 1 Tohm
+* from every node to ground; without it one mismatch sample's operating point failed (offset
+* bench, sample 5 at tt). The sparse solver, not KLU: with KLU the operating point failed at
+* ss_2v375_125C, with this one it converged there and at sample 5.
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(IFP) v(IFN)
 .tran 0.5p 4n 3n 0.5p
 .control

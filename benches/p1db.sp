@@ -27,8 +27,8 @@ CLN IFN 0 0.3p
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-* 77 GHz transient: gear, a time step held at 0.5 ps by tmax, loose trtol, KLU (see gain.sp).
-.options method=gear reltol=1e-3 trtol=50 klu rshunt=1e12
+* 77 GHz transient: gear, a time step held at 0.5 ps by tmax, loose trtol, rshunt (see gain.sp).
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(IFP) v(IFN)
 .control
 let n = 0

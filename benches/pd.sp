@@ -20,9 +20,8 @@ CLN IFN 0 0.3p
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-* KLU: the faster sparse solver for this size of netlist (no .noise here). rshunt: 1 Tohm
-* from every node to ground, for a robust operating point (see gain.sp).
-.options method=gear klu rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, for a robust operating point (see gain.sp).
+.options method=gear rshunt=1e12
 .save i(VDD) i(VDDD)
 .tran 0.2n 200n
 .control

@@ -31,9 +31,8 @@ AOUT [DBIAS DCLAMP DREADY] [BIAS_EN CLAMP READY] dac_out
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-* KLU: the faster sparse solver for this size of netlist (no .noise here). rshunt: 1 Tohm
-* from every node to ground, for a robust operating point (see gain.sp).
-.options method=gear klu rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, for a robust operating point (see gain.sp).
+.options method=gear rshunt=1e12
 * bias currents: IF tail, LO tail, RF buffer's two CE collectors
 .save v(EN) v(READY) v(VDDD) v(IFP) v(IFN)
 + @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_hv_nmos[ids]

@@ -59,8 +59,31 @@ figures name the bench and corner that showed them.
   came up. Fix: the VG path starts with the bias, plus a VCM-to-VG clamp.
 
 ## Whole chain
-- **The first gain bench did not finish in 10 minutes at tt_2v5_27C.** Symptom: a 0.5 ns piece of the
-  chain took 74 s (3691 time points). Cause: about 140 PSP and 71 VBIC devices evaluated at every
-  0.14–0.3 ps step; the RF card (NQS PSP) costs about 0.2 ms a device a step, and eight such
-  devices sat in biasgen's VG replica where only DC matters. Fix: the replica takes the plain card
-  (same Vgs within 20 nV at three corners, checked by .op), KLU for the transient solver, ...
+- **The first gain bench did not finish in 10 minutes (tt_2v5_27C).** Symptom: 0.5 ns of the chain
+  took 74 s, 3691 time points. Cause: about 140 PSP and 71 VBIC devices evaluated about four times
+  at each of steps of 0.14–0.3 ps: the local truncation error, not tmax, set the step; the sparse
+  solver added 30 %; eight RF-card (NQS) devices sat in biasgen's replica, where only DC matters.
+  Fix: every 77 GHz deck holds the step at tmax = 0.5 ps with trtol = 50 (26 points an LO period;
+  at tt the gain moved 0.003 dB between 3 ns and 10 ns of settling), KLU, reltol = 1e-3; the
+  replica takes the plain card (same Vgs within 20 nV at three corners). The gain bench (20 ns)
+  now takes about 7.5 minutes on one thread at tt: still over the 2 minutes planned for a 77 GHz
+  transient (open; the slowest runs are listed by `make times` in CI). A 1 ps step failed
+  ("timestep too small") at the first LO edge.
+- **The LO buffer oscillated at 44 GHz with no LO applied.** Symptom: the wake bench ran for more
+  than 15 minutes; a kicked chain at tt showed ±1.2 V at the LO collectors growing and holding.
+  Cause: a tuned input (the coil across the bases) and a tuned output (collector coils and the
+  gate network) closed a loop through the pair's Cbc. Fix: cross-coupled 20 fF neutralisation
+  caps; the kicked LO path then decays within 0.3 ns (tt).
+- **LO pair Vce of 1.72 V at wake (tt).** Symptom: the extended wake bench (second review of the plan,
+  case 1). Cause: the header soft start raised RAIL_LO by 1.75 V in 5 ns; the LO pair's base bias
+  (divider and feed resistors, RC about 2 ns) lagged by 0.9 V while the tail held the emitters
+  down. Fix: the header gates' pull-down at L = 5 um instead of 1 um: a slower rail ramp;
+  1.32 V at tt and 1.37 V at ff_2v625_m40C after it (wake bench).
+- **One mismatch sample's operating point failed (offset bench, tt, sample 5).** Symptom: gmin and
+  source stepping failed, "timestep too small" at the RF bias diode. Cause: nodes that only
+  high-impedance devices reach in the operating-point search. Fix: `rshunt = 1e12` in every deck
+  (1 Tohm from each node to ground); that sample then converged.
+- **Offset bench printed no figure.** Cause: `meas ... avg v(IFP,IFN)` is not a vector ngspice
+  knows. Fix: the two averages apart, then their difference.
+- **Gain bench printed an empty figure after 16 minutes.** Cause: `$&g[0]` in echo is not a variable
+  in ngspice 45. Fix: `$&g`.
