@@ -20,8 +20,11 @@ CLN IFN 0 0.3p
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-* rshunt: 1 Tohm from every node to ground, for a robust operating point (see gain.sp).
-.options method=gear rshunt=1e12
+* rshunt: 1 Gohm from every node to ground. With 1 Tohm the operating point failed under the
+* planted fault enable_phase (the macro on, clamp on, no LO) at ff_2v625_125C; with 1 Gohm it
+* converged there and in the clean run. The shunts draw about 0.7 uA more from VDD at that
+* corner (1.66 uA against 1.00 uA with 1 Tohm): counted in the figure, so it reads high.
+.options method=gear rshunt=1e9
 .save i(VDD) i(VDDD)
 .tran 0.2n 200n
 .control

@@ -64,11 +64,12 @@ figures name the bench and corner that showed them.
   at each of steps of 0.14–0.3 ps: the local truncation error, not tmax, set the step; the sparse
   solver added 30 %; eight RF-card (NQS) devices sat in biasgen's replica, where only DC matters.
   Fix: every 77 GHz deck holds the step at tmax = 0.5 ps with trtol = 50 (26 points an LO period;
-  at tt the gain moved 0.003 dB between 3 ns and 10 ns of settling), KLU, reltol = 1e-3; the
-  replica takes the plain card (same Vgs within 20 nV at three corners). The gain bench (20 ns)
-  now takes about 7.5 minutes on one thread at tt: still over the 2 minutes planned for a 77 GHz
-  transient (open; the slowest runs are listed by `make times` in CI). A 1 ps step failed
-  ("timestep too small") at the first LO edge.
+  at tt the gain moved 0.003 dB between 3 ns and 10 ns of settling), reltol = 1e-3; the
+  replica takes the plain card (same Vgs within 20 nV at three corners). With KLU the gain bench
+  (20 ns) took 7.4 minutes on one thread at tt; KLU was then dropped (see the ss_2v375_125C entry below), which
+  costs about 30 %. Still over the 2 minutes planned for a 77 GHz transient (open; `make times`
+  lists every run's wall time in CI). A 1 ps step failed ("timestep too small") at the first LO
+  edge.
 - **The LO buffer oscillated at 44 GHz with no LO applied.** Symptom: the wake bench ran for more
   than 15 minutes; a kicked chain at tt showed ±1.2 V at the LO collectors growing and holding.
   Cause: a tuned input (the coil across the bases) and a tuned output (collector coils and the
@@ -83,6 +84,16 @@ figures name the bench and corner that showed them.
   source stepping failed, "timestep too small" at the RF bias diode. Cause: nodes that only
   high-impedance devices reach in the operating-point search. Fix: `rshunt = 1e12` in every deck
   (1 Tohm from each node to ground); that sample then converged.
+- **The operating point failed at ss_2v375_125C (gain bench), rshunt or not.** Symptom: gmin and source
+  stepping failed at the RF buffer's bias diode. Cause: the KLU solver in the operating-point
+  search; the sparse solver converged on that deck and on the offset sample above. Fix: every deck
+  uses the sparse solver (about 30 % slower).
+- **The planted fault enable_phase was not caught (first sign-off run).** Symptom: with the level
+  shifter inverted the pd bench's operating point failed at ff_2v625_125C, and a crash is no
+  catch. Cause: the macro fully on with the clamp on and no LO is a new operating point, which
+  the 1 Tohm shunts did not carry through. Fix: the pd bench alone takes 1 Gohm shunts; under
+  the fault it then reads 39.9 mA (limit 50 uA), clean 1.66 uA, of which about 0.7 uA is the
+  shunts' own current (1.00 uA with 1 Tohm).
 - **Offset bench printed no figure.** Cause: `meas ... avg v(IFP,IFN)` is not a vector ngspice
   knows. Fix: the two averages apart, then their difference.
 - **Gain bench printed an empty figure after 16 minutes.** Cause: `$&g[0]` in echo is not a variable
