@@ -21,7 +21,7 @@ rows = limits["spec"] + own.get("spec", [])
 values = {}
 with open(run / "spec" / "values.csv") as f:
     for r in csv.DictReader(f):
-        values.setdefault(r["row"], {})[r["where"]] = (r["value"], r["netlist"])
+        values.setdefault(r["row"], {}).setdefault(r["where"], []).append(r["value"])
 
 pending = {}
 for line in Path("signoff/pending").read_text().splitlines():
@@ -40,8 +40,8 @@ def fmt(x):
 
 short = {"tt_2v5_27C": "tt 2.5 V 27 C", "ss_2v375_m40C": "ss 2.375 V -40 C", "ss_2v375_125C": "ss 2.375 V 125 C",
          "ff_2v625_m40C": "ff 2.625 V -40 C", "ff_2v625_125C": "ff 2.625 V 125 C"}
-print("| row | figure | limit | " + " | ".join(short.get(c, c) for c in corners) + " |")
-print("|---|---|---|" + "---|" * len(corners))
+print("| row | figure | limit | " + " | ".join(short.get(c, c) for c in corners) + " | status |")
+print("|---|---|---|" + "---|" * len(corners) + "---|")
 for r in rows:
     lim = " and ".join(x for x in (f">= {r['min']}" if "min" in r else "", f"<= {r['max']}" if "max" in r else "") if x)
     lim += f" {r.get('unit', '')}".rstrip() + (" (stretch)" if r.get("stretch") else "")
@@ -49,12 +49,21 @@ for r in rows:
     cells = []
     for c in corners:
         if c in got:
-            cells.append(fmt(got[c][0]))
+            cells.append(" / ".join(fmt(v) for v in got[c]))
         elif any(k.startswith(c) for k in got):
             ks = [k for k in got if k.startswith(c)]
-            cells.append(", ".join(f"{k[len(c):].strip(' ,') or 'all'}: {fmt(got[k][0])}" for k in ks))
+            cells.append(", ".join(f"{k[len(c):].strip(' ,')}: " + " / ".join(fmt(v) for v in got[k]) for k in ks))
         elif r.get("corners") and c not in r["corners"]:
             cells.append("—")
         else:
-            cells.append("pending" if r["name"] in pending else "not run")
-    print(f"| {r['name']} | {r['figure']} | {lim} | " + " | ".join(cells) + " |")
+            cells.append("pending" if r["name"] in pending else "not measured")
+    measured = [float(v) for vs in got.values() for v in vs]
+    if r["name"] in pending:
+        status = "pending: " + pending[r["name"]]
+    elif not measured:
+        status = "not measured: its bench comes with the model" if r["figure"].startswith("model.") else "not measured"
+    elif all(("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"]) for v in measured):
+        status = "met on the schematic" + (" (stretch)" if r.get("stretch") else "")
+    else:
+        status = "missed"
+    print(f"| {r['name']} | {r['figure']} | {lim} | " + " | ".join(cells) + f" | {status} |")

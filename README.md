@@ -31,7 +31,45 @@ The model, the sequencer's own bench and its flow come later (see `signoff/pendi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of main with an empty HOME,
+on 8 cores, which ended at 2026-12-20 19:38 UTC (`make test` took 1298 s; verdict SIGNOFF OPEN;
+this README's table written from that run's `build/signoff/vicringmix/spec/values.csv` by
+`docs/results_table.py`). All figures are of the schematic: the specification judges conversion
+gain after extraction of the drawn core, which is not drawn yet (`core_layout` in
+`signoff/pending`). Offset is the mean minus and plus three sigma of 20 fixed-seed mismatch
+samples at typical.
+
+| row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
+|---|---|---|---|---|---|---|---|---|
+| conv_gain | gain.conv_gain_db | >= 4 dB | 20.4 | 18.9 | 13.6 | 25.2 | 21.1 | met on the schematic |
+| nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.99 | 6.4 | 10.8 | 3.69 | 6.09 | met on the schematic |
+| op1db | p1db.op1db_dbm | >= -12 dBm | -1.25 | — | — | — | — | met on the schematic |
+| if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -15.6 / 15.9 | — | — | — | — | met on the schematic |
+| supply_power | power.supply_mw | <= 140 mW | 93.6 | — | — | — | — | met on the schematic |
+| pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met on the schematic |
+| wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met on the schematic |
+| wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000184 | 0.00046 | 0.00721 | 0 | 0.00108 | met on the schematic |
+| wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 2 | 0.001 | 0.435 | met on the schematic |
+| vce_max | soa.vce_max_v | <= 1.5 V | 1.26 | 1.34 | 1.31 | 1.29 | 1.22 | met on the schematic |
+| vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.32 | 1.43 | 1.28 | 1.37 | 1.17 | met on the schematic |
+| vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.02 | 1.06 | 0.904 | 1.11 | 0.938 | met on the schematic |
+| model_gain_error | model.gain_error_db | <= 0.5 dB | pending | pending | pending | pending | pending | pending: not built yet: the real-number model, its fit and the model bench come with a later issue |
+| seq_bench_failures | seq_tb.failures | <= 0 | pending | — | — | — | — | pending: not built yet: the self-checking sequencer bench around the model comes with the model |
+| seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | pending | — | — | — | — | pending: not built yet: the reset test in Icarus comes with the sequencer bench |
+| seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script (ORFS ihp-sg13g2, slow and fast, 5 % derate) |
+| seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
+| seq_route_violations | seq_flow.route_violations | <= 0 | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
+| conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 20.4 | — | — | — | — | met on the schematic (stretch) |
+| oip3 | model.oip3_dbm | >= 2 dBm (stretch) | not measured | not measured | not measured | not measured | not measured | not measured: its bench comes with the model |
+| vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.714 | 0.715 | 0.646 | 0.763 | 0.707 | met on the schematic |
+
+More from the same run: LO gate amplitude (half the peak-to-peak of v(GA) − VG, soa bench)
+0.41 V at tt, 0.35–0.46 V over corners. Noise terms at tt: F1 4.08 dB, G1 15.06 dB, L 18.48 dB,
+F3 1.18 dB (available-power quantities; rfbuf's output is about 1 kohm differential, so L holds
+the mismatch into the ring). Compression: small-signal gain 19.16 dB at the p1db bench's 500 MHz
+IF, 1 dB drop at −19.4 dBm in. The slowest runs: p1db 682 s, gain 456–610 s a corner, wake at
+ss_2v375_m40C 542 s; a 77 GHz transient is far over the 2 minutes that the plan set for it
+(`bench_time_77ghz` in `signoff/pending`).
 
 ## Signal interface
 
