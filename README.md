@@ -4,7 +4,8 @@ A hard macro for the receive channel of an automotive FMCW radar on the IHP SG13
 npn13G2 cascode RF buffer drives a cold-FET double-balanced ring of four sg13_lv nMOS, pumped
 by an npn13G2 LO buffer, and an emitter-degenerated npn13G2 pair amplifies the DC-coupled IF
 into 100 ohm differential. A bias generator makes every bias from one 50 uA reference and powers
-the macro down; a SystemVerilog sequencer wakes it in 22 clock cycles.
+the macro down; a SystemVerilog sequencer wakes it in at most 22 cycles of its 50 MHz clock
+(431 ns from the enable edge to READY in the CI run named below).
 
 Why this topology: a passive ring with no drain-source bias has no flicker noise and no DC
 current at the IF, is linear (its compression is set by the gate drive), and fits a zero-IF
@@ -79,7 +80,7 @@ ss_2v375_m40C 542 s; a 77 GHz transient is far over the 2 minutes that the plan 
 | VDDD | supply | 1.2 V ±10 % | sequencer logic and the level shifters' input stage |
 | RFP, RFN | in | 76–81 GHz | 100 ohm differential, AC-coupled inside |
 | LOP, LON | in | 0 dBm | 100 ohm differential, AC-coupled inside |
-| IFP, IFN | out | DC–200 MHz | DC-coupled; load 100 ohm differential plus 0.3 pF a side; common mode about 1.3–1.5 V |
+| IFP, IFN | out | DC–200 MHz | DC-coupled; load 100 ohm differential plus 0.3 pF a side; common mode about 1.2–1.5 V over corners (RAIL_IF − 6 mA × 190 ohm) |
 | IREF | in | 50 uA | sunk; pulled to VDD in power-down |
 | EN | in | 1.2 V CMOS | 1 = on; asynchronous, synchronised in seq.sv |
 | CLK, RST_N | in | 1.2 V CMOS | 50 MHz; active-low reset of the sequencer |
