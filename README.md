@@ -35,7 +35,8 @@ The model, the sequencer's own bench and its flow come later (see `signoff/pendi
 Every figure below comes from one run: `.ci/run` on a clean clone of main with an empty HOME,
 on 8 cores, which ended at 2026-12-20 19:38 UTC (`make test` took 1298 s; verdict SIGNOFF OPEN;
 this README's table written from that run's `build/signoff/vicringmix/spec/values.csv` by
-`docs/results_table.py`). All figures are of the schematic: the specification judges conversion
+`docs/results_table.py`). A second such run on the commit that added this table ended at
+20:03 UTC with the same figures to the last digit (1359 s). All figures are of the schematic: the specification judges conversion
 gain after extraction of the drawn core, which is not drawn yet (`core_layout` in
 `signoff/pending`). Offset is the mean minus and plus three sigma of 20 fixed-seed mismatch
 samples at typical.
