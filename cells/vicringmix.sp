@@ -1,8 +1,17 @@
 * vicringmix: analog top of the 77 GHz zero-IF down-converter. Instances only; benches
-* .include this file, and signoff supplies the leaf cells.
+* .include this file. It reads its leaf cells' files below; signoff drops the definitions of
+* the cells that a configuration lists and supplies its own (schematic or extracted), so a
+* configuration that lists only the core still simulates the whole chain.
 * Ports: VDD VSS (2.5 V), VDDD (1.2 V logic supply), RFP RFN (RF in, 100 ohm diff),
 *        LOP LON (LO in, 0 dBm, 100 ohm diff), IFP IFN (IF out, 100 ohm || 0.3 pF a side),
 *        IREF (50 uA sunk), BIAS_EN CLAMP (1.2 V from the sequencer seq.sv)
+.include coil.sp
+.include lvlshift.sp
+.include biasgen.sp
+.include rfbuf.sp
+.include lobuf.sp
+.include core.sp
+.include ifamp.sp
 .subckt vicringmix VDD VSS VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP
 XLSB BIAS_EN BIASENH VDDD VDD VSS lvlshift
 XLSC CLAMP CLAMPH VDDD VDD VSS lvlshift
