@@ -5,7 +5,7 @@ Reads the limits (signoff/vicringmix.limits.toml and the project's own rows in
 signoff/vicringmix.toml), the figures of the run (build/signoff/vicringmix/spec/values.csv)
 and the pending list, and prints a Markdown table: every row with its limit and its figure at
 each corner where the run measured it, or the pending list's reason where it did not.
-Usage: python3 docs/results_table.py [RUN_FOLDER]   (default build/signoff/vicringmix)
+Usage: python3 doc/results_table.py [RUN_FOLDER]   (default build/signoff/vicringmix)
 """
 import csv
 import sys
