@@ -5,30 +5,13 @@ vicringmix p1db: output 1 dB compression point into the 100 ohm differential IF 
 * the input that would give -12 dBm out if linear, up in 4 dB steps until the gain has dropped by
 * 1 dB (at most 5), then one point at the interpolated input; OP1dB = Pin(1 dB) + G0 - 1, with
 * Pin(1 dB) interpolated between the two nearest points on either side. At most 7 transients.
-.include cells/vicringmix.sp
-.param vlo={0.5*sqrt(800*1e-3)}
+.include benches/chain.sp
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
-VEN BIAS_EN 0 {vddd}
-VCL CLAMP 0 0
 VRFP RFPS 0 sin(0 1m 77.5G 0 0 0)
 VRFN RFNS 0 sin(0 1m 77.5G 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 sin(0 {vlo} 77G 0 0 0)
-VLON LONS 0 sin(0 {vlo} 77G 0 0 180)
-RLOP LOPS LOP 50
-RLON LONS LON 50
-RL IFP IFN 100
-CLP IFP 0 0.3p
-CLN IFN 0 0.3p
 
-XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
-
-* 77 GHz transient: gear, a time step held at 0.5 ps by tmax, loose trtol, rshunt (see gain.sp).
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(IFP) v(IFN)
 .control
 let n = 0

@@ -1,41 +1,19 @@
 vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-15 dBm)
 * Full chain at one corner, RF 77.5 GHz at -15 dBm (above compression), LO 77 GHz at 0 dBm.
-* IF 500 MHz, so that one whole IF cycle fits in 2 ns: peaks over 3-5 ns, after 3 ns of settling. Every npn13G2 of the macro:
-* rfbuf CE and CB a side and its bias diode, the LO pair, the two IF pair sides (each side's
+* IF 500 MHz, so that one whole IF cycle fits in 2 ns: peaks over 3-5 ns, after 3 ns of
+* settling. Every npn13G2 of the macro: rfbuf CE and CB a side and its bias diode, the LO pair, the two IF pair sides (each side's
 * 32 instances share collector and emitter nets). Ring: gate against every source and drain
 * (absolute value). Also prints the LO gate amplitude (review R1): half the peak-to-peak of
 * v(GA) - v(VG).
-.include cells/vicringmix.sp
+.include benches/chain.sp
 .param prf_dbm=-15
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}
-.param vlo={0.5*sqrt(800*1e-3)}
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
-VEN BIAS_EN 0 {vddd}
-VCL CLAMP 0 0
 VRFP RFPS 0 sin(0 {vrf} 77.5G 0 0 0)
 VRFN RFNS 0 sin(0 {vrf} 77.5G 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 sin(0 {vlo} 77G 0 0 0)
-VLON LONS 0 sin(0 {vlo} 77G 0 0 180)
-RLOP LOPS LOP 50
-RLON LONS LON 50
-RL IFP IFN 100
-CLP IFP 0 0.3p
-CLN IFN 0 0.3p
 
-XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
-
-* 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by tmax; a loose
-* trtol stops local truncation error from cutting the step further (at tt the gain moved 0.003 dB
-* between 3 ns and 10 ns of settling, and each run costs about a third less). rshunt: 1 Tohm
-* from every node to ground; without it one mismatch sample's operating point failed (offset
-* bench, sample 5 at tt). The sparse solver, not KLU: with KLU the operating point failed at
-* ss_2v375_125C, with this one it converged there and at sample 5.
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(IFP) v(IFN) v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
@@ -69,6 +47,15 @@ let vg[6] = vecmax(abs(v(xdut.gb) - v(xdut.rfb)))
 let vg[7] = vecmax(abs(v(xdut.gb) - v(xdut.ifa)))
 let vgsmax = vecmax(vg)
 echo "vgs_peak_v = $&vgsmax"
+* ---- ring gate-to-bulk peak (bulk at VSS), information for the datasheet's safe-operating
+* note (review V8; no row): the card's VGB_MAX is 1.6 V, while the oxide over the channel sees
+* Vgs and Vgd, since source and drain sit at VCM
+let vgb = vecmax(v(xdut.ga))
+if vecmax(v(xdut.gb)) > vgb
+  let vgb = vecmax(v(xdut.gb))
+end
+echo "vgb_peak_v = $&vgb"
+echo "card limit VGB_MAX of sg13_lv_nmos: 1.6 V (information)"
 * ---- LO gate amplitude at GA
 let ga = v(xdut.ga) - v(xdut.vg)
 let gamp = (vecmax(ga) - vecmin(ga))/2

@@ -85,8 +85,10 @@ XQB29 IFP IFB EB VSS npn13G2 Nx=1 ; instance 30 of 32
 XQB30 IFP IFB EB VSS npn13G2 Nx=1 ; instance 31 of 32
 XQB31 IFP IFB EB VSS npn13G2 Nx=1 ; instance 32 of 32
 * emitter degeneration: 5 ohm a side linearises the pair for OP1dB >= -6 dBm
-XREA EA TAIL VSS rppd w=30u l=0.3u b=0 ; 4.9 ohm (sheet 2.6 + two heads 1.17 each)
-XREB EB TAIL VSS rppd w=30u l=0.3u b=0 ; 4.9 ohm
+* l = 0.5 um is the kit's least rppd length (SalBlock, rule Rppd.e); the width brings it back
+* to 5.0 ohm (sheet 3.25 + two heads 0.88 each; .op at tt), where 30u x 0.3u gave 4.9 ohm
+XREA EA TAIL VSS rppd w=40u l=0.5u b=0 ; 5.0 ohm
+XREB EB TAIL VSS rppd w=40u l=0.5u b=0 ; 5.0 ohm
 * collector loads: 190 ohm drops 1.14 V at 6 mA, so DC Vce <= 1.1 V at ff_2v625_m40C (review R13)
 XRLA RAIL IFN VSS rppd w=4u l=2.65u b=0 ; 190 ohm (sheet 172 + heads 17.5)
 XRLB RAIL IFP VSS rppd w=4u l=2.65u b=0 ; 190 ohm (sheet 172 + heads 17.5)

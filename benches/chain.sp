@@ -1,0 +1,31 @@
+* chain: the fixture that the chain benches share (included by gain, soa, offset, power, p1db).
+* Supplies, the 50 uA reference (a source from VDD with PMOS compliance), the sequencer's outputs
+* held at their active levels (BIAS_EN high, CLAMP low), LO 0 dBm at 77 GHz from a 100 ohm
+* differential source, the IF load (100 ohm differential, 0.3 pF a side) and the macro. Each
+* bench adds its RF source or termination (nodes RFP, RFN), what it saves, its run and measures.
+.include cells/vicringmix.sp
+* LO source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm) = 0 dBm
+.param vlo={0.5*sqrt(800*1e-3)}
+
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
+VEN BIAS_EN 0 {vddd}
+VCL CLAMP 0 0
+VLOP LOPS 0 sin(0 {vlo} 77G 0 0 0)
+VLON LONS 0 sin(0 {vlo} 77G 0 0 180)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+RL IFP IFN 100
+CLP IFP 0 0.3p
+CLN IFN 0 0.3p
+
+XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
+
+* 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by each deck's
+* tmax; a loose trtol stops local truncation error from cutting the step further (each run costs
+* about a third less). rshunt: 1 Tohm from every node to ground; without it one mismatch
+* sample's operating point failed (offset bench, sample 5 at tt). The sparse solver, not KLU:
+* with KLU the operating point failed at ss_2v375_125C, with this one it converged there and at
+* sample 5.
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
