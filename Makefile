@@ -14,7 +14,7 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c i
 
 SEQ_VVP := build/seq/seq.vvp
 
-.PHONY: tb wake signoff test rtl check-args times
+.PHONY: tb wake signoff test rtl check-args times record-windows
 all: rtl
 
 rtl: $(SEQ_VVP)
@@ -48,10 +48,21 @@ test: rtl
 	$(MAKE) --no-print-directory times; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
-# Wall time of every bench run of the last sign-off, slowest first (from its run folders).
+# Records of the measurement windows (review V5, V6), not CI: the offset bench's window against
+# one 6 ns later (3 mismatch samples at tt), and the gain bench's 3 ns settle against 10 ns at
+# ss_2v375_125C and ff_2v625_m40C. Figures land in build/records/; doc/records.md keeps them.
+record-windows: rtl
+	@mkdir -p build/records
+	signoff sim signoff/records/windows.toml offset_window --samples 3 --out build/records/offset_window
+	signoff sim signoff/records/windows.toml gain_window --out build/records/gain_window
+
+# Wall time of every bench run of the last sign-off (both configurations, faults included),
+# slowest first, then their sum in thread-minutes (each run is one ngspice thread; the budget
+# is 200 thread-minutes). A run's time is its log's last write less its command file's.
 times:
 	@echo "== bench run times of the last sign-off, seconds, slowest first"
-	@for cmd in build/signoff/*/spec/*/*/*.log.cmd; do \
-	  [ -f "$$cmd" ] || continue; log=$${cmd%.cmd}; [ -f "$$log" ] || continue; \
-	  d=$$(dirname $$cmd); echo "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$cmd) )) $${d#build/signoff/}"; \
-	done | sort -rn
+	@find build/signoff -name '*.log.cmd' 2>/dev/null | grep -v '\.sim\.' | while read -r cmd; do \
+	  log=$${cmd%.cmd}; [ -f "$$log" ] || continue; d=$$(dirname "$$cmd"); \
+	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
+	done | sort -rn | awk '{print; s += $$1; n++} END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
+	  printf "times: %d runs, %.1f thread-minutes in all (budget 200)\n", n, s/60}'
