@@ -55,3 +55,13 @@ times:
 	  [ -f "$$cmd" ] || continue; log=$${cmd%.cmd}; [ -f "$$log" ] || continue; \
 	  d=$$(dirname $$cmd); echo "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$cmd) )) $${d#build/signoff/}"; \
 	done | sort -rn
+
+# The ring geometry sweep (the specification's "Commands"): ring nMOS length, finger width and
+# finger count on the kit's RF card, at most GEOMETRY_JOBS one-thread ngspice runs at a time.
+# Writes build/geometry/ (decks, logs, table.csv), the record doc/geometry.md and its plot
+# doc/geometry.png. Not part of make test.
+GEOMETRY_JOBS ?= 8
+.PHONY: geometry
+geometry:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/geometry.py --jobs $(GEOMETRY_JOBS) --command "make geometry"
