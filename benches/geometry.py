@@ -456,7 +456,6 @@ def sweep_one(geo, out, card):
             r = ring_tran(folder, f"check_{key}", geo, vg, lg, P_SS_DBM, **kw)
             CHECKS[key] = (-r["gain_db"]) - row["CL_dB"]
     row.update(IP1dB_dBm=p1, OP1dB_dBm=p1 + g0 - 1, cp_points=len(pts), Vgs_pk_p1_V=near[2],
-               G_exp_dB=max(0.0, -min(q[1] for q in pts)),
                cp_trace=" ".join(f"{q[0]:.2f}:{q[1]:+.2f}" for q in pts),
                wall_s=time.monotonic() - t0)
     return row
@@ -522,7 +521,8 @@ def plot(rows, chosen, path):
                                    color=colours[l_um], edgecolors="k", linewidths=0.3, zorder=3)
             for r, style in ((next(r for r in rows if (r["L_um"], r["Wf_um"], r["n"]) == TODAY), "r"),
                              (chosen, "k")):
-                ax.scatter(r[kx], r[ky], s=220, facecolors="none", edgecolors=style, linewidths=1.2,
+                ax.scatter(r[kx], r[ky], s=330 if style == "r" else 200, facecolors="none",
+                           edgecolors=style, linewidths=1.2,
                            zorder=4)
             if logx:
                 ax.set_xscale("log")
@@ -583,13 +583,12 @@ def write_record(rows, chosen, band, best, card, run_info, path):
     cl_vs_w = ", ".join(f"{at(lc, w, nc)['CL_dB']:.2f} dB at Wf = {w:g} um" for w in WF_UM)
     op_vs_w = ", ".join(f"{at(lc, w, nc)['OP1dB_dBm']:.1f} dBm" for w in WF_UM)
     rg_vs_w = ", ".join(f"{at(lc, w, nc)['Rg_ohm']:.1f}" for w in WF_UM)
-    gain_8_16 = [at(l, w, 8)["CL_dB"] - at(l, w, 16)["CL_dB"] for l in L_UM for w in WF_UM]
-    gain_4_8 = [at(l, w, 4)["CL_dB"] - at(l, w, 8)["CL_dB"] for l in L_UM for w in WF_UM]
+    d_8_16 = [at(l, w, 16)["CL_dB"] - at(l, w, 8)["CL_dB"] for l in L_UM for w in WF_UM]
+    d_4_8 = [at(l, w, 8)["CL_dB"] - at(l, w, 4)["CL_dB"] for l in L_UM for w in WF_UM]
     band_names = ", ".join(f"{r['name']} ({r['CL_dB']:.2f} dB, {r['Cgsd_fF']:.1f} fF)"
                            for r in sorted(band, key=lambda r: r["CL_dB"]))
     agree_l = "agrees" if best_cl["L_um"] == min(L_UM) else "does not agree"
     agree_w = "inside" if 10 <= chosen["W_um"] <= 20 else "outside"
-    agree_n = ("agrees" if nc == 8 else f"differs: {nc} fingers")
     ck = CHECKS
 
     text = f"""# Ring geometry sweep (`make geometry`)
@@ -650,9 +649,8 @@ random source.
 - **Conversion loss** (CL): transducer, P_av,RF / P_IF, at −30 dBm RF.
 - **OP1dB**: RF from {CP_START:+g} dBm in {CP_STEP:g} dB steps until the gain has dropped by 1 dB, then
   one point at the interpolated input (at most {CP_POINTS} points); Pin(1 dB) interpolated between the
-  nearest points on either side; OP1dB = Pin(1 dB) − CL − 1 dB. Before it drops, the gain
-  expands by up to {rng('G_exp_dB')} dB (near threshold the RF on source and drain adds to the gate
-  drive); the 1 dB drop comes at {rng('IP1dB_dBm', '{:+.1f}')} dBm in, where the largest |Vgs| or
+  nearest points on either side; OP1dB = Pin(1 dB) − CL − 1 dB (the points of each geometry:
+  `cp_trace` in `table.csv`). The 1 dB drop comes at {rng('IP1dB_dBm', '{:+.1f}')} dBm in, where the largest |Vgs| or
   |Vgd| of a ring device (column Vgs pk) is {rng('Vgs_pk_p1_V')} V against the specification's
   1.3 V: the ring alone at 0 dBm LO is far more linear than the chain needs.
 - **Rg: equation (8) on the RF card.** The kit's PSP 103.6 source gives, a finger,
@@ -691,8 +689,9 @@ value of f_c1; Vgs pk: at the RF point nearest the 1 dB drop.
 {md_table(rows_sorted, mark)}
 ## Chosen geometry
 
-Rule, fixed before the run: OP1dB of the ring at least {OP1DB_FLOOR:g} dBm (10 dB over what the
-chain's −12 dBm OP1dB puts at the ring's output through the IF amplifier's ~14 dB); among those,
+Rule, fixed before the run: OP1dB of the ring at least {OP1DB_FLOOR:g} dBm (about 10 dB over the
+ring's output when the chain's output sits at its −12 dBm OP1dB limit, with the IF amplifier's
+12–14 dB between); among those,
 conversion losses within {CL_BAND:g} dB of the lowest ({best:.2f} dB) count as equal (about the
 step-size check above); of the equals, the smallest Cgs + Cgd, which loads the LO buffer least.
 
@@ -714,6 +713,17 @@ Today's core ({today['name']}: 4 instances of w = 5 um, ng = 2, L = 0.13 um a de
 differs; the core's netlist is not changed by this sweep: the change waits for the layout and
 for the LO network, retuned to the new gate capacitance.
 """
+    small = min((r for r in rows if r["L_um"] == lc), key=lambda r: r["W_um"])
+    large = max((r for r in rows if r["L_um"] == lc), key=lambda r: r["W_um"])
+    pairs = []
+    for wtot in sorted({r["W_um"] for r in rows}):
+        same_w = sorted((r for r in rows if r["L_um"] == lc and r["W_um"] == wtot), key=lambda r: r["n"])
+        if len(same_w) > 1:
+            pairs.append(f"W = {wtot:g} um: " + ", ".join(
+                f"{r['n']} × {r['Wf_um']:g} um {r['CL_dB']:.2f} dB" for r in same_w))
+    verdict = ("The sweep picks the reference's own device, which is today's core."
+               if chosen is today and TODAY == (0.13, 2.5, 8) else
+               f"The sweep picks {chosen['name']}, not the reference's 0.13 × 2.5 × 8 um².")
     text += f"""
 ## Against the reference
 
@@ -723,13 +733,19 @@ kit's RF card:
 
 - L: the lowest CL at each length is {", ".join(f"{best_by_l[l]['CL_dB']:.2f} dB at {l:g} um ({best_by_l[l]['name']})" for l in L_UM)}.
   The sweep {agree_l} on the smallest L.
-- Width, at L = {lc:g} um and n = {nc}: CL {cl_vs_w}; OP1dB {op_vs_w}. The highest OP1dB of the
-  sweep is {best_op['name']} ({best_op['OP1dB_dBm']:.1f} dBm, W = {best_op['W_um']:g} um). The chosen
-  W = {chosen['W_um']:g} um is {agree_w} the reference's 10–20 um.
+- Width, at L = {lc:g} um and n = {nc}: CL {cl_vs_w}; OP1dB {op_vs_w}. Under one LO source the
+  size trades drive against on-resistance: at L = {lc:g} um the gate amplitude falls from
+  {small['A_V']:.3f} V ({small['name']}, Rp,LO {small['Rp_lo_ohm']:.0f} ohm, Ron {small['Ron_ohm']:.0f} ohm) to
+  {large['A_V']:.3f} V ({large['name']}, Rp,LO {large['Rp_lo_ohm']:.0f} ohm, Ron {large['Ron_ohm']:.0f} ohm).
+  The highest OP1dB of the sweep is {best_op['name']} ({best_op['OP1dB_dBm']:.1f} dBm, W = {best_op['W_um']:g} um).
+  The chosen W = {chosen['W_um']:g} um is {agree_w} the reference's 10–20 um.
 - Fingers, at L = {lc:g} um and Wf = {wc:g} um: CL {cl_vs_n}. Over the whole grid, going from 4 to 8
-  fingers lowers CL by {min(gain_4_8):+.2f} to {max(gain_4_8):+.2f} dB and from 8 to 16 by
-  {min(gain_8_16):+.2f} to {max(gain_8_16):+.2f} dB (more fingers also means more gate capacitance
-  at a given Wf). On 8 fingers the sweep {agree_n}.
+  fingers at a fixed Wf changes CL by {min(d_4_8):+.2f} to {max(d_4_8):+.2f} dB, and from 8 to 16 by
+  {min(d_8_16):+.2f} to {max(d_8_16):+.2f} dB (at a fixed Wf, more fingers is also more W). At equal W
+  (L = {lc:g} um): {"; ".join(pairs) if pairs else "no two points of the grid"}.
+  The chosen device has {nc} fingers{", the reference's count" if nc == 8 else ", against the reference's 8"}.
+
+{verdict}
 
 Not run: other corners and temperatures, mismatch, LO levels other than 0 dBm, a balun ratio
 other than 1:1, the chain's LO and RF buffers, and a drawn, extracted ring.
