@@ -14,8 +14,9 @@ drawn as K = n/2 separate instances of ng = 2, as cells/core.sp draws the ring),
            driven); the model's own Vth and gate resistance at VG.
   ss_*.sp  the ring at -30 dBm RF: conversion loss (transducer, P_av,RF over P_IF), LO gate
            amplitude, and the LO port's admittance, from which the shunt inductor across GA-GB is
-           retuned until the gates' large-signal susceptance is cancelled (at most 3 passes).
+           retuned until the gate amplitude is within 0.5 % of exact resonance (at most 3 passes).
   cp_*.sp  RF power points bracketing the 1 dB drop of the conversion gain (at most 6): OP1dB.
+  check_*  today's geometry at -30 dBm again with tmax 0.5 ps and with 3 ns of settling.
 
 From these: f_c1 = 1/(2 pi (Rg + Rd||Rs)(Cgs + Cgd)) (reference eq. 2), f_c2 = 1/(2 pi Ron Cgd,off)
 (eq. 6) and Rg from eq. (8) with the RF card's parameters, read from the kit's model files.
@@ -26,7 +27,6 @@ any figure is missing; nothing is estimated where a simulation did not answer.
 Python 3.11 standard library and matplotlib.
 """
 import argparse
-import cmath
 import csv
 import datetime
 import json
@@ -590,6 +590,13 @@ def write_record(rows, chosen, band, best, card, run_info, path):
     agree_l = "agrees" if best_cl["L_um"] == min(L_UM) else "does not agree"
     agree_w = "inside" if 10 <= chosen["W_um"] <= 20 else "outside"
     ck = CHECKS
+    g = card["ngcon"]
+    max_poly = max(card["rshg"] * (card["xgw"] + w * 1e-6 / (3 * g)) / (g * n * l * 1e-6)
+                   for l in L_UM for w in WF_UM for n in N_FINGERS)
+    settle_note = (f"CL moves by {ck['settle_3ns']:+.4f} dB" if abs(ck["settle_3ns"]) >= 5e-5 else
+                   "the IF phasor agrees to the six digits that ngspice prints (CL within 0.0001 dB)")
+    load_note = (f" (load average at the end, 1/5/15 min: {' / '.join(f'{x:g}' for x in run_info['load'])},"
+                 " other work included)" if "load" in run_info else "")
 
     text = f"""# Ring geometry sweep (`make geometry`)
 
@@ -607,7 +614,7 @@ one L and Wf); red ring: today's core; black ring: the chosen geometry.
 ## Run
 
 `{run_info['command']}`, ended {run_info['end']} UTC: {run_info['wall']:.0f} s wall with at most
-{run_info['jobs']} ngspice processes at a time (one thread each) on a machine of {run_info['cpus']} cores;
+{run_info['jobs']} ngspice processes at a time (one thread each) on a machine of {run_info['cpus']} cores{load_note};
 {len(rows)} geometries, {run_info['transients']} ring transients. Every figure on this page comes from
 that run of `benches/geometry.py`; its decks, logs and `table.csv` (every column) stay in
 `build/geometry/`.
@@ -628,8 +635,8 @@ random source.
   IF load. VG by the bias generator's replica rule: the geometry's K instances diode-connected,
   source at VCM, bulk at VSS, at the replica's current per square ({I_REP_PER_SQ * 1e9:.0f} nA × W/L,
   i.e. 1 uA in each 5 um / 0.13 um unit); VG = VCM + Vgs. Column Vth: the model's own threshold of a
-  ring device at VG and Vds = 0; VG − VCM lies {min(gap) * 1e3:.0f} to {max(gap) * 1e3:.0f} mV under it, the
-  plan's VG = VCM + Vth(VSB = VCM) − 0.1 V.
+  ring device at VG and Vds = 0; VG − VCM lies {min(gap) * 1e3:.0f} to {max(gap) * 1e3:.0f} mV under it, as the
+  plan's VG = VCM + Vth(VSB = VCM) − 0.1 V asks.
 - **LO.** 0 dBm available from a 100 ohm differential source at 77 GHz through an ideal 1:1 balun
   (two antiphase 50 ohm halves, centre tap at VG) into GA/GB, and an ideal inductor Lg across
   GA–GB for each geometry resonating its gates' large-signal capacitance at 77 GHz: first from the
@@ -640,7 +647,7 @@ random source.
   So every geometry sees the same source at resonance; what differs is its gates' loss (Rp,LO,
   differential) and with it the gate amplitude it gets (LO amp, fundamental, a side:
   {rng('A_V', '{:.3f}')} V). There is no step-up; in the chain the LO buffer gives today's core
-  0.41 V (the README's Results, CI run ended 2026-12-20 19:38 UTC), so the losses here are higher than
+  0.41 V (the project overview, section "Results": CI run ended 2026-12-20 19:38 UTC), so the losses here are higher than
   the ring's in the chain. The sweep ranks geometries under one drive.
 - **RF and IF.** RF at 77.5 GHz from a 100 ohm differential source (centre tap at VCM); IF at
   500 MHz into 100 ohm differential (2 × 50 ohm to VCM). Transient: gear, tmax {TMAX * 1e12:g} ps,
@@ -664,9 +671,12 @@ random source.
   RINT = {card['rint']:g} ohm m², RVPOLY = {card['rvpoly']:g}; NGCON = {card['ngcon']:g} from the
   `sg13_lv_nmos` subcircuit; XGW = {card['xgw']:g} m, PSP's default (the card does not set it);
   DLSIL, LVARO and WVARO are 0, so L and Wf as drawn. Each geometry's Rg agrees with the model's
-  operating-point `rg` within 1 % (checked in the run). The card's fixed {card['rgo']:g} ohm an
-  instance dominates, so Rg falls with K; and RINT/(Wf L) grows as fingers narrow, so at
-  L = {lc:g} um, n = {nc} Rg is {rg_vs_w} ohm for Wf = {", ".join(f"{w:g}" for w in WF_UM)} um.
+  operating-point `rg` within 1 % (checked in the run). Two terms set Rg on this card: the fixed
+  {card['rgo']:g} ohm an instance (RGO/K, so Rg falls with K) and RINT/(n Wf L), which grows as fingers
+  narrow; the poly terms of the reference (XGW and the distributed one) add at most
+  {max_poly:.2f} ohm over the grid. At L = {lc:g} um, n = {nc}, Rg is {rg_vs_w} ohm for
+  Wf = {", ".join(f"{w:g}" for w in WF_UM)} um: on this card Rg falls with Wf, where the reference's
+  distributed term rises.
 - **f_c1** = 1/(2π (Rg + Rd‖Rs)(Cgs + Cgd)) (equation 2). Cgs + Cgd: the gate's capacitance to
   source and drain from `.ac` at 1 GHz (both at VCM), averaged over this geometry's LO swing
   ((2/π)∫C(VG + A cos θ) sin²θ dθ). Rs = Rd = RSW1 · 1 um / W (RSW1 = {card['rsw1']:g} ohm um at tt; the
@@ -678,7 +688,7 @@ random source.
 ## Numerical checks (same run, today's geometry, −30 dBm)
 
 - tmax 0.5 ps (the chain benches' step) instead of {TMAX * 1e12:g} ps: CL moves by {ck['tmax_0p5ps']:+.3f} dB.
-- 3 ns settle instead of {T_SETTLE * 1e9:g} ns: CL moves by {ck['settle_3ns']:+.4f} dB.
+- 3 ns settle instead of {T_SETTLE * 1e9:g} ns: {settle_note}.
 
 ## Every point
 
@@ -847,7 +857,8 @@ def main():
     run_info = {"command": args.command or "python3 " + " ".join(sys.argv),
                 "wall": wall, "jobs": args.jobs, "cpus": os.cpu_count(),
                 "transients": sum(r["tune_passes"] + r["cp_points"] for r in rows) + len(CHECKS),
-                "end": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")}
+                "end": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M"),
+                "load": [round(x, 1) for x in os.getloadavg()]}
     (out / "run.json").write_text(json.dumps(dict(run_info, checks=CHECKS), indent=1))
     finish(rows, card, run_info, out)
 
