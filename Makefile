@@ -66,3 +66,13 @@ times:
 	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
 	done | sort -rn | awk '{print; s += $$1; n++} END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
 	  printf "times: %d runs, %.1f thread-minutes in all (budget 200)\n", n, s/60}'
+
+# The ring geometry sweep (the specification's "Commands"): ring nMOS length, finger width and
+# finger count on the kit's RF card, at most GEOMETRY_JOBS one-thread ngspice runs at a time.
+# Writes build/geometry/ (decks, logs, table.csv), the record doc/geometry.md and its plot
+# doc/geometry.png. Not part of make test.
+GEOMETRY_JOBS ?= 8
+.PHONY: geometry
+geometry:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/geometry.py --jobs $(GEOMETRY_JOBS) --command "make geometry"
