@@ -14,7 +14,7 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c i
 
 SEQ_VVP := build/seq/seq.vvp
 
-.PHONY: tb wake signoff test rtl check-args times
+.PHONY: tb wake signoff test rtl check-args times layout pex core-png
 all: rtl
 
 rtl: $(SEQ_VVP)
@@ -36,13 +36,13 @@ tb: check-args rtl
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; exit $$rc
 
-test: rtl
+test: rtl layout
 	bash tests/make_tb_args.sh
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
 	$(MAKE) --no-print-directory times; \
@@ -55,3 +55,26 @@ times:
 	  [ -f "$$cmd" ] || continue; log=$${cmd%.cmd}; [ -f "$$log" ] || continue; \
 	  d=$$(dirname $$cmd); echo "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$cmd) )) $${d#build/signoff/}"; \
 	done | sort -rn
+
+# The drawn core: Magic (batch) runs layout/core.tcl, which builds the core from the kit's
+# generators and writes build/layout/core.gds; its log keeps the 77 GHz route lengths.
+LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+MAGICRC   := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS  := build/layout/core.gds
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(CORE_GDS)
+	LAYOUT_PY=$(LAYOUT_PY) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^core.tcl: wrote $(CORE_GDS)' build/layout/magic.log && test -s $(CORE_GDS) \
+	  || { tail -20 build/layout/magic.log; echo "make layout: $(CORE_GDS) was not written" >&2; exit 1; }
+	@grep -E '^(route|core.tcl)' build/layout/magic.log
+
+# C-only extraction of the core (build/extracted/core.spice), through signoff's match.
+pex: layout
+	signoff extract signoff/core.toml core
+
+# The layout plot of the datasheet.
+core-png: layout
+	$(LAYOUT_PY) layout/png.py $(CORE_GDS) doc/core_layout.png

@@ -34,7 +34,7 @@
 # Sizes: read from cells/core.sp, the one place they are set (LVS compares the two). A change of
 # the ring's finger width, finger count or instance split there needs no edit here.
 # ---------------------------------------------------------------------------------------------
-proc fail {msg} { puts stderr "core.tcl: $msg"; quit -noprompt; exit 1 }
+proc fail {msg} { puts stderr "core.tcl: $msg"; exit 1 }
 
 proc spice_um {v} {
     # 5u, 0.13u, 5e-6 -> um
@@ -234,7 +234,10 @@ for {set r 0} {$r < $ring_k} {incr r} {
 }
 foreach v $vias { lassign $v n x y; rectc via1 $x $y 0.2 0.2 }
 
-# Tracks: each spans its vias and reaches its strap or line.
+# Tracks: the RF tracks (a row's outer ones) run the full width between the RF straps and the
+# gate tracks the full width between the GA and GB lines, whatever their vias, so each gate
+# track runs beside RFA and RFB over equal lengths (no LO-to-RF imbalance from the routing).
+# The IF tracks (inner) span only their vias and strap, to keep the RF-IF coupling small.
 proc span_of {n r} {
     global vias
     set xs {}
@@ -245,22 +248,20 @@ set longest(RF) 0; set longest(G) 0
 for {set r 0} {$r < $ring_k} {incr r} {
     foreach n {RFA RFB IFA IFB GA GB} {
         lassign [span_of $n $r] xa xb y
-        set h [expr {[string match G* $n] ? 0.3 : $tw}]
-        switch $n {
-            RFA { set xa [expr {-$x_rf}]; set longest(RF) [expr {max($longest(RF), $xb - $xa)}] }
-            RFB { set xb $x_rf }
-            IFA { set xa [expr {min($xa, -$x_if)}]; set xb [expr {max($xb, -$x_if)}] }
-            IFB { set xa [expr {min($xa, $x_if)}]; set xb [expr {max($xb, $x_if)}] }
-            GA  { set xa [expr {-$x_g - 0.5}]; set longest(G) [expr {max($longest(G), $xb - $xa)}] }
-            GB  { set xb [expr {$x_g + 0.5}] }
+        switch -glob $n {
+            G* { set h 0.3; set xb [expr {$x_g + 0.6}]; set xa [expr {-$xb}] }
+            RF* { set h $tw; set xb [expr {$x_rf + 0.3}]; set xa [expr {-$xb}] }
+            IFA { set h $tw; set xa [expr {min($xa, -$x_if) - 0.2}]; set xb [expr {max($xb, -$x_if) + 0.2}] }
+            IFB { set h $tw; set xa [expr {min($xa, $x_if) - 0.2}]; set xb [expr {max($xb, $x_if) + 0.2}] }
         }
-        rect metal2 [expr {$xa - 0.1}] [expr {$y - $h/2.0}] [expr {$xb + 0.1}] [expr {$y + $h/2.0}]
+        rect metal2 $xa [expr {$y - $h/2.0}] $xb [expr {$y + $h/2.0}]
         switch $n {
-            RFA { via 2 [expr {-$x_rf}] $y 0.4 0.2 }
+            RFA { via 2 [expr {-$x_rf}] $y 0.4 0.2; set longest(RF) [expr {max($longest(RF), [lindex [span_of RFA $r] 1] + $x_rf)}] }
             RFB { via 2 $x_rf $y 0.4 0.2 }
             IFA { via 2 [expr {-$x_if}] $y 0.2 0.2 }
             IFB { via 2 $x_if $y 0.2 0.2 }
-            GA  { rectc via2 [expr {-$x_g}] $y 0.62 0.2; stack [expr {-$x_g}] $y 3 6 }
+            GA  { rectc via2 [expr {-$x_g}] $y 0.62 0.2; stack [expr {-$x_g}] $y 3 6
+                  set longest(G) [expr {max($longest(G), [lindex [span_of GA $r] 1] + $x_g)}] }
             GB  { rectc via2 $x_g $y 0.62 0.2; stack $x_g $y 3 6 }
         }
     }
@@ -430,4 +431,5 @@ select top cell
 gds write build/layout/core.gds
 if {[catch {exec $env(LAYOUT_PY) layout/kit.py extblock build/layout/core.gds} msg]} { fail "EXTBlock: $msg" }
 puts $msg
-quit -noprompt
+puts "core.tcl: wrote build/layout/core.gds"
+exit 0
