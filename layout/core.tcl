@@ -106,8 +106,8 @@ proc stack {xc yc from to} {
             rectc metal6 $xc $yc 1.64 1.64
             rectc via5 $xc $yc 0.62 0.62
         } else {
-            rectc metal6 $xc $yc 2.2 2.2
-            rectc metal7 $xc $yc 2.2 2.2
+            rectc metal6 $xc $yc 1.9 1.9
+            rectc metal7 $xc $yc 2.0 2.0
             rectc via6 $xc $yc 1.9 1.9
         }
     }
@@ -152,10 +152,16 @@ load core
 box values 0 0 0 0
 
 # ---------------------------------------------------------------------------------------------
-# Quad: K rows; each row holds one instance of every device, so each device's K instances have
-# their centroid at the origin (rows come in blocks whose column order is mirrored: see
-# row_order). Poly fingers vertical, both gate ends contacted. Every instance's outer strips
-# (even strips, the kit generator's drains) are its RF side and its inner strips its IF side.
+# Quad: K rows of the four devices. Every device sits once in each row, and the column orders
+# come from a 4 x 4 Latin square, so each device's K instances have their centroid at the origin.
+# The whole quad is point-symmetric: turned 180 degrees about the origin it maps M1 <-> M3 and
+# M2 <-> M4, i.e. RFA <-> RFB and IFA <-> IFB with GA and GB each onto itself. Every gate
+# structure (straps, tracks, stacks, lines) is drawn point-symmetric too, so GA, and GB, couple
+# equally to RFA and to RFB: the LO reaches the RF port only in common mode, which the double
+# balance rejects. (A first layout whose GA ran on the RFA side had 0.66 fF more GA-RFA than
+# GB-RFA coupling, and the offset bench gave 41 mV of systematic IF offset from it: see the
+# design failures.) Poly fingers run north-south, both gate ends contacted; each instance's even
+# (outer) strips are its RF side and its odd (inner) strips its IF side.
 # ---------------------------------------------------------------------------------------------
 # device -> {RF IF gate}, as cells/core.sp wires them
 set net(1) {RFA IFA GA}
@@ -163,48 +169,35 @@ set net(2) {RFA IFB GB}
 set net(3) {RFB IFB GA}
 set net(4) {RFB IFA GB}
 
+if {$ring_k % 4} { fail "K = $ring_k: the point-symmetric common-centroid rows take K = 4, 8, 12 ... instances per device" }
 if {$wf < 1.75} { fail "finger width $wf um: four Metal2 tracks over a row need at least 1.75 um" }
-set sd_pitch [expr {$ring_l + 0.38}]                   ;# strip pitch of the generator
-set wa [expr {$ring_ng * $sd_pitch + 0.30}]             ;# active width of one instance
+set sd_pitch [expr {$ring_l + 0.38}]                    ;# strip pitch of the generator
+set wa [expr {$ring_ng * $sd_pitch + 0.30}]              ;# active width of one instance
 set colp [gsnap [expr {$wa + 0.40}]]                     ;# column pitch
-set rowp [gsnap [expr {$wf + 1.10}]]                     ;# row pitch (gate gap between rows)
-set g [expr {$wf / 2.0 + 0.22}]                         ;# gate strap centre above/below a row
-
-
-# Column order of each row: blocks of 4 rows (a 4 x 4 Latin square, point-symmetric) and, for
-# K = 2 mod 4, one block of 2 rows; every device then sits once in each row and its column
-# centroid is the array's centre.
+set rowp [gsnap [expr {$wf + 1.10}]]                     ;# row pitch (a gate gap between rows)
+set g [expr {$wf / 2.0 + 0.22}]                          ;# gate strap centre above/below a row
 set order {}
-set left $ring_k
-while {$left > 0} {
-    if {$left >= 4} {
-        lappend order {1 2 3 4} {3 4 1 2} {4 3 2 1} {2 1 4 3}
-        incr left -4
-    } else {
-        lappend order {1 2 3 4} {4 3 2 1}
-        incr left -2
-    }
-}
-# Four S/D tracks over each row (Metal2), inside the gate tracks' clearance.
+for {set b 0} {$b < $ring_k / 4} {incr b} { lappend order {1 2 3 4} {3 4 1 2} {4 3 2 1} {2 1 4 3} }
+
+# Four S/D tracks (Metal2) over every row, bottom to top RFB IFB IFA RFA (the same in every row,
+# which the half-turn maps onto itself with RFA <-> RFB, IFA <-> IFB).
 set span [expr {$wf / 2.0 - 0.14}]
 set tw [expr {min(0.5, floor(($wf - 0.28 - 3 * 0.24) / 4.0 * 100) / 100.0)}]
 set tgap [expr {(2 * $span - 4 * $tw) / 3.0}]
-for {set i 0} {$i < 4} {incr i} { set ty($i) [gsnap [expr {-$span + $tw / 2.0 + $i * ($tw + $tgap)}]] }
+set tracks {RFB IFB IFA RFA}
+for {set i 0} {$i < 4} {incr i} { set ty([lindex $tracks $i]) [gsnap [expr {-$span + $tw / 2.0 + $i * ($tw + $tgap)}]] }
 
-set ring_x [expr {2.5 * $colp + $wa / 2.0 + 0.8}]              ;# inner half-width of the p+ ring
+set ring_x [expr {2.5 * $colp + $wa / 2.0 + 0.8}]                ;# inner half-width of the p+ ring
 set ring_y [expr {($ring_k - 1) / 2.0 * $rowp + $g + 0.15 + 0.8}] ;# inner half-height
-set x_rf [expr {$ring_x + 0.6 + 1.4}]                           ;# RF straps (Metal3), east/west
-set x_g [expr {2 * $colp}]                                      ;# GA/GB lines (TopMetal1)
-set x_if [expr {$colp}]                                         ;# IF straps (Metal3)
+set x_rf [expr {$ring_x + 0.6 + 1.85}]                           ;# RF straps (Metal3), west/east
+set x_gb [expr {2 * $colp + 0.06}]                               ;# GB lines (TopMetal2), west and east
+set x_if $colp                                                   ;# IF straps (Metal3)
+# GA line (TopMetal1) on x = 0
 
-set vias {}        ;# {net x y} of every strip and gate via
+set vias {}        ;# {net x y row} of every strip and gate via
 for {set r 0} {$r < $ring_k} {incr r} {
     set yr [expr {($r - ($ring_k - 1) / 2.0) * $rowp}]
     set row [lindex $order $r]
-    # track of each net in this row (rows alternate so RFA and RFB, IFA and IFB share out the
-    # outer and inner tracks)
-    if {$r % 2 == 0} { set tracks {RFB IFB IFA RFA} } else { set tracks {RFA IFA IFB RFB} }
-    foreach n {RFA RFB IFA IFB} { set trk($n) [expr {$yr + $ty([lsearch $tracks $n])}] }
     for {set j 0} {$j < 4} {incr j} {
         set dev [lindex $row $j]
         lassign $net($dev) nrf nif ngt
@@ -213,14 +206,16 @@ for {set r 0} {$r < $ring_k} {incr r} {
         for {set k 0} {$k <= $ring_ng} {incr k} {
             set xs [expr {$xj + ($k - $ring_ng / 2.0) * $sd_pitch}]
             set n [expr {$k % 2 ? $nif : $nrf}]
-            lappend vias [list $n $xs $trk($n) $r]
+            lappend vias [list $n $xs [expr {$yr + $ty($n)}] $r]
         }
-        # gate: GA devices through the top strap, GB devices through the bottom strap
-        set ys [expr {$ngt eq "GA" ? $yr + $g : $yr - $g}]
+        # gate: in the lower half GA through the top strap and GB through the bottom one; in the
+        # upper half the other way round (the half-turn maps one half onto the other)
+        set up [expr {($ngt eq "GA") == ($r < $ring_k / 2)}]
+        set ys [expr {$up ? $yr + $g : $yr - $g}]
         rectc metal1 $xj $ys 0.29 0.21
         lappend vias [list $ngt $xj $ys $r]
     }
-    # dummies at both ends: every terminal on the ring (VSS); dropped by LVS as shorted dummies
+    # dummies at both ends: every terminal on the ring (VSS); LVS drops them as shorted dummies
     foreach side {-1 1} {
         set xd [expr {$side * 2.5 * $colp}]
         place $mos DUM_r${r}_[expr {$side < 0 ? "w" : "e"}] $xd $yr
@@ -234,61 +229,117 @@ for {set r 0} {$r < $ring_k} {incr r} {
 }
 foreach v $vias { lassign $v n x y; rectc via1 $x $y 0.2 0.2 }
 
-# Tracks: the RF tracks (a row's outer ones) run the full width between the RF straps and the
-# gate tracks the full width between the GA and GB lines, whatever their vias, so each gate
-# track runs beside RFA and RFB over equal lengths (no LO-to-RF imbalance from the routing).
-# The IF tracks (inner) span only their vias and strap, to keep the RF-IF coupling small.
+# Tracks. RF tracks (a row's outer ones) run the full width between the RF straps, gate tracks
+# the full width between the GB lines, whatever their vias, so every gate track runs beside RFA
+# and RFB over equal lengths. IF tracks (inner) span only their vias and strap.
 proc span_of {n r} {
     global vias
     set xs {}
-    foreach v $vias { lassign $v vn x y vr; if {$vn eq $n && $vr == $r} { lappend xs $x; set yn $y } }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yn]
+    foreach v $vias { lassign $v vn x y vr; if {$vn eq $n && $vr == $r} { lappend xs $x } }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-set longest(RF) 0; set longest(G) 0
+set longest(RF) 0
 for {set r 0} {$r < $ring_k} {incr r} {
-    foreach n {RFA RFB IFA IFB GA GB} {
-        lassign [span_of $n $r] xa xb y
-        switch -glob $n {
-            G* { set h 0.3; set xb [expr {$x_g + 0.6}]; set xa [expr {-$xb}] }
-            RF* { set h $tw; set xb [expr {$x_rf + 0.3}]; set xa [expr {-$xb}] }
-            IFA { set h $tw; set xa [expr {min($xa, -$x_if) - 0.2}]; set xb [expr {max($xb, -$x_if) + 0.2}] }
-            IFB { set h $tw; set xa [expr {min($xa, $x_if) - 0.2}]; set xb [expr {max($xb, $x_if) + 0.2}] }
-        }
-        rect metal2 $xa [expr {$y - $h/2.0}] $xb [expr {$y + $h/2.0}]
+    set yr [expr {($r - ($ring_k - 1) / 2.0) * $rowp}]
+    foreach n {RFA RFB IFA IFB} {
+        lassign [span_of $n $r] xa xb
+        set y [expr {$yr + $ty($n)}]
         switch $n {
-            RFA { via 2 [expr {-$x_rf}] $y 0.4 0.2; set longest(RF) [expr {max($longest(RF), [lindex [span_of RFA $r] 1] + $x_rf)}] }
+            RFA { set longest(RF) [expr {max($longest(RF), $xb + $x_rf)}] }
+            IFA { set xa [expr {min($xa, -$x_if) - 0.2}]; set xb [expr {max($xb, -$x_if) + 0.2}] }
+            IFB { set xa [expr {min($xa, $x_if) - 0.2}]; set xb [expr {max($xb, $x_if) + 0.2}] }
+        }
+        if {[string match RF* $n]} { set xb [expr {$x_rf + 0.3}]; set xa [expr {-$xb}] }
+        rect metal2 $xa [expr {$y - $tw/2.0}] $xb [expr {$y + $tw/2.0}]
+        switch $n {
+            RFA { via 2 [expr {-$x_rf}] $y 0.4 0.2 }
             RFB { via 2 $x_rf $y 0.4 0.2 }
             IFA { via 2 [expr {-$x_if}] $y 0.2 0.2 }
             IFB { via 2 $x_if $y 0.2 0.2 }
-            GA  { rectc via2 [expr {-$x_g}] $y 0.62 0.2; stack [expr {-$x_g}] $y 3 6
-                  set longest(G) [expr {max($longest(G), [lindex [span_of GA $r] 1] + $x_g)}] }
-            GB  { rectc via2 $x_g $y 0.62 0.2; stack $x_g $y 3 6 }
         }
+    }
+}
+# Gate gaps j = 0..K (gap j lies between rows j-1 and j): the lower track takes row j-1's top
+# straps, the upper one row j's bottom straps. GA tracks stack up to the GA line on x = 0, GB
+# tracks to both GB lines (x = -x_gb and +x_gb).
+set gate_ys(GA) {}; set gate_ys(GB) {}
+for {set j 0} {$j <= $ring_k} {incr j} {
+    set ylo [expr {($j - 1 - ($ring_k - 1) / 2.0) * $rowp + $g}]
+    set yhi [expr {($j - ($ring_k - 1) / 2.0) * $rowp - $g}]
+    set lo [expr {$j > 0 ? ($j - 1 < $ring_k / 2 ? "GA" : "GB") : ""}]
+    set hi [expr {$j < $ring_k ? ($j < $ring_k / 2 ? "GB" : "GA") : ""}]
+    set xw [expr {$x_gb + 0.6}]
+    foreach n [list $lo $hi] y [list $ylo $yhi] {
+        if {$n eq ""} continue
+        rect metal2 [expr {-$xw}] [expr {$y - 0.15}] $xw [expr {$y + 0.15}]
+        rectc via2 [expr {$n eq "GA" ? 0 : ($y > 0 ? $x_gb : -$x_gb)}] $y 0.62 0.2
+    }
+    # stacks from Metal3 to the lines: one a line and gap (the two GA tracks of the middle gap
+    # share one, over the Metal2 between them)
+    if {$lo eq $hi} {
+        set ym [expr {($ylo + $yhi) / 2.0}]
+        rectc metal3 0 $ym 0.8 [expr {$yhi - $ylo + 0.5}]
+        stack 0 $ym 3 6
+        lappend gate_ys(GA) $ym
+        continue
+    }
+    foreach n [list $lo $hi] y [list $ylo $yhi] {
+        if {$n eq ""} continue
+        # GB: north of the centre to the east line, south of it to the west line (point-symmetric)
+        if {$n eq "GA"} { stack 0 $y 3 6 } else { stack [expr {$y > 0 ? $x_gb : -$x_gb}] $y 3 7 }
+        lappend gate_ys($n) $y
     }
 }
 pring [expr {-$ring_x - 0.6}] [expr {-$ring_y - 0.6}] [expr {$ring_x + 0.6}] [expr {$ring_y + 0.6}]
 set quad_top [expr {$ring_y + 0.6}]
-set quad_bot [expr {-$ring_y - 0.6}]
-set ytrk_lo [expr {-($ring_k - 1) / 2.0 * $rowp - $span}]
-set ytrk_hi [expr {-$ytrk_lo}]
-# RF straps (Metal3, 2 um wide) with the stack to TopMetal2 at the quad's centre line
+set quad_bot [expr {-$quad_top}]
+# VSS fence over the ring's north and south edges (Metal2 to Metal5 on the ring's Metal1): it
+# screens the quad's RF tracks from the gate bars north of it and the feed buses south of it,
+# which are not point-symmetric. The IF straps (Metal3) pass the south fence through gaps.
+foreach y [list [expr {$ring_y + 0.3}] [expr {-$ring_y - 0.3}]] {
+    set xa [expr {-$ring_x - 0.3}]; set xb [expr {$ring_x + 0.3}]
+    rect metal2 $xa [expr {$y - 0.25}] $xb [expr {$y + 0.25}]
+    rectc via1 0 $y [expr {$xb - $xa - 0.2}] 0.2
+    set pieces [list [list $xa $xb]]
+    if {$y < 0} {
+        set pieces [list [list $xa [expr {-$x_if - 0.6}]] [list [expr {-$x_if + 0.6}] [expr {$x_if - 0.6}]] [list [expr {$x_if + 0.6}] $xb]]
+    }
+    foreach pc $pieces {
+        lassign $pc a b
+        for {set n 3} {$n <= 5} {incr n} { rect metal$n $a [expr {$y - 0.25}] $b [expr {$y + 0.25}] }
+        for {set n 2} {$n <= 4} {incr n} { rectc via$n [expr {($a + $b) / 2.0}] $y [expr {$b - $a - 0.2}] 0.2 }
+    }
+}
+set ytrk_hi [expr {($ring_k - 1) / 2.0 * $rowp + $span}]
+# RF straps (Metal3, 2 um wide) with the stack to TopMetal2 on the quad's centre line
 foreach s {-1 1} {
-    rect metal3 [expr {$s * $x_rf - 1.0}] [expr {$ytrk_lo - 0.1}] [expr {$s * $x_rf + 1.0}] [expr {$ytrk_hi + 0.1}]
+    rect metal3 [expr {$s * $x_rf - 1.0}] [expr {-$ytrk_hi - 0.1}] [expr {$s * $x_rf + 1.0}] [expr {$ytrk_hi + 0.1}]
     stack [expr {$s * $x_rf}] 0 3 7
 }
 
+# Gate lines, point-symmetric: GA's on x = 0 (TopMetal1), GB's on x = -x_gb and +x_gb (TopMetal2,
+# higher, so that GB's two lines load it about as much as GA's one), each reaching as far north
+# as south of the quad. North of the quad they join the gate bars: GA's (TopMetal1) and GB's
+# (TopMetal2) over it, both the full width (mirror images of themselves about x = 0); GA's port
+# is its bar's west end, GB's the east end. South of the quad they reach the rppd feed buses.
+set y_bar [expr {$quad_top + 2.6}]                       ;# GA bar (TopMetal1) and GB bar (TopMetal2)
+set y_fa [expr {-$y_bar - 0.2}]                          ;# GA feed bus (Metal2), south of the quad
+set y_fb [expr {$y_fa + 0.7}]                            ;# GB feed bus (Metal2)
+rect metal6 -0.82 [expr {$y_fa - 0.82}] 0.82 $y_bar
+foreach s {-1 1} {
+    rect metal7 [expr {$s * $x_gb - 1.0}] [expr {$y_fb - 1.0}] [expr {$s * $x_gb + 1.0}] $y_bar
+}
+
 # ---------------------------------------------------------------------------------------------
-# rppd gate feeds, north of the quad: Rd R1 R2 R3 R4 Rd in one row, the GA/GB ends towards the
-# quad, the VG ends away from it. R1, R3 feed GA and R2, R4 feed GB (cells/core.sp order), which
-# is a mirror image under the GA <-> GB swap. Dummies: both ends on the ring (VSS).
+# rppd gate feeds, south of the quad: Rd R1 R2 R3 R4 Rd in one row, the GA/GB ends towards the
+# quad, the VG ends away from it. R1, R3 feed GA and R2, R4 feed GB (cells/core.sp order).
+# Dummies: both ends on the ring (VSS).
 # ---------------------------------------------------------------------------------------------
-set resp [gsnap [expr {$feed_w + 1.1}]]                    ;# resistor pitch
-set y_fa [expr {$quad_top + 0.9}]                           ;# GA feed bus (Metal2)
-set y_fb [expr {$y_fa + 0.6}]                               ;# GB feed bus (Metal2)
-set pad_off [expr {$feed_l / 2.0 + 0.24}]                   ;# end contact centre from the middle
-set y_rc [expr {$y_fb + 0.9 + $pad_off}]                    ;# resistor centre
-set y_vg [expr {$y_rc + $pad_off}]                          ;# VG bus over the far ends
-set rppd_top [expr {$y_rc + $feed_l / 2.0 + 0.61 + 0.8 + 0.6}]
+set resp [gsnap [expr {$feed_w + 1.1}]]                  ;# resistor pitch
+set pad_off [expr {$feed_l / 2.0 + 0.24}]                ;# end contact centre from the middle
+set y_rc [expr {$y_fa - 0.9 - $pad_off}]                 ;# resistor centre
+set y_vg [expr {$y_rc - $pad_off}]                       ;# VG bus over the far ends
+set rppd_bot [expr {$y_rc - $feed_l / 2.0 - 0.61 - 0.8 - 0.6}]
 set feed_net {GA GB GA GB}
 set vg_feeds {1 2 3 4}          ;# the rppd whose VG end the VG bus takes
 for {set i 0} {$i < 6} {incr i} {
@@ -303,49 +354,45 @@ for {set i 0} {$i < 6} {incr i} {
     }
     place $res R$i $x $y_rc
     set yb [expr {[lindex $feed_net [expr {$i-1}]] eq "GA" ? $y_fa : $y_fb}]
-    rect metal1 [expr {$x - 0.13}] [expr {$yb - 0.15}] [expr {$x + 0.13}] [expr {$y_rc - $pad_off}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y_rc + $pad_off}] [expr {$x + 0.13}] [expr {$yb + 0.15}]
     via 1 $x $yb
     if {[lsearch $vg_feeds $i] >= 0} { via 1 $x $y_vg }
 }
-# feed buses to the GA/GB lines; VG bus to the west edge
-rect metal2 [expr {-$x_g - 0.4}] [expr {$y_fa - 0.15}] [expr {0.5 * $resp + 0.15}] [expr {$y_fa + 0.15}]
-rect metal2 [expr {-0.5 * $resp - 0.15}] [expr {$y_fb - 0.15}] [expr {$x_g + 0.4}] [expr {$y_fb + 0.15}]
-stack [expr {-$x_g}] $y_fa 2 6
-stack $x_g $y_fb 2 6
-pring [expr {-$ring_x - 0.6}] [expr {$quad_top - 0.6}] [expr {$ring_x + 0.6}] $rppd_top
-
-# GA/GB lines (TopMetal1) from the quad's lowest gate gap to the feed buses
-set y_glo [expr {-($ring_k - 1) / 2.0 * $rowp - $g}]
+# feed buses to the gate lines: GA from R1 to R3 across x = 0, GB across both GB lines
+rect metal2 [expr {-1.5 * $resp - 0.15}] [expr {$y_fa - 0.15}] [expr {0.5 * $resp + 0.15}] [expr {$y_fa + 0.15}]
+rectc via2 0 $y_fa 0.62 0.2
+stack 0 $y_fa 3 6
+rect metal2 [expr {-$x_gb - 0.4}] [expr {$y_fb - 0.15}] [expr {$x_gb + 0.4}] [expr {$y_fb + 0.15}]
+foreach s {-1 1} { rectc via2 [expr {$s * $x_gb}] $y_fb 0.62 0.2; stack [expr {$s * $x_gb}] $y_fb 3 7 }
+pring [expr {-$ring_x - 0.6}] $rppd_bot [expr {$ring_x + 0.6}] [expr {$quad_bot + 0.6}]
+# IF straps (Metal3) from the highest row's IF track south to the south edge
+set south [expr {$rppd_bot - 1.5}]
 foreach s {-1 1} {
-    rect metal6 [expr {$s * $x_g - 0.82}] [expr {$y_glo - 0.82}] [expr {$s * $x_g + 0.82}] [expr {$y_fb + 0.82}]
-}
-# IF straps (Metal3) from the lowest row to the north edge
-set north [expr {$rppd_top + 1.5}]
-foreach s {-1 1} {
-    rect metal3 [expr {$s * $x_if - 0.25}] [expr {$ytrk_lo - 0.1}] [expr {$s * $x_if + 0.25}] $north
+    rect metal3 [expr {$s * $x_if - 0.25}] $south [expr {$s * $x_if + 0.25}] [expr {$ytrk_hi + 0.1}]
 }
 
 # ---------------------------------------------------------------------------------------------
-# LO pair: Q1 west, Q2 east (mirror images), long axis north-south, collector rails outside,
-# base rails inside, the kit's npn13G2 PCell. Rails doubled in Metal2; the collectors tapped
-# along their length into a TopMetal1 strip; the bases and the joined emitters leave south.
+# LO pair, north of the gate bars: Q1 west, Q2 east (mirror images about x = 0), long axis
+# north-south with the terminals' ends north, collector rails outside, base rails inside; the
+# kit's npn13G2 PCell. Rails doubled in Metal2; the collectors tapped along their length into a
+# TopMetal1 strip; the bases and the joined emitters leave north.
 # ---------------------------------------------------------------------------------------------
 lassign $npn_bbox nbx0 nby0 nbx1 nby1
 lassign $npn_pin(C) cx0 cy0 cx1 cy1
 lassign $npn_pin(B) bx0 by0 bx1 by1
 lassign $npn_pin(E) ex0 ey0 ex1 ey1
-# Q1 in Magic orientation 270 (counter-clockwise 90): cell (x, y) -> (xq - y, yq + x)
+# Q1 in Magic orientation 90h: cell (x, y) -> (xq - y, yq - x); Q2 in 90 is its mirror image
 set x_bstack -3.3                                   ;# base stacks' x (TopMetal1 clear of LOE)
 set bmid [expr {-($by0 + $by1) / 2.0}]              ;# base rail centre, x offset from xq
-set xq [expr {min($x_bstack - $bmid - 0.3, -(0.0 - $nby0) - 0.6)}]
-set yq [expr {$quad_bot - 1.5 - $nbx1}]
-place $npn_cell Q1 $xq $yq 270
-place $npn_cell Q2 [expr {-$xq}] $yq 270h
-set rail_s [expr {$yq + $bx0}]                      ;# south end of the rails
-set rail_n [expr {$yq + $bx1}]
-set y_e [expr {$yq + $nbx0 - 0.8}]                  ;# emitter bar (Metal4)
-set y_b [expr {$y_e - 2.2}]                         ;# base stacks
-set south [expr {$y_b - 2.5}]
+set xq [expr {min($x_bstack - $bmid - 0.3, $nby0 - 0.6)}]
+set yq [expr {$y_bar + 1.0 + 1.64 + 0.8 + $nbx1}]   ;# device's far (south) end clear of the bars
+place $npn_cell Q1 $xq $yq 90h
+place $npn_cell Q2 [expr {-$xq}] $yq 90
+set rail_n [expr {$yq - $bx0}]                      ;# north end of the rails
+set rail_s [expr {$yq - $bx1}]
+set y_e [expr {$yq - $nbx0 + 0.8}]                  ;# emitter bar (Metal4)
+set y_b [expr {$y_e + 2.2}]                         ;# base stacks
+set north [expr {$y_b + 2.5}]
 set x_c [expr {$xq - ($cy0 + $cy1) / 2.0}]          ;# collector rail centre (Q1)
 set lo_len [expr {$rail_n - $rail_s}]
 foreach m {1 -1} {
@@ -361,18 +408,18 @@ foreach m {1 -1} {
         stack $xc $y 3 6
     }
     rect metal6 [expr {$xc - 0.82}] $rail_s [expr {$xc + 0.82}] $rail_n
-    # base: Metal2 over the rail, via1 along it, Metal2 on south and across to the base stack
+    # base: Metal2 over the rail (kept 0.24 um from the wide emitter strip, M2.e: 5 nm inward
+    # of the rail's centre), via1 along it, Metal2 on north and across to the base stack
     set xb [expr {$m * ($xq - ($by0 + $by1) / 2.0)}]
-    # (kept 0.24 um from the wide emitter strip, M2.e: 5 nm inward of the rail's centre)
-    rect metal2 [expr {$xb - $m * 0.115}] [expr {$y_b - 0.4}] [expr {$xb + $m * 0.12}] $rail_n
+    rect metal2 [expr {$xb - $m * 0.115}] $rail_s [expr {$xb + $m * 0.12}] [expr {$y_b + 0.4}]
     rectc via1 [expr {$xb + $m * 0.005}] [expr {($rail_s + $rail_n) / 2.0}] 0.2 [expr {$lo_len - 0.3}]
     set xbs [expr {$m * $x_bstack}]
     rect metal2 $xb [expr {$y_b - 0.4}] $xbs [expr {$y_b + 0.4}]
     stack $xbs $y_b 2 6
-    # emitter: Metal2 strip on south to the emitter bar
+    # emitter: Metal2 strip on north to the emitter bar
     set xe0 [expr {$m * ($xq - $ey1)}]
     set xe1 [expr {$m * ($xq - $ey0)}]
-    rect metal2 $xe0 [expr {$y_e - 0.45}] $xe1 [expr {$yq + $ex0 + 0.2}]
+    rect metal2 $xe0 [expr {$yq - $ex0 - 0.2}] $xe1 [expr {$y_e + 0.45}]
     set xe($m) [expr {($xe0 + $xe1) / 2.0}]
     rectc metal2 $xe($m) $y_e 0.72 0.72
     rectc via2 $xe($m) $y_e 0.62 0.62
@@ -385,44 +432,46 @@ stack 0 $y_e 4 6
 # ---------------------------------------------------------------------------------------------
 # Ports, labelled on metal in this (top) cell
 # ---------------------------------------------------------------------------------------------
-set y_gx [expr {-max($rowp, 3.6)}]                 ;# gate ports: clear of the RF stacks' TopMetal1
 set west [expr {-max($x_rf + 2.5, -$xq + 4.0, $ring_x + 2.0)}]
 set east [expr {-$west}]
-foreach s {-1 1} rf {RFA RFB} ga {GA GB} lc {LOCP LOCN} lb {LOBP LOBN} {
+# gate bars, the full width: GA (TopMetal1) labelled west, GB (TopMetal2) labelled east
+rect metal6 $west [expr {$y_bar - 1.0}] $east [expr {$y_bar + 1.0}]
+rect metal7 $west [expr {$y_bar - 1.0}] $east [expr {$y_bar + 1.0}]
+port_label GA metal6 $west [expr {$y_bar - 1.0}] [expr {$west + 1.0}] [expr {$y_bar + 1.0}]
+port_label GB metal7 [expr {$east - 1.0}] [expr {$y_bar - 1.0}] $east [expr {$y_bar + 1.0}]
+foreach s {-1 1} rf {RFA RFB} lc {LOCP LOCN} lb {LOBP LOBN} {
     set edge [expr {$s < 0 ? $west : $east}]
     # RF: TopMetal2 from the strap's stack to the edge, on the centre line
     rect metal7 [expr {$s * $x_rf}] -1.0 $edge 1.0
     port_label $rf metal7 [expr {$edge - $s * 1.0}] -1.0 $edge 1.0
-    # gate: TopMetal1 from its line to the edge, one row pitch below the centre line
-    rect metal6 [expr {$s * $x_g}] [expr {$y_gx - 0.82}] $edge [expr {$y_gx + 0.82}]
-    port_label $ga metal6 [expr {$edge - $s * 1.0}] [expr {$y_gx - 0.82}] $edge [expr {$y_gx + 0.82}]
     # collector: TopMetal1 from the strip's middle to the edge
     set ym [expr {($rail_s + $rail_n) / 2.0}]
     rect metal6 [expr {-$s * $x_c}] [expr {$ym - 0.82}] $edge [expr {$ym + 0.82}]
     port_label $lc metal6 [expr {$edge - $s * 1.0}] [expr {$ym - 0.82}] $edge [expr {$ym + 0.82}]
-    # base: TopMetal1 from the base stack south to the edge
+    # base: TopMetal1 from the base stack north to the edge
     set xbs [expr {-$s * $x_bstack}]
-    rect metal6 [expr {$xbs - 0.82}] $south [expr {$xbs + 0.82}] $y_b
-    port_label $lb metal6 [expr {$xbs - 0.82}] $south [expr {$xbs + 0.82}] [expr {$south + 1.0}]
+    rect metal6 [expr {$xbs - 0.82}] $y_b [expr {$xbs + 0.82}] $north
+    port_label $lb metal6 [expr {$xbs - 0.82}] [expr {$north - 1.0}] [expr {$xbs + 0.82}] $north
 }
-rect metal6 -0.82 $south 0.82 $y_e
-port_label LOE metal6 -0.82 $south 0.82 [expr {$south + 1.0}]
+rect metal6 -0.82 $y_e 0.82 $north
+port_label LOE metal6 -0.82 [expr {$north - 1.0}] 0.82 $north
 foreach s {-1 1} n {IFA IFB} {
-    port_label $n metal3 [expr {$s * $x_if - 0.25}] [expr {$north - 0.5}] [expr {$s * $x_if + 0.25}] $north
+    port_label $n metal3 [expr {$s * $x_if - 0.25}] $south [expr {$s * $x_if + 0.25}] [expr {$south + 0.5}]
 }
 rect metal2 $west [expr {$y_vg - 0.15}] [expr {1.5 * $resp + 0.15}] [expr {$y_vg + 0.15}]
 port_label VG metal2 $west [expr {$y_vg - 0.15}] [expr {$west + 1.0}] [expr {$y_vg + 0.15}]
 port_label VSS metal1 [expr {-$ring_x - 0.6}] -0.5 [expr {-$ring_x}] 0.5
 
 # ---------------------------------------------------------------------------------------------
-# 77 GHz route lengths (drawn), for the analog top's series L
+# 77 GHz routes, port to device (drawn lengths), for the analog top's series L
 # ---------------------------------------------------------------------------------------------
 set fmt {%.1f}
-puts "route RFA/RFB: TopMetal2 [format $fmt [expr {abs($west) - $x_rf}]] um port to strap stack; Metal3 strap up to [format $fmt [expr {$ytrk_hi}]] um either way; Metal2 tracks up to [format $fmt $longest(RF)] um"
-puts "route GA/GB: TopMetal1 [format $fmt [expr {abs($west) - $x_g}]] um port to line; line up to [format $fmt [expr {max($y_fa, -$y_glo) + $rowp}]] um; Metal2 gap tracks up to [format $fmt $longest(G)] um"
-puts "route LOCP/LOCN: TopMetal1 [format $fmt [expr {abs($west) + $x_c}]] um port to strip; strip up to [format $fmt [expr {$lo_len / 2.0}]] um either way"
-puts "route LOBP/LOBN: TopMetal1 [format $fmt [expr {$y_b - $south}]] um port to stack; Metal2 [format $fmt [expr {$rail_s - $y_b}]] um to the rail, [format $fmt $lo_len] um along it"
-puts "route LOE: TopMetal1 [format $fmt [expr {$y_e - $south}]] um port to bar; Metal4 bar [format $fmt [expr {abs($x_c)}]] um to each emitter; Metal2 [format $fmt [expr {$yq + $ex0 - $y_e}]] um to the strip"
+set gmax [tcl::mathfunc::max {*}$gate_ys(GA) {*}$gate_ys(GB)]
+puts "route RFA/RFB: TopMetal2 [format $fmt [expr {abs($west) - $x_rf}]] um port to the strap's stack; Metal3 strap up to [format $fmt $ytrk_hi] um either way; Metal2 row tracks up to [format $fmt $longest(RF)] um"
+puts "route GA/GB: bar (GA TopMetal1, GB TopMetal2) [format $fmt [expr {abs($west)}]] um port to the GA line, [format $fmt [expr {abs($west) - $x_gb}]] um to the GB lines; lines (GA TopMetal1, GB TopMetal2) from the bar up to [format $fmt [expr {$y_bar + $gmax}]] um to the farthest gate gap; Metal2 gap tracks up to [format $fmt [expr {$x_gb + 2.5 * $colp}]] um"
+puts "route LOCP/LOCN: TopMetal1 [format $fmt [expr {abs($west) + $x_c}]] um port to the collector strip; strip up to [format $fmt [expr {$lo_len / 2.0}]] um either way"
+puts "route LOBP/LOBN: TopMetal1 [format $fmt [expr {$north - $y_b}]] um port to the base stack; Metal2 [format $fmt [expr {$y_b - $rail_n}]] um to the rail, [format $fmt $lo_len] um along it"
+puts "route LOE: TopMetal1 [format $fmt [expr {$north - $y_e}]] um port to the emitter bar; Metal4 bar [format $fmt [expr {abs($xe(1))}]] um to each emitter; Metal2 [format $fmt [expr {$y_e - ($yq - $ex0)}]] um to the strip"
 puts "core.tcl: core is [format %.2f [expr {$east - $west}]] x [format %.2f [expr {$north - $south}]] um"
 
 # ---------------------------------------------------------------------------------------------

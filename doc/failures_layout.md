@@ -1,0 +1,44 @@
+## core layout
+
+Failures met while drawing the core (`layout/core.tcl`), each with its symptom, cause and fix.
+Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5_27C, with
+`--samples 0` (no mismatch) where it says so, on 2026-12-20 (UTC).
+
+- **Only one cell in the GDS.** Symptom: `build/layout/core.gds` held the nMOS generator's cell
+  and nothing else; the EXTBlock step found no rppd. Cause: `magic::gencell_makecell` pushes
+  and pops Magic's edit stack, which in batch mode leaves the generated cell loaded, so the
+  shapes and the GDS write went to it. Fix: generate the kit cells first, then `load core`, and
+  `load core` again before `gds write`.
+- **The LO pair missing from the GDS.** Symptom: "Can't find GDS file build/layout/npn.gds for
+  vendor cell". Cause: the script changed directory before `gds write`, and a cell read with
+  `gds readonly true` is copied from its file by the path it was read with. Fix: write from the
+  project's root.
+- **IFA, IFB, GA and GB shorted; 62 Metal2 errors at the vias.** Symptom: LVS found the four
+  ports shorted; DRC found via1 with no Metal2 track round them. Cause: the proc that gives a
+  net's span in a row returned the y of the last via of any net, so every track was drawn at one
+  y. Fix: it returns the y of that net's own vias.
+- **Metal2 too close to the emitter strip (M2.e).** Symptom: 0.235 um between the Metal2 over an
+  npn13G2 base rail and the 1.55 um wide emitter strip; a wide line needs 0.24 um. Cause: the
+  Metal2 took the rail's own width and place. Fix: the Metal2 and its via column start 5 nm
+  inward of the rail's edge (the via keeps 0.02 um of Metal1 round it).
+- **Wide Metal2 between the two GA tracks of the middle gap (M2.e).** Symptom: 0.21 um from the
+  rows' S/D tracks. Cause: the two tracks of one net were joined into one 0.96 um wide strip.
+  Fix: two tracks, joined by the stack's Metal3.
+- **Gate feeds shorted to VSS.** Symptom: LVS found GA and GB on the substrate's net. Cause: the
+  feed buses were placed by a y mirrored from the gate lines' north ends, which fell inside the
+  quad's p+ ring, and the rppd stubs (Metal1) crossed the ring. Fix: the feed buses lie south of
+  the ring.
+- **41 mV of systematic IF offset from the routing.** Symptom: the offset bench with the
+  extracted core and no mismatch gave 41.4 mV (vp 1.3443 V, vn 1.3028 V); the schematic gives
+  0.001 mV. Cause: the first layout was a mirror image about its north-south axis that swaps
+  GA/GB with RFA/RFB: GA's line and port lay on the RFA side, so GA coupled 0.66 fF more to RFA
+  than GB did (5.24 against 4.58 fF), and the LO reached the RF port differentially and mixed
+  down to DC. Runs with the extracted netlist edited one coupling at a time showed it: the four
+  gate-to-RF couplings made equal gave 0.1 mV; GA and GB each made equal to RFA and RFB but
+  different from each other (common-mode LO at RF) gave 0.12 mV; an imbalance of 0.2 fF
+  (GA-RFA minus GB-RFA, less the same for RFB) gave 6.4 mV, about 32 mV a femtofarad; the RF-IF
+  couplings made equal changed nothing (41.35 mV). Fix: the gate routing is point-symmetric
+  (turned 180 degrees about the quad's centre it maps RFA to RFB and GA, GB each onto itself):
+  GA's line on the centre line, GB's two lines either side, gate tracks the full width, gate
+  straps taken from the top in one half of the rows and from the bottom in the other, the gate
+  bars the full width. The imbalance is now 0.017 fF.
