@@ -208,9 +208,11 @@ for {set r 0} {$r < $ring_k} {incr r} {
             set n [expr {$k % 2 ? $nif : $nrf}]
             lappend vias [list $n $xs [expr {$yr + $ty($n)}] $r]
         }
-        # gate: in the lower half GA through the top strap and GB through the bottom one; in the
-        # upper half the other way round (the half-turn maps one half onto the other)
-        set up [expr {($ngt eq "GA") == ($r < $ring_k / 2)}]
+        # gate: in the lower half GB through the top strap and GA through the bottom one; in the
+        # upper half the other way round (the half-turn maps one half onto the other). GA then
+        # takes the outermost gate tracks, beside the ring, and GB the middle gap, which evens
+        # out GA's one line against GB's two.
+        set up [expr {($ngt eq "GB") == ($r < $ring_k / 2)}]
         set ys [expr {$up ? $yr + $g : $yr - $g}]
         rectc metal1 $xj $ys 0.29 0.21
         lappend vias [list $ngt $xj $ys $r]
@@ -262,31 +264,29 @@ for {set r 0} {$r < $ring_k} {incr r} {
 # Gate gaps j = 0..K (gap j lies between rows j-1 and j): the lower track takes row j-1's top
 # straps, the upper one row j's bottom straps. GA tracks stack up to the GA line on x = 0, GB
 # tracks to both GB lines (x = -x_gb and +x_gb).
-set gate_ys(GA) {}; set gate_ys(GB) {}
+set gate_ys(GA) {}; set gate_ys(GB) {}; set glen(GA) 0; set glen(GB) 0
 for {set j 0} {$j <= $ring_k} {incr j} {
     set ylo [expr {($j - 1 - ($ring_k - 1) / 2.0) * $rowp + $g}]
     set yhi [expr {($j - ($ring_k - 1) / 2.0) * $rowp - $g}]
-    set lo [expr {$j > 0 ? ($j - 1 < $ring_k / 2 ? "GA" : "GB") : ""}]
-    set hi [expr {$j < $ring_k ? ($j < $ring_k / 2 ? "GB" : "GA") : ""}]
+    set lo [expr {$j > 0 ? ($j - 1 < $ring_k / 2 ? "GB" : "GA") : ""}]
+    set hi [expr {$j < $ring_k ? ($j < $ring_k / 2 ? "GA" : "GB") : ""}]
     set xw [expr {$x_gb + 0.6}]
     foreach n [list $lo $hi] y [list $ylo $yhi] {
         if {$n eq ""} continue
         rect metal2 [expr {-$xw}] [expr {$y - 0.15}] $xw [expr {$y + 0.15}]
         rectc via2 [expr {$n eq "GA" ? 0 : ($y > 0 ? $x_gb : -$x_gb)}] $y 0.62 0.2
     }
-    # stacks from Metal3 to the lines: one a line and gap (the two GA tracks of the middle gap
-    # share one, over the Metal2 between them)
-    if {$lo eq $hi} {
-        set ym [expr {($ylo + $yhi) / 2.0}]
-        rectc metal3 0 $ym 0.8 [expr {$yhi - $ylo + 0.5}]
-        stack 0 $ym 3 6
-        lappend gate_ys(GA) $ym
-        continue
-    }
+    # stacks from Metal3 to the lines, one for each track (the two GB tracks of the middle gap
+    # go to opposite lines, which keeps them point-symmetric)
     foreach n [list $lo $hi] y [list $ylo $yhi] {
         if {$n eq ""} continue
         # GB: north of the centre to the east line, south of it to the west line (point-symmetric)
-        if {$n eq "GA"} { stack 0 $y 3 6 } else { stack [expr {$y > 0 ? $x_gb : -$x_gb}] $y 3 7 }
+        set xst [expr {$n eq "GA" ? 0 : ($y > 0 ? $x_gb : -$x_gb)}]
+        if {$n eq "GA"} { stack 0 $y 3 6 } else { stack $xst $y 3 7 }
+        foreach v $vias {
+            lassign $v vn vx vy
+            if {$vn eq $n && abs($vy - $y) < 0.01} { set glen($n) [expr {max($glen($n), abs($vx - $xst))}] }
+        }
         lappend gate_ys($n) $y
     }
 }
@@ -466,9 +466,9 @@ port_label VSS metal1 [expr {-$ring_x - 0.6}] -0.5 [expr {-$ring_x}] 0.5
 # 77 GHz routes, port to device (drawn lengths), for the analog top's series L
 # ---------------------------------------------------------------------------------------------
 set fmt {%.1f}
-set gmax [tcl::mathfunc::max {*}$gate_ys(GA) {*}$gate_ys(GB)]
+set gmax [expr {-[tcl::mathfunc::min {*}$gate_ys(GA) {*}$gate_ys(GB)]}]
 puts "route RFA/RFB: TopMetal2 [format $fmt [expr {abs($west) - $x_rf}]] um port to the strap's stack; Metal3 strap up to [format $fmt $ytrk_hi] um either way; Metal2 row tracks up to [format $fmt $longest(RF)] um"
-puts "route GA/GB: bar (GA TopMetal1, GB TopMetal2) [format $fmt [expr {abs($west)}]] um port to the GA line, [format $fmt [expr {abs($west) - $x_gb}]] um to the GB lines; lines (GA TopMetal1, GB TopMetal2) from the bar up to [format $fmt [expr {$y_bar + $gmax}]] um to the farthest gate gap; Metal2 gap tracks up to [format $fmt [expr {$x_gb + 2.5 * $colp}]] um"
+puts "route GA/GB: bar (GA TopMetal1, GB TopMetal2) [format $fmt [expr {abs($west)}]] um port to the GA line, [format $fmt [expr {abs($west) - $x_gb}]] um to the GB lines; lines (GA TopMetal1, GB TopMetal2) from the bar up to [format $fmt [expr {$y_bar + $gmax}]] um to the farthest gate gap; Metal2 gap tracks up to [format $fmt $glen(GA)] um (GA), [format $fmt $glen(GB)] um (GB)"
 puts "route LOCP/LOCN: TopMetal1 [format $fmt [expr {abs($west) + $x_c}]] um port to the collector strip; strip up to [format $fmt [expr {$lo_len / 2.0}]] um either way"
 puts "route LOBP/LOBN: TopMetal1 [format $fmt [expr {$north - $y_b}]] um port to the base stack; Metal2 [format $fmt [expr {$y_b - $rail_n}]] um to the rail, [format $fmt $lo_len] um along it"
 puts "route LOE: TopMetal1 [format $fmt [expr {$north - $y_e}]] um port to the emitter bar; Metal4 bar [format $fmt [expr {abs($xe(1))}]] um to each emitter; Metal2 [format $fmt [expr {$y_e - ($yq - $ex0)}]] um to the strip"

@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 640
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 440
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
