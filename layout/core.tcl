@@ -2,33 +2,39 @@
 # device generators. Run from the project's root by `make layout`:
 #   LAYOUT_PY=$PYTHON_EXE magic -dnull -noconsole \
 #       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# It writes build/layout/core.gds (nothing under build/ is committed).
+# It writes build/layout/core.gds (nothing under build/ is committed); the log keeps the lines
+# below that start with "route".
 #
-# Floor plan (um, origin at the quad's centre; x east, y north):
-#   north  IFA IFB (Metal3)          rppd row: Rd R1 R2 R3 R4 Rd, VG bus at the far ends
-#   west   RFA (TopMetal2, y = 0)    quad: K rows of the four devices M1..M4, common centroid,
-#          GA  (TopMetal1, y = -P)         a dummy at each end of every row, p+ ring (VSS)
-#          LOCP (TopMetal1)          LO pair: Q1 (west) and Q2 (east), mirror images about x = 0
-#          VG  (Metal2)
-#   south  LOBP LOE LOBN (TopMetal1); east mirrors west: RFB, GB, LOCN.
-# The layout is a mirror image about x = 0 that swaps RFA/RFB, GA/GB, LOBP/LOBN, LOCP/LOCN
-# (the ring's own symmetry maps M1 <-> M4 and M2 <-> M3 under it); only the IF straps and the
-# VG bus are not mirrored (DC and IF).
+# Floor plan (um, origin at the quad's centre; x east, y north), north to south:
+#   LO pair Q1 (west) and Q2 (east), mirror images; ports LOBP LOE LOBN (north, TopMetal1),
+#     LOCP (west) and LOCN (east) (TopMetal1)
+#   gate bars: GA (TopMetal1) and GB (TopMetal2) over it, the full width; ports GA (west end)
+#     and GB (east end)
+#   quad: K rows of M1..M4 (one of each a row), a dummy at both ends of every row, p+ ring (VSS)
+#     with a VSS fence (Metal2-5) on its north and south edges; RF straps (Metal3) west and east,
+#     ports RFA (west) and RFB (east) on TopMetal2 on the centre line
+#   rppd row: Rd R1 R2 R3 R4 Rd in its own p+ ring, feed buses north, VG bus south; port VG
+#     (west, Metal2); IF straps (Metal3) run south across it to ports IFA and IFB (south edge)
+# The quad and its gate and RF routing are point-symmetric about the origin (see "Quad" below):
+# GA and GB each couple equally to RFA and RFB, so the LO reaches the RF port only in common
+# mode. Drawn with the first cut's sizes the extraction gives 0.02 fF of residual imbalance,
+# (GA-RFA - GB-RFA) - (GA-RFB - GB-RFB), from the bars and feeds north and south of the fence.
 #
-# 77 GHz routes, port to device (drawn lengths; C-only extraction gives their C, not their L,
-# so the analog top carries the series L). Figures for today's sizes (K = 4, 2 x 2.5 um fingers,
-# Nx = 8); the script prints them again for any other size ("route" lines of its log).
-#   RFA, RFB  TopMetal2 5.2 um (port to the stack at the strap), Metal3 strap 2.0 um wide up to
-#             5.6 um either way, Metal2 row tracks 0.37 um wide up to 11.0 um to the farthest strip
-#   GA, GB    TopMetal1 1.64 um wide, 8.2 um from port to the line over the quad, along the line up
-#             to 11.1 um to the farthest gate gap, Metal2 gap tracks 0.3 um wide up to 6.1 um
-#   LOCP, LOCN  TopMetal1 1.64 um wide, 2.8 um from port to the collector strip, then along the
-#             strip (TopMetal1 over the Metal1/Metal2 rail) up to 7.5 um either way
-#   LOBP, LOBN  TopMetal1 1.64 um wide 3.7 um from port to the base stack, then the Metal2 strip
-#             over the Metal1 base rail, 2.8 um to the rail's end and 14.9 um along it
-#   LOE       TopMetal1 1.64 um wide 3.7 um from port to the emitter bar, Metal4 bar 0.8 um wide
-#             4.6 um to either emitter strip, Metal2 emitter extension 1.6 um, then the strip
-# (The log's "route" lines are the figures of the run; the lines above were copied from one.)
+# 77 GHz routes, port to device, as drawn for the first cut's sizes (K = 4 instances of 2 x
+# 2.5 um fingers, Nx = 8; the "route" lines of the log give them for any other size). C-only
+# extraction gives their capacitance but no inductance, so the analog top carries their series L.
+#   RFA, RFB    TopMetal2 2.0 um wide, 2.5 um from port to the strap's stack; Metal3 strap 2.0 um
+#               wide, up to 6.5 um either way; Metal2 row tracks 0.37 um wide, up to 11.3 um
+#   GA, GB      bar 2.0 um wide (GA TopMetal1, GB TopMetal2), 10.7 um from the west end to the GA
+#               line and 7.2 um from the east end to a GB line (the other GB line 14.2 um); lines
+#               (GA TopMetal1 1.64 um, GB TopMetal2 2.0 um wide) up to 17.9 um from the bar to the
+#               farthest gate gap; Metal2 gap tracks 0.3 um wide, up to 2.6 um (GA), 6.1 um (GB)
+#   LOCP, LOCN  TopMetal1 1.64 um wide, 4.7 um from port to the collector strip, then the strip
+#               (TopMetal1 over the Metal1/Metal2 rail) up to 7.5 um either way
+#   LOBP, LOBN  TopMetal1 1.64 um wide, 2.5 um from port to the base stack, then Metal2 0.24 um
+#               wide 5.4 um to the base rail and 14.9 um along it (over the Metal1 rail)
+#   LOE         TopMetal1 1.64 um wide, 4.7 um from port to the emitter bar; Metal4 bar 0.8 um
+#               wide, 4.7 um to either emitter strip; Metal2 3.4 um on to the strip
 
 # ---------------------------------------------------------------------------------------------
 # Sizes: read from cells/core.sp, the one place they are set (LVS compares the two). A change of
