@@ -30,9 +30,10 @@
 #               (GA TopMetal1 1.64 um, GB TopMetal2 2.0 um wide) up to 17.9 um from the bar to the
 #               farthest gate gap; Metal2 gap tracks 0.3 um wide, up to 2.6 um (GA), 6.1 um (GB)
 #   LOCP, LOCN  TopMetal1 1.64 um wide, 4.7 um from port to the collector strip, then the strip
-#               (TopMetal1 over the Metal1/Metal2 rail) up to 7.5 um either way
-#   LOBP, LOBN  TopMetal1 1.64 um wide, 2.5 um from port to the base stack, then Metal2 0.24 um
-#               wide 5.4 um to the base rail and 14.9 um along it (over the Metal1 rail)
+#               (TopMetal1 beside the emitter, stacked to the Metal1/Metal2 rail three times along
+#               it) up to 7.5 um either way
+#   LOBP, LOBN  TopMetal1 1.64 um wide, 2.5 um from port to the base stack, then Metal1 0.24 um
+#               wide 5.4 um to the base rail and 14.9 um along the rail (the kit cell's Metal1)
 #   LOE         TopMetal1 1.64 um wide, 4.7 um from port to the emitter bar; Metal4 bar 0.8 um
 #               wide, 4.7 um to either emitter strip; Metal2 3.4 um on to the strip
 
@@ -380,7 +381,7 @@ foreach s {-1 1} {
 # ---------------------------------------------------------------------------------------------
 # LO pair, north of the gate bars: Q1 west, Q2 east (mirror images about x = 0), long axis
 # north-south with the terminals' ends north, collector rails outside, base rails inside; the
-# kit's npn13G2 PCell. Rails doubled in Metal2; the collectors tapped along their length into a
+# kit's npn13G2 PCell. Collector rails doubled in Metal2 and tapped along their length into a
 # TopMetal1 strip; the bases and the joined emitters leave north.
 # ---------------------------------------------------------------------------------------------
 lassign $npn_bbox nbx0 nby0 nbx1 nby1
@@ -403,7 +404,8 @@ set x_c [expr {$xq - ($cy0 + $cy1) / 2.0}]          ;# collector rail centre (Q1
 set lo_len [expr {$rail_n - $rail_s}]
 foreach m {1 -1} {
     # m = 1: Q1 (west), m = -1: its mirror image Q2 (east)
-    # collector: Metal2 over the rail, via1 along it, stacks into a TopMetal1 strip
+    # collector: Metal2 over the rail, via1 along it, stacks into a TopMetal1 strip that lies
+    # outside the emitter strip (no TopMetal1 over the emitter: less collector-emitter C)
     set xc [expr {$m * $x_c}]
     rect metal2 [expr {$xc - 0.22}] $rail_s [expr {$xc + 0.22}] $rail_n
     rectc via1 $xc [expr {($rail_s + $rail_n) / 2.0}] 0.2 [expr {$lo_len - 0.3}]
@@ -411,17 +413,16 @@ foreach m {1 -1} {
         set y [expr {$rail_s + $f * $lo_len}]
         rectc metal2 $xc $y 0.3 0.8
         rectc via2 $xc $y 0.2 0.62
-        stack $xc $y 3 6
+        stack [expr {$xc - $m * 0.25}] $y 3 6
     }
-    rect metal6 [expr {$xc - 0.82}] $rail_s [expr {$xc + 0.82}] $rail_n
-    # base: Metal2 over the rail (kept 0.24 um from the wide emitter strip, M2.e: 5 nm inward
-    # of the rail's centre), via1 along it, Metal2 on north and across to the base stack
+    rect metal6 [expr {$xc - $m * 0.45 - 0.82}] $rail_s [expr {$xc - $m * 0.45 + 0.82}] $rail_n
+    # base: the kit's Metal1 rail alone along the device (a Metal2 over it beside the emitter
+    # strip added 5 fF of base-emitter C), on north in Metal1 and across to the base stack
     set xb [expr {$m * ($xq - ($by0 + $by1) / 2.0)}]
-    rect metal2 [expr {$xb - $m * 0.115}] $rail_s [expr {$xb + $m * 0.12}] [expr {$y_b + 0.4}]
-    rectc via1 [expr {$xb + $m * 0.005}] [expr {($rail_s + $rail_n) / 2.0}] 0.2 [expr {$lo_len - 0.3}]
     set xbs [expr {$m * $x_bstack}]
-    rect metal2 $xb [expr {$y_b - 0.4}] $xbs [expr {$y_b + 0.4}]
-    stack $xbs $y_b 2 6
+    rect metal1 [expr {$xb - 0.12}] [expr {$rail_n - 0.3}] [expr {$xb + 0.12}] [expr {$y_b + 0.4}]
+    rect metal1 $xb [expr {$y_b - 0.4}] $xbs [expr {$y_b + 0.4}]
+    stack $xbs $y_b 1 6
     # emitter: Metal2 strip on north to the emitter bar
     set xe0 [expr {$m * ($xq - $ey1)}]
     set xe1 [expr {$m * ($xq - $ey0)}]
@@ -476,7 +477,7 @@ set gmax [expr {-[tcl::mathfunc::min {*}$gate_ys(GA) {*}$gate_ys(GB)]}]
 puts "route RFA/RFB: TopMetal2 [format $fmt [expr {abs($west) - $x_rf}]] um port to the strap's stack; Metal3 strap up to [format $fmt $ytrk_hi] um either way; Metal2 row tracks up to [format $fmt $longest(RF)] um"
 puts "route GA/GB: bar (GA TopMetal1, GB TopMetal2) [format $fmt [expr {abs($west)}]] um port to the GA line, [format $fmt [expr {abs($west) - $x_gb}]] um to the GB lines; lines (GA TopMetal1, GB TopMetal2) from the bar up to [format $fmt [expr {$y_bar + $gmax}]] um to the farthest gate gap; Metal2 gap tracks up to [format $fmt $glen(GA)] um (GA), [format $fmt $glen(GB)] um (GB)"
 puts "route LOCP/LOCN: TopMetal1 [format $fmt [expr {abs($west) + $x_c}]] um port to the collector strip; strip up to [format $fmt [expr {$lo_len / 2.0}]] um either way"
-puts "route LOBP/LOBN: TopMetal1 [format $fmt [expr {$north - $y_b}]] um port to the base stack; Metal2 [format $fmt [expr {$y_b - $rail_n}]] um to the rail, [format $fmt $lo_len] um along it"
+puts "route LOBP/LOBN: TopMetal1 [format $fmt [expr {$north - $y_b}]] um port to the base stack; Metal1 [format $fmt [expr {$y_b - $rail_n}]] um to the rail, [format $fmt $lo_len] um along it (the kit cell's rail)"
 puts "route LOE: TopMetal1 [format $fmt [expr {$north - $y_e}]] um port to the emitter bar; Metal4 bar [format $fmt [expr {abs($xe(1))}]] um to each emitter; Metal2 [format $fmt [expr {$y_e - ($yq - $ex0)}]] um to the strip"
 puts "core.tcl: core is [format %.2f [expr {$east - $west}]] x [format %.2f [expr {$north - $south}]] um"
 
