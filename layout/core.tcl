@@ -82,7 +82,6 @@ lassign [lindex $feeds 0] feed_w feed_l feed_b
 if {$feed_b != 0} { fail "rppd b=$feed_b: the row is drawn straight (b = 0)" }
 if {[llength $npn_nx] != 2 || [lindex $npn_nx 0] != [lindex $npn_nx 1]} { fail "cells/core.sp: expected Q1, Q2 of one Nx" }
 set npn_nx [lindex $npn_nx 0]
-if {$ring_k % 2} { fail "K = $ring_k: the common-centroid rows need an even number of instances per device" }
 set wf [expr {$ring_w / $ring_ng}]   ;# finger width
 puts "core.tcl: ring 4 x $ring_k instances of w=$ring_w l=$ring_l ng=$ring_ng; rppd w=$feed_w l=$feed_l; npn13G2 Nx=$npn_nx"
 
@@ -167,8 +166,9 @@ box values 0 0 0 0
 # equally to RFA and to RFB: the LO reaches the RF port only in common mode, which the double
 # balance rejects. (A first layout whose GA ran on the RFA side had 0.66 fF more GA-RFA than
 # GB-RFA coupling, and the offset bench gave 41 mV of systematic IF offset from it: see the
-# design failures.) Poly fingers run north-south, both gate ends contacted; each instance's even
-# (outer) strips are its RF side and its odd (inner) strips its IF side.
+# design failures.) Poly fingers run north-south, both gate ends contacted; each instance's
+# even strips (the outer ones, and every second between) are its RF side, its odd strips its IF
+# side.
 # ---------------------------------------------------------------------------------------------
 # device -> {RF IF gate}, as cells/core.sp wires them
 set net(1) {RFA IFA GA}
@@ -295,6 +295,17 @@ for {set j 0} {$j <= $ring_k} {incr j} {
             if {$vn eq $n && abs($vy - $y) < 0.01} { set glen($n) [expr {max($glen($n), abs($vx - $xst))}] }
         }
         lappend gate_ys($n) $y
+    }
+}
+# GB stacks that follow each other closer than TopMetal1's spacing on one line share one
+# TopMetal1 strip (it happens for short rows; the line itself is TopMetal2)
+foreach s {-1 1} {
+    set ys {}
+    foreach y $gate_ys(GB) { if {($y > 0) == ($s > 0)} { lappend ys $y } }
+    set ys [lsort -real $ys]
+    for {set i 1} {$i < [llength $ys]} {incr i} {
+        set ya [lindex $ys [expr {$i - 1}]]; set yb [lindex $ys $i]
+        if {$yb - $ya - 1.9 < 1.64} { rect metal6 [expr {$s * $x_gb - 0.95}] $ya [expr {$s * $x_gb + 0.95}] $yb }
     }
 }
 pring [expr {-$ring_x - 0.6}] [expr {-$ring_y - 0.6}] [expr {$ring_x + 0.6}] [expr {$ring_y + 0.6}]
