@@ -41,7 +41,9 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   (turned 180 degrees about the quad's centre it maps RFA to RFB and GA, GB each onto itself):
   GA's line on the centre line, GB's two lines either side, gate tracks the full width, gate
   straps taken from the top in one half of the rows and from the bottom in the other, the gate
-  bars the full width. The imbalance is now 0.021 fF (about 0.7 mV by the slope above).
+  bars the full width. The imbalance is now 0.021 fF, and the offset bench with this core and
+  no mismatch gives 0.683 mV (run with reltol = 1e-4 in place of the bench's 1e-3, in a copy of
+  signoff's run folder, because of the failure below; 22:13-22:25 UTC).
 - **GA and GB loaded unequally (25.4 and 29.6 fF of wiring).** Symptom: in the point-symmetric
   layout GB, with two lines against GA's one and the outermost gate tracks beside the ring and
   its fence, had 4.2 fF more wiring capacitance than GA. Cause: the line count and the tracks'
@@ -50,8 +52,10 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   so that GA takes the outer tracks and GB the middle gap: 26.8 and 27.2 fF.
 - **Open: the LO gate amplitude doubles with the extracted core, and the chain's transient
   stops.** Symptom: gain and offset benches at tt_2v5_27C with the extracted core stop with
-  "Timestep too small" between 84 and 357 ps (at rfbuf's reference HBT or coupling cap, at the
-  LO pair's Q2, at the LO input), in every layout since the point-symmetric one; in the first
+  "Timestep too small" between 84 and 396 ps (at rfbuf's reference HBT or coupling cap, at the
+  LO pair's Q2, at the LO input) with each of the four point-symmetric layouts tried (the first
+  layout's offset run had gone through); in the same deck with reltol = 1e-4 (the benches use
+  1e-3) the gain transient ran past 0.6 ns and the offset one through its 4 ns. In the first
   0.1 ns GA swings 0.75 to 2.50 V (about 0.87 V a side) against 1.32 to 2.22 V (0.45 V) with
   the schematic core, and LOCP 1.8 to 3.0 V against 2.09 to 2.64 V. Cause: the gate nodes carry
   about 27 fF of wiring each, which brings lobuf's gate resonance onto the LO (the schematic
@@ -59,4 +63,8 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   LOCP 1.76 to 3.0 V), and the extracted ring is simulated finger by finger on the RF card,
   with less gate resistance than the schematic's two-finger instances. Fix (not made here:
   lobuf is another part of the work): retune lobuf's gate network and tail for the extracted
-  core's gate load.
+  core's gate load; until then the benches need reltol = 1e-4 to run with it.
+- **Base Metal2 beside the emitter strip.** Symptom: 5.0 fF between LOBP (LOBN) and LOE in the
+  extraction. Cause: a Metal2 doubling of the npn13G2 base rail ran 15 um beside the 1.55 um
+  wide emitter strip, 0.24 um away. Fix: the base runs on the kit cell's Metal1 rail alone
+  (its current is small): 1.6 fF.
