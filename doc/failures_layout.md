@@ -64,7 +64,7 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   with less gate resistance than the schematic's two-finger instances. Fix (not made here:
   lobuf is another part of the work): retune lobuf's gate network and tail for the extracted
   core's gate load; until then the benches need reltol = 1e-4 to run with it. With it the gain
-  bench's deck (a copy of signoff's run folder, tt_2v5_27C, extracted core, 22:13-22:42 UTC)
+  bench's deck (a copy of signoff's run folder, tt_2v5_27C, extracted core, 22:13-22:39 UTC)
   gave 15.71 dB, against 20.4 dB with the schematic core in the CI run of 19:38 UTC.
 - **Base Metal2 beside the emitter strip.** Symptom: 5.0 fF between LOBP (LOBN) and LOE in the
   extraction. Cause: a Metal2 doubling of the npn13G2 base rail ran 15 um beside the 1.55 um
