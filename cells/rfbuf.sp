@@ -2,14 +2,19 @@
 * inductively degenerated input match, collector tank, AC-coupled into the ring's RF terminals.
 * Ports: RFP RFN RFA RFB VBCE VBCB VCM RAIL VSS
 *  RFP, RFN  RF input from a 100 ohm differential source; AC-coupled here (Cin), no DC.
-*  RFA, RFB  into the ring's RF terminals (about 45-55 ohm a side when pumped); AC-coupled
-*            here (Cc), DC held at VCM by Rdc; no DC flows out of these pins.
+*  RFA, RFB  into the ring's RF terminals through the routes of the top (about 226 ohm || 33 fF a
+*            side when pumped, behind 30 pH of route); AC-coupled here (Cc), DC held at VCM by
+*            Rdc; no DC flows out of these pins.
 *  VBCE      biasgen sources 100 uA into it; Qref + Rref here sit on it (about 1.06 V at tt,
 *            0.96-1.12 V over corners); 0 V in power-down.
 *  VBCB      RAIL - 0.45 V from biasgen through a few kohm; draws only the CB base currents
-*            (2 x 13 uA at tt); bypassed here by Cbcb.
+*            (2 x 13 uA at tt); bypassed here by Cbcr and Cbcg, split as the DC ratio.
 *  VCM       ring common mode 1.30 V; Rdc carry no DC, so no load.
 *  RAIL      RAIL_RF (VDD - 0.06 V when on, VSS in power-down); 12 mA at tt.
+* 77 GHz capacitors are the kit's cap_rfcmim (plate and feed inductance, substrate network to
+* VSS); the drawn routes inside the block carry their estimated load (cell wire), and each
+* coil's value is its whole drawn length, terminal to terminal. Floor plan and route lengths:
+* the floor plan document.
 .subckt rfbuf RFP RFN RFA RFB VBCE VBCB VCM RAIL VSS
 
 * --- bias: 100 uA at VBCE -> 6 mA per CE (tt) ---
@@ -23,59 +28,78 @@ XQref VBCE VBCE eref VSS npn13G2 Nx=1
 XRref eref VSS VSS rsil w=0.5u l=275u b=0
 * Cvbce: 1 pF, 77 GHz ground of the shared bias node: keeps the sides apart, filters the
 * reference's noise; tau about 1 pF x 300 ohm = 0.3 ns.
-XCvbce VBCE VSS cap_cmim w=26u l=26u
+XCvbce VBCE VSS VSS cap_rfcmim w=26u l=26u wfeed=10u
 * Rb: 1.05 kohm feeds at the 50 ohm node bp (0.1 dB of NF); drop 13 uA x 1 kohm = 13 mV.
 XRbp VBCE bpp VSS rppd w=0.5u l=1.8u b=0
 XRbn VBCE bpn VSS rppd w=0.5u l=1.8u b=0
 
-* --- input match: Re Zin = wT*Le + rb-terms = 50 ohm a side; Lb tunes out Cpi and Cin ---
-* Cin: 390 fF, -j5.3 ohm at 77 GHz, absorbed by Lb.
-XCinp RFP bpp cap_cmim w=16u l=16u
-XCinn RFN bpn cap_cmim w=16u l=16u
-* Lb: 140 pH sets Im Zin = 0 at 77 GHz (S11 < -20 dB over 76-81 GHz).
+* --- input match: Re Zin = wT*Le + rb-terms = 50 ohm a side; Lb tunes out Cpi ---
+* Cin: 0.39 pF, 16 x 16 um with a 10 um feed: series-resonant with its own plate and feed
+* inductance at 81 GHz, so it adds no reactance in the band; the DC block of the input.
+XCinp RFP bpp VSS cap_rfcmim w=16u l=16u wfeed=10u
+XCinn RFN bpn VSS cap_rfcmim w=16u l=16u wfeed=10u
+* Lb: 140 pH sets Im Zin = 0 at 77 GHz with the 20 um input route of the top (S11 -31 dB at
+* 77 GHz, under -22 dB over 76-81 GHz: block .ac, tt).
 XLbp bpp b1p coil l=140p
 XLbn bpn b1n coil l=140p
 * CE: Nx = 3 puts 6 mA at 2 mA per unit: 343 GHz, 99 % of the peak fT (347 GHz at 7.6 mA),
 * with headroom to the Kirk knee for the RF swing; rb lower than Nx = 2.
 XQ1p c1p b1p e1p VSS npn13G2 Nx=3
 XQ1n c1n b1n e1n VSS npn13G2 Nx=3
-* Le: 20 pH gives Re Zin = 49 ohm a side at 6 mA.
-XLep e1p eep coil l=20p
-XLen e1n een coil l=20p
+* Emitter degeneration: the emitter route (15 um of TopMetal1, 4 um wide: 7 pH) and Le (14 pH)
+* give Re Zin = 52 ohm a side at 6 mA; Cdeg adds almost nothing at 77 GHz (below).
+XWep e1p e2p VSS wire len=15 w=4 lay=6
+XWen e1n e2n VSS wire len=15 w=4 lay=6
+XLep e2p eep coil l=14p
+XLen e2n een coil l=14p
 * Rdeg: 20 ohm, DC degeneration of the bias (0.12 V at 6 mA); bypassed at RF by Cdeg.
 XRdegp eep VSS VSS rppd w=10u l=0.5u b=0
 XRdegn een VSS VSS rppd w=10u l=0.5u b=0
-* Cdeg: 1.95 pF, -j1 ohm at 77 GHz (part of the emitter reactance, Le includes it);
-* shorts Rdeg's noise; 20 ohm x 2 pF = 40 ps.
-XCdegp eep VSS cap_cmim w=36u l=36u
-XCdegn een VSS cap_cmim w=36u l=36u
+* Cdeg: 0.39 pF, 16 x 16 um with a 10 um feed, series-resonant with its own plate and feed
+* inductance at 81 GHz (0.45 - j0.5 ohm at 77 GHz): shorts Rdeg and its noise at RF without
+* adding inductance to the emitter. A 36 um cap of 1.95 pF carries about 23 pH there, more than
+* Le, and doubled the input resistance (review V1). Its bottom plate goes straight down to the
+* Metal1 ground plane (post: via stack, 0.2 pH).
+XCdegp eep gdp VSS cap_rfcmim w=16u l=16u wfeed=10u
+XCdegn een gdn VSS cap_rfcmim w=16u l=16u wfeed=10u
+XGdp gdp VSS post
+XGdn gdn VSS post
 
 * --- cascode: CB at VBCB, Vce(CE) = VBCB - Vbe(CB) - Rdeg*I = 0.87 V at tt (0.70-1.08) ---
 * CB: Nx = 3, same density as the CE (same fT, same Vbe).
 XQ2p c2p VBCB c1p VSS npn13G2 Nx=3
 XQ2n c2n VBCB c1n VSS npn13G2 Nx=3
-* Cbcb: 1 pF, -j2 ohm at 77 GHz for the common mode (the differential mode is a virtual ground).
-XCbcb VBCB VSS cap_cmim w=26u l=26u
+* VBCB bypass, 1 pF split as the DC ratio VBCB/RAIL = 0.82 (biasgen's interface): 0.80 pF to
+* RAIL and 0.18 pF to VSS, so VBCB follows 0.82 x RAIL through the rail's soft start and the
+* cascode's Vce does not overshoot (review V4); together they hold the CB bases' common mode
+* at 77 GHz (the differential mode is a virtual ground).
+XCbcr RAIL VBCB VSS cap_rfcmim w=23u l=23u wfeed=10u
+XCbcg VBCB VSS VSS cap_rfcmim w=11u l=11u wfeed=5u
 
-* --- collector tank at 77 GHz ---
-* Ct: 31 fF fixed tank capacitance, so the tank is set by a drawn part rather than by the
-* HBT's 9 fF collector; reduce it by the ring's RF-terminal capacitance seen through Cc.
-XCtp c2p VSS cap_cmim w=4.5u l=4.5u
-XCtn c2n VSS cap_cmim w=4.5u l=4.5u
-* Lc: 105 pH resonates Ct + collector at 78 GHz (unloaded Zout peak 520 ohm a side).
-XLcp c2p rt coil l=105p
-XLcn c2n rt coil l=105p
+* --- collector tank at 77 GHz, tuned with the ring it drives (review V2) ---
+* The ring's pumped input (452 ohm || 16.5 fF differential at 77.1 GHz, noise bench deck B, tt)
+* behind 30 pH of route a side and the collector's own 9 fF make the tank's capacitance; no
+* separate tank capacitor. Lc: 57 pH puts the peak of |Z| at the ring's pins at 77 GHz (block
+* .ac, tt; the noise bench prints tank_f0_ghz). The route's inductance steps the collector up
+* to the ring by 1.6: the collector swings less than the first cut's for 1.6x the ring's
+* voltage (Vce under RF overdrive: soa bench).
+XLcp c2p rt coil l=54p
+XLcn c2n rt coil l=54p
 * Rfeed: 28 ohm x 12 mA = 0.34 V drop. Vce(CB) = (RAIL - VBCB) + Vbe - drop = 0.45 + 0.95
 * - 0.34 = 1.06-1.17 V DC; without it 1.4-1.5 V at DC alone (VBCB is fixed at RAIL - 0.45 V).
 XRfeed RAIL rt VSS rppd w=8u l=0.6u b=0
-* Crt: 1.95 pF common-mode ground of the tanks' centre tap.
-XCrt rt VSS cap_cmim w=36u l=36u
+* Crt: 1.95 pF common-mode ground of the tanks' centre tap, 20 um feed.
+XCrt rt VSS VSS cap_rfcmim w=36u l=36u wfeed=20u
 
 * --- output coupling to the ring, DC at VCM ---
-* Cc: 296 fF, -j7 ohm in series with the ring's 50 ohm.
-XCcp c2p RFA cap_cmim w=14u l=14u
-XCcn c2n RFB cap_cmim w=14u l=14u
-* Rdc: 2 kohm, 40x the ring's input: carries no DC, costs 0.2 dB of signal.
+* Collector route to Cc: 25 um of TopMetal2, 4 um wide (13 pH).
+XWcp c2p c3p VSS wire len=25 w=4 lay=7
+XWcn c2n c3n VSS wire len=25 w=4 lay=7
+* Cc: 0.30 pF, 14 x 14 um with a 10 um feed, series-resonant with its own inductance at 97 GHz
+* (-j2.5 ohm at 77 GHz): a DC block that leaves the route's inductance to step the ring up.
+XCcp c3p RFA VSS cap_rfcmim w=14u l=14u wfeed=10u
+XCcn c3n RFB VSS cap_rfcmim w=14u l=14u wfeed=10u
+* Rdc: 2 kohm, about 9x the ring's input: carries no DC, costs 0.4 dB of signal.
 XRdcp RFA VCM VSS rppd w=0.5u l=3.7u b=0
 XRdcn RFB VCM VSS rppd w=0.5u l=3.7u b=0
 .ends rfbuf
