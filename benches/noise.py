@@ -4,20 +4,31 @@
 Three small ngspice decks at the corner signoff names, each built from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (the kit's models and the project's leaf cells):
 
-  A  rfbuf with biasgen, .ac and .noise at 77 GHz, output open at RFA/RFB:
+  The estimated routes of the floor plan come from the analog top (cells/vicringmix.sp): each
+  deck takes the top's own route instances (XW_*, XLK_*, XCK_*) on the nets it simulates, so
+  rfbuf is seen at the core's RF pins and the ring is driven through its LO routes.
+
+  A  rfbuf with biasgen and its routes, .ac and .noise at 77 GHz, output open at the core's RF
+     pins RFA/RFB (the devices' side of the core's own routes):
        F1  noise factor from a 100 ohm differential source (IEEE: source at 290 K)
        G1  available gain, |Voc|^2 / (4 Re Zout) over |Vs|^2 / (4 * 100 ohm)
-       Isc = Voc / Zout, the Norton equivalent that drives the ring in B
-  B  the pumped ring (core, lobuf, biasgen, LO 0 dBm) in one transient, 3 ns settle and a
-     10 ns window: driven at 77.1 GHz by rfbuf's Norton equivalent, IF port open, Voc_IF at
-     100 MHz; a 10 uA probe at 200 MHz into the IF port gives Z_IF = V / I
+       Isc = Voc / Zout, the Norton equivalent that drives the ring in B; Zout from 50 to
+       110 GHz for the tank's resonance (below)
+  B  the pumped ring (core, lobuf, biasgen, their routes, LO 0 dBm) in one transient, 3 ns
+     settle and a 10 ns window: driven at 77.1 GHz by rfbuf's Norton equivalent, IF port open
+     at IF and held at RF by ifamp's input caps behind the IF routes, Voc_IF at 100 MHz; a
+     10 uA probe at 200 MHz into the IF port gives Z_IF = V / I
        L = P_av,RF / P_av,IF = (|Voc,RF|^2 / (8 Re Zout)) / (|Voc_IF|^2 / (8 Re Z_IF))
+     and the ring's RF input impedance at 77.1 GHz, Z_ring = V_RF / (I_Norton - V_RF / Zout)
   C  ifamp with biasgen, .noise at 100 MHz from a source of Re(Z_IF), into its load:
        F3  noise factor (source at 290 K)
 
   F = F1 + (L/2 - 1)/G1 + (F3 - 1) * L/(2 G1)      (DSB: both sidebands fold onto the IF)
 
-Prints F1, G1, L and F3 in dB and nf_dsb_db. Exits non-zero if any deck fails or a term is
+Prints F1, G1, L and F3 in dB and nf_dsb_db; as information (no row), the ring's input as
+R || C (ring_rin_ohm, ring_cin_ff, differential) and tank_f0_ghz, the frequency of the peak of
+|Zout || Z_ring| at the core's RF pins, Z_ring taken as that R || C at every frequency (the
+rfbuf tank tuned with the ring it drives, review V2). Exits non-zero if any deck fails or a term is
 missing; nothing is estimated when a simulation does not answer.
 """
 import cmath
@@ -43,8 +54,24 @@ BIAS = """
 .options rshunt=1e12
 VDD VDD 0 {vdd}
 BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
-XBG IREF VDD ITL ITI VBCE VBCB VCM VG RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
+XBG IREF VDD ITL ITI VBCE VBCB VCM VG_B RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
 """
+
+
+TOP = Path("cells/vicringmix.sp").read_text().splitlines()
+
+
+def routes(*names):
+    """The top's own route instances of these names, VSS as node 0; a missing one stops the run."""
+    found = {}
+    for line in TOP:
+        words = line.split()
+        if words and words[0] in names:
+            found[words[0]] = " ".join("0" if w == "VSS" else w for w in words)
+    missing = [n for n in names if n not in found]
+    if missing:
+        sys.exit(f"noise: route instances {missing} not found in cells/vicringmix.sp")
+    return "\n".join(found[n] for n in names)
 
 
 def simulate(name, body):
@@ -76,11 +103,12 @@ ERP SP 0 S 0 0.5
 ERN SN 0 S 0 -0.5
 RSP SP RFP 50
 RSN SN RFN 50
-IINJ RFBO RFAO dc 0 ac 0
-XRF RFP RFN RFAO RFBO VBCE VBCB VCM RAIL_RF 0 rfbuf
+IINJ RFB RFA dc 0 ac 0
+XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
+{routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB", "XCK_RFA", "XCK_RFB")}
 .control
 ac lin 1 {F_RF} {F_RF}
-let voc = v(RFAO) - v(RFBO)
+let voc = v(RFA) - v(RFB)
 let voc_re = real(voc)
 let voc_im = imag(voc)
 echo "voc_re = $&voc_re"
@@ -88,14 +116,17 @@ echo "voc_im = $&voc_im"
 alter @VS[acmag] = 0
 alter @IINJ[acmag] = 1
 ac lin 1 {F_RF} {F_RF}
-let zo = v(RFAO) - v(RFBO)
+let zo = v(RFA) - v(RFB)
 let zo_re = real(zo)
 let zo_im = imag(zo)
 echo "zo_re = $&zo_re"
 echo "zo_im = $&zo_im"
+ac lin 121 50G 110G
+let zs = v(RFA) - v(RFB)
+wrdata a_zout.txt zs
 alter @VS[acmag] = 1
 alter @IINJ[acmag] = 0
-noise v(RFAO,RFBO) VS lin 1 {F_RF} {F_RF}
+noise v(RFA,RFB) VS lin 1 {F_RF} {F_RF}
 let inoise2 = inoise_spectrum^2
 echo "inoise2 = $&inoise2"
 .endc
@@ -125,8 +156,16 @@ VLOP LOPS 0 sin(0 {vlo} {F_LO} 0 0 0)
 VLON LONS 0 sin(0 {vlo} {F_LO} 0 0 180)
 RLOP LOPS LOP 50
 RLON LONS LON 50
-XLO LOP LON LOBP LOBN LOCP LOCN LOE GA GB ITL RAIL_LO VDD 0 lobuf
+XLO LOP_L LON_L LOBP_L LOBN_L LOCP_L LOCN_L LOE_L GA_L GB_L ITL RAIL_LO VDD 0 lobuf
 XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE 0 core
+{routes("XW_LOP", "XW_LON", "XW_LOBP", "XW_LOBN", "XW_LOCP", "XW_LOCN", "XW_GA", "XW_GB", "XW_LOE",
+        "XLK_LOBP", "XLK_LOBN", "XLK_LOCP", "XLK_LOCN", "XLK_GA", "XLK_GB", "XLK_LOE", "XLK_IFA",
+        "XLK_IFB", "XLK_VG", "XCK_LOBP", "XCK_LOBN", "XCK_LOCP", "XCK_LOCN", "XCK_GA", "XCK_GB",
+        "XCK_LOE", "XCK_IFA", "XCK_IFB", "XCK_VG", "XW_IFA", "XW_IFB", "XW_VG")}
+* ifamp's 77 GHz input caps (0.45 pF a side) at the end of the IF routes: the ring's IF terminals
+* see at RF what they see in the chain; 3.5 kohm at 100 MHz, no load at IF
+XCIA IFA_I 0 cap_cmim w=17.5u l=17.5u
+XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u
 * rfbuf's Norton equivalent at 77.1 GHz; DC of the RF terminals at VCM through 1 Mohm
 IRF RFB RFA dc 0 sin(0 {i_pk:.6g} {F_RF} 0 0 0)
 {shunt}
@@ -134,15 +173,21 @@ RDA RFA VCM 1meg
 RDB RFB VCM 1meg
 * IF port open: DC at VCM through 1 Mohm. A 10 uA probe at 2 x 100 MHz reads Z_IF in the same
 * run: over the 10 ns window the 100 MHz and 200 MHz parts are orthogonal.
-RDIA IFA VCM 1meg
-RDIB IFB VCM 1meg
-IIF IFB IFA dc 0 sin(0 10u {2 * F_IF} 0 0 0)
+RDIA IFA_I VCM 1meg
+RDIB IFB_I VCM 1meg
+IIF IFB_I IFA_I dc 0 sin(0 10u {2 * F_IF} 0 0 0)
 .options method=gear reltol=1e-3 trtol=50 rshunt=1e12
-.save v(IFA) v(IFB)
+.save v(IFA_I) v(IFB_I) v(RFA) v(RFB)
 .control
 tran 0.5p 13n 3n 0.5p
-linearize v(IFA) v(IFB)
-let vd = v(IFA) - v(IFB)
+linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
+let vrf = v(RFA) - v(RFB)
+let w0 = 2*pi*{F_RF}
+let vrf_re = 2*mean(vrf*cos(w0*time))
+let vrf_im = 2*mean(vrf*sin(w0*time))
+echo "vrf_re = $&vrf_re"
+echo "vrf_im = $&vrf_im"
+let vd = v(IFA_I) - v(IFB_I)
 let w1 = 2*pi*{F_IF}
 let w2 = 2*pi*{2 * F_IF}
 let voc_if_re = 2*mean(vd*cos(w1*time))
@@ -155,7 +200,16 @@ echo "zif_a = $&zif_a"
 echo "zif_b = $&zif_b"
 .endc
 """)
-vr, vi, za, zb = need(b, "voc_if_re", "voc_if_im", "zif_a", "zif_b")
+vr, vi, za, zb, vrf_re, vrf_im = need(b, "voc_if_re", "voc_if_im", "zif_a", "zif_b", "vrf_re", "vrf_im")
+# the ring's RF input at 77.1 GHz: the Norton source I sin(wt) is the phasor -jI, the voltage
+# a cos + b sin is a - jb; the shunt Y = 1/Zout takes its share
+v_rf = complex(vrf_re, -vrf_im)
+i_ring = -1j * i_pk - v_rf * y
+if abs(i_ring) == 0 or abs(v_rf) == 0:
+    sys.exit("noise: no RF voltage or current at the ring's input in deck B")
+y_ring = i_ring / v_rf
+if y_ring.real <= 0:
+    sys.exit(f"noise: the ring's RF input resistance is not positive (Y = {y_ring})")
 voc_if = abs(complex(vr, vi))
 # the probe is a sine: V = |Z| I sin(wt + phi): its sin part is Re Z, its cos part Im Z
 z_if = complex(zb, za)
@@ -190,8 +244,24 @@ echo "inoise2 = $&inoise2"
 f3 = 1 + (in2_c - 4 * K * t_sim * r_if) / (4 * K * T0 * r_if)
 
 f = f1 + (loss / 2 - 1) / g1 + (f3 - 1) * loss / (2 * g1)
+
+# ---- the tank: peak of |Zout || Z_ring| over 50-110 GHz, Z_ring as R || C from deck B
+rows = [l.split() for l in (run_dir / "a_zout.txt").read_text().splitlines() if l.strip()]
+if len(rows) < 100:
+    sys.exit("noise: deck A wrote no output impedance sweep")
+peak_f, peak_z = None, 0.0
+for r in rows:
+    fr, z = float(r[0]), complex(float(r[1]), float(r[2]))
+    ztot = 1 / (1 / z + y_ring.real + 1j * 2 * math.pi * fr * (y_ring.imag / w))
+    if abs(ztot) > peak_z:
+        peak_f, peak_z = fr, abs(ztot)
+if peak_f in (float(rows[0][0]), float(rows[-1][0])):
+    sys.exit(f"noise: the tank's peak lies at the edge of the sweep ({peak_f / 1e9:.1f} GHz)")
 db = lambda x: 10 * math.log10(x)
 print(f"rfbuf: Zout = {zout.real:.1f}{zout.imag:+.1f}j ohm diff; ring: Z_IF = {z_if.real:.1f}{z_if.imag:+.1f}j ohm diff")
+print(f"ring_rin_ohm = {1 / y_ring.real:.1f}")
+print(f"ring_cin_ff = {y_ring.imag / w * 1e15:.2f}")
+print(f"tank_f0_ghz = {peak_f / 1e9:.2f}")
 print(f"f1_db = {db(f1):.3f}")
 print(f"g1_db = {db(g1):.3f}")
 print(f"l_db = {db(loss):.3f}")
