@@ -38,8 +38,9 @@ XRbn VBCE bpn VSS rppd w=0.5u l=1.8u b=0
 * inductance at 81 GHz, so it adds no reactance in the band; the DC block of the input.
 XCinp RFP bpp VSS cap_rfcmim w=16u l=16u wfeed=10u
 XCinn RFN bpn VSS cap_rfcmim w=16u l=16u wfeed=10u
-* Lb: 140 pH sets Im Zin = 0 at 77 GHz with the 20 um input route of the top (S11 -31 dB at
-* 77 GHz, under -22 dB over 76-81 GHz: block .ac, tt).
+* Lb: 140 pH sets Im Zin = 0 at 77 GHz with the 20 um input route of the top (S11 -34 dB at
+* 77 GHz and under -23 dB over 76-81 GHz at tt, under -16 dB at ss_2v375_125C and
+* ff_2v625_m40C: block .ac).
 XLbp bpp b1p coil l=140p
 XLbn bpn b1n coil l=140p
 * CE: Nx = 3 puts 6 mA at 2 mA per unit: 343 GHz, 99 % of the peak fT (347 GHz at 7.6 mA),
@@ -66,11 +67,17 @@ XGdp gdp VSS post
 XGdn gdn VSS post
 
 * --- cascode: CB at VBCB, Vce(CE) = VBCB - Vbe(CB) - Rdeg*I = 0.87 V at tt (0.70-1.08) ---
+* CE collector to CB emitter: the two devices side by side, 6 um of Metal3, 2 um wide.
+XWmp c1p m1p VSS wire len=6 w=2 lay=3
+XWmn c1n m1n VSS wire len=6 w=2 lay=3
 * CB: Nx = 3, same density as the CE (same fT, same Vbe).
-XQ2p c2p VBCB c1p VSS npn13G2 Nx=3
-XQ2n c2n VBCB c1n VSS npn13G2 Nx=3
+XQ2p c2p bcb m1p VSS npn13G2 Nx=3
+XQ2n c2n bcb m1n VSS npn13G2 Nx=3
+* CB bases to their bypass caps, which sit between the two CB devices: 15 um of TopMetal1, 4 um
+* wide (the bases' common-mode ground at 77 GHz).
+XWbcb bcb VBCB VSS wire len=15 w=4 lay=6
 * VBCB bypass, 1 pF split as the DC ratio VBCB/RAIL = 0.82 (biasgen's interface): 0.80 pF to
-* RAIL and 0.18 pF to VSS, so VBCB follows 0.82 x RAIL through the rail's soft start and the
+* RAIL and 0.18 pF to VSS (0.81 : 0.19), so VBCB follows the rail's soft start and the
 * cascode's Vce does not overshoot (review V4); together they hold the CB bases' common mode
 * at 77 GHz (the differential mode is a virtual ground).
 XCbcr RAIL VBCB VSS cap_rfcmim w=23u l=23u wfeed=10u
@@ -99,7 +106,7 @@ XWcn c2n c3n VSS wire len=25 w=4 lay=7
 * (-j2.5 ohm at 77 GHz): a DC block that leaves the route's inductance to step the ring up.
 XCcp c3p RFA VSS cap_rfcmim w=14u l=14u wfeed=10u
 XCcn c3n RFB VSS cap_rfcmim w=14u l=14u wfeed=10u
-* Rdc: 2 kohm, about 9x the ring's input: carries no DC, costs 0.4 dB of signal.
+* Rdc: 2 kohm, about 9x the ring's input a side: carries no DC, takes about 0.5 dB of signal.
 XRdcp RFA VCM VSS rppd w=0.5u l=3.7u b=0
 XRdcn RFB VCM VSS rppd w=0.5u l=3.7u b=0
 .ends rfbuf
