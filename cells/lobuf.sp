@@ -3,7 +3,7 @@
 *   (XQ1/XQ2 in core). The pair, driven hard, steers a tail mirrored from ITL; its collectors drive
 *   the ring gates through series caps and a coil Lg across GA-GB that resonates the ring's gate
 *   capacitance (step-up, review R1). The gate amplitude follows the tail current (IREF), not the
-*   LO level: tail 580/5 x 100 uA -> ~11.6 mA gives ~0.41 V peak at each gate at tt.
+*   LO level: tail 580/5 x 100 uA -> ~11.6 mA gives ~0.39 V peak at each gate at tt (soa bench).
 *   The network is tuned with the routes of the floor plan (review V1): the top carries the routes
 *   between lobuf and the core and the core's own routes to its ports; the routes inside lobuf
 *   are here (cell wire). Each coil's value is its whole drawn length, terminal to terminal.
@@ -73,12 +73,11 @@ XLg GA GB coil l=62p
 * 3.65 x 3.65 um (20 fF) each, under the cap_rfcmim range; stab bench at every corner.
 XCnp LOCP LOBN cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
-* --- tail: sg13_hv (LOE ~1.4-1.7 V over corners), mirror of ITL, ratio 580/5 = 116 (~11.6 mA with
+* --- tail: sg13_hv (LOE ~1.2-1.7 V over corners), mirror of ITL, ratio 580/5 = 116 (~11.6 mA with
 * the tail's higher Vds). L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
 * The tail sits at lobuf's north edge under the LO pair: 10 um of TopMetal1, 10 um wide, to the
-* port, and Cle (7 x 7 um, 75 fF) holds the node at 2fLO there. With the tail 60 um away on a
-* narrow route the LOE node swung 3x more at 2fLO and the LO pair's Vce reached 1.37 V (LO block
-* transient, tt).
+* port, and Cle (7 x 7 um, 75 fF) holds the node at 2fLO there. Behind about 25 pH of narrower
+* routes the LOE node swung 3x more at 2fLO (LO block transient, tt; design failures).
 XWt LOE lt VSS wire len=10 w=10 lay=6
 XCle LOE VSS VSS cap_rfcmim w=7u l=7u wfeed=5u
 XMr ITL ITL VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1

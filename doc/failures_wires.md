@@ -33,8 +33,8 @@ at tt_2v5_27C unless named; chain figures name their bench and corner.
   like 90 fF at Lg, which with 46 pH a side resonated near 77 GHz. Fix: Lg 62 pH, series caps
   6.5 um (64 fF), collector coils 150 pH: gate 0.41 V, collector 0.30 V, Vce 1.19 V.
 - **The tail node swung three times more at 2fLO.** Symptom: LOE from 1.35 V to 1.68 V against
-  1.44–1.55 V in the first cut (LO block transient). Cause: a 60 um, 4 um wide route plus the core's
-  and the gap's routes (about 40 pH) between the LO pair's emitters and the tail's drain
+  1.44–1.55 V in the first cut (LO block transient). Cause: about 25 pH of routes (Metal5 in the core and
+  in lobuf, 3 um TopMetal2 across the gap) between the LO pair's emitters and the tail's drain
   capacitance. Fix: the tail at lobuf's north edge under the LO pair, 10 um wide TopMetal1 routes
   (11.5 pH in all) and a 75 fF cap_rfcmim at lobuf's LOE port.
 - **LO input match −7 dB.** Symptom: S11 −7.2 dB at tt after the retune. Cause: the match had been

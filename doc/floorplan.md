@@ -33,7 +33,8 @@ The routes inside the core that the estimates assume (table "The core's own rout
 for its drawing: longer routes need a new estimate and a retune.
 
 A ground plane of Metal1 (with Metal2 strapped to it) lies under every 77 GHz route and block;
-it is the return of every line below. The differential pairs run side by side, 10 um apart at
+it is the return of every line below. VDD, VSS, VDDD and IREF carry no estimate: the benches drive
+them at the macro's pins, and each block's local rail and bias routes are listed below. The differential pairs run side by side, 10 um apart at
 their centres, symmetric about each block's axis.
 
 ## How each load is estimated
@@ -55,7 +56,7 @@ their centres, symmetric about each block's axis.
 - Resistance at 77 GHz: R = ρ·len / (2δ(w + t)) with the skin depth δ = √(ρ/(π f μ0)), not less than
   the DC value; sheet resistance and thickness from the kit's parasitic tables (`sg13g2_typ.itf`:
   TopMetal2 0.011 ohm/sq and 3 um, TopMetal1 0.018 and 2 um, Metal5 and Metal3 0.088 and 0.49 um).
-  The IF and bias routes carry the same 77 GHz figure, about twice their DC value.
+  The IF and bias routes carry the same 77 GHz figure, up to about twice their DC value.
 - A via stack from a capacitor's bottom plate to the plane (`post`): the partial inductance of a
   post, (μ0/2π)·len·(ln(2 len/r) − 0.75), len = 3.6 um (Metal5 to Metal1), r = 2.5 um, and 100
   vias a level at 9 ohm each (`sg13g2_typ.itf`).
@@ -147,8 +148,9 @@ at the core's pin) is dropped then, because the extracted core carries it.
 ## Routes inside rfbuf (in rfbuf's netlist)
 
 The emitter route and Le make the degeneration; the bypass Cdeg is series-resonant (16 um,
-10 um feed, 81 GHz) and its bottom plate drops straight to the plane (post); the collector route
-leads to the coupling cap Cc.
+10 um feed, 81 GHz) and its bottom plate drops straight to the plane (post); the CE collector
+meets the CB emitter over 6 um of Metal3; the CB bases reach their split bypass (Cbcr, Cbcg,
+between the two CB devices) over 15 um; the collector route leads to the coupling cap Cc.
 
 | instance | route | layer | width (um) | length (um) | C (fF) | L (pH) | R at 77 GHz (ohm) |
 |---|---|---|---|---|---|---|---|
@@ -156,6 +158,9 @@ leads to the coupling cap Cc.
 | XWen | e1n → e2n | TopMetal1 | 4 | 15 | 1.63 | 6.9 | 0.13 |
 | XGdp | gdp → VSS | via stack | — | 3.6 | — | 0.22 | 0.36 |
 | XGdn | gdn → VSS | via stack | — | 3.6 | — | 0.22 | 0.36 |
+| XWmp | c1p → m1p | Metal3 | 2 | 6 | 0.72 | 2.3 | 0.26 |
+| XWmn | c1n → m1n | Metal3 | 2 | 6 | 0.72 | 2.3 | 0.26 |
+| XWbcb | bcb → VBCB | TopMetal1 | 4 | 15 | 1.63 | 6.9 | 0.13 |
 | XWcp | c2p → c3p | TopMetal2 | 4 | 25 | 1.99 | 14.9 | 0.18 |
 | XWcn | c2n → c3n | TopMetal2 | 4 | 25 | 1.99 | 14.9 | 0.18 |
 
@@ -188,3 +193,4 @@ sits under the LO pair.
 - Series caps to the gates: 6.5 + 13.1 + 13.4 = 33 pH, of which 26.5 pH between Lg and the gates.
 - LO pair emitters to the tail: 2.6 + 5.9 + 3.0 = 11.5 pH, with 75 fF (Cle) at lobuf's port.
 - rfbuf's emitter: 6.9 pH of route, 14 pH of Le, Cdeg (−j0.5 ohm at 77 GHz) and 0.2 pH to the plane.
+- rfbuf's CB bases to their bypass: 6.9 pH; the cascode node between CE and CB: 2.3 pH.
