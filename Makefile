@@ -3,7 +3,7 @@
 #   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
 #   make signoff                           signoff run on every configuration in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
-#   make stab-neutralisation               stab bench at every corner, neutralisation -30 % and +30 % (record)
+#   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -58,12 +58,13 @@ times:
 	done | sort -rn
 
 # Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
-# +30 % (review V3), written to doc/stab_neutralisation.md. A failing run is recorded too; a run
+# +30 % (review V3), and with none (must fail), written to doc/stab_neutralisation.md. A failing run is recorded too; a run
 # that gives no value makes the target fail.
 STAB_OUT := build/stab_neutralisation
+STAB_JOBS ?= 2
 comma := ,
 CORNER_LIST = $(subst $(eval) ,$(comma),$(CORNERS))
 stab-neutralisation: rtl
-	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.7,1.3 -j 3 --out $(STAB_OUT)
+	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
