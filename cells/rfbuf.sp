@@ -14,7 +14,7 @@
 * 77 GHz capacitors are the kit's cap_rfcmim (plate and feed inductance, substrate network to
 * VSS); the drawn routes inside the block carry their estimated load (cell wire), and each
 * coil's value is its whole drawn length, terminal to terminal. Floor plan and route lengths:
-* the floor plan document.
+* "vicringmix — floor plan and wire loads".
 .subckt rfbuf RFP RFN RFA RFB VBCE VBCB VCM RAIL VSS
 
 * --- bias: 100 uA at VBCE -> 6 mA per CE (tt) ---
@@ -84,12 +84,12 @@ XCbcr RAIL VBCB VSS cap_rfcmim w=23u l=23u wfeed=10u
 XCbcg VBCB VSS VSS cap_rfcmim w=11u l=11u wfeed=5u
 
 * --- collector tank at 77 GHz, tuned with the ring it drives (review V2) ---
-* The ring's pumped input (452 ohm || 16.5 fF differential at 77.1 GHz, noise bench deck B, tt)
-* behind 30 pH of route a side and the collector's own 9 fF make the tank's capacitance; no
-* separate tank capacitor. Lc: 57 pH puts the peak of |Z| at the ring's pins at 77 GHz (block
-* .ac, tt; the noise bench prints tank_f0_ghz). The route's inductance steps the collector up
-* to the ring by 1.6: the collector swings less than the first cut's for 1.6x the ring's
-* voltage (Vce under RF overdrive: soa bench).
+* The ring's pumped input (451 ohm || 17.3 fF differential at 77.1 GHz, noise bench deck B, tt)
+* behind 50 pH of route a side (Cc between) and the collector's own 9 fF make the tank's
+* capacitance; no separate tank capacitor. Lc: 54 pH puts the peak of |Z| at the ring's pins at
+* 77 GHz at tt, 76-78.5 GHz over the corners (noise bench, tank_f0_ghz). The routes step the
+* collector up to the ring by 1.6: the collector swings less than the first cut's for 1.6x the
+* ring's voltage (block .ac; Vce under RF overdrive: soa bench).
 XLcp c2p rt coil l=54p
 XLcn c2n rt coil l=54p
 * Rfeed: 28 ohm x 12 mA = 0.34 V drop. Vce(CB) = (RAIL - VBCB) + Vbe - drop = 0.45 + 0.95
