@@ -205,7 +205,7 @@ part of the project (rfbuf with biasgen and its routes into the ring's pumped in
 452 ohm ∥ 16.5 fF; lobuf, core and biasgen with their routes, LO 0 dBm, 2 ns window after 2.5 ns),
 at tt_2v5_27C unless named; chain figures name their bench and corner.
 
-## rfbuf
+### rfbuf
 - **Emitter bypass carried more inductance than Le.** Symptom: the 36 um cap_rfcmim in place of
   Cdeg reads 1.0 + j11 ohm at 77 GHz (23 pH), against Le's 20 pH. Cause: the kit's plate and feed
   inductance of a large plate; cap_cmim has none (review V1). Fix: a 16 um cap_rfcmim with a 10 um
@@ -225,7 +225,7 @@ at tt_2v5_27C unless named; chain figures name their bench and corner.
   larger Cc above, trading 3 dB of that gain for a swing under the first cut's (Vce under RF
   overdrive is a row).
 
-## lobuf
+### lobuf
 - **Leads moved the gate resonance onto the LO.** Symptom: with the routes and the first cut's
   network, the collector swing rose from 0.26 V to 0.37 V and the LO pair's Vce to 1.43 V (LO block
   transient; review V1's case). Cause: 24 pH between Lg and the gates makes the ring's 59 fF look
@@ -240,7 +240,7 @@ at tt_2v5_27C unless named; chain figures name their bench and corner.
   set for the bases alone; the base routes add 21 pH a side. Fix: Lin 85 pH and 5.5 um coupling caps:
   −14 to −28 dB between 5 um and 6 um caps (LO block transient).
 
-## Benches
+### Benches
 - **The noise bench could not find cell wirec.** Symptom: "unknown subckt: xck_rfa rfa 0 wirec".
   Cause: a command bench's netlist holds the listed cells and the subcircuits they use, and no
   listed cell used wirec (only the top). Fix: wire builds its end capacitances from wirec, so wirec
