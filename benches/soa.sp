@@ -1,8 +1,10 @@
 vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-15 dBm)
 * Full chain at one corner, RF 77.5 GHz at -15 dBm (above compression), LO 77 GHz at 0 dBm.
 * IF 500 MHz, so that one whole IF cycle fits in 2 ns: peaks over 3-5 ns, after 3 ns of
-* settling. Every npn13G2 of the macro: rfbuf CE and CB a side and its bias diode, the LO pair, the two IF pair sides (each side's
-* 32 instances share collector and emitter nets). Ring: gate against every source and drain
+* settling. Every npn13G2 of the macro: rfbuf CE and CB a side and its bias diode, the LO
+* pair, the two IF pair sides (each side's 32 instances share collector and emitter nets; the
+* collectors are the top's IFN_I and IFP_I, ifamp's end of the IF routes). Ring: gate against
+* every source and drain
 * (absolute value). Also prints the LO gate amplitude (review R1): half the peak-to-peak of
 * v(GA) - v(VG).
 .include benches/chain.sp
@@ -14,7 +16,8 @@ VRFN RFNS 0 sin(0 {vrf} 77.5G 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
-.save v(IFP) v(IFN) v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
+.save v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
++ v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
 + v(xdut.ga) v(xdut.gb) v(xdut.vg) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
@@ -30,8 +33,8 @@ let vce[3] = vecmax(v(xdut.xrf.c2n) - v(xdut.xrf.c1n))
 let vce[4] = vecmax(v(xdut.vbce) - v(xdut.xrf.eref))
 let vce[5] = vecmax(v(xdut.locp) - v(xdut.loe))
 let vce[6] = vecmax(v(xdut.locn) - v(xdut.loe))
-let vce[7] = vecmax(v(IFN) - v(xdut.xif.ea))
-let vce[8] = vecmax(v(IFP) - v(xdut.xif.eb))
+let vce[7] = vecmax(v(xdut.ifn_i) - v(xdut.xif.ea))
+let vce[8] = vecmax(v(xdut.ifp_i) - v(xdut.xif.eb))
 let vcemax = vecmax(vce)
 echo "Vce peaks (rfbuf CE+ CE- CB+ CB- ref, LO pair +/-, IF pair A/B): $&vce"
 echo "vce_max_v = $&vcemax"

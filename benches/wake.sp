@@ -36,7 +36,7 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * rshunt: 1 Tohm from every node to ground, for a robust operating point (see gain.sp).
 .options method=gear rshunt=1e12
 * bias currents: IF tail, LO tail, RF buffer's two CE collectors
-.save v(EN) v(READY) v(VDDD) v(IFP) v(IFN)
+.save v(EN) v(READY) v(VDDD) v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
 + @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_hv_nmos[ids]
 + @q.xdut.xrf.xq1p.qnpn13g2[ic] @q.xdut.xrf.xq1n.qnpn13g2[ic]
 + v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
@@ -83,8 +83,8 @@ let vce[3] = vecmax(v(xdut.xrf.c2n) - v(xdut.xrf.c1n))
 let vce[4] = vecmax(v(xdut.vbce) - v(xdut.xrf.eref))
 let vce[5] = vecmax(v(xdut.locp) - v(xdut.loe))
 let vce[6] = vecmax(v(xdut.locn) - v(xdut.loe))
-let vce[7] = vecmax(v(IFN) - v(xdut.xif.ea))
-let vce[8] = vecmax(v(IFP) - v(xdut.xif.eb))
+let vce[7] = vecmax(v(xdut.ifn_i) - v(xdut.xif.ea))
+let vce[8] = vecmax(v(xdut.ifp_i) - v(xdut.xif.eb))
 let vcemax = vecmax(vce)
 echo "Vce peaks (rfbuf CE+ CE- CB+ CB- ref, LO pair +/-, IF pair A/B): $&vce"
 echo "vce_max_v = $&vcemax"
