@@ -16,7 +16,7 @@ VRFN RFNS 0 sin(0 {vrf} 77.5G 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
-.save v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
+.save v(xdut.ifp_i) v(xdut.ifn_i)
 + v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
