@@ -5,8 +5,9 @@ Three small ngspice decks at the corner signoff names, each built from $SIGNOFF_
 $SIGNOFF_NETLIST (the kit's models and the project's leaf cells):
 
   The estimated routes of the floor plan come from the analog top (cells/vicringmix.sp): each
-  deck takes the top's own route instances (XW_*, XLK_*, XCK_*) on the nets it simulates, so
-  rfbuf is seen at the core's RF pins and the ring is driven through its LO routes.
+  deck takes the top's own route instances (XW_*, and the core's own XLK_* with their further
+  segments XLK_*_2, _3) on the nets it simulates, so rfbuf is seen at the core's RF pins and the
+  ring is driven through its LO routes; the core's wiring capacitance is the extracted core's.
 
   A  rfbuf with biasgen and its routes, .ac and .noise at 77 GHz, output open at the core's RF
      pins RFA/RFB (the devices' side of the core's own routes):
@@ -62,16 +63,22 @@ TOP = Path("cells/vicringmix.sp").read_text().splitlines()
 
 
 def routes(*names):
-    """The top's own route instances of these names, VSS as node 0; a missing one stops the run."""
-    found = {}
+    """The top's own route instances of these names and their further segments (NAME_2, NAME_3,
+    ...), VSS as node 0; a missing one stops the run."""
+    found = {n: [] for n in names}
     for line in TOP:
         words = line.split()
-        if words and words[0] in names:
-            found[words[0]] = " ".join("0" if w == "VSS" else w for w in words)
-    missing = [n for n in names if n not in found]
+        if not words:
+            continue
+        base = re.sub(r"_\d+$", "", words[0])
+        for n in (words[0], base):
+            if n in found:
+                found[n].append(" ".join("0" if w == "VSS" else w for w in words))
+                break
+    missing = [n for n in names if not found[n]]
     if missing:
         sys.exit(f"noise: route instances {missing} not found in cells/vicringmix.sp")
-    return "\n".join(found[n] for n in names)
+    return "\n".join(l for n in names for l in found[n])
 
 
 def simulate(name, body):
@@ -105,7 +112,7 @@ RSP SP RFP 50
 RSN SN RFN 50
 IINJ RFB RFA dc 0 ac 0
 XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
-{routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB", "XCK_RFA", "XCK_RFB")}
+{routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
 .control
 ac lin 1 {F_RF} {F_RF}
 let voc = v(RFA) - v(RFB)
@@ -160,8 +167,7 @@ XLO LOP_L LON_L LOBP_L LOBN_L LOCP_L LOCN_L LOE_L GA_L GB_L ITL RAIL_LO VDD 0 lo
 XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE 0 core
 {routes("XW_LOP", "XW_LON", "XW_LOBP", "XW_LOBN", "XW_LOCP", "XW_LOCN", "XW_GA", "XW_GB", "XW_LOE",
         "XLK_LOBP", "XLK_LOBN", "XLK_LOCP", "XLK_LOCN", "XLK_GA", "XLK_GB", "XLK_LOE", "XLK_IFA",
-        "XLK_IFB", "XLK_VG", "XCK_LOBP", "XCK_LOBN", "XCK_LOCP", "XCK_LOCN", "XCK_GA", "XCK_GB",
-        "XCK_LOE", "XCK_IFA", "XCK_IFB", "XCK_VG", "XW_IFA", "XW_IFB", "XW_VG")}
+        "XLK_IFB", "XLK_VG", "XW_IFA", "XW_IFB", "XW_VG")}
 * ifamp's 77 GHz input caps (0.45 pF a side) at the end of the IF routes: the ring's IF terminals
 * see at RF what they see in the chain; 3.5 kohm at 100 MHz, no load at IF
 XCIA IFA_I 0 cap_cmim w=17.5u l=17.5u

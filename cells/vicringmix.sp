@@ -9,9 +9,10 @@
 * and R; floor plan document, "Routes between blocks"). Net names: the core's pins keep the
 * block names (RFA, GA, LOCP, ...: the devices' side, probed by the benches); a route's far end
 * adds _R (rfbuf), _L (lobuf), _I (ifamp), _B (biasgen) and _K (the core's edge).
-* The drawn core's own routes from its edge to its devices: a series L (XLK_*, wire with kc=0)
-* stays when the extracted core replaces the schematic (C-only extraction has no inductance);
-* their capacitance (XCK_*, wirec) goes with it: drop every XCK_* line then.
+* The drawn core's own routes from its edge to its devices: their series L (XLK_*, wire with
+* kc=0) stays here, since the core's extraction is capacitance only; their capacitance is the
+* extracted core's (every bench simulates it), so the top carries none (the floor plan's XCK_*
+* estimates are gone). A run on the schematic core (signoff sim --schematic) lacks that wiring.
 .include coil.sp
 .include wire.sp
 .include lvlshift.sp
@@ -51,32 +52,61 @@ XW_GB GB_L GB_K VSS wire len=20 w=3 lay=7
 * tail to the LO pair's joint emitters (2fLO common mode): 20 um of TopMetal1, 10 um wide
 XW_LOE LOE_L LOE_K VSS wire len=20 w=10 lay=6
 
-* ---- the core's own routes, edge to devices: series L (kept after extraction) ...
-XLK_RFA RFA_K RFA VSS wire len=20 w=2 lay=5 kc=0
-XLK_RFB RFB_K RFB VSS wire len=20 w=2 lay=5 kc=0
-XLK_LOBP LOBP_K LOBP VSS wire len=15 w=2 lay=5 kc=0
-XLK_LOBN LOBN_K LOBN VSS wire len=15 w=2 lay=5 kc=0
-XLK_LOCP LOCP_K LOCP VSS wire len=15 w=2 lay=5 kc=0
-XLK_LOCN LOCN_K LOCN VSS wire len=15 w=2 lay=5 kc=0
-XLK_GA GA_K GA VSS wire len=25 w=2 lay=5 kc=0
-XLK_GB GB_K GB VSS wire len=25 w=2 lay=5 kc=0
-XLK_LOE LOE_K LOE VSS wire len=8 w=6 lay=5 kc=0
-XLK_IFA IFA IFA_K VSS wire len=20 w=2 lay=5 kc=0
-XLK_IFB IFB IFB_K VSS wire len=20 w=2 lay=5 kc=0
-XLK_VG VG_K VG VSS wire len=20 w=1 lay=5 kc=0
-* ---- ... and their capacitance (dropped when the extracted core carries it)
-XCK_RFA RFA VSS wirec len=20 w=2 lay=5
-XCK_RFB RFB VSS wirec len=20 w=2 lay=5
-XCK_LOBP LOBP VSS wirec len=15 w=2 lay=5
-XCK_LOBN LOBN VSS wirec len=15 w=2 lay=5
-XCK_LOCP LOCP VSS wirec len=15 w=2 lay=5
-XCK_LOCN LOCN VSS wirec len=15 w=2 lay=5
-XCK_GA GA VSS wirec len=25 w=2 lay=5
-XCK_GB GB VSS wirec len=25 w=2 lay=5
-XCK_LOE LOE VSS wirec len=8 w=6 lay=5
-XCK_IFA IFA VSS wirec len=20 w=2 lay=5
-XCK_IFB IFB VSS wirec len=20 w=2 lay=5
-XCK_VG VG VSS wirec len=20 w=1 lay=5
+* ---- the core's own routes, port to devices: series L and R (wire, kc=0), drawn as in
+* layout/core.tcl (its "route" lines; first-cut sizes). Where a route feeds several devices
+* along its length, len is its current-weighted length, sum of segment length x (segment
+* current / port current)^2 over the segments between taps, each device drawing an equal share
+* (same stored energy as the distributed route); parallel branches and the K = 4 row tracks are
+* counted the same way. Not here: the LO pair's emitter-to-emitter route inside the core (2 x
+* (3.4 um Metal2 + 4.7 um Metal4), about 8 pH in the pair's differential loop), since both
+* emitters are one net in the extracted core; mutual inductance of the stacked GA/GB bars.
+* RFA, RFB: TopMetal2 2 um wide, 2.5 um to the strap's stack; Metal3 strap 2 um wide fed at its
+* middle (rows at -4.5, -0.9, 2.7, 6.3 um: 1.35 um weighted); four Metal2 row tracks 0.37 um
+* wide, each fed at the strap (four RF vias a row, 5.1 to 11.3 um: 1.91 um weighted in all)
+XLK_RFA RFA_K RFA_K1 VSS wire len=2.5 w=2 lay=7 kc=0
+XLK_RFA_2 RFA_K1 RFA_K2 VSS wire len=1.35 w=2 lay=3 kc=0
+XLK_RFA_3 RFA_K2 RFA VSS wire len=1.91 w=0.37 lay=2 kc=0
+XLK_RFB RFB_K RFB_K1 VSS wire len=2.5 w=2 lay=7 kc=0
+XLK_RFB_2 RFB_K1 RFB_K2 VSS wire len=1.35 w=2 lay=3 kc=0
+XLK_RFB_3 RFB_K2 RFB VSS wire len=1.91 w=0.37 lay=2 kc=0
+* LOBP, LOBN: TopMetal1 1.64 um wide, 2.5 um to the base stack; Metal1 0.24 um wide, 5.4 um to
+* the kit cell's base rail, then the rail (0.24 um, 14.9 um, fed at its end: 1/3 weighted)
+XLK_LOBP LOBP_K LOBP_K1 VSS wire len=2.5 w=1.64 lay=6 kc=0
+XLK_LOBP_2 LOBP_K1 LOBP VSS wire len=10.4 w=0.24 lay=1 kc=0
+XLK_LOBN LOBN_K LOBN_K1 VSS wire len=2.5 w=1.64 lay=6 kc=0
+XLK_LOBN_2 LOBN_K1 LOBN VSS wire len=10.4 w=0.24 lay=1 kc=0
+* LOCP, LOCN: TopMetal1 1.64 um wide, 4.7 um to the collector strip, then the strip fed at its
+* middle with taps there and 5.2 um either way (1.16 um weighted)
+XLK_LOCP LOCP_K LOCP VSS wire len=5.86 w=1.64 lay=6 kc=0
+XLK_LOCN LOCN_K LOCN VSS wire len=5.86 w=1.64 lay=6 kc=0
+* GA: bar TopMetal1 2 um wide, 10.7 um from the west end to the GA line; the line (TopMetal1
+* 1.64 um wide) feeds four gate tracks 4.2 to 17.9 um south of the bar (8.04 um weighted); the
+* Metal2 gap tracks 0.3 um wide (up to 2.6 um: 0.22 um weighted)
+XLK_GA GA_K GA_K1 VSS wire len=10.71 w=2 lay=6 kc=0
+XLK_GA_2 GA_K1 GA_K2 VSS wire len=8.04 w=1.64 lay=6 kc=0
+XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0
+* GB: bar TopMetal2 2 um wide from the east end, 7.2 um to the east GB line and 14.2 um to the
+* west one; each line (TopMetal2 2 um wide) feeds two gate tracks, 7.1 and 10.7 um (east), 11.4
+* and 15.0 um (west) from the bar: 14.02 um weighted for bar and lines; Metal2 gap tracks (up
+* to 6.1 um: 0.88 um weighted)
+XLK_GB GB_K GB_K1 VSS wire len=14.02 w=2 lay=7 kc=0
+XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0
+* LOE (the 2fLO common mode): TopMetal1 1.64 um wide, 4.7 um to the emitter bar; Metal4 bar
+* 0.8 um wide, 4.7 um to each emitter (two branches: 2.35 um); Metal2 1.44 um wide, 3.4 um to
+* each emitter strip and the strip itself (14.9 um fed at its end): 4.2 um weighted
+XLK_LOE LOE_K LOE_K1 VSS wire len=4.7 w=1.64 lay=6 kc=0
+XLK_LOE_2 LOE_K1 LOE_K2 VSS wire len=2.35 w=0.8 lay=4 kc=0
+XLK_LOE_3 LOE_K2 LOE VSS wire len=4.2 w=1.44 lay=2 kc=0
+* IFA, IFB: Metal3 strap 0.5 um wide from the south edge, 30.4 um to the highest row's IF track,
+* four rows 18.5 to 29.3 um from the port (21.9 um weighted); Metal2 row tracks (0.32 um
+* weighted)
+XLK_IFA IFA IFA_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
+XLK_IFA_2 IFA_K1 IFA_K VSS wire len=21.9 w=0.5 lay=3 kc=0
+XLK_IFB IFB IFB_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
+XLK_IFB_2 IFB_K1 IFB_K VSS wire len=21.9 w=0.5 lay=3 kc=0
+* VG (DC): Metal2 bus 0.3 um wide from the west edge over the four rppd far ends (9.7 um
+* weighted)
+XLK_VG VG_K VG VSS wire len=9.7 w=0.3 lay=2 kc=0
 
 * ---- IF routes: ring to ifamp on Metal5, ifamp to the IF pins on TopMetal1 (0.7 ohm)
 XW_IFA IFA_K IFA_I VSS wire len=20 w=2 lay=5
