@@ -3,7 +3,8 @@
 *   (XQ1/XQ2 in core). The pair, driven hard, steers a tail mirrored from ITL; its collectors drive
 *   the ring gates through series caps and a coil Lg across GA-GB that resonates the ring's gate
 *   capacitance (step-up, review R1). The gate amplitude follows the tail current (IREF), not the
-*   LO level: tail 580/5 x 100 uA -> ~11.6 mA gives ~0.39 V peak at each gate at tt (soa bench).
+*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives ~0.44 V peak at each gate at tt with the
+*   extracted core (LO block transient; the soa bench prints gate_amp_v).
 *   The network is tuned with the routes of the floor plan (review V1): the top carries the routes
 *   between lobuf and the core and the core's own routes to its ports; the routes inside lobuf
 *   are here (cell wire). Each coil's value is its whole drawn length, terminal to terminal.
@@ -15,7 +16,7 @@
 *   GA GB      ring gate nodes in core (DC at VG through core's rppd feeds; AC only from here)
 *   ITL        100 uA sourced by biasgen (tracks IREF); 0 and pulled to VSS in power-down
 *   RAIL       RAIL_LO from biasgen's header, VDD - 0.06 V when on, VSS in power-down; lobuf
-*              draws ~11.7 mA from it (tail plus ~0.1 mA base divider)
+*              draws ~7.7 mA from it (tail plus ~0.1 mA base divider)
 *   VDD        not used by this cut (kept for the interface)
 *   VSS        ground
 * Parameter kneut (default 1) scales the neutralisation capacitance, for the record of the stab
@@ -31,12 +32,14 @@ XWi1n LON li1n VSS wire len=50 w=18 lay=7
 XWi2n li1n li2n VSS wire len=50 w=18 lay=7
 XWi3n li2n li3n VSS wire len=50 w=18 lay=7
 * --- input match (high-pass L-section): the driven bases present about 13 - j26 ohm a side at
-* 77 GHz, i.e. ~66 ohm || C. Lin across LOBP-LOBN (85 pH, 42 pH a side) over-resonates that C with
-* the base routes of the top, and the series caps (AC coupling, 5.5 x 5.5 um ~ 47 fF, under the
-* cap_rfcmim range) bring it to 50 ohm a side: S11 about -18 dB at tt (LO block transient).
+* 77 GHz, i.e. ~66 ohm || C. Lin across LOBP-LOBN (95 pH, 47 pH a side) over-resonates that C with
+* the base routes of the top and of the drawn core, and the series caps (AC coupling, 5.5 x 5.5 um
+* ~ 47 fF, under the cap_rfcmim range) bring it to 50 ohm a side: S11 -18 dB at tt and -14 dB at
+* ff_2v625_m40C, where the cold bases are the least capacitive (LO block transient with the
+* extracted core; 85 pH gave -21 and -9 dB).
 XCap li3p LOBP cap_cmim w=5.5u l=5.5u
 XCan li3n LOBN cap_cmim w=5.5u l=5.5u
-XLin LOBP LOBN coil l=85p
+XLin LOBP LOBN coil l=95p
 * --- base bias: divider from RAIL (~100 uA; dies with RAIL in power-down) puts VBB ~0.24 V under
 * RAIL, then 3.2 kohm a base (50x the 66 ohm base node, no RF loading; ~10 uA base current).
 * Base DC ~RAIL - 0.27 V: limits forward Vbc at the collector trough (<= 0.4 V at tt) and keeps
@@ -48,7 +51,8 @@ XCbb VBB VSS VSS cap_rfcmim w=18u l=18u wfeed=10u
 XRbp VBB LOBP VSS rppd w=0.5u l=6u b=0
 XRbn VBB LOBN VSS rppd w=0.5u l=6u b=0
 * --- collector loads: 150 pH coils to RAIL at the end of 10 um of TopMetal2 from the port; with
-* the gate network the collector sees ~40 ohm a side: ~0.30 V swing at tt (<= 0.35 V).
+* the gate network and the extracted core the collector swings ~0.32 V at tt (LO pair Vce 1.27 V;
+* 1.20-1.36 V over the five corners, LO block transient).
 XWcp LOCP lcp VSS wire len=10 w=3 lay=7
 XWcn LOCN lcn VSS wire len=10 w=3 lay=7
 XLcp lcp RAIL coil l=150p
@@ -58,10 +62,12 @@ XLcn lcn RAIL coil l=150p
 XCrail RAIL VSS VSS cap_rfcmim w=30u l=30u wfeed=20u
 * --- series caps collector -> gate (6.5 x 6.5 um, ~64 fF, under the cap_rfcmim range), 10 um of
 * TopMetal2 to the GA/GB ports, with Lg across GA-GB (62 pH, 31 pH a side). Behind the gate
-* routes of the top (about 24 pH a side) the ring's ~59 fF large-signal gate capacitance looks like
-* ~90 fF at the ports; Lg resonates it so that the L-section steps the collector up to the gate
-* node: gate/collector ~1.4. With the first cut's 92 pH the leads put the gate resonance onto the
-* LO (review V1).
+* routes (about 25 pH a side: the top's and the drawn core's) the extracted ring's gate node (its
+* devices finger by finger and about 27 fF of wiring a gate) looks several times larger at the
+* ports; Lg resonates it so that the L-section steps the collector up to the gate node:
+* gate/collector ~1.35. 62 pH is the top of that resonance with the extracted core (above), so
+* the tail, not the tuning, sets the amplitude. With the first cut's 92 pH the leads put the gate
+* resonance onto the LO (review V1).
 XCsp lcp gsp cap_cmim w=6.5u l=6.5u
 XCsn lcn gsn cap_cmim w=6.5u l=6.5u
 XWgp gsp GA VSS wire len=10 w=3 lay=7
@@ -73,13 +79,17 @@ XLg GA GB coil l=62p
 * 3.65 x 3.65 um (20 fF) each, under the cap_rfcmim range; stab bench at every corner.
 XCnp LOCP LOBN cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
-* --- tail: sg13_hv (LOE ~1.2-1.7 V over corners), mirror of ITL, ratio 580/5 = 116 (~11.6 mA with
-* the tail's higher Vds). L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
+* --- tail: sg13_hv (LOE ~1.3-1.8 V over corners), mirror of ITL, ratio 380/5 = 76 (~7.6 mA).
+* It sets the gate amplitude: the gate network sits at the top of its resonance (Lg 50, 62 and
+* 80 pH gave 0.54, 0.61 and 0.45 V at the gates at 11.6 mA with the extracted core), where the
+* amplitude is least sensitive to the gate's capacitance, so the amplitude is set by the current
+* that the pair steers, not by detuning: 0.37-0.49 V over the five corners (LO block transient).
+* L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
 * The tail sits at lobuf's north edge under the LO pair: 10 um of TopMetal1, 10 um wide, to the
 * port, and Cle (7 x 7 um, 75 fF) holds the node at 2fLO there. Behind about 25 pH of narrower
 * routes the LOE node swung 3x more at 2fLO (LO block transient, tt; design failures).
 XWt LOE lt VSS wire len=10 w=10 lay=6
 XCle LOE VSS VSS cap_rfcmim w=7u l=7u wfeed=5u
 XMr ITL ITL VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
-XMt lt ITL VSS VSS sg13_hv_nmos w=580u l=0.5u ng=58
+XMt lt ITL VSS VSS sg13_hv_nmos w=380u l=0.5u ng=38
 .ends lobuf

@@ -2,9 +2,9 @@
 * inductively degenerated input match, collector tank, AC-coupled into the ring's RF terminals.
 * Ports: RFP RFN RFA RFB VBCE VBCB VCM RAIL VSS
 *  RFP, RFN  RF input from a 100 ohm differential source; AC-coupled here (Cin), no DC.
-*  RFA, RFB  into the ring's RF terminals through the routes of the top (about 226 ohm || 33 fF a
-*            side when pumped, behind 30 pH of route); AC-coupled here (Cc), DC held at VCM by
-*            Rdc; no DC flows out of these pins.
+*  RFA, RFB  into the ring's RF terminals through the routes of the top and of the drawn core
+*            (the extracted ring, pumped: about 234 ohm || 66 fF a side, behind 27 pH of route);
+*            AC-coupled here (Cc), DC held at VCM by Rdc; no DC flows out of these pins.
 *  VBCE      biasgen sources 100 uA into it; Qref + Rref here sit on it (about 1.06 V at tt,
 *            0.96-1.12 V over corners); 0 V in power-down.
 *  VBCB      RAIL - 0.45 V from biasgen through a few kohm; draws only the CB base currents
@@ -84,14 +84,14 @@ XCbcr RAIL VBCB VSS cap_rfcmim w=23u l=23u wfeed=10u
 XCbcg VBCB VSS VSS cap_rfcmim w=11u l=11u wfeed=5u
 
 * --- collector tank at 77 GHz, tuned with the ring it drives (review V2) ---
-* The ring's pumped input (452 ohm || 16.5 fF differential at 77.1 GHz, noise bench deck B, tt)
-* behind 30 pH of route a side and the collector's own 9 fF make the tank's capacitance; no
-* separate tank capacitor. Lc: 57 pH puts the peak of |Z| at the ring's pins at 77 GHz (block
-* .ac, tt; the noise bench prints tank_f0_ghz). The route's inductance steps the collector up
-* to the ring by 1.6: the collector swings less than the first cut's for 1.6x the ring's
-* voltage (Vce under RF overdrive: soa bench).
-XLcp c2p rt coil l=54p
-XLcn c2n rt coil l=54p
+* The extracted ring's pumped input (468 ohm || 33 fF differential at 77.1 GHz, noise bench deck
+* B, tt: twice the schematic's 16.5 fF, from the core's RF wiring) behind 42 pH of route a side
+* (collector to Cc, the top's route, the core's own) and Cc in series make the tank's
+* capacitance with the collector's own 9 fF; no separate tank capacitor. Lc: 39 pH puts the peak
+* of the ring's voltage at 77 GHz (block .ac into the ring's R || C, tt; the noise bench prints
+* tank_f0_ghz). The route steps the collector up to the ring by about 1.4.
+XLcp c2p rt coil l=39p
+XLcn c2n rt coil l=39p
 * Rfeed: 28 ohm x 12 mA = 0.34 V drop. Vce(CB) = (RAIL - VBCB) + Vbe - drop = 0.45 + 0.95
 * - 0.34 = 1.06-1.17 V DC; without it 1.4-1.5 V at DC alone (VBCB is fixed at RAIL - 0.45 V).
 XRfeed RAIL rt VSS rppd w=8u l=0.6u b=0
@@ -102,11 +102,16 @@ XCrt rt VSS VSS cap_rfcmim w=36u l=36u wfeed=20u
 * Collector route to Cc: 25 um of TopMetal2, 4 um wide (13 pH).
 XWcp c2p c3p VSS wire len=25 w=4 lay=7
 XWcn c2n c3n VSS wire len=25 w=4 lay=7
-* Cc: 0.30 pF, 14 x 14 um with a 10 um feed, series-resonant with its own inductance at 97 GHz
-* (-j2.5 ohm at 77 GHz): a DC block that leaves the route's inductance to step the ring up.
-XCcp c3p RFA VSS cap_rfcmim w=14u l=14u wfeed=10u
-XCcn c3n RFB VSS cap_rfcmim w=14u l=14u wfeed=10u
-* Rdc: 2 kohm, about 9x the ring's input a side: carries no DC, takes about 0.5 dB of signal.
+* Cc: 0.14 pF, 9.5 x 9.5 um with an 8 um feed (no wider than the plate): about -j12 ohm at
+* 77 GHz with its own inductance. With the route's +j20 and the extracted ring's 66 fF a side it
+* makes the series branch capacitive enough that the collector sees about 115 ohm a side, as it
+* did with the schematic ring and the 14 um cap (0.30 pF); with the extracted ring that cap gave
+* the collector about 36 ohm: about 3 against 9 dB into the ring (block .ac, tt). A smaller cap
+* gains more and swings the collector more (8.5 um with 42 pH: 9.3 dB, 2.7 V per volt of source
+* against 2.2 V here).
+XCcp c3p RFA VSS cap_rfcmim w=9.5u l=9.5u wfeed=8u
+XCcn c3n RFB VSS cap_rfcmim w=9.5u l=9.5u wfeed=8u
+* Rdc: 2 kohm, about 8.5x the ring's input a side: carries no DC, takes about 0.5 dB of signal.
 XRdcp RFA VCM VSS rppd w=0.5u l=3.7u b=0
 XRdcn RFB VCM VSS rppd w=0.5u l=3.7u b=0
 .ends rfbuf
