@@ -5,9 +5,10 @@ estimated load in the schematic (review of the first cut, V1). The analog top in
 route below as a cell `wire` (a pi section: half the capacitance at each end, series inductance
 and resistance between) or `wirec` (capacitance alone); rfbuf and lobuf carry their own inner
 routes the same way. Every value in the tables is the cell's own at the nominal parasitic corner;
-at the slow and fast corners the capacitance follows the kit's factor (below). Nothing here is
-drawn or extracted: these are estimates from the kit's tables and the formulas given, to be
-replaced by extraction where a block is drawn (today only the core will be).
+at the slow and fast corners the capacitance follows the kit's factor (below). These are
+estimates from the kit's tables and the formulas given, replaced by extraction where a block is
+drawn: today the core is drawn and extracted (capacitance only), and the top keeps only its
+routes' series inductance, from their drawn lengths (section "The core's own routes").
 
 ## Macro and blocks
 
@@ -16,7 +17,7 @@ west, the LO from the south, the IF leaves to the east; bias and logic sit along
 
 | block | x0, y0 | x1, y1 | size | what fills it |
 |---|---|---|---|---|
-| rfbuf | 20, 150 | 280, 330 | 260 × 180 | four coils (Lb 140 pH, Lc 54 pH, a pair each), Le pair, five cap_rfcmim pairs and singles up to 36 um, the rsil Rref meander |
+| rfbuf | 20, 150 | 280, 330 | 260 × 180 | four coils (Lb 140 pH, Lc 39 pH, a pair each), Le pair, five cap_rfcmim pairs and singles up to 36 um, the rsil Rref meander |
 | core (drawn) | 300, 200 | 360, 260 | 60 × 60 | ring quad (north part, RF pair on the west side, IF pair on the east), rppd gate-feed row (north edge), LO pair (south part) |
 | lobuf | 220, 20 | 440, 180 | 220 × 160 | LO input lines (south to north), Lin, Lc pair, Lg along the north edge under the core, tail (north edge, under the LO pair), caps |
 | ifamp | 380, 150 | 560, 290 | 180 × 140 | 64 npn13G2 in common centroid, tail, loads, clamp |
@@ -89,36 +90,54 @@ Per side; the other side of each pair is equal. TopMetal2 lines of 18 um are abo
 
 ## The core's own routes (analog top, outside the core's netlist)
 
-From the core's edge to its devices. The inductance (XLK_*) stays when the extracted core
-replaces the schematic, because the extraction is capacitance only; the capacitance (XCK_*,
-at the core's pin) is dropped then, because the extracted core carries it.
+From the core's ports to its devices, as drawn by `layout/core.tcl` (its "route" lines and its
+geometry, first-cut sizes). The core's extraction is capacitance only, so the top keeps these
+routes' series inductance and resistance (XLK_*, cell `wire` with kc=0, one instance a layer);
+their capacitance is the extracted core's, and the floor plan's estimates of it (XCK_*) are gone
+from the top. A run on the schematic core (`signoff sim --schematic`) therefore lacks the core's
+wiring capacitance.
 
-| instance | route | layer | width (um) | length (um) | C (fF) | L (pH) | R at 77 GHz (ohm) |
+Where a route feeds several devices along its length, its length below is the current-weighted
+length: the sum over the segments between taps of segment length × (segment current / port
+current)², each device taking an equal share, which stores the same energy as the distributed
+route. Parallel branches (a strap fed at its middle, the two GB lines, the K = 4 row tracks) are
+counted the same way. h for Metal2 and Metal4 is 0.54 and 2.60 um over Metal1; Metal1's own (the
+LO pair's base rail, from the kit's npn13G2 cell) is its 1.04 um over the substrate. Left out:
+mutual inductance (the GA bar of TopMetal1 lies under the GB bar of TopMetal2, and their LO
+currents run the same way along them), and the LO pair's emitter-to-emitter route inside the core
+(2 × (3.4 um of Metal2 + 4.7 um of Metal4), about 8 pH in the pair's differential loop), which the
+extraction cannot show, since both emitters are the one net LOE.
+
+| instance | route | layer | width (um) | length (um) | L (pH) | R at 77 GHz (ohm) | as drawn |
 |---|---|---|---|---|---|---|---|
-| XLK_RFA | RFA_K → RFA | Metal5 | 2 | 20 | 0.00 | 10.7 | 0.88 |
-| XLK_RFB | RFB_K → RFB | Metal5 | 2 | 20 | 0.00 | 10.7 | 0.88 |
-| XLK_LOBP | LOBP_K → LOBP | Metal5 | 2 | 15 | 0.00 | 8.1 | 0.66 |
-| XLK_LOBN | LOBN_K → LOBN | Metal5 | 2 | 15 | 0.00 | 8.1 | 0.66 |
-| XLK_LOCP | LOCP_K → LOCP | Metal5 | 2 | 15 | 0.00 | 8.1 | 0.66 |
-| XLK_LOCN | LOCN_K → LOCN | Metal5 | 2 | 15 | 0.00 | 8.1 | 0.66 |
-| XLK_GA | GA_K → GA | Metal5 | 2 | 25 | 0.00 | 13.4 | 1.10 |
-| XLK_GB | GB_K → GB | Metal5 | 2 | 25 | 0.00 | 13.4 | 1.10 |
-| XLK_LOE | LOE_K → LOE | Metal5 | 6 | 8 | 0.00 | 2.6 | 0.12 |
-| XLK_IFA | IFA → IFA_K | Metal5 | 2 | 20 | 0.00 | 10.7 | 0.88 |
-| XLK_IFB | IFB → IFB_K | Metal5 | 2 | 20 | 0.00 | 10.7 | 0.88 |
-| XLK_VG | VG_K → VG | Metal5 | 1 | 20 | 0.00 | 13.5 | 1.76 |
-| XCK_RFA | at RFA | Metal5 | 2 | 20 | 1.60 | — | — |
-| XCK_RFB | at RFB | Metal5 | 2 | 20 | 1.60 | — | — |
-| XCK_LOBP | at LOBP | Metal5 | 2 | 15 | 1.20 | — | — |
-| XCK_LOBN | at LOBN | Metal5 | 2 | 15 | 1.20 | — | — |
-| XCK_LOCP | at LOCP | Metal5 | 2 | 15 | 1.20 | — | — |
-| XCK_LOCN | at LOCN | Metal5 | 2 | 15 | 1.20 | — | — |
-| XCK_GA | at GA | Metal5 | 2 | 25 | 2.00 | — | — |
-| XCK_GB | at GB | Metal5 | 2 | 25 | 2.00 | — | — |
-| XCK_LOE | at LOE | Metal5 | 6 | 8 | 0.96 | — | — |
-| XCK_IFA | at IFA | Metal5 | 2 | 20 | 1.60 | — | — |
-| XCK_IFB | at IFB | Metal5 | 2 | 20 | 1.60 | — | — |
-| XCK_VG | at VG | Metal5 | 1 | 20 | 1.40 | — | — |
+| XLK_RFA, XLK_RFB | port → strap | TopMetal2 | 2 | 2.5 | 1.8 | 0.03 | port to the strap's stack |
+| XLK_RFA_2, XLK_RFB_2 | strap | Metal3 | 2 | 1.35 | 0.5 | 0.06 | fed at its middle, rows at −4.5, −0.9, 2.7, 6.3 um |
+| XLK_RFA_3, XLK_RFB_3 | row tracks | Metal2 | 0.37 | 1.91 | 0.9 | 0.45 | four tracks, four RF vias each, 5.1–11.3 um from the strap |
+| XLK_LOBP, XLK_LOBN | port → base stack | TopMetal1 | 1.64 | 2.5 | 1.6 | 0.04 | |
+| XLK_LOBP_2, XLK_LOBN_2 | to and along the base rail | Metal1 | 0.24 | 10.4 | 7.4 | 4.77 | 5.4 um to the rail, then the 14.9 um rail fed at its end |
+| XLK_LOCP, XLK_LOCN | port → collector strip, strip | TopMetal1 | 1.64 | 5.86 | 3.7 | 0.08 | 4.7 um, then taps at the middle and 5.2 um either way |
+| XLK_GA | bar | TopMetal1 | 2 | 10.71 | 6.4 | 0.14 | west end to the GA line |
+| XLK_GA_2 | GA line | TopMetal1 | 1.64 | 8.04 | 5.1 | 0.12 | four gate tracks 4.2–17.9 um from the bar |
+| XLK_GA_3 | gap tracks | Metal2 | 0.3 | 0.22 | 0.1 | 0.06 | up to 2.6 um |
+| XLK_GB | bar and the two GB lines | TopMetal2 | 2 | 14.02 | 10.3 | 0.14 | 7.2 um to the east line, 14.2 to the west one; tracks 7.1–15.0 um from the bar |
+| XLK_GB_2 | gap tracks | Metal2 | 0.3 | 0.88 | 0.5 | 0.26 | up to 6.1 um |
+| XLK_LOE | port → emitter bar | TopMetal1 | 1.64 | 4.7 | 3.0 | 0.07 | |
+| XLK_LOE_2 | emitter bar | Metal4 | 0.8 | 2.35 | 1.5 | 0.26 | 4.7 um to each emitter, two branches |
+| XLK_LOE_3 | to and along the emitter strips | Metal2 | 1.44 | 4.2 | 1.1 | 0.26 | 3.4 um, then the 14.9 um strip fed at its end, two branches |
+| XLK_IFA, XLK_IFB | row tracks | Metal2 | 0.37 | 0.32 | 0.2 | 0.08 | |
+| XLK_IFA_2, XLK_IFB_2 | IF strap | Metal3 | 0.5 | 21.9 | 14.1 | 3.85 | 30.4 um from the south edge, rows 18.5–29.3 um from the port |
+| XLK_VG | VG bus | Metal2 | 0.3 | 9.7 | 5.2 | 2.85 | from the west edge over the four rppd ends (DC) |
+
+Per port, against the floor plan's estimates before the core was drawn (all Metal5): RFA, RFB
+3.3 pH (10.7), LOBP, LOBN 9.0 (8.1), LOCP, LOCN 3.7 (8.1), GA 11.7 and GB 10.8 (13.4), LOE 5.6
+(2.6), IFA, IFB 14.3 (10.7), VG 5.2 (13.5).
+
+The drawn core does not keep the sides that the floor plan gave its ports (above: RFA and RFB on
+the west edge, the LO and gate ports on the south edge, IFA and IFB on the east edge): it has RFA
+on the west edge and RFB on the east, the LO ports and the gate bar ends on and near its north
+edge, IFA and IFB on its south edge. The routes between blocks in the top (XW_*) are still the
+floor plan's; placing the drawn core in the macro needs a new estimate of those (one RF route must
+reach the far side of the core).
 
 ## IF, bias and control routes (analog top)
 
@@ -186,11 +205,12 @@ sits under the LO pair.
 
 ## Totals on the 77 GHz paths (per side)
 
-- RF: pin to Cin 6.2 pH; rfbuf's collector to the ring's devices 14.9 + 23.8 + 10.7 = 49 pH,
-  with Cc's own 0.3 pF and feed in between (series-resonant at 97 GHz).
-- LO input: 150 um of 49 ohm line in lobuf, then 13.1 + 8.1 = 21 pH from the match to the bases.
-- LO collectors to the coils and series caps: 8.1 + 13.1 + 6.5 = 28 pH.
-- Series caps to the gates: 6.5 + 13.1 + 13.4 = 33 pH, of which 26.5 pH between Lg and the gates.
-- LO pair emitters to the tail: 2.6 + 5.9 + 3.0 = 11.5 pH, with 75 fF (Cle) at lobuf's port.
+- RF: pin to Cin 6.2 pH; rfbuf's collector to the ring's devices 14.9 + 23.8 + 3.3 = 42 pH,
+  with Cc (0.14 pF, about −j12 ohm with its own inductance) in between.
+- LO input: 150 um of 49 ohm line in lobuf, then 13.1 + 9.0 = 22 pH from the match to the bases.
+- LO collectors to the coils and series caps: 3.7 + 13.1 + 6.5 = 23 pH.
+- Series caps to the gates: 6.5 + 13.1 + 11.7 (GA) or 10.8 (GB) = 31 or 30 pH, of which 25 or 24 pH
+  between Lg and the gates.
+- LO pair emitters to the tail: 5.6 + 5.9 + 3.0 = 14.5 pH, with 75 fF (Cle) at lobuf's port.
 - rfbuf's emitter: 6.9 pH of route, 14 pH of Le, Cdeg (−j0.5 ohm at 77 GHz) and 0.2 pH to the plane.
 - rfbuf's CB bases to their bypass: 6.9 pH; the cascode node between CE and CB: 2.3 pH.
