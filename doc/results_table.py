@@ -37,9 +37,17 @@ def fmt(x):
     return f"{v:.3g}" if abs(v) < 1000 else f"{v:.0f}"
 
 
-def netlist(word):
-    """values.csv says 'schematic' where no layout was simulated; otherwise the core was extracted."""
-    return "schematic" if word == "schematic" else "extracted"
+def drawn(files):
+    """Whether the configuration gives the core a layout (then every bench simulates it extracted)."""
+    conf = [tomllib.loads(Path(f).read_text()) for f in files if Path(f).exists()]
+    return any(c.get("name") == "core" and c.get("layout") for one in conf for c in one.get("cell", [])) or \
+        any("core" in one.get("library", {}).get("cells", []) and one.get("library", {}).get("layout") for one in conf)
+
+
+def netlist(word, core_drawn):
+    """values.csv says 'schematic' wherever any block of the bench is a schematic; the core alone
+    is drawn, so a figure of a configuration that gives it a layout is of the extracted core."""
+    return "extracted core" if core_drawn else "schematic"
 
 
 corners = [c["name"] for c in tomllib.loads(Path(CONFIGS[0][1][0]).read_text())["corner"]]
@@ -47,13 +55,13 @@ print("| config | row | figure | limit | " + " | ".join(SHORT.get(c, c) for c in
 print("|---|---|---|---|" + "---|" * len(corners) + "---|")
 for name, files in CONFIGS:
     rows = [r for f in files if Path(f).exists() for r in tomllib.loads(Path(f).read_text()).get("spec", [])]
-    values, made = {}, {}
+    values, made, core_drawn = {}, {}, drawn(files + (["signoff/core.toml"] if name == "core" else []))
     table = build / name / "spec" / "values.csv"
     if table.exists():
         with open(table) as f:
             for r in csv.DictReader(f):
                 values.setdefault(r["row"], {}).setdefault(r["where"], []).append(r["value"])
-                made.setdefault(r["row"], set()).add(netlist(r["netlist"]))
+                made.setdefault(r["row"], set()).add(netlist(r["netlist"], core_drawn))
     for r in rows:
         lim = " and ".join(x for x in (f">= {r['min']}" if "min" in r else "", f"<= {r['max']}" if "max" in r else "") if x)
         lim += f" {r.get('unit', '')}".rstrip() + (" (stretch)" if r.get("stretch") else "")
