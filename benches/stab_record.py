@@ -2,8 +2,8 @@
 """Writes the record of make stab-neutralisation (Markdown on stdout) from its signoff sim folder.
 
 The stab bench at every corner with lobuf's neutralisation capacitors scaled by kneut = 0.7 and 1.3
-(-30 % and +30 %, review V3), and by 0.01 (none: the first cut's 44 GHz oscillation, which the
-bench must catch). Each run's decay_ratio comes from values.csv; the early and late
+(-30 % and +30 %, review V3), and by 0.01 (no neutralisation: the first cut oscillated at 44 GHz
+without it; the table shows at which corners the bench still finds a growing or ringing mode). Each run's decay_ratio comes from values.csv; the early and late
 amplitudes of the six watched nodes from the run's log. A run that gave no value is written as such
 and the script exits non-zero after writing: a record with a hole is not a record.
 """
@@ -32,7 +32,8 @@ print("# vicringmix — stab bench with the neutralisation at -30 % and +30 %\n"
 print("Record of `make stab-neutralisation` (not CI): the stab bench (kicked ring-down of the biased")
 print("chain, review V3) at every corner with lobuf's two neutralisation capacitors scaled by")
 print("kneut = 0.7 and 1.3 (`signoff sim --at kneut=...`); the sign-off runs kneut = 1. kneut = 0.01")
-print("leaves the pair unneutralised, as the first cut that oscillated at 44 GHz: it must fail. The")
+print("leaves the pair unneutralised (the first cut oscillated at 44 GHz without it): the rows of")
+print("kneut = 0.01 show where the chain would ring or oscillate without neutralisation. The")
 print("row stab_decay asks decay_ratio <= 0.1: the largest ratio of late (2.5-3 ns) to early")
 print("(0.2-0.5 ns) amplitude above 10 GHz at the LO pair's collectors, the ring's gates and rfbuf's")
 print("collectors. A late amplitude of about 1e-9 V is the simulation's floor: nothing rings there.\n")

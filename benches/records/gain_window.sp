@@ -1,7 +1,11 @@
 vicringmix gain window record: 3 ns of settling against 10 ns (review V5)
 * The gain bench's chain and sources (RF 77.1 GHz at -40 dBm, LO 77 GHz at 0 dBm), run to 20 ns:
 * the conversion gain from a 10 ns Fourier window after 3 ns of settling (as the gain bench
-* reads it) and after 10 ns (as the first cut read it).
+* reads it) and after 10 ns (as the first cut read it); and the same tone's amplitude from half
+* an IF period (3-8 ns) alone, by the half-period estimate the gain bench may take to save time.
+* Half-period estimate: over t0 .. t0 + T/2 with t0 a whole number of IF periods, a signal
+* D + a cos(wt) + b sin(wt) has mean(s cos) = a/2, mean(s) = D + (2/pi) b and
+* mean(s sin) = (2/pi) D + b/2, which give a, b and D exactly.
 .include benches/chain.sp
 .param prf_dbm=-40
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}
@@ -28,5 +32,17 @@ let g2 = 10*log10((re2^2 + im2^2)/(2*100)/1e-7)
 let d = g1 - g2
 echo "gain after 3 ns: $&g1 dB; after 10 ns: $&g2 dB"
 echo "settle_difference_db = $&d"
+* ---- the half-period estimate over 3-8 ns (3 ns is not a whole IF period: phases from t - 3 ns)
+let m3 = (time ge 3n) * (time lt 8n)
+let ph = w*(time - 3n)
+let sc = mean(vd*m3*cos(ph))/mean(m3)
+let ss = mean(vd*m3*sin(ph))/mean(m3)
+let s0 = mean(vd*m3)/mean(m3)
+let ah = 2*sc
+let bh = (ss - (2/pi)*s0)/(0.5 - (2/pi)^2)
+let g3 = 10*log10((ah^2 + bh^2)/(2*100)/1e-7)
+let dh = g3 - g1
+echo "gain from half an IF period after 3 ns: $&g3 dB"
+echo "half_window_difference_db = $&dh"
 .endc
 .end

@@ -3,12 +3,13 @@
 Record of `make stab-neutralisation` (not CI): the stab bench (kicked ring-down of the biased
 chain, review V3) at every corner with lobuf's two neutralisation capacitors scaled by
 kneut = 0.7 and 1.3 (`signoff sim --at kneut=...`); the sign-off runs kneut = 1. kneut = 0.01
-leaves the pair unneutralised, as the first cut that oscillated at 44 GHz: it must fail. The
+leaves the pair unneutralised (the first cut oscillated at 44 GHz without it): the rows of
+kneut = 0.01 show where the chain would ring or oscillate without neutralisation. The
 row stab_decay asks decay_ratio <= 0.1: the largest ratio of late (2.5-3 ns) to early
 (0.2-0.5 ns) amplitude above 10 GHz at the LO pair's collectors, the ring's gates and rfbuf's
 collectors. A late amplitude of about 1e-9 V is the simulation's floor: nothing rings there.
 
-Run: finished 2026-12-21 00:34 UTC, commit 99772a3, runs in `build/stab_neutralisation`.
+Run: finished 2026-12-21 00:34 UTC, commit 99772a3 (the chain retuned for the extracted core), runs in `build/stab_neutralisation`.
 
 | corner | kneut | decay_ratio | largest late amplitude (V) | meets 0.1 |
 |---|---|---|---|---|
@@ -27,3 +28,7 @@ Run: finished 2026-12-21 00:34 UTC, commit 99772a3, runs in `build/stab_neutrali
 | ff_2v625_125C | 0.01 | 0.453 | 0.00841 | no |
 | ff_2v625_125C | 0.7 | 7.16e-06 | 5.21e-09 | yes |
 | ff_2v625_125C | 1.3 | 7.1e-06 | 5.24e-09 | yes |
+
+With the extracted core and lobuf's tail at 7.6 mA, the chain without neutralisation still
+oscillates at ff_2v625_m40C (late over early 20.8) and rings at ff_2v625_125C (0.45); at the other
+three corners it decays. At −30 % and +30 % every corner decays to the simulation's floor.
