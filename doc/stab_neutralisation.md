@@ -9,7 +9,7 @@ row stab_decay asks decay_ratio <= 0.1: the largest ratio of late (2.5-3 ns) to 
 (0.2-0.5 ns) amplitude above 10 GHz at the LO pair's collectors, the ring's gates and rfbuf's
 collectors. A late amplitude of about 1e-9 V is the simulation's floor: nothing rings there.
 
-Run: finished 2026-12-21 00:34 UTC, commit 99772a3 (the chain retuned for the extracted core), runs in `build/stab_neutralisation`.
+Run: finished 2026-12-21 00:34 UTC, commit 99772a3, runs in `build/stab_neutralisation`.
 
 | corner | kneut | decay_ratio | largest late amplitude (V) | meets 0.1 |
 |---|---|---|---|---|
@@ -28,7 +28,3 @@ Run: finished 2026-12-21 00:34 UTC, commit 99772a3 (the chain retuned for the ex
 | ff_2v625_125C | 0.01 | 0.453 | 0.00841 | no |
 | ff_2v625_125C | 0.7 | 7.16e-06 | 5.21e-09 | yes |
 | ff_2v625_125C | 1.3 | 7.1e-06 | 5.24e-09 | yes |
-
-With the extracted core and lobuf's tail at 7.6 mA, the chain without neutralisation still
-oscillates at ff_2v625_m40C (late over early 20.8) and rings at ff_2v625_125C (0.45); at the other
-three corners it decays. At −30 % and +30 % every corner decays to the simulation's floor.
