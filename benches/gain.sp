@@ -1,8 +1,11 @@
 vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz at 0 dBm
 * Full chain at one corner (fixture: benches/chain.sp). RF from a 100 ohm differential source.
-* 3 ns settle, then a 10 ns window (770 LO and 771 RF cycles: coherent), Fourier of v(IFP,IFN)
-* at 100 MHz. The settle: against 10 ns of settling the gain moved 0.003 dB at tt (first cut);
-* the record bench gain_window (make record-windows) prints both at every corner it is run at.
+* 3 ns settle, then half an IF period (5 ns, 385 LO periods) of v(IFP,IFN). Over a window
+* t0 .. t0 + T/2, a signal D + a cos(wt') + b sin(wt') (t' = t - t0) has mean(s cos) = a/2,
+* mean(s) = D + (2/pi) b and mean(s sin) = (2/pi) D + b/2, which give the 100 MHz amplitude
+* exactly, the IF offset D apart. Against a whole period (3-13 ns) of the same run this read
+* -0.007 dB at tt and -0.002 dB at ss_2v375_125C, and 3 ns of settling against 10 ns moved the
+* gain by at most 0.012 dB (record bench gain_window, make record-windows; doc/records.md).
 .include benches/chain.sp
 .param prf_dbm=-40
 * RF source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm)
@@ -13,21 +16,24 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 13n 3n 0.5p
+.tran 0.5p 8n 3n 0.5p
 .control
 run
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
-let w = 2*pi*100e6
-let re = 2*mean(vd*cos(w*time))
-let im = 2*mean(vd*sin(w*time))
-let vif = sqrt(re^2 + im^2)
+let ph = 2*pi*100e6*(time - 3n)
+let sc = mean(vd*cos(ph))
+let ss = mean(vd*sin(ph))
+let s0 = mean(vd)
+let amp_c = 2*sc
+let amp_s = (ss - (2/pi)*s0)/(0.5 - (2/pi)^2)
+let vif = sqrt(amp_c^2 + amp_s^2)
 * P_IF into 100 ohm; P_av of the RF source, -40 dBm
 let pif = vif^2/(2*100)
 let pav = 1e-7
 let g = 10*log10(pif/pav)
 echo "conv_gain_db = $&g"
-let vdc = mean(vd)
+let vdc = s0 - (2/pi)*amp_s
 echo "IF DC offset in this run: $&vdc V"
 .endc
 .end

@@ -34,3 +34,17 @@ window. The record bench runs to 20 ns and reads both windows in one run (same c
 
 The first cut recorded 0.003 dB at tt_2v5_27C. A 20 ns run took 7.5 minutes (ss_2v375_125C)
 on one thread; the 13 ns gain bench costs about a third less.
+
+**Gain window, with the extracted core (V5).** The same record bench, run again on the chain
+retuned for the extracted core (main after the merge of that retune, 2026-12-21, 00:35–00:53 UTC,
+`signoff sim signoff/records/windows.toml gain_window --corner tt_2v5_27C,ss_2v375_125C`),
+with a third estimate: the 100 MHz amplitude from half an IF period (3–8 ns) alone, by the
+half-period estimate that the gain bench now takes (its deck's header has the equations):
+
+| corner | whole period after 3 ns, dB | whole period after 10 ns, dB | half period after 3 ns, dB | half − whole after 3 ns, dB |
+|---|---|---|---|---|
+| tt_2v5_27C | 24.7662 | 24.7777 | 24.7589 | −0.0073 |
+| ss_2v375_125C | 17.8137 | 17.8148 | 17.8115 | −0.0022 |
+
+The gain bench therefore runs 8 ns (3 ns of settling and half an IF period), not 13 ns: about
+38 % less time a run, in both configurations.
