@@ -1,10 +1,10 @@
 vicringmix wake: enable edge to READY with seq.sv in d_cosim, and the enable fall
-* From power-down: EN rises at 100 ns; seq.sv (Icarus, through d_cosim) raises BIAS_EN, holds
+* From power-down: EN rises at 40 ns (between clock edges, as before at 100 ns); seq.sv (Icarus, through d_cosim) raises BIAS_EN, holds
 * CLAMP 18 cycles of the 50 MHz clock and then asserts READY. The bridges swing to {vddd} with
 * 100 ps edges (review R12). LO source off with its buffer biased, RF terminated. At READY every
-* bias current must be within 2 % of its value at 790 ns (about 260 ns after READY; in the first
+* bias current must be within 2 % of its value at 710 ns (about 240 ns after READY; in the first
 * cut every bias read the same within 0.01 % at 1090 ns) and the IF common mode within 10 mV.
-* EN falls at 800 ns (second review of the plan, case 1): the run ends at 1000 ns, 200 ns into
+* EN falls at 720 ns (second review of the plan, case 1): the run ends at 880 ns, 160 ns into
 * power-down (the last turn-off edge, the tails', comes about 8 ns after the rails'), and every
 * npn13G2 Vce and the ring's Vgs and Vgd are watched over the whole run, both edges included.
 .include cells/vicringmix.sp
@@ -23,7 +23,7 @@ CLN IFN 0 0.3p
 * ---- the sequencer in d_cosim, at the logic supply {vddd}
 VCLK CLK 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
 VRST RST_N 0 pwl(0 0 15n 0 15.1n {vddd})
-VEN EN 0 pwl(0 0 100n 0 100.1n {vddd} 800n {vddd} 800.1n 0)
+VEN EN 0 pwl(0 0 40n 0 40.1n {vddd} 720n {vddd} 720.1n 0)
 AIN [CLK RST_N EN] [DCLK DRST DEN] adc_in
 .model adc_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 ASEQ [DCLK DRST DEN] [DBIAS DCLAMP DREADY] seqm
@@ -43,7 +43,7 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
 + v(xdut.ga) v(xdut.gb) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
-.tran 0.1n 1000n 0 0.5n
+.tran 0.1n 880n 0 0.5n
 .control
 run
 let half = v(VDDD)[0]/2
@@ -51,16 +51,16 @@ meas tran ten when v(EN)=$&half rise=1
 meas tran trdy when v(READY)=$&half rise=1
 let twake = (trdy - ten)*1e9
 echo "wake_ns = $&twake"
-* ---- bias currents at READY against their values at 790 ns (settled, before EN falls)
+* ---- bias currents at READY against their values at 710 ns (settled, before EN falls)
 let ib = vector(4)
 meas tran i0r find @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] at=$&trdy
-meas tran i0f find @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] at=790n
+meas tran i0f find @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] at=710n
 meas tran i1r find @n.xdut.xlo.xmt.nsg13_hv_nmos[ids] at=$&trdy
-meas tran i1f find @n.xdut.xlo.xmt.nsg13_hv_nmos[ids] at=790n
+meas tran i1f find @n.xdut.xlo.xmt.nsg13_hv_nmos[ids] at=710n
 meas tran i2r find @q.xdut.xrf.xq1p.qnpn13g2[ic] at=$&trdy
-meas tran i2f find @q.xdut.xrf.xq1p.qnpn13g2[ic] at=790n
+meas tran i2f find @q.xdut.xrf.xq1p.qnpn13g2[ic] at=710n
 meas tran i3r find @q.xdut.xrf.xq1n.qnpn13g2[ic] at=$&trdy
-meas tran i3f find @q.xdut.xrf.xq1n.qnpn13g2[ic] at=790n
+meas tran i3f find @q.xdut.xrf.xq1n.qnpn13g2[ic] at=710n
 let ib[0] = abs(i0r/i0f - 1)*100
 let ib[1] = abs(i1r/i1f - 1)*100
 let ib[2] = abs(i2r/i2f - 1)*100
@@ -71,7 +71,7 @@ echo "bias_error_pct = $&iberr"
 * ---- IF common mode at READY against its settled value
 let cm = (v(IFP) + v(IFN))/2
 meas tran cmr find cm at=$&trdy
-meas tran cmf find cm at=790n
+meas tran cmf find cm at=710n
 let cmerr = abs(cmr - cmf)*1e3
 echo "ifcm_error_mv = $&cmerr"
 * ---- npn13G2 Vce over the whole run: power-down, wake, active, enable fall, power-down
