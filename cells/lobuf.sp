@@ -3,8 +3,8 @@
 *   (XQ1/XQ2 in core). The pair, driven hard, steers a tail mirrored from ITL; its collectors drive
 *   the ring gates through series caps and a coil Lg across GA-GB that resonates the ring's gate
 *   capacitance (step-up, review R1). The gate amplitude follows the tail current (IREF), not the
-*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives ~0.44 V peak at each gate at tt with the
-*   extracted core (LO block transient; the soa bench prints gate_amp_v).
+*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives ~0.42 V peak at each gate at tt with the
+*   extracted core (soa bench, gate_amp_v; 0.35-0.48 V over the five corners).
 *   The network is tuned with the routes of the floor plan (review V1): the top carries the routes
 *   between lobuf and the core and the core's own routes to its ports; the routes inside lobuf
 *   are here (cell wire). Each coil's value is its whole drawn length, terminal to terminal.
@@ -34,9 +34,9 @@ XWi3n li2n li3n VSS wire len=50 w=18 lay=7
 * --- input match (high-pass L-section): the driven bases present about 13 - j26 ohm a side at
 * 77 GHz, i.e. ~66 ohm || C. Lin across LOBP-LOBN (95 pH, 47 pH a side) over-resonates that C with
 * the base routes of the top and of the drawn core, and the series caps (AC coupling, 5.5 x 5.5 um
-* ~ 47 fF, under the cap_rfcmim range) bring it to 50 ohm a side: S11 -18 dB at tt and -14 dB at
-* ff_2v625_m40C, where the cold bases are the least capacitive (LO block transient with the
-* extracted core; 85 pH gave -21 and -9 dB).
+* ~ 47 fF, under the cap_rfcmim range) bring it to 50 ohm a side: S11 -18 dB at tt, -12 to -26 dB
+* over the five corners (LO block transient with the extracted core); 85 pH gave -21 dB at tt but
+* -9 dB at ff_2v625_m40C, where the cold bases are the least capacitive.
 XCap li3p LOBP cap_cmim w=5.5u l=5.5u
 XCan li3n LOBN cap_cmim w=5.5u l=5.5u
 XLin LOBP LOBN coil l=95p
@@ -51,8 +51,8 @@ XCbb VBB VSS VSS cap_rfcmim w=18u l=18u wfeed=10u
 XRbp VBB LOBP VSS rppd w=0.5u l=6u b=0
 XRbn VBB LOBN VSS rppd w=0.5u l=6u b=0
 * --- collector loads: 150 pH coils to RAIL at the end of 10 um of TopMetal2 from the port; with
-* the gate network and the extracted core the collector swings ~0.32 V at tt (LO pair Vce 1.27 V;
-* 1.20-1.36 V over the five corners, LO block transient).
+* the gate network and the extracted core the collector swings ~0.32 V at tt (LO pair Vce 1.29 V
+* at tt and 1.22-1.32 V over the five corners with RF overdrive, soa bench).
 XWcp LOCP lcp VSS wire len=10 w=3 lay=7
 XWcn LOCN lcn VSS wire len=10 w=3 lay=7
 XLcp lcp RAIL coil l=150p
@@ -83,7 +83,7 @@ XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 * It sets the gate amplitude: the gate network sits at the top of its resonance (Lg 50, 62 and
 * 80 pH gave 0.54, 0.61 and 0.45 V at the gates at 11.6 mA with the extracted core), where the
 * amplitude is least sensitive to the gate's capacitance, so the amplitude is set by the current
-* that the pair steers, not by detuning: 0.37-0.49 V over the five corners (LO block transient).
+* that the pair steers, not by detuning: 0.35-0.48 V over the five corners (soa bench).
 * L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
 * The tail sits at lobuf's north edge under the LO pair: 10 um of TopMetal1, 10 um wide, to the
 * port, and Cle (7 x 7 um, 75 fF) holds the node at 2fLO there. Behind about 25 pH of narrower

@@ -197,3 +197,51 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   extraction. Cause: a Metal2 doubling of the npn13G2 base rail ran 15 um beside the 1.55 um
   wide emitter strip, 0.24 um away. Fix: the base runs on the kit cell's Metal1 rail alone
   (its current is small): 1.6 fF.
+
+## Chain with the extracted core
+Failures met while retuning the chain for the drawn, extracted core (every bench simulates it).
+"LO block transient" and "block .ac" are scratch decks of this work, not part of the project:
+the LO block is lobuf, the extracted core, biasgen and the top's routes, LO 0 dBm, the RF pins
+loaded by rfbuf's 77 GHz output impedance (noise bench deck A) and the IF ports by ifamp's input
+caps, a 2 ns window after 2.5 ns; the block .ac is rfbuf with biasgen and its routes into the
+ring's pumped RF input as R ∥ C (noise bench deck B). Runs of 2026-12-20 and -21 (UTC), at
+tt_2v5_27C unless named.
+
+- **LO gate amplitude 0.60 V.** Symptom: with the core's route capacitance dropped from the top
+  (the extracted core carries it) and the core's route inductance taken from the drawn lengths,
+  the soa bench gave gate_amp_v = 0.604 V, vce_max_v = 1.452 V and vgs_peak_v = 1.095 V (23:11);
+  the target is 0.40–0.45 V. Cause: the extracted gate node is heavier (devices finger by finger
+  on the RF card, about 27 fF of wiring a gate), and behind the 25 pH of gate route it looks
+  several times larger at Lg; the network then sits at the top of its resonance, with more step-up
+  than the schematic core gave it. Fix: the tail, not the tuning (next entry): 380/5 (about
+  7.6 mA): 0.42 V at tt, 0.35–0.48 V over the five corners (soa bench, 2026-12-21).
+- **Detuning the gate network raised the collector swing.** Symptom: Lg of 80 pH in place of
+  62 pH brought the gates down to 0.45 V but the LO pair's Vce up to 1.56 V; 40 and 50 pH gave
+  0.29 and 0.54 V (a factor of two for 10 pH) with Vce 1.29 and 1.31 V; collector coils of 200 pH
+  or series caps of 5.5 to 7.5 um moved the gates by at most 7 % (LO block transient, 11.6 mA
+  tail). Cause: 62 pH is the top of the gate resonance; below it the amplitude is steep in Lg and
+  so in the gate's capacitance, above it the collector node comes nearer its own resonance.
+  Fix: Lg stays at 62 pH, where the amplitude is least sensitive to the gate's capacitance, and
+  the tail sets it: 7.6 mA gave 0.44 V at the gates and Vce 1.31 V (LO block transient).
+- **Timestep too small at ff_2v625_m40C.** Symptom: the soa bench stopped at 61 ps ("trouble
+  with xdut.xrf.xqref"), and the LO block transient at 61 ps at the LO pair's Q2; the LO block ran
+  through with reltol = 1e-4 (the benches use 1e-3). Cause: in the first LO cycles the pair
+  saturated: LOBN at 2.73 V with Q2's inner collector at 1.98 V (0.75 V forward on the
+  base-collector junction), the collector swinging 2.06 to 3.02 V with the 11.6 mA tail. Fix: the
+  7.6 mA tail; the soa bench then runs at ff_2v625_m40C at reltol = 1e-3 (Vce 1.32 V, Vgs 1.07 V).
+- **LO input match −9 dB at ff_2v625_m40C.** Symptom: S11 −8.5 dB there with the extracted core
+  and the 11.6 mA tail, −9.2 dB with an 8 mA tail (Zin 63 + j45 ohm differential; −21 dB at tt).
+  Cause: the cold bases are the least capacitive, so Lin over-resonates them most there. Smaller
+  coupling caps (5 and 4.7 um) cancelled the reactance but lowered the resistance (51 and 45 ohm:
+  −9.0 and −8.2 dB). Fix: Lin 95 pH in place of 85 pH: −17.8 dB at tt (107 − j26 ohm), −14.5 dB at
+  ff_2v625_m40C (115 + j38 ohm), −11.8 to −26.2 dB over the five corners (LO block transient).
+- **rfbuf's tank 13 GHz low with the extracted ring.** Symptom: tank_f0_ghz = 63.5 GHz (noise
+  bench, 23:14), and about 3 dB into the ring at 77 GHz (block .ac) against 9.7 dB with the
+  schematic ring. Cause: the extracted ring's RF input is 33 fF differential, twice the
+  schematic's 16.5 fF (its RF wiring: about 5.5 fF to VSS, 4.5 fF across, 10 fF to the IF ports and
+  10 fF to the gates a side); behind the 42 pH of route from the collector and the 0.3 pF Cc it
+  looked like about 144 fF in parallel with 36 ohm at the collector. Lc alone moved the peak
+  slowly (32 pH: 71.5 GHz, 5.3 dB). Fix: a smaller Cc (9.5 um, 0.14 pF) makes the series branch
+  capacitive enough that the collector sees about 115 ohm again, and Lc 39 pH: tank_f0_ghz
+  77.5 GHz, G1 9.2 dB, NF 4.96 dB (noise bench); 9.1 dB into the ring with 2.2 V of collector
+  swing per volt of source (block .ac), as before the extraction.
