@@ -66,7 +66,7 @@ times:
 	  log=$${cmd%.cmd}; [ -f "$$log" ] || continue; d=$$(dirname "$$cmd"); \
 	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
 	done | sort -rn | awk '{print; s += $$1; n++} END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
-	  printf "times: %d runs, %.1f thread-minutes in all (budget 200)\n", n, s/60}'
+	  printf "times: %d runs, %.1f thread-minutes in all (budget 200): %s\n", n, s/60, (s/60 <= 200 ? "within the budget" : "OVER THE BUDGET, see signoff/pending")}'
 
 # The ring geometry sweep (the specification's "Commands"): ring nMOS length, finger width and
 # finger count on the kit's RF card, at most GEOMETRY_JOBS one-thread ngspice runs at a time.
