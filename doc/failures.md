@@ -198,7 +198,6 @@ Figures name their run: offset and gain benches through `signoff sim`, at tt_2v5
   wide emitter strip, 0.24 um away. Fix: the base runs on the kit cell's Metal1 rail alone
   (its current is small): 1.6 fF.
 
-<<<<<<< HEAD
 ## Wire loads, tank, VBCB split and the stab bench
 Each failure met while adding the floor plan's wire loads (review of the first cut, V1–V4):
 symptom, cause, fix. "Block .ac" and "LO block transient" are scratch decks of this work, not
@@ -255,7 +254,7 @@ at tt_2v5_27C unless named; chain figures name their bench and corner.
   abs(v(x)). Fix: window masks and vecmax on vectors.
 - **A scratch LO deck read the gates at 0 V.** Cause: `let ga = ...` replaced the vector of node GA
   (ngspice's vector names ignore case and the v() wrapper). Fix: vector names that are no node's.
-=======
+
 ## Chain with the extracted core
 Failures met while retuning the chain for the drawn, extracted core (every bench simulates it).
 "LO block transient" and "block .ac" are scratch decks of this work, not part of the project:
@@ -303,4 +302,3 @@ tt_2v5_27C unless named.
   capacitive enough that the collector sees about 115 ohm again, and Lc 39 pH: tank_f0_ghz
   77.5 GHz, G1 9.2 dB, NF 4.96 dB (noise bench); 9.1 dB into the ring with 2.2 V of collector
   swing per volt of source (block .ac), as before the extraction.
->>>>>>> ext
