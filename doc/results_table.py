@@ -68,12 +68,11 @@ for name, files in CONFIGS:
         got = values.get(r["name"], {})
         cells = []
         for c in corners:
-            keys = [k for k in got if k == c or k.startswith(c + " ")]
+            keys = [k for k in got if k == c or k.startswith(c + " ") or k.startswith(c + ",")]
             if c in got:
                 cells.append(" / ".join(fmt(v) for v in got[c]))
             elif keys and r.get("statistic"):
-                vs = [float(v) for k in keys for v in got[k]]
-                cells.append(f"{len(vs)} samples: {fmt(min(vs))} to {fmt(max(vs))}")
+                cells.append(", ".join(f"{k[len(c):].strip(' ,')}: " + " / ".join(fmt(v) for v in got[k]) for k in keys))
             elif keys:
                 cells.append(", ".join(f"{k[len(c):].strip(' ,')}: " + " / ".join(fmt(v) for v in got[k]) for k in keys))
             elif r.get("corners") and c not in r["corners"]:
@@ -86,10 +85,10 @@ for name, files in CONFIGS:
             status = "pending: " + pending[r["name"]]
         elif not measured:
             status = "not measured"
-        elif r.get("statistic"):
-            status = f"{r['statistic']} of {len(measured)} samples judged by signoff ({where})"
         elif all(("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"]) for v in measured):
             status = f"met, {where}" + (" (stretch)" if r.get("stretch") else "")
+            if "not measured" in cells:
+                status = f"met where measured ({cells.count('not measured')} corners not measured), {where}"
         else:
             status = f"missed, {where}"
         print(f"| {name} | {r['name']} | {r['figure']} | {lim} | " + " | ".join(cells) + f" | {status} |")
