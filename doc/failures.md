@@ -302,3 +302,14 @@ tt_2v5_27C unless named.
   capacitive enough that the collector sees about 115 ohm again, and Lc 39 pH: tank_f0_ghz
   77.5 GHz, G1 9.2 dB, NF 4.96 dB (noise bench); 9.1 dB into the ring with 2.2 V of collector
   swing per volt of source (block .ac), as before the extraction.
+
+## CI with the extracted core
+- **Three runs passed their time-outs (CI run A, 2026-12-21 00:59–01:37 UTC).** Symptom: the p1db
+  run (limit 20 minutes) and the wake runs at ss_2v375_m40C and ff_2v625_m40C (limit 15 minutes)
+  gave no value, so vicringmix ended SIGNOFF FAIL while every other row was met. Cause: the
+  extracted core makes the wake bench's power-down edge much slower to integrate (86,600 time
+  points against 55,700 with the schematic core at ss_2v375_m40C; 1427 s alone on one thread, the
+  retune's run by hand), p1db takes seven 5 ns transients (1102 s alone), and three other
+  simulations ran beside the CI. Fix: time-outs of 45 minutes for p1db and 40 for wake (15 for
+  soa, offset and stab, 20 for noise); the run time itself stays open (`ci_time` in the pending
+  list).
