@@ -14,64 +14,90 @@ are those of "NMOS Device Optimization for the Design of a W-band Double-Balance
 Mixer" (a 76.8 GHz down-converter with 14.5 dB of gain); the buffers around the ring make up
 for its loss and set the LO drive.
 
-**Status: first cut, schematic.** Every block is transistors and the whole chain runs in ngspice
-at every corner inside the sign-off. Nothing is drawn yet: every figure below is of the
-schematic, and rows that the specification judges after extraction wait for the drawn core.
-The model, the sequencer's own bench and its flow come later (see `signoff/pending`).
+**Status: the core is drawn and extracted; the model and the sequencer's own bench and flow come
+later.** Every block is transistors and the whole chain runs in ngspice at every corner inside
+the sign-off. The core (the ring, its rppd gate feeds and the LO pair) is drawn by a Magic script
+from the kit's generators, passes the kit's DRC deck and LVS, and every bench simulates its
+C-only extraction; the other blocks are schematics that carry the estimated loads of a floor
+plan (`doc/floorplan.md`). What is not built yet stands in `signoff/pending`.
 
 ```
-          RFP/RFN 100R diff             core (to be drawn)                           IFP/IFN
+          RFP/RFN 100R diff             core (drawn, extracted)                      IFP/IFN
   RF -->[ rfbuf: CE+CB cascode ]--C-->[ M1..M4 ring, sg13_lv nMOS, Vds=0 ]--->[ ifamp: degen pair ]--> 100R||0.3p/side
           Lb, Le, Lc coils (Q=15)        gates <- R1..R4 rppd <- VG                 RL rppd, clamp TG
                                          GA/GB <-C-- Lg across GA-GB (step-up)        ^        ^
-  LO -->[ lobuf: match, coils, tail ]-->[ Q1,Q2 LO pair ]                             | VCM    | CLAMPH
+  LO -->[ lobuf: line, match, coils, tail ]-->[ Q1,Q2 LO pair ]                       | VCM    | CLAMPH
           LOP/LON 0 dBm, 100R diff                                                    |        |
   IREF 50 uA -->[ biasgen: mirrors, VCM, VG replica, headers, PD ]--------------------+        |
   EN, CLK 50 MHz, RST_N -->[ seq.sv, 1.2 V ]--BIAS_EN, CLAMP-->[ lvlshift x2, 2.5 V ]----------+--> READY
+  every route between blocks: estimated C, series L and R (cell wire); the core's own routes keep
+  their series L outside the extracted core
 ```
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of main with an empty HOME,
-on 8 cores, which ended at 2026-12-20 19:38 UTC (`make test` took 1298 s; verdict SIGNOFF OPEN;
-this README's table written from that run's `build/signoff/vicringmix/spec/values.csv` by
-`docs/results_table.py`). A second such run on the commit that added this table ended at
-20:03 UTC with the same figures to the last digit (1359 s). All figures are of the schematic: the specification judges conversion
-gain after extraction of the drawn core, which is not drawn yet (`core_layout` in
-`signoff/pending`). Offset is the mean minus and plus three sigma of 20 fixed-seed mismatch
-samples at typical.
+Every figure below comes from `.ci/run` on a clean clone of main with an empty HOME, on 8 cores,
+in two runs on the same circuit and benches:
+- **Run A**, commit "Failures list: the wire-load and the extracted-core sections both kept",
+  2026-12-21 00:59–01:37 UTC: core SIGNOFF PASS (DRC, LVS, the fault vg_feed_open and
+  conv_gain_core at every corner); vicringmix SIGNOFF FAIL, only because the p1db run and the
+  wake runs at ss_2v375_m40C and ff_2v625_m40C passed their time-outs (20 and 15 minutes) while
+  three other simulations ran beside the run. Every other row was met. `make times`: 69 runs, 214.5 thread-minutes in all (budget 200): OVER THE BUDGET, see signoff/pending.
+- **Run B**, the final commit (the same netlists and benches; time-outs of 45 minutes for p1db
+  and 40 for wake), started at 01:38 UTC: it had not ended when this README was written (at 02:11 UTC its p1db run and its wake runs were still going), so no figure below is taken from it; the CI of this landing is that run again.
 
-| row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
-|---|---|---|---|---|---|---|---|---|
-| conv_gain | gain.conv_gain_db | >= 4 dB | 20.4 | 18.9 | 13.6 | 25.2 | 21.1 | met on the schematic |
-| nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.99 | 6.4 | 10.8 | 3.69 | 6.09 | met on the schematic |
-| op1db | p1db.op1db_dbm | >= -12 dBm | -1.25 | — | — | — | — | met on the schematic |
-| if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -15.6 / 15.9 | — | — | — | — | met on the schematic |
-| supply_power | power.supply_mw | <= 140 mW | 93.6 | — | — | — | — | met on the schematic |
-| pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met on the schematic |
-| wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met on the schematic |
-| wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000184 | 0.00046 | 0.00721 | 0 | 0.00108 | met on the schematic |
-| wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 2 | 0.001 | 0.435 | met on the schematic |
-| vce_max | soa.vce_max_v | <= 1.5 V | 1.26 | 1.34 | 1.31 | 1.29 | 1.22 | met on the schematic |
-| vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.32 | 1.43 | 1.28 | 1.37 | 1.17 | met on the schematic |
-| vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.02 | 1.06 | 0.904 | 1.11 | 0.938 | met on the schematic |
-| model_gain_error | model.gain_error_db | <= 0.5 dB | pending | pending | pending | pending | pending | pending: not built yet: the real-number model, its fit and the model bench come with a later issue |
-| seq_bench_failures | seq_tb.failures | <= 0 | pending | — | — | — | — | pending: not built yet: the self-checking sequencer bench around the model comes with the model |
-| seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | pending | — | — | — | — | pending: not built yet: the reset test in Icarus comes with the sequencer bench |
-| seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script (ORFS ihp-sg13g2, slow and fast, 5 % derate) |
-| seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
-| seq_route_violations | seq_flow.route_violations | <= 0 | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
-| conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 20.4 | — | — | — | — | met on the schematic (stretch) |
-| oip3 | model.oip3_dbm | >= 2 dBm (stretch) | not measured | not measured | not measured | not measured | not measured | not measured: its bench comes with the model |
-| vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.714 | 0.715 | 0.646 | 0.763 | 0.707 | met on the schematic |
+The table (`doc/results_table.py` on run A's `values.csv`, with no figure of run B) marks "extracted core"
+where the bench simulated the core's C-only extraction (`make layout`, then signoff's
+extraction) in the whole chain, the other blocks being schematics that carry the floor plan's
+route loads: every figure here is of the extracted core. Offset is the mean minus and plus three
+sigma of 20 fixed-seed mismatch samples at typical. The drawn core is 1359.7 um²
+(core.area_um2, signoff's lvs).
 
-More from the same run: LO gate amplitude (half the peak-to-peak of v(GA) − VG, soa bench)
-0.41 V at tt, 0.35–0.46 V over corners. Noise terms at tt: F1 4.08 dB, G1 15.06 dB, L 18.48 dB,
-F3 1.18 dB (available-power quantities; rfbuf's output is about 1 kohm differential, so L holds
-the mismatch into the ring). Compression: small-signal gain 19.16 dB at the p1db bench's 500 MHz
-IF, 1 dB drop at −19.4 dBm in. The slowest runs: p1db 682 s, gain 456–610 s a corner, wake at
-ss_2v375_m40C 542 s; a 77 GHz transient is far over the 2 minutes that the plan set for it
-(`bench_time_77ghz` in `signoff/pending`).
+| config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
+|---|---|---|---|---|---|---|---|---|---|
+| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
+| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 4.96 | 5.07 | 7.75 | 3.32 | 5.25 | met, extracted core |
+| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | not measured | — | — | — | — | not measured |
+| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.94 / 11.9 | — | — | — | — | met, extracted core |
+| vicringmix | supply_power | power.supply_mw | <= 140 mW | 82.9 | — | — | — | — | met, extracted core |
+| vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met, extracted core |
+| vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | not measured | 431 | not measured | 431 | met where measured (2 corners not measured), extracted core |
+| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000167 | not measured | 0.0054 | not measured | 0.000848 | met where measured (2 corners not measured), extracted core |
+| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | not measured | 1.93 | not measured | 0.427 | met where measured (2 corners not measured), extracted core |
+| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.29 | 1.3 | 1.3 | 1.32 | 1.23 | met, extracted core |
+| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | not measured | 1.22 | not measured | 1.16 | met where measured (2 corners not measured), extracted core |
+| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.03 | 1.04 | 0.949 | 1.07 | 0.989 | met, extracted core |
+| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | pending | pending | pending | pending | pending | pending: not built yet: the real-number model, its fit and the model bench come with a later issue |
+| vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | pending | — | — | — | — | pending: not built yet: the self-checking sequencer bench around the model comes with the model |
+| vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | pending | — | — | — | — | pending: not built yet: the reset test in Icarus comes with the sequencer bench |
+| vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script (ORFS ihp-sg13g2, slow and fast, 5 % derate) |
+| vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
+| vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
+| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.8 | — | — | — | — | met, extracted core (stretch) |
+| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | not measured | not measured | not measured | not measured | not measured | not measured |
+| vicringmix | stab_decay | stab.decay_ratio | <= 0.1 | 1.33e-06 | 4.38e-06 | 3.59e-06 | 4.31e-06 | 7.16e-06 | met, extracted core |
+| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.662 | not measured | 0.615 | not measured | 0.668 | met where measured (2 corners not measured), extracted core |
+| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
+
+The wake rows at ss_2v375_m40C and ff_2v625_m40C, which run A's time-outs left unmeasured, were
+met on the same circuit in the runs of the retune (`signoff sim`, and the same deck by hand
+without a time limit; 2026-12-21 00:21–01:08 UTC) with the wake deck one commit older (EN falling
+at 800 ns, 1000 ns in all): 431.08 ns at both, bias error 0.00046 % and 0 %, IF common mode
+0.024 and 0.002 mV, Vce at most 1.339 and 1.349 V, Vgs at most 0.778 and 0.682 V. The run at
+ss_2v375_m40C took 1427 s on one thread.
+
+More from run A (information, no row):
+- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.418 V at tt, 0.35–0.48 V over the corners.
+- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 1.99–2.15 V over the corners, against the card's
+  VGB_MAX of 1.6 V; the oxide over the channel sees Vgs and Vgd (row vgs_peak), since source and
+  drain sit at VCM. For the datasheet's safe-operating note.
+- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.5 GHz at tt, 76.0–79.0 GHz over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF
+  input 470 ohm ∥ 33.1 fF differential at tt.
+- Noise terms at tt: F1 4.34 dB, G1 9.18 dB, L 8.19 dB, F3 1.30 dB (available-power quantities).
+- The CI's time is over its targets (`ci_time` in `signoff/pending`): the slowest runs are p1db
+  (seven 5 ns transients, one run), wake (880 ns with d_cosim, 5–13 minutes a corner) and the 20
+  offset samples.
+
 
 ## Signal interface
 
@@ -90,45 +116,66 @@ ss_2v375_m40C 542 s; a 77 GHz transient is far over the 2 minutes that the plan 
 The analog top `cells/vicringmix.sp` has the analog ports plus BIAS_EN and CLAMP, which
 seq.sv drives through two level shifters.
 
-## Key parameters (first cut)
+## Key parameters
 
 | block | what sets it |
 |---|---|
-| ring (`cells/core.sp`) | 4 × sg13_lv nMOS, L = 0.13 um, each 4 instances of 5 um × 2 fingers, RF card; gates biased just under threshold from a replica (VG = VCM + Vth − 0.1 V), terminals at VCM = 0.52 × VDD |
-| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, about 11.6 mA tail from IREF, collector coils, series caps and a 92 pH coil across the gates (step-up), neutralised |
-| RF buffer (`cells/rfbuf.sp`) | npn13G2 Nx = 3 CE + CB a side, 6 mA a side, inductive-degeneration match, 105 pH tank |
-| IF amplifier (`cells/ifamp.sp`) | 32 npn13G2 instances a side, 6 mA a side, RE 4.9 ohm, RL 190 ohm, transmission-gate clamp |
+| ring (`cells/core.sp`, drawn by `layout/core.tcl`) | 4 × sg13_lv nMOS, L = 0.13 um, each 4 instances of 5 um × 2 fingers (8 fingers of 2.5 um), RF card: the choice of `make geometry` (`doc/geometry.md`), which is the reference's device; gates biased just under threshold from a replica (VG = VCM + Vth − 0.1 V), terminals at VCM = 0.52 × VDD. Drawn common-centroid and point-symmetric (gate-to-RF coupling balanced to 0.02 fF); core 1359.7 um² |
+| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, 7.6 mA tail from IREF (sets the gate amplitude, about 0.4 V), 150 pH collector coils, 6.5 um series caps and a 62 pH coil across the gates (step-up), neutralised (20 fF), 150 um 49 ohm input line |
+| RF buffer (`cells/rfbuf.sp`) | npn13G2 Nx = 3 CE + CB a side, 6 mA a side, inductive-degeneration match (Lb 140 pH, Le 14 pH), 39 pH tank with the extracted ring's input, cap_rfcmim coupling (9.5 um) and bypasses |
+| IF amplifier (`cells/ifamp.sp`) | 32 npn13G2 instances a side, 6 mA a side, RE 5.0 ohm (rppd 40 × 0.5 um), RL 190 ohm, transmission-gate clamp |
 | bias (`cells/biasgen.sp`, `cells/lvlshift.sp`) | mirrors of IREF, sg13_hv headers with soft start, ordered power-down edges |
+| routes (`cells/wire.sp`, `doc/floorplan.md`) | every route between blocks as a pi section: C from the kit's extraction rules, microstrip L over the Metal1 plane, skin-effect R |
 | sequencer (`rtl/seq.sv`) | 2-flop EN synchroniser, CLAMP held 18 cycles, READY one cycle later |
 
 ## Use
 
 Two commands do all the set-up and work on a machine of this project's kind (ngspice 45, Icarus
-Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff` on PATH):
+Verilog, Magic, Netgen, KLayout, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff` on PATH):
 
     make tb BENCH=gain CORNER=tt_2v5_27C   # the main job: one bench at one corner
-    make test                              # the tests: make's own tests, signoff run, the pending list
+    make test                              # the tests: make's own tests, both sign-off runs, times, the pending list
 
 `make tb` takes any bench of `signoff/vicringmix.toml` (gain, soa, noise, p1db, offset, power,
-pd, wake) and any corner of the locked limits; an unknown name stops at once with the valid
-ones. `make wake` runs the wake bench. `.ci/run` installs what is missing and runs `make test`.
+pd, wake, stab) and any corner of the locked limits; an unknown name stops at once with the valid
+ones. `.ci/run` checks the tools, installs what is missing and runs `make test`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | Magic builds the core from `layout/core.tcl` into `build/layout/core.gds` (not committed) |
+| `make pex` | the core's C-only extraction, `build/extracted/core.spice` (`signoff extract`) |
+| `make core-png` | the layout plot `doc/core_layout.png` |
+| `make geometry` | the ring geometry sweep and its record `doc/geometry.md` (about 15 minutes on 8 cores) |
+| `make wake` | the enable-to-ready bench with seq.sv in d_cosim |
+| `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none: `doc/stab_neutralisation.md` |
+| `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
+| `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200) |
 
 ## Sign-off
 
 The project needs **`signoff`**, the project's tested sign-off command (`signoff help`). It runs
-every bench at the corners of the locked limits (`signoff/vicringmix.limits.toml`, an equal copy
-of the specification's lock), holds each figure to its row, and plants the faults of
-`tests/faults/`. Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
-means that everything that failed stands in `signoff/pending` with its reason.
+every bench at the corners of the locked limits, holds each figure to its row, and plants the
+faults of `tests/faults/`. Two configurations: `signoff/vicringmix.toml` (kind models: the whole
+chain against the specification's rows, with the core extracted) and `signoff/core.toml` (kind
+analog: the drawn core alone, with DRC, LVS, its extraction in the chain for the row
+conv_gain_core, and the layout fault vg_feed_open). Each includes an equal copy of its locked
+limits. The last line of a run is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Files
 
-- `cells/`: one subcircuit a file (`core`, `lobuf`, `rfbuf`, `ifamp`, `biasgen`, `lvlshift`, `coil`),
-  and the analog top `vicringmix.sp` (instances only).
-- `benches/`: plain ngspice decks, one a bench; `noise.py` runs the noise estimate's three decks;
-  `seq_cosim.sv` presents seq.sv to d_cosim.
-- `rtl/seq.sv`: the sequencer. `signoff/`: configuration, locked limits, pending list.
+- `cells/`: one subcircuit a file (`core`, `lobuf`, `rfbuf`, `ifamp`, `biasgen`, `lvlshift`,
+  `coil`, `wire`), and the analog top `vicringmix.sp` (instances and routes).
+- `layout/`: `core.tcl` (Magic: the drawn core), `kit.py` (the kit's npn13G2 PCell and the
+  rppd marker layer), `png.py` (the layout plot).
+- `benches/`: plain ngspice decks, one a bench, sharing the chain's fixture `chain.sp`; `noise.py`
+  runs the noise estimate's three decks; `geometry.py` the geometry sweep; `stab_record.py`
+  writes the neutralisation record; `records/` the window records; `seq_cosim.sv` presents
+  seq.sv to d_cosim.
+- `rtl/seq.sv`: the sequencer. `signoff/`: both configurations, their locked limits, the
+  records' configuration and the pending list.
 - `tests/`: `make_tb_args.sh` (make tb's refusals), `faults/` (planted faults).
-- `docs/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the plan's review
-  findings R1–R14 and what shows each), `results_table.py` (writes the table above).
-  `doc/design_review.rst`: the second review of the plan.
+- `doc/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the review findings
+  R1–R14 and V1–V9 and what shows each), `design_review.rst` (the plan's second review),
+  `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, the plots, and
+  `results_table.py` (writes the table above).
