@@ -84,7 +84,9 @@ met on the same circuit in the runs of the retune (`signoff sim`, and the same d
 without a time limit; 2026-12-21 00:21–01:08 UTC) with the wake deck one commit older (EN falling
 at 800 ns, 1000 ns in all): 431.08 ns at both, bias error 0.00046 % and 0 %, IF common mode
 0.024 and 0.002 mV, Vce at most 1.339 and 1.349 V, Vgs at most 0.778 and 0.682 V. The run at
-ss_2v375_m40C took 1427 s on one thread.
+ss_2v375_m40C took 1427 s on one thread. The op1db row, which run A's p1db time-out left
+unmeasured, gave −0.98 dBm at tt in the retune's p1db run on the same circuit and bench
+(`signoff sim`, 2026-12-21, 1102 s), over the −12 dBm limit.
 
 More from run A (information, no row):
 - LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.418 V at tt, 0.35–0.48 V over the corners.
