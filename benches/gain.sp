@@ -1,11 +1,12 @@
 vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz at 0 dBm
 * Full chain at one corner (fixture: benches/chain.sp). RF from a 100 ohm differential source.
-* 3 ns settle, then half an IF period (5 ns, 385 LO periods) of v(IFP,IFN). Over a window
+* 2 ns settle, then half an IF period (5 ns, 385 LO periods) of v(IFP,IFN). Over a window
 * t0 .. t0 + T/2, a signal D + a cos(wt') + b sin(wt') (t' = t - t0) has mean(s cos) = a/2,
 * mean(s) = D + (2/pi) b and mean(s sin) = (2/pi) D + b/2, which give the 100 MHz amplitude
-* exactly, the IF offset D apart. Against a whole period (3-13 ns) of the same run this read
-* -0.007 dB at tt and -0.002 dB at ss_2v375_125C, and 3 ns of settling against 10 ns moved the
-* gain by at most 0.012 dB (record bench gain_window, make record-windows; doc/records.md).
+* exactly, the IF offset D apart. Against a whole period after 10 ns of settling it reads
+* -0.019 dB at tt, -0.003 dB at ss_2v375_125C and -0.037 dB at ff_2v625_m40C (record bench
+* gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); with the
+* 3 ns settle of the previous bench the difference was at most 0.012 dB.
 .include benches/chain.sp
 .param prf_dbm=-40
 * RF source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm)
@@ -16,12 +17,12 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 8n 3n 0.5p
+.tran 0.5p 7n 2n 0.5p
 .control
 run
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
-let ph = 2*pi*100e6*(time - 3n)
+let ph = 2*pi*100e6*(time - 2n)
 let sc = mean(vd*cos(ph))
 let ss = mean(vd*sin(ph))
 let s0 = mean(vd)

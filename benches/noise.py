@@ -15,12 +15,18 @@ $SIGNOFF_NETLIST (the kit's models and the project's leaf cells):
        G1  available gain, |Voc|^2 / (4 Re Zout) over |Vs|^2 / (4 * 100 ohm)
        Isc = Voc / Zout, the Norton equivalent that drives the ring in B; Zout from 50 to
        110 GHz for the tank's resonance (below)
-  B  the pumped ring (core, lobuf, biasgen, their routes, LO 0 dBm) in one transient, 3 ns
-     settle and a 10 ns window: driven at 77.1 GHz by rfbuf's Norton equivalent, IF port open
+  B  the pumped ring (core, lobuf, biasgen, their routes, LO 0 dBm) in one transient, 2 ns
+     settle and a 5 ns window: driven at 77.1 GHz by rfbuf's Norton equivalent, IF port open
      at IF and held at RF by ifamp's input caps behind the IF routes, Voc_IF at 100 MHz; a
      10 uA probe at 200 MHz into the IF port gives Z_IF = V / I
        L = P_av,RF / P_av,IF = (|Voc,RF|^2 / (8 Re Zout)) / (|Voc_IF|^2 / (8 Re Z_IF))
-     and the ring's RF input impedance at 77.1 GHz, Z_ring = V_RF / (I_Norton - V_RF / Zout)
+     and the ring's RF input impedance at 77.1 GHz, Z_ring = V_RF / (I_Norton - V_RF / Zout).
+     The window is half an IF period, so the tones are read by a least-squares fit of the
+     window's samples (fit(), below): at the IF port DC, its drift, 100 MHz and 200 MHz; at the RF port
+     the RF, its image at 76.9 GHz (the IF mixed back up) and the LO at 77 GHz. Noise-free
+     tones in the fitted set are read exactly; a 13 ns run (3 ns settle, a 10 ns window whose
+     tones are orthogonal) is the previous bench (doc/records.md, "Settling of the chain
+     benches").
   C  ifamp with biasgen, .noise at 100 MHz from a source of Re(Z_IF), into its load:
        F3  noise factor (source at 290 K)
 
@@ -101,6 +107,45 @@ def need(values, *names):
     return [values[n] for n in names]
 
 
+def fit(t, v, freqs):
+    """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f (f = 0: a
+    constant; f = "ramp": a straight line through the window's middle), by the normal equations;
+    returns {f: (a, b)}. Exact for a sum of these terms."""
+    basis = []
+    mid = (t[0] + t[-1]) / 2
+    for f in freqs:
+        if f == "ramp":
+            basis.append([(x - mid) * 1e9 for x in t])
+        elif f == 0:
+            basis.append([1.0] * len(t))
+        else:
+            w = 2 * math.pi * f
+            basis.append([math.cos(w * x) for x in t])
+            basis.append([math.sin(w * x) for x in t])
+    n = len(basis)
+    a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
+         + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
+    for c in range(n):  # Gauss-Jordan with partial pivoting
+        r = max(range(c, n), key=lambda k: abs(a[k][c]))
+        a[c], a[r] = a[r], a[c]
+        if a[c][c] == 0:
+            sys.exit("noise: the tones of a fit are not independent over its window")
+        for k in range(n):
+            if k != c:
+                m = a[k][c] / a[c][c]
+                a[k] = [x - m * y for x, y in zip(a[k], a[c])]
+    x = [a[i][n] / a[i][i] for i in range(n)]
+    out, i = {}, 0
+    for f in freqs:
+        if f == 0 or f == "ramp":
+            out[f] = (x[i], 0.0)
+            i += 1
+        else:
+            out[f] = (x[i], x[i + 1])
+            i += 2
+    return out
+
+
 # ---- A: rfbuf, F1, G1 and the Norton equivalent at its output
 a = simulate("a_rfbuf", f"""
 RITL ITL 0 1k
@@ -178,35 +223,35 @@ IRF RFB RFA dc 0 sin(0 {i_pk:.6g} {F_RF} 0 0 0)
 RDA RFA VCM 1meg
 RDB RFB VCM 1meg
 * IF port open: DC at VCM through 1 Mohm. A 10 uA probe at 2 x 100 MHz reads Z_IF in the same
-* run: over the 10 ns window the 100 MHz and 200 MHz parts are orthogonal.
+* run (fit() tells the 100 MHz and 200 MHz parts apart).
 RDIA IFA_I VCM 1meg
 RDIB IFB_I VCM 1meg
 IIF IFB_I IFA_I dc 0 sin(0 10u {2 * F_IF} 0 0 0)
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB)
 .control
-tran 0.5p 13n 3n 0.5p
+tran 0.5p 7n 2n 0.5p
 linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
+let vif = v(IFA_I) - v(IFB_I)
 let vrf = v(RFA) - v(RFB)
-let w0 = 2*pi*{F_RF}
-let vrf_re = 2*mean(vrf*cos(w0*time))
-let vrf_im = 2*mean(vrf*sin(w0*time))
-echo "vrf_re = $&vrf_re"
-echo "vrf_im = $&vrf_im"
-let vd = v(IFA_I) - v(IFB_I)
-let w1 = 2*pi*{F_IF}
-let w2 = 2*pi*{2 * F_IF}
-let voc_if_re = 2*mean(vd*cos(w1*time))
-let voc_if_im = 2*mean(vd*sin(w1*time))
-let zif_a = 2*mean(vd*cos(w2*time))/10u
-let zif_b = 2*mean(vd*sin(w2*time))/10u
-echo "voc_if_re = $&voc_if_re"
-echo "voc_if_im = $&voc_if_im"
-echo "zif_a = $&zif_a"
-echo "zif_b = $&zif_b"
+wrdata b_window.txt vif vrf
 .endc
 """)
-vr, vi, za, zb, vrf_re, vrf_im = need(b, "voc_if_re", "voc_if_im", "zif_a", "zif_b", "vrf_re", "vrf_im")
+window = []
+for line in (run_dir / "b_window.txt").read_text().split("\n"):
+    cols = line.split()
+    if len(cols) == 4:
+        window.append((float(cols[0]), float(cols[1]), float(cols[3])))
+if len(window) < 9000:
+    sys.exit(f"noise: deck B's window has {len(window)} samples, not the 10,000 of 5 ns at 0.5 ps")
+t_w = [w[0] for w in window]
+# IF port: DC and its drift (the open port's DC settles through 1 Mohm and 0.45 pF, 450 ns),
+# 100 MHz (the IF), 200 MHz (the probe); RF port: RF, image, LO
+c_if = fit(t_w, [w[1] for w in window], [0.0, "ramp", F_IF, 2 * F_IF])
+c_rf = fit(t_w, [w[2] for w in window], [F_RF, 2 * F_LO - F_RF, F_LO])
+vr, vi = c_if[F_IF]
+za, zb = (c / 10e-6 for c in c_if[2 * F_IF])
+vrf_re, vrf_im = c_rf[F_RF]
 # the ring's RF input at 77.1 GHz: the Norton source I sin(wt) is the phasor -jI, the voltage
 # a cos + b sin is a - jb; the shunt Y = 1/Zout takes its share
 v_rf = complex(vrf_re, -vrf_im)

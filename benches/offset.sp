@@ -1,17 +1,21 @@
 vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimmed
 * One mismatch sample a run (signoff draws 20 fixed-seed samples at typical). The chain
-* settles 3 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 1 ns (77 LO periods).
+* settles 2 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 20 LO periods (259.7 ps),
+* a whole number of them, so the LO and its harmonics average out. On three samples this window
+* read within 0.18 mV (4 %) of the window 9-10 ns (record bench offset_window, make
+* record-windows); the previous window, 3-4 ns, read 0.032 mV from it on sample 1 (doc/records.md,
+* "Settling of the chain benches").
 .include benches/chain.sp
 
 RRFP RFP 0 50
 RRFN RFN 0 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 4n 3n 0.5p
+.tran 0.5p 2.2597n 2n 0.5p
 .control
 run
-meas tran vp avg v(IFP) from=3n to=4n
-meas tran vn avg v(IFN) from=3n to=4n
+meas tran vp avg v(IFP) from=2n to=2.2597n
+meas tran vn avg v(IFN) from=2n to=2.2597n
 let vmv = (vp - vn)*1e3
 echo "if_offset_mv = $&vmv"
 .endc

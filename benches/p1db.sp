@@ -1,10 +1,15 @@
 vicringmix p1db: output 1 dB compression point into the 100 ohm differential IF load
 * Full chain at typical, LO 77 GHz at 0 dBm, RF 77.5 GHz (IF 500 MHz, so that 2 ns hold whole
 * IF cycles: 154/155 LO/RF periods) from 100 ohm. Each point: 3 ns settle, then Fourier of
-* v(IFP,IFN) at 500 MHz over 2 ns. First the small-signal gain G0 at -40 dBm; then points from
-* the input that would give -12 dBm out if linear, up in 4 dB steps until the gain has dropped by
-* 1 dB (at most 5), then one point at the interpolated input; OP1dB = Pin(1 dB) + G0 - 1, with
-* Pin(1 dB) interpolated between the two nearest points on either side. At most 7 transients.
+* v(IFP,IFN) at 500 MHz over 2 ns (a whole IF period: the IF harmonics of compression drop out).
+* First the small-signal gain G0 at -40 dBm; then a probe at the input that would give -6 dBm out
+* if linear. Below 1 dB of compression the drop x = 1 - 10^(-drop/20) of the voltage gain grows
+* in proportion to the input power (third-order limiting), so each next input is the power that
+* this law, fitted to the point nearest 1 dB, gives x = 1 - 10^(-1/20), set 0.3 dB past it so
+* that the points close in from both sides. Once two points at most 1 dB apart bracket a 1 dB
+* drop, Pin(1 dB) is interpolated between them (the nearest point on either side) and
+* OP1dB = Pin(1 dB) + G0 - 1. At most 7 transients; 4 when the law holds (the first cut stepped
+* up 4 dB at a time: 7).
 .include benches/chain.sp
 
 VRFP RFPS 0 sin(0 1m 77.5G 0 0 0)
@@ -15,8 +20,14 @@ RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
 .control
 let n = 0
-let found = 0
-let refined = 0
+let done = 0
+* nearest point below a 1 dB drop (plo, dlo) and above it (phi, dhi); 99 = none yet
+let plo = -99
+let dlo = 0
+let phi = 99
+let dhi = 99
+* the voltage-gain drop that is 1 dB
+let x1 = 1 - 10^(-1/20)
 set pin = -40
 while n < 7
   * ---- one point at $pin dBm available
@@ -34,47 +45,52 @@ while n < 7
   set gcur = "$&gdb"
   echo "point $&n: Pin $pin dBm, Pout $&pout dBm, gain $&gdb dB"
   destroy all
-  * ---- next input
+  let pnow = $pin
   if n = 0
     set g0 = "$gcur"
-    let pnext = -12 - $g0
-    set pin = "$&pnext"
+    let pnext = -6 - $g0
   else
     let drop = $g0 - $gcur
     if drop < 1
-      set plo = "$pin"
-      set dlo = "$&drop"
-      if found = 0
-        let pnext = $pin + 4
+      if pnow > plo
+        let plo = pnow
+        let dlo = drop
       end
     else
-      set phi = "$pin"
-      set dhi = "$&drop"
-      let found = 1
-    end
-    if found = 1
-      if refined = 1
-        let n = 7
-      else
-        if n = 1
-          set plo = -40
-          set dlo = 0
-        end
-        let pnext = $plo + ($phi - $plo)*(1 - $dlo)/($dhi - $dlo)
-        let refined = 1
+      if pnow < phi
+        let phi = pnow
+        let dhi = drop
       end
     end
-    set pin = "$&pnext"
+    if phi - plo <= 1
+      let done = 1
+    end
+    * the law x = k * P (P in mW) through this point, solved for x1, 0.3 dB past it
+    let x = 1 - 10^(-drop/20)
+    if x < 1e-4
+      let x = 1e-4
+    end
+    let pmodel = pnow + 10*log10(x1/x)
+    if drop < 1
+      let pnext = pmodel + 0.3
+    else
+      let pnext = pmodel - 0.3
+    end
   end
-  let n = n + 1
+  if done = 1
+    let n = 7
+  else
+    set pin = "$&pnext"
+    let n = n + 1
+  end
 end
-if refined = 1
-  let p1 = $plo + ($phi - $plo)*(1 - $dlo)/($dhi - $dlo)
+if done = 1
+  let p1 = plo + (phi - plo)*(1 - dlo)/(dhi - dlo)
   let op1 = p1 + $g0 - 1
-  echo "small-signal gain at 500 MHz IF: $g0 dB; Pin(1 dB) $&p1 dBm"
+  echo "small-signal gain at 500 MHz IF: $g0 dB; Pin(1 dB) $&p1 dBm between $&plo and $&phi dBm"
   echo "op1db_dbm = $&op1"
 else
-  echo "p1db: the gain did not drop by 1 dB within the points run; no figure"
+  echo "p1db: no two points bracket a 1 dB drop within 7 transients; no figure"
 end
 .endc
 .end

@@ -1,12 +1,14 @@
 vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-15 dBm)
 * Full chain at one corner, RF 77.5 GHz at -15 dBm (above compression), LO 77 GHz at 0 dBm.
-* IF 500 MHz, so that one whole IF cycle fits in 2 ns: peaks over 3-5 ns, after 3 ns of
-* settling. Every npn13G2 of the macro: rfbuf CE and CB a side and its bias diode, the LO
-* pair, the two IF pair sides (each side's 32 instances share collector and emitter nets; the
-* collectors are the top's IFN_I and IFP_I, ifamp's end of the IF routes). Ring: gate against
-* every source and drain
-* (absolute value). Also prints the LO gate amplitude (review R1): half the peak-to-peak of
-* v(GA) - v(VG).
+* IF 500 MHz, so that one whole IF cycle fits in 2 ns: peaks over 2-4 ns, after 2 ns of
+* settling. The peaks still fall slowly as the chain settles: in a 7 ns run at tt, the window
+* 2-4 ns read Vce 1.4 mV and Vgs 3 mV above the 3-5 ns window of the previous bench, and 2.7 mV
+* and 5 mV above a 5-7 ns window (doc/records.md, "Settling of the chain benches"), so the
+* earlier window errs on the safe side of both rows. Every npn13G2 of the macro: rfbuf CE and
+* CB a side and its bias diode, the LO pair, the two IF pair sides (each side's 32 instances
+* share collector and emitter nets; the collectors are the top's IFN_I and IFP_I, ifamp's end
+* of the IF routes). Ring: gate against every source and drain (absolute value). Also prints
+* the LO gate amplitude (review R1): half the peak-to-peak of v(GA) - v(VG).
 .include benches/chain.sp
 .param prf_dbm=-15
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}
@@ -21,7 +23,7 @@ RRFN RFNS RFN 50
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
 + v(xdut.ga) v(xdut.gb) v(xdut.vg) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
-.tran 0.5p 5n 3n 0.5p
+.tran 0.5p 4n 2n 0.5p
 .control
 run
 * ---- npn13G2 Vce, swing included

@@ -21,7 +21,12 @@ CLP IFP 0 0.3p
 CLN IFN 0 0.3p
 
 * ---- the sequencer in d_cosim, at the logic supply {vddd}
-VCLK CLK 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
+* The 50 MHz clock is a sine about the bridge's threshold: its crossings at 10, 30, 50 ns ... are
+* the rising edges, as the pulse source's were. The clock drives only the bridge; a pulse
+* source set an analog breakpoint at each of its 100 ps edges, and each breakpoint restarted
+* the integrator while the rails ramped: about 1,000 time steps an edge, and 556 s against
+* 302 s for the whole run at tt (same figures within 0.06 ns and 6 mV; doc/failures.md).
+VCLK CLK 0 sin({vddd/2} {vddd/2} 50meg 0 0 180)
 VRST RST_N 0 pwl(0 0 15n 0 15.1n {vddd})
 VEN EN 0 pwl(0 0 40n 0 40.1n {vddd} 720n {vddd} 720.1n 0)
 AIN [CLK RST_N EN] [DCLK DRST DEN] adc_in
@@ -34,7 +39,13 @@ AOUT [DBIAS DCLAMP DREADY] [BIAS_EN CLAMP READY] dac_out
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
 * rshunt: 1 Tohm from every node to ground, for a robust operating point (see gain.sp).
-.options method=gear rshunt=1e12
+* chgtol: the charge below which the truncation-error test turns absolute, 100 fC (the default
+* is 10 fC). With the default, the tiny charges of the nodes that sit near 0 V once the rails
+* collapse held the step near 0.1 ps for thousands of points after the tails stopped, for no
+* waveform that any figure reads: 1472 s at ss_2v375_m40C under a full load, against 178 s, and
+* every figure within 0.4 ns, 0.01 % of bias, 0.002 mV, 2 mV of Vce and 11 mV of Vgs of runs
+* with the default (doc/failures.md, "CI time"). tmax (0.5 ns) still bounds the step.
+.options method=gear rshunt=1e12 chgtol=1e-13
 * bias currents: IF tail, LO tail, RF buffer's two CE collectors
 .save v(EN) v(READY) v(VDDD) v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
 + @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_hv_nmos[ids]

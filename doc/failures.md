@@ -313,3 +313,39 @@ tt_2v5_27C unless named.
   simulations ran beside the CI. Fix: time-outs of 45 minutes for p1db and 40 for wake (15 for
   soa, offset and stab, 20 for noise); the run time itself stays open (`ci_time` in the pending
   list).
+
+## CI time (review V5)
+- **The wake bench's clock set the wake-up's cost.** Symptom: the wake bench took 556 s at tt on
+  one thread (27,616 accepted and 11,497 rejected time points), a third of them in bursts of
+  about 1,000 points at each clock edge while the rails ramped (140–200 ns). Cause: the 50 MHz
+  clock was a pulse source with 100 ps edges; each corner of it is an analog breakpoint, where
+  the integrator restarts at first order with a short step, and while the rails ramp that restart
+  sets the chain's 77 GHz resonators ringing until they decay. The clock drives nothing analog
+  (only the bridge into d_cosim). Fix: the clock is a sine about the bridge's threshold, whose
+  crossings are the same edges: 302 s at tt, every figure the same within 0.06 ns and 6 mV
+  (hand runs of the deck that `signoff sim` wrote, 2026-12-21 03:14–03:50 UTC).
+- **p1db stepped 4 dB at a time.** Symptom: seven 5 ns transients, 1102 s alone, the longest run
+  of CI. Fix: after the small-signal point, each input comes from the third-order law (the drop
+  of the voltage gain grows with input power) fitted to the last point, 0.3 dB past its 1 dB
+  estimate, until two points at most 1 dB apart bracket it: four transients at tt (652 s with
+  seven other simulations beside it), −1.00 dBm against −0.98 dBm.
+- **Settling windows longer than needed.** The chain benches settled 3 ns from the operating
+  point. Long runs read at many window starts (`doc/records.md`, "Settling of the chain
+  benches") set 2 ns for gain, offset and soa, and the offset bench reads 20 LO periods rather
+  than 1 ns; noise deck B reads a 5 ns window by a least-squares fit rather than 10 ns by
+  Fourier sums. The KLU solver (every 77 GHz deck) takes about 16 % off each run.
+- **The wake bench's power-down edge.** Symptom: about 13,000 time points at tt in the 3 ns after
+  the tails stop (786–789 ns), and 1472 s at ss_2v375_m40C with seven other simulations beside
+  it (the wake runs at ss_2v375_m40C and ff_2v625_m40C had passed their time-outs in CI run A).
+  Cause: when the rails collapse (by design before the tails, so that no npn13G2 sees a rail
+  above its emitter without current), many nodes end near 0 V, the IF clamp's and the IF pair's
+  among them, holding charges far below ngspice's charge tolerance (chgtol, 10 fC), where the
+  truncation-error test is relative to the charge itself; microvolt zig-zags of the Newton
+  solution then held the step near 0.1 ps. Tried first, at tt, without effect on the run time:
+  a 10 kohm bleed from ifamp's tail to VSS, rshunt of 1 Gohm, trtol of 50, KLU, vntol and abstol
+  (the last two runs stopped early). Fix: chgtol of 100 fC in the wake bench: 35–178 s a
+  corner, every figure within 0.4 ns, 0.01 % of bias, 0.002 mV of IF common mode, 2 mV of Vce
+  and 11 mV of Vgs of the runs with the default (`signoff sim ... wake`, every corner,
+  2026-12-21 04:16–04:20 UTC; tt, ss_2v375_m40C and ff_2v625_m40C against the same deck with
+  the default, ss_2v375_125C and ff_2v625_125C against CI run A). With 1 pC the runs took
+  35–90 s but Vgs moved by up to 63 mV (ff_2v625_m40C).
