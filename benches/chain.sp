@@ -25,8 +25,9 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by each deck's
 * tmax; a loose trtol stops local truncation error from cutting the step further (each run costs
 * about a third less). rshunt: 1 Tohm from every node to ground; without it one mismatch
-* sample's operating point failed (offset bench, sample 5 at tt). KLU: the gain bench at tt took
-* 247 s against 295 s with the sparse solver, with the same gain (24.7589 dB); the load of the
-* devices is most of the rest. The first cut's operating point at ss_2v375_125C, which failed
-* with KLU, converges on today's chain (gain 17.8115 dB there, as with the sparse solver).
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
+* sample's operating point failed (offset bench, sample 5 at tt). The solver is the sparse one
+* here; the benches at the five corners add KLU (.options klu), which took 247 s against 295 s
+* for the gain bench at tt with the same gain (24.7589 dB). The offset bench keeps the sparse
+* solver: with KLU, mismatch sample 12's operating point failed (singular matrix; CI of
+* 2026-12-21 04:22-04:38 UTC), as the first cut's did at ss_2v375_125C.
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12

@@ -8,6 +8,8 @@ vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz a
 * gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); with the
 * 3 ns settle of the previous bench the difference was at most 0.012 dB.
 .include benches/chain.sp
+* KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
+.options klu
 .param prf_dbm=-40
 * RF source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm)
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}

@@ -6,6 +6,7 @@ vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimm
 * record-windows); the previous window, 3-4 ns, read 0.032 mV from it on sample 1 (doc/records.md,
 * "Settling of the chain benches").
 .include benches/chain.sp
+* The sparse solver of the fixture, not KLU: with KLU sample 12's operating point failed.
 
 RRFP RFP 0 50
 RRFN RFN 0 50

@@ -58,8 +58,8 @@ XH6 xdut.xrf.c2n H6 hp2
 
 * Trapezoidal integration, step held at 0.5 ps: gear's second order at 0.5 ps damps a 77 GHz
 * mode by itself as a Q of about 160 would, and passes an oscillator (the 77 GHz resonator above
-* read 0.006 with gear); the trapezoidal rule keeps an undamped mode's amplitude. rshunt and the
-* KLU solver as in the chain's fixture (benches/chain.sp).
+* read 0.006 with gear); the trapezoidal rule keeps an undamped mode's amplitude. rshunt as in
+* the chain's fixture, and KLU as in the benches at the five corners (benches/chain.sp).
 .options method=trap reltol=1e-3 trtol=50 rshunt=1e12 klu
 .save v(H1) v(H2) v(H3) v(H4) v(H5) v(H6)
 .tran 0.5p 3n 0 0.5p

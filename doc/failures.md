@@ -333,7 +333,15 @@ tt_2v5_27C unless named.
   point. Long runs read at many window starts (`doc/records.md`, "Settling of the chain
   benches") set 2 ns for gain, offset and soa, and the offset bench reads 20 LO periods rather
   than 1 ns; noise deck B reads a 5 ns window by a least-squares fit rather than 10 ns by
-  Fourier sums. The KLU solver (every 77 GHz deck) takes about 16 % off each run.
+  Fourier sums. The KLU solver takes about 16 % off each run.
+- **KLU failed a mismatch sample's operating point.** Symptom: in the first CI run of the changes
+  above (2026-12-21 04:22–04:38 UTC; 16 minutes, 100.8 thread-minutes) offset sample 12 gave
+  no value: gmin and source stepping failed, then the transient's operating point, with singular
+  matrices at internal nodes of a ring finger and a biasgen pMOS. Cause: the KLU solver, as with
+  the first cut's operating point at ss_2v375_125C; the sparse solver converged on every sample
+  of CI run A. Fix: the offset bench keeps the sparse solver; KLU stays in the benches at the
+  five corners (gain, soa, power, p1db, stab, noise's deck B), each of which converged at every
+  corner in that run.
 - **The wake bench's power-down edge.** Symptom: about 13,000 time points at tt in the 3 ns after
   the tails stop (786–789 ns), and 1472 s at ss_2v375_m40C with seven other simulations beside
   it (the wake runs at ss_2v375_m40C and ff_2v625_m40C had passed their time-outs in CI run A).
