@@ -36,37 +36,36 @@ plan (`doc/floorplan.md`). What is not built yet stands in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of main with an empty HOME, on 8 cores,
-in two runs on the same circuit and benches:
-- **Run A**, commit "Failures list: the wire-load and the extracted-core sections both kept",
-  2026-12-21 00:59–01:37 UTC: core SIGNOFF PASS (DRC, LVS, the fault vg_feed_open and
-  conv_gain_core at every corner); vicringmix SIGNOFF FAIL, only because the p1db run and the
-  wake runs at ss_2v375_m40C and ff_2v625_m40C passed their time-outs (20 and 15 minutes) while
-  three other simulations ran beside the run. Every other row was met. `make times`: 69 runs, 214.5 thread-minutes in all (budget 200): OVER THE BUDGET, see signoff/pending.
-- **Run B**, the final commit (the same netlists and benches; time-outs of 45 minutes for p1db
-  and 40 for wake), started at 01:38 UTC: it had not ended when this README was written (at 02:11 UTC its p1db run and its wake runs were still going), so no figure below is taken from it; the CI of this landing is that run again.
+Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME,
+on 8 cores: 2026-12-21 04:46–05:03 UTC, commit "The offset bench keeps the sparse solver (KLU
+failed mismatch sample 12's operating point); KLU in the benches at the five corners". core:
+SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every corner). vicringmix:
+SIGNOFF OPEN: every row built is met at every corner it names, the fault enable_phase is caught
+(pd_current 35.8 mA under the patch), and what stays open is in `signoff/pending` (the model
+and the sequencer's bench and flow, which come later). The whole CI took 17.5 minutes;
+`make times`: 69 runs, 112.3 thread-minutes in all (budget 200): within the budget.
 
-The table (`doc/results_table.py` on run A's `values.csv`, with no figure of run B) marks "extracted core"
-where the bench simulated the core's C-only extraction (`make layout`, then signoff's
-extraction) in the whole chain, the other blocks being schematics that carry the floor plan's
-route loads: every figure here is of the extracted core. Offset is the mean minus and plus three
-sigma of 20 fixed-seed mismatch samples at typical. The drawn core is 1359.7 um²
-(core.area_um2, signoff's lvs).
+The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
+bench simulated the core's C-only extraction (`make layout`, then signoff's extraction) in the
+whole chain, the other blocks being schematics that carry the floor plan's route loads: every
+figure here is of the extracted core. Offset is the mean minus and plus three sigma of 20
+fixed-seed mismatch samples at typical. The drawn core is 1359.7 um² (core.area_um2, signoff's
+lvs).
 
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
 |---|---|---|---|---|---|---|---|---|---|
 | vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
-| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 4.96 | 5.07 | 7.75 | 3.32 | 5.25 | met, extracted core |
-| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | not measured | — | — | — | — | not measured |
-| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.94 / 11.9 | — | — | — | — | met, extracted core |
+| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 4.96 | 5.08 | 7.77 | 3.32 | 5.26 | met, extracted core |
+| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -1 | — | — | — | — | met, extracted core |
+| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.91 / 11.9 | — | — | — | — | met, extracted core |
 | vicringmix | supply_power | power.supply_mw | <= 140 mW | 82.9 | — | — | — | — | met, extracted core |
 | vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met, extracted core |
-| vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | not measured | 431 | not measured | 431 | met where measured (2 corners not measured), extracted core |
-| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000167 | not measured | 0.0054 | not measured | 0.000848 | met where measured (2 corners not measured), extracted core |
-| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | not measured | 1.93 | not measured | 0.427 | met where measured (2 corners not measured), extracted core |
+| vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met, extracted core |
+| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000167 | 0.00046 | 0.00538 | 0 | 0.000835 | met, extracted core |
+| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.93 | 0.002 | 0.424 | met, extracted core |
 | vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.29 | 1.3 | 1.3 | 1.32 | 1.23 | met, extracted core |
-| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | not measured | 1.22 | not measured | 1.16 | met where measured (2 corners not measured), extracted core |
-| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.03 | 1.04 | 0.949 | 1.07 | 0.989 | met, extracted core |
+| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | 1.34 | 1.22 | 1.35 | 1.16 | met, extracted core |
+| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.04 | 1.04 | 0.951 | 1.07 | 0.992 | met, extracted core |
 | vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | pending | pending | pending | pending | pending | pending: not built yet: the real-number model, its fit and the model bench come with a later issue |
 | vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | pending | — | — | — | — | pending: not built yet: the self-checking sequencer bench around the model comes with the model |
 | vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | pending | — | — | — | — | pending: not built yet: the reset test in Icarus comes with the sequencer bench |
@@ -75,30 +74,26 @@ sigma of 20 fixed-seed mismatch samples at typical. The drawn core is 1359.7 um�
 | vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
 | vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.8 | — | — | — | — | met, extracted core (stretch) |
 | vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | not measured | not measured | not measured | not measured | not measured | not measured |
-| vicringmix | stab_decay | stab.decay_ratio | <= 0.1 | 1.33e-06 | 4.38e-06 | 3.59e-06 | 4.31e-06 | 7.16e-06 | met, extracted core |
-| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.662 | not measured | 0.615 | not measured | 0.668 | met where measured (2 corners not measured), extracted core |
+| vicringmix | stab_decay | stab.decay_ratio | <= 0.1 | 1.33e-06 | 3.48e-06 | 3.59e-06 | 4.31e-06 | 7.16e-06 | met, extracted core |
+| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.667 | 0.73 | 0.616 | 0.717 | 0.676 | met, extracted core |
 | core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
 
-The wake rows at ss_2v375_m40C and ff_2v625_m40C, which run A's time-outs left unmeasured, were
-met on the same circuit in the runs of the retune (`signoff sim`, and the same deck by hand
-without a time limit; 2026-12-21 00:21–01:08 UTC) with the wake deck one commit older (EN falling
-at 800 ns, 1000 ns in all): 431.08 ns at both, bias error 0.00046 % and 0 %, IF common mode
-0.024 and 0.002 mV, Vce at most 1.339 and 1.349 V, Vgs at most 0.778 and 0.682 V. The run at
-ss_2v375_m40C took 1427 s on one thread. The op1db row, which run A's p1db time-out left
-unmeasured, gave −0.98 dBm at tt in the retune's p1db run on the same circuit and bench
-(`signoff sim`, 2026-12-21, 1102 s), over the −12 dBm limit.
-
-More from run A (information, no row):
-- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.418 V at tt, 0.35–0.48 V over the corners.
-- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 1.99–2.15 V over the corners, against the card's
-  VGB_MAX of 1.6 V; the oxide over the channel sees Vgs and Vgd (row vgs_peak), since source and
-  drain sit at VCM. For the datasheet's safe-operating note.
-- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.5 GHz at tt, 76.0–79.0 GHz over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF
-  input 470 ohm ∥ 33.1 fF differential at tt.
-- Noise terms at tt: F1 4.34 dB, G1 9.18 dB, L 8.19 dB, F3 1.30 dB (available-power quantities).
-- The CI's time is over its targets (`ci_time` in `signoff/pending`): the slowest runs are p1db
-  (seven 5 ns transients, one run), wake (880 ns with d_cosim, 5–13 minutes a corner) and the 20
-  offset samples.
+More from the same run (information, no row):
+- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.423 V at tt, 0.36–0.48 V
+  over the corners.
+- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.00–2.16 V over the
+  corners, against the card's VGB_MAX of 1.6 V; the oxide over the channel sees Vgs and Vgd (row
+  vgs_peak), since source and drain sit at VCM. For the datasheet's safe-operating note.
+- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.5 GHz at tt, 76.0–79.0 GHz
+  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 416 ohm ∥
+  32.9 fF differential at tt (391–444 ohm, 32.3–33.2 fF over the corners).
+- Noise terms at tt: F1 4.34 dB, G1 9.18 dB, L 8.23 dB, F3 1.29 dB (available-power quantities).
+- OP1dB at tt: −1.00 dBm, from four transients (small-signal gain at the 500 MHz IF of that
+  bench 21.8 dB).
+- The slowest runs: p1db (562 s), the gain bench (206–273 s a corner, in both configurations),
+  noise (up to 186 s); a 77 GHz transient still takes more than the plan's 2 minutes
+  (`bench_time_77ghz` in `signoff/pending`). How the CI came down from about 38 minutes and
+  214.5 thread-minutes (CI run of 2026-12-21 00:59–01:37 UTC) is in `doc/failures.md`, "CI time".
 
 
 ## Signal interface

@@ -357,3 +357,7 @@ tt_2v5_27C unless named.
   2026-12-21 04:16–04:20 UTC; tt, ss_2v375_m40C and ff_2v625_m40C against the same deck with
   the default, ss_2v375_125C and ff_2v625_125C against CI run A). With 1 pC the runs took
   35–90 s but Vgs moved by up to 63 mV (ff_2v625_m40C).
+- **Where it ended.** The CI of 2026-12-21 04:46–05:03 UTC (clean clone, 8 cores): 17.5 minutes
+  and 112.3 thread-minutes (`make times`), against about 38 minutes and 214.5 thread-minutes in
+  CI run A (00:59–01:37 UTC), every figure of the README's table from that run. The slowest runs
+  are now p1db (562 s) and the gain bench in both configurations (206–273 s a corner).

@@ -1,7 +1,8 @@
 # vicringmix — records
 
 Runs that CI does not repeat, kept with the make target that makes them again. Each names its
-run; each was made on the schematic of the commit named.
+run and the commit it was made on; those of 2026-12-20 simulated the schematic core, those of
+2026-12-21 the extracted core.
 
 ## Measurement windows (review V5 and V6)
 
