@@ -41,8 +41,9 @@ on 8 cores: 2026-12-21 04:46–05:03 UTC, commit "The offset bench keeps the spa
 failed mismatch sample 12's operating point); KLU in the benches at the five corners". core:
 SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every corner). vicringmix:
 SIGNOFF OPEN: every row built is met at every corner it names, the fault enable_phase is caught
-(pd_current 35.8 mA under the patch), and what stays open is in `signoff/pending` (the model
-and the sequencer's bench and flow, which come later). The whole CI took 17.5 minutes;
+(pd_current 35.8 mA under the patch), and what stays open is in `signoff/pending`: the model
+and the sequencer's bench and flow, which come later, and two targets of the plan that are not
+met (`bench_time_77ghz`, `lo_gate_amplitude`). The whole CI took 17.5 minutes;
 `make times`: 69 runs, 112.3 thread-minutes in all (budget 200): within the budget.
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
