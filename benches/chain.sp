@@ -6,14 +6,16 @@
 .include cells/vicringmix.sp
 * LO source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm) = 0 dBm
 .param vlo={0.5*sqrt(800*1e-3)}
+* LO frequency: 77 GHz in the sign-off; make band moves it with the gain bench's RF (signoff sim --at)
+.param f_lo=77G
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
 VEN BIAS_EN 0 {vddd}
 VCL CLAMP 0 0
-VLOP LOPS 0 sin(0 {vlo} 77G 0 0 0)
-VLON LONS 0 sin(0 {vlo} 77G 0 0 180)
+VLOP LOPS 0 sin(0 {vlo} {f_lo} 0 0 0)
+VLON LONS 0 sin(0 {vlo} {f_lo} 0 0 180)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 RL IFP IFN 100

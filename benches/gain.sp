@@ -11,10 +11,12 @@ vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz a
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
 .param prf_dbm=-40
+* RF frequency: 77.1 GHz in the sign-off (IF 100 MHz); make band moves it with f_lo (signoff sim --at)
+.param f_rf=77.1G
 * RF source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm)
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}
-VRFP RFPS 0 sin(0 {vrf} 77.1G 0 0 0)
-VRFN RFNS 0 sin(0 {vrf} 77.1G 0 0 180)
+VRFP RFPS 0 sin(0 {vrf} {f_rf} 0 0 0)
+VRFN RFNS 0 sin(0 {vrf} {f_rf} 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 

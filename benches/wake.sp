@@ -47,7 +47,7 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * with the default (doc/failures.md, "CI time"). tmax (0.5 ns) still bounds the step.
 .options method=gear rshunt=1e12 chgtol=1e-13
 * bias currents: IF tail, LO tail, RF buffer's two CE collectors
-.save v(EN) v(READY) v(VDDD) v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
+.save v(EN) v(BIAS_EN) v(CLAMP) v(READY) v(VDDD) v(IFP) v(IFN) v(xdut.ifp_i) v(xdut.ifn_i)
 + @n.xdut.xif.xmt1.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_hv_nmos[ids]
 + @q.xdut.xrf.xq1p.qnpn13g2[ic] @q.xdut.xrf.xq1n.qnpn13g2[ic]
 + v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
@@ -111,5 +111,25 @@ let vg[6] = vecmax(abs(v(xdut.gb) - v(xdut.rfb)))
 let vg[7] = vecmax(abs(v(xdut.gb) - v(xdut.ifa)))
 let vgsmax = vecmax(vg)
 echo "vgs_max_v = $&vgsmax"
+* ---- the datasheet's waveform (no figure): EN, BIAS_EN, CLAMP, READY, the IF common mode and
+* the IF tail current on a 1 ns grid (881 points, about 70 kB), written to wake_wave.txt in the
+* run folder; make datasheet plots it. Linear interpolation of the run's own points, after every
+* figure above.
+let ifcm = (v(IFP) + v(IFN))/2
+let itail = @n.xdut.xif.xmt1.nsg13_lv_nmos[ids]
+set wplot = $curplot
+setplot new
+compose tw start=0 stop=880e-9 step=1e-9
+setscale tw
+let en = interpolate({$wplot}.v(EN))
+let bias_en = interpolate({$wplot}.v(BIAS_EN))
+let clamp = interpolate({$wplot}.v(CLAMP))
+let ready = interpolate({$wplot}.v(READY))
+let ifcm = interpolate({$wplot}.ifcm)
+let itail = interpolate({$wplot}.itail)
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata wake_wave.txt en bias_en clamp ready ifcm itail
 .endc
 .end
