@@ -112,3 +112,27 @@ stab-neutralisation: rtl layout
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# The datasheet, doc/datasheet.md and its plots (doc/*.png), from the last sign-off run of both
+# configurations (build/signoff/vicringmix/ and build/signoff/core/), or from the folder given
+# as SIGNOFF_BUILD. Runs no simulation; a run that lacks a report or a section stops it.
+SIGNOFF_BUILD ?= build/signoff
+.PHONY: datasheet band
+datasheet:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_BUILD)
+
+# Record, not CI: the gain bench at tt across the band, the LO and the RF moved together (IF
+# 100 MHz), at most BAND_JOBS one-thread runs at a time. Each point is LO:RF in GHz; every LO is a
+# multiple of 0.2 GHz, so the bench's 5 ns window holds whole LO periods. Writes doc/band.md and
+# doc/band.png; a point that gives no figure is recorded and makes the target fail.
+BAND_OUT    := build/band
+BAND_POINTS := 76.0:76.1 77.0:77.1 78.0:78.1 79.0:79.1 80.0:80.1 80.8:80.9
+BAND_JOBS   ?= 2
+band: rtl layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@rm -rf $(BAND_OUT); mkdir -p $(BAND_OUT)
+	-printf '%s\n' $(BAND_POINTS) | xargs -P $(BAND_JOBS) -I{} sh -c 'lo=$${1%:*}; rf=$${1#*:}; \
+	  signoff sim $(CONFIG) gain --corner tt_2v5_27C --at f_lo=$${lo}G --at f_rf=$${rf}G \
+	  --out $(BAND_OUT)/lo$$lo > $(BAND_OUT)/lo$$lo.out 2>&1; echo "band: LO $$lo GHz, RF $$rf GHz: exit $$?"' sh {}
+	$(PYTHON) doc/datasheet.py --band $(BAND_OUT)

@@ -36,6 +36,10 @@ plan (`doc/floorplan.md`). What is not built yet stands in `signoff/pending`.
 
 ## Results
 
+**Datasheet:** [vicringmix — datasheet](doc/datasheet.md), written by `make datasheet` from the last
+sign-off run of both configurations, with its plots (gain over corners and across the band,
+compression, noise terms, wake-up, the core's layout).
+
 Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME,
 on 8 cores: 2026-12-21 04:46–05:03 UTC, commit "The offset bench keeps the sparse solver (KLU
 failed mismatch sample 12's operating point); KLU in the benches at the five corners". core:
@@ -148,6 +152,8 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
 | `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200) |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`SIGNOFF_BUILD=folder` for another); no simulation |
+| `make band` | record, not CI: the gain bench at tt with LO and RF moved together across 76–81 GHz (six points, IF 100 MHz), `doc/band.md` and `doc/band.png` |
 
 ## Sign-off
 
