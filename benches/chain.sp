@@ -6,7 +6,8 @@
 .include cells/vicringmix.sp
 * LO source EMF, peak, a side: P_av = Vemf_diff^2 / (8 * 100 ohm) = 0 dBm
 .param vlo={0.5*sqrt(800*1e-3)}
-* LO frequency: 77 GHz in the sign-off; make band moves it with the gain bench's RF (signoff sim --at)
+* LO frequency: 77 GHz in the sign-off; make band moves it with the gain bench's RF (signoff sim --at).
+* Only the gain bench takes another: the offset and power benches' windows count 77 GHz periods.
 .param f_lo=77G
 
 VDD VDD 0 {vdd}

@@ -30,6 +30,7 @@ SHORT = {"tt_2v5_27C": "tt 2.5 V 27 C", "ss_2v375_m40C": "ss 2.375 V -40 C",
          "ss_2v375_125C": "ss 2.375 V 125 C", "ff_2v625_m40C": "ff 2.625 V -40 C",
          "ff_2v625_125C": "ff 2.625 V 125 C"}
 TYPICAL = "tt_2v5_27C"
+CORNER_INFO = {}
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
@@ -57,6 +58,7 @@ def config_rows(name):
         c = tomllib.loads(f.read_text())
         rows += c.get("spec", [])
         corners += [k["name"] for k in c.get("corner", [])]
+        CORNER_INFO.update({k["name"]: k for k in c.get("corner", [])})
         lib = c.get("library", {})
         drawn |= any(x.get("name") == "core" and x.get("layout") for x in c.get("cell", []))
         drawn |= "core" in lib.get("cells", []) and bool(lib.get("layout"))
@@ -150,23 +152,37 @@ def pending_list():
     return rows
 
 
-def how_made(r, recs, core_extracted):
-    """model, schematic or extracted: how the run simulated this row's figure."""
+def core_in_runs(run, bench):
+    """How the runs of one bench simulated the core: 'extracted core' when every run folder's cells
+    hold the run's extraction of it (netlists/core.spice, device for device), 'schematic' when none
+    does, None when the bench has no run folder or the run has no extraction."""
+    ext = run["folder"] / "netlists" / "core.spice"
+    folders = [d for d in (run["folder"] / "spec" / bench).glob("*") if d.is_dir()]
+    if not ext.exists() or not folders:
+        return None
+    body = [l for l in ext.read_text().splitlines() if l.startswith("X")][:4]
+    if not body:
+        return None
+    found = [all(l in (d / "cells.spice").read_text() for l in body) if (d / "cells.spice").exists() else False
+             for d in folders]
+    return "extracted core" if all(found) else "schematic" if not any(found) else \
+        f"extracted core in {sum(found)} of {len(found)} runs"
+
+
+def how_made(r, recs, run):
+    """model, schematic or extracted: how the run simulated this row's figure. values.csv says
+    'schematic' wherever any block of a bench is one; the run folders' cells say whether the core
+    was its extraction, the other blocks being schematics that carry the floor plan's route loads."""
     if r["figure"].startswith("model."):
         return "model"
     if not recs:
         return "—"
-    if "layout" in {x["netlist"] for x in recs} or core_extracted:
-        # values.csv says 'schematic' wherever any block of a bench is one; the run simulated the
-        # core's C-only extraction (its netlists/core.spice), the other blocks as schematics that
-        # carry the floor plan's route loads
+    if "layout" in {x["netlist"] for x in recs}:
         return "extracted core"
-    return "schematic"
+    return core_in_runs(run, r["figure"].split(".")[0]) or "schematic"
 
 
-def row_table(run, rows, corners, drawn, pending):
-    core_extracted = drawn and (run["folder"] / "netlists" / "core.spice").exists() and \
-        not (run["folder"] / "netlists" / "core.schematic.spice").exists()
+def row_table(run, rows, corners, pending):
     """One entry a row: the limit, the figure at each corner, how it was made, its status."""
     items = {i["name"]: i for i in run["report"]["checks"]["spec"]["items"]}
     out = []
@@ -208,7 +224,7 @@ def row_table(run, rows, corners, drawn, pending):
             status = "not met (stretch)"
         else:
             status = "FAILED" + (f": {item['text']}" if item.get("text") else "")
-        out.append({"row": r, "cells": cells, "vals": vals, "made": how_made(r, recs, core_extracted),
+        out.append({"row": r, "cells": cells, "vals": vals, "made": how_made(r, recs, run),
                     "status": status, "worst": worst(r, vals), "recs": recs})
     return out
 
@@ -391,16 +407,21 @@ def band(out):
              "--at f_lo=... --at f_rf=...` (the parameters default to the sign-off's 77 and 77.1 GHz). Every LO",
              "is a multiple of 0.2 GHz, so the bench's 5 ns window holds whole LO periods. The circuit is not",
              "retuned between points: rfbuf's tank and the LO path's step-up stay where they are for 77 GHz.",
-             "", f"Run: {when}, one ngspice thread a point.", "",
-             "| LO, GHz | RF, GHz | conversion gain, dB | limit | status |", "|---|---|---|---|---|"]
+             "", f"Run: {when}.", "", "One ngspice thread a point, at most BAND_JOBS (default 2) points at a time.", "",
+             "The limit beside each point is the conv_gain row's, which the sign-off holds at 77.1 GHz only.", "",
+             "| LO, GHz | RF, GHz | conversion gain, dB | limit | status | run time, s |", "|---|---|---|---|---|---|"]
     for p in pts:
-        lines.append(f"| {p[0]:.1f} | {p[0] + 0.1:.1f} | {p[1]:.4g} | >= 4 dB | {'met' if p[1] >= 4 else 'MISSED'} |")
+        lines.append(f"| {p[0]:.1f} | {p[0] + 0.1:.1f} | {p[1]:.6g} | >= 4 dB | {'met' if p[1] >= 4 else 'MISSED'} | "
+                     f"{p[3] - p[4]:.0f} |")
     for lo in fails:
-        lines.append(f"| {lo:.1f} | {lo + 0.1:.1f} | no figure (the run failed; its log under build/band) | >= 4 dB | FAILED |")
+        lines.append(f"| {lo:.1f} | {lo + 0.1:.1f} | no figure (the run failed; its log under build/band) | >= 4 dB | FAILED | — |")
     if pts:
         g = [p[1] for p in pts]
         lines += ["", f"Over {min(p[0] for p in pts) + 0.1:.1f}–{max(p[0] for p in pts) + 0.1:.1f} GHz the gain runs from "
                   f"{min(g):.1f} to {max(g):.1f} dB at tt. Other corners across the band were not run."]
+        same = next((p for p in pts if abs(p[0] - 77.0) < 1e-6), None)
+        if same:
+            lines += ["", f"The 77.0 GHz point is the sign-off's own frequency pair: {same[1]:.6g} dB here."]
     lines += ["", "Plot: band.png beside this record."]
     (DOC / "band.md").write_text("\n".join(lines) + "\n")
     print(f"band: {len(pts)} points, {len(fails)} failed: doc/band.md, doc/band.png")
@@ -424,12 +445,11 @@ def main(build):
     runs = {n: read_run(build, n) for n in CONFIGS}
     pend = pending_list()
     pending = {k: r for k, r in pend}
-    tables, corner_list, drawn_of = {}, None, {}
+    tables, corner_list = {}, None
     for n in CONFIGS:
-        rows, corners, drawn, _ = config_rows(n)
+        rows, corners, _, _ = config_rows(n)
         corner_list = corner_list or corners
-        drawn_of[n] = drawn or n == "core"
-        tables[n] = row_table(runs[n], rows, corners, drawn_of[n], pending)
+        tables[n] = row_table(runs[n], rows, corners, pending)
     corners = corner_list
     vic, core = runs["vicringmix"], runs["core"]
 
@@ -540,6 +560,25 @@ def main(build):
       f"{core['report']['checks'].get('lvs', {}).get('status', 'not in this run')} |")
     w("")
 
+    # ---- conditions
+    w("## Conditions")
+    w("")
+    w("VDD 2.5 V ±5 %, VDDD 1.2 V ±10 %, IREF 50 uA sunk (a source from VDD with PMOS compliance), IF load 100 ohm "
+      "differential with 0.3 pF a side, RF and LO from 100 ohm differential sources. LO 0 dBm at 77 GHz in the gain, "
+      "soa, noise, p1db, offset and power benches; RF −40 dBm at 77.1 GHz for gain, −15 dBm for soa, 77.5 GHz for p1db, "
+      "terminated for offset and power; pd and wake run with the LO source off and RF terminated, stab with both "
+      "inputs terminated and kicked. Gain is transducer gain from the RF source's available power into the IF load. "
+      "Corners of the locked limits:")
+    w("")
+    w("| corner | MOS | supply, V | temperature, C | res, cap, hbt | VDDD, V |")
+    w("|---|---|---|---|---|---|")
+    for c in corners:
+        k = CORNER_INFO.get(c, {})
+        w(f"| {c} | {k.get('process', '?')} | {k.get('vdd', '?')} | {k.get('temp', '?')} | "
+          + ", ".join(k.get(x, "typical") for x in ("res", "cap", "hbt"))
+          + f" | {k.get('params', {}).get('vddd', '?')} |")
+    w("")
+
     # ---- runs
     w("## The runs")
     w("")
@@ -558,6 +597,13 @@ def main(build):
         for x in runs[n]["report"]["checks"]["spec"].get("notes", []):
             w(f"- {n}: {x}")
     w("")
+    if any(e["made"] == "extracted core" and {x["netlist"] for x in e["recs"]} == {"schematic"}
+           for e in tables["vicringmix"]):
+        w("signoff's own table and values.csv call a figure of the vicringmix run 'schematic' because blocks of its "
+          "bench are schematics. The core in every run folder of those benches is the run's extraction of it (its "
+          "netlists/core.spice, device for device, in each run's cells), so this datasheet marks those figures "
+          "*extracted core*.")
+        w("")
     changed = []
     import hashlib
     for n in CONFIGS:
@@ -586,9 +632,12 @@ def main(build):
             w(f"| {n} | {r['name']} | {r['figure']} | {limit_text(r)} | "
               + " | ".join(e["cells"][c] for c in corners) + f" | {e['made']} | {e['status']} |")
     w("")
-    mtxt = ", ".join(f"model.{k}: " + (" / ".join(f"{c} {fmt(v)}" for c, v in model[k].items()) if model[k]
-                                       else "not in this run") for k in model)
-    w(f"The model's figures ({mtxt}).")
+    w("The model's figures (model bench; the real-number model against the transistors at each corner):")
+    w("")
+    w("| figure | " + " | ".join(SHORT.get(c, c) for c in corners) + " |")
+    w("|---|" + "---|" * len(corners))
+    for k in model:
+        w(f"| model.{k} | " + " | ".join(fmt(model[k].get(c)) if model[k] else "not in this run" for c in corners) + " |")
     w("")
 
     # ---- plots
@@ -627,13 +676,17 @@ def main(build):
     w("")
     if wake_src:
         w(f"Wake-up at {TYPICAL}: EN rises at 40 ns, READY follows; EN falls at 720 ns and the macro powers down "
-          f"(wake bench, waveform on a 1 ns grid from {'this sign-off run' if wake_src == wave else 'make wake, since this sign-off run wrote none'}).")
+          f"(wake bench, its waveform on a 1 ns grid: {src_cap}"
+          + ("" if wake_src == wave else "; this sign-off run's wake deck wrote none") + ").")
         w("")
         w("![wake-up](wake.png)")
     else:
         w("Wake-up waveform: not in this run (its wake deck wrote no waveform; `make wake` writes one).")
     w("")
-    w("The drawn core (layout plot of `make core-png`; the ring, its rppd gate feeds and the LO pair).")
+    w(f"The drawn core: the ring (middle), its rppd gate feeds (bottom) and the LO pair (top); the layout plot of "
+      f"`make core-png` from the layout that `make layout` draws, which the core run checked (DRC "
+      f"{core['report']['checks'].get('drc', {}).get('status', 'not in this run')}, LVS "
+      f"{core['report']['checks'].get('lvs', {}).get('status', 'not in this run')}).")
     w("")
     w("![core layout](core_layout.png)")
     w("")
