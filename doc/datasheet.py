@@ -528,6 +528,9 @@ def main(build):
     w("| figure | value | where | limit | made by | status |")
     w("|---|---|---|---|---|---|")
 
+    def rep_at(cfg):
+        return f"{cfg} run, report {utc(runs[cfg]['end'])}"
+
     def key(cfg, name, label, corner=None):
         e = entry(cfg, name)
         r = e["row"]
@@ -540,7 +543,7 @@ def main(build):
             where = ("—" if not at else SHORT.get(at, at) if len(e["vals"]) == 1
                      else f"worst of {len(e['vals'])} corners: {SHORT.get(at, at)}")
         val = f"{fmt(v)} {r.get('unit', '')}".strip() if v is not None else "not in this run"
-        w(f"| {label} | {val} | {where} | {limit_text(r)} | {e['made']}, {cfg} run | {e['status']} |")
+        w(f"| {label} | {val} | {where} | {limit_text(r)} | {e['made']}, {rep_at(cfg)} | {e['status']} |")
 
     key("vicringmix", "conv_gain", "conversion gain", TYPICAL)
     key("vicringmix", "conv_gain", "conversion gain, every corner")
@@ -552,11 +555,11 @@ def main(build):
     key("vicringmix", "wake_time", "wake-up, EN to READY")
     e = entry("vicringmix", "if_offset")
     w(f"| IF DC offset, mean ∓ 3 sigma | {' / '.join(fmt(v) for v in e['vals'])} mV | {SHORT[TYPICAL]}, {e['row'].get('samples', '?')} mismatch samples |"
-      f" {limit_text(e['row'])} | {e['made']}, vicringmix run | {e['status']} |")
+      f" {limit_text(e['row'])} | {e['made']}, {rep_at('vicringmix')} | {e['status']} |")
     oip3 = entry("vicringmix", "oip3")
     w(f"| output IP3 | {fmt(oip3['worst']) + ' dBm' if oip3['vals'] else 'not in this run'} | every corner |"
       f" {limit_text(oip3['row'])} | model | {oip3['status']} |")
-    w(f"| core area (drawn) | {area:.1f} um² | — | reported | layout, core run (lvs) | "
+    w(f"| core area (drawn) | {area:.1f} um² | — | reported | layout, {rep_at('core')} (lvs) | "
       f"{core['report']['checks'].get('lvs', {}).get('status', 'not in this run')} |")
     w("")
 
@@ -619,6 +622,9 @@ def main(build):
 
     # ---- every row
     w("## Every row")
+    w("")
+    w(f"Figures of the vicringmix run (report {utc(vic['end'])}) and of the core run (report {utc(core['end'])}), "
+      "at the corners of each row.")
     w("")
     w("Made by: *extracted core* where the bench simulated the core's C-only extraction in the whole chain "
       "(the other blocks schematics with their estimated route loads); *schematic* where every block was a "

@@ -9,17 +9,17 @@ sg13_lv nMOS pumped by an npn13G2 LO buffer, npn13G2 IF amplifier into 100 ohm; 
 
 | figure | value | where | limit | made by | status |
 |---|---|---|---|---|---|
-| conversion gain | 24.8 dB | tt 2.5 V 27 C | >= 4 dB | extracted core, vicringmix run | met |
-| conversion gain, every corner | 17.8 dB | worst of 5 corners: ss 2.375 V 125 C | >= 4 dB | extracted core, vicringmix run | met |
-| conversion gain, core configuration | 17.8 dB | worst of 5 corners: ss 2.375 V 125 C | >= 4 dB | extracted core, core run | met |
-| DSB noise figure estimate | 7.77 dB | worst of 5 corners: ss 2.375 V 125 C | <= 14 dB | extracted core, vicringmix run | met |
-| output 1 dB compression | -1 dBm | tt 2.5 V 27 C | >= -12 dBm | extracted core, vicringmix run | met |
-| supply power | 82.9 mW | tt 2.5 V 27 C | <= 140 mW | extracted core, vicringmix run | met |
-| power-down current | 1.66 uA | ff 2.625 V 125 C | <= 50 uA | extracted core, vicringmix run | met |
-| wake-up, EN to READY | 431 ns | worst of 5 corners: ff 2.625 V 125 C | <= 500 ns | extracted core, vicringmix run | met |
-| IF DC offset, mean ∓ 3 sigma | -9.91 / 11.9 mV | tt 2.5 V 27 C, 20 mismatch samples | >= -20 and <= 20 mV | extracted core, vicringmix run | met |
+| conversion gain | 24.8 dB | tt 2.5 V 27 C | >= 4 dB | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| conversion gain, every corner | 17.8 dB | worst of 5 corners: ss 2.375 V 125 C | >= 4 dB | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| conversion gain, core configuration | 17.8 dB | worst of 5 corners: ss 2.375 V 125 C | >= 4 dB | extracted core, core run, report 2026-12-21 06:15 UTC | met |
+| DSB noise figure estimate | 7.77 dB | worst of 5 corners: ss 2.375 V 125 C | <= 14 dB | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| output 1 dB compression | -1 dBm | tt 2.5 V 27 C | >= -12 dBm | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| supply power | 82.9 mW | tt 2.5 V 27 C | <= 140 mW | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| power-down current | 1.66 uA | ff 2.625 V 125 C | <= 50 uA | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| wake-up, EN to READY | 431 ns | worst of 5 corners: ff 2.625 V 125 C | <= 500 ns | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
+| IF DC offset, mean ∓ 3 sigma | -9.91 / 11.9 mV | tt 2.5 V 27 C, 20 mismatch samples | >= -20 and <= 20 mV | extracted core, vicringmix run, report 2026-12-21 06:30 UTC | met |
 | output IP3 | not in this run | every corner | >= 2 dBm (stretch) | model | not measured (stretch): not in this run (there is no [[bench]] named model yet) |
-| core area (drawn) | 1359.7 um² | — | reported | layout, core run (lvs) | pass |
+| core area (drawn) | 1359.7 um² | — | reported | layout, core run, report 2026-12-21 06:15 UTC (lvs) | pass |
 
 ## Conditions
 
@@ -64,6 +64,8 @@ signoff's own table and values.csv call a figure of the vicringmix run 'schemati
 Sources that differ from the ones the runs read (sha256 in report.json): benches/chain.sp, benches/gain.sp, benches/wake.sp. The figures are those runs'.
 
 ## Every row
+
+Figures of the vicringmix run (report 2026-12-21 06:30 UTC) and of the core run (report 2026-12-21 06:15 UTC), at the corners of each row.
 
 Made by: *extracted core* where the bench simulated the core's C-only extraction in the whole chain (the other blocks schematics with their estimated route loads); *schematic* where every block was a schematic; *model* for the real-number model's figures.
 
