@@ -112,3 +112,12 @@ stab-neutralisation: rtl layout
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# The sequencer alone (both are command benches of signoff/vicringmix.toml, run once, no analog
+# corner): its self-checking bench around the model in Icarus, and the stock OpenROAD flow on
+# ihp-sg13g2 (flow/seq_flow.sh, a few minutes; work folder build/signoff/vicringmix.sim.seq_flow).
+.PHONY: seq-tb seq-flow
+seq-tb:
+	signoff sim $(CONFIG) seq_tb
+seq-flow:
+	signoff sim $(CONFIG) seq_flow
