@@ -177,3 +177,28 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
   R1–R14 and V1–V9 and what shows each), `design_review.rst` (the plan's second review),
   `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, the plots, and
   `results_table.py` (writes the table above).
+
+## Sequencer
+
+`rtl/seq.sv` has its own bench and flow, two command benches of `signoff/vicringmix.toml` that
+run once (no analog corner bears on them):
+
+- **seq_tb** (`benches/seq_tb.sv`, `make seq-tb`): a self-checking Icarus bench around the
+  real-number model, which runs seq.sv inside. It checks the enable-to-READY sequence (two
+  synchroniser edges, BIAS_EN and CLAMP at the third, CLAMP held 18 edges and at most 25, READY
+  one edge after CLAMP drops, at most 500 ns), EN dropped after every edge from the enable edge
+  to READY, EN pulses shorter than the synchroniser, RST_N in the synchroniser, the clamp and
+  READY, and the model's power state (supply current at most 50 uA with BIAS_EN low and within
+  2 % of its settled value at READY, IFP = IFN while CLAMP, the IF common mode within 10 mV of
+  its settled value at READY); every edge is also compared with the sequence that the
+  specification gives. It prints `failures` (row seq_bench_failures) and, from a reset with the
+  clock stopped on, `unknown_outputs` (x or z on BIAS_EN, CLAMP and READY, a non-finite IFP, IFN
+  or IDD; row seq_unknown_outputs). A run that stops early prints neither and exits non-zero.
+- **seq_flow** (`flow/seq_flow.sh`, `flow/config.mk`, `flow/seq.sdc`, `make seq-flow`): the
+  stock OpenROAD flow under `$FLOW_HOME` (`/opt/orfs/flow` when unset) on ihp-sg13g2, with both
+  Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) in every timing step, a 5 % derate and
+  the 50 MHz clock, routed and extracted, in a work folder under the run's own folder. It reads
+  setup and hold slack (worst over both corners) and the detailed-route DRC count from the
+  flow's metrics, cross-read against its reports. The flow's `make lvs` fails as installed
+  and is left out. `signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:47 UTC, on 2
+  cores: 63 cells, setup slack 14.98 ns, hold slack 0.253 ns, no route violation, 162 s.

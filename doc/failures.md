@@ -361,3 +361,21 @@ tt_2v5_27C unless named.
   and 112.3 thread-minutes (`make times`), against about 38 minutes and 214.5 thread-minutes in
   CI run A (00:59–01:37 UTC), every figure of the README's table from that run. The slowest runs
   are now p1db (562 s) and the gain bench in both configurations (206–273 s a corner).
+
+## Sequencer bench and flow (seq_tb, seq_flow)
+- **Every output sample counted unknown.** Symptom: the first seq_tb run printed
+  unknown_outputs equal to the number of samples, with BIAS_EN, CLAMP and READY all printed 0.
+  Cause: Icarus 13 answers 1 to `$isunknown` of some concatenations of known bits (three port
+  nets here; also of two variables set to 0 and 1 in a separate test). Fix: one `$isunknown` a
+  signal.
+- **Thin hold margin.** Symptom: the first routed run gave a hold slack of 0.095 ns (fast
+  corner, en_sync[1] to count[4]) with HOLD_SLACK_MARGIN = 0.1. Cause: the flow repairs hold
+  against its estimated parasitics before detailed routing; the extracted wires took 5 ps of
+  the margin. Fix: HOLD_SLACK_MARGIN = 0.2: hold slack 0.253 ns, setup 14.98 ns, no route
+  violation (`signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:47 UTC).
+- **The bench took minutes, not seconds.** Symptom: seq_tb ran 4 min 18 s with the model of
+  06:35 UTC (failures = 0), against 3 s with a stub. Cause: the model steps every 10 ps
+  whatever its inputs; 65 us of simulated time were 6.5 million steps (a whole 1 us settle
+  after each READY, and a whole wake with its settle after each of the 22 EN drops). Fix: the
+  settled values 300 ns after READY (the wake bench reads them 280 ns after READY), and after
+  each drop a wake to READY only, with no settle: 35 us, 2 min 7 s, failures = 0.
