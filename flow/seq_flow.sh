@@ -59,9 +59,13 @@ logs="$work/logs/ihp-sg13g2/seq/base"
 reports="$work/reports/ihp-sg13g2/seq/base"
 results="$work/results/ihp-sg13g2/seq/base"
 
-# The derate must have reached the final constraints that the last timing read.
-grep -q 'set_timing_derate' "$results/6_final.sdc" || {
-    echo "seq_flow: no set_timing_derate in $results/6_final.sdc" >&2; exit 1; }
+# The derate must have reached the constraints that the final report read (6_1_fill.sdc) and
+# the final ones. (Timed again by hand from 6_final.odb and its SPEF, 2026-12-21 07:05 UTC: the
+# derate takes 0.044 ns of setup and 0.024 ns of hold slack.)
+for sdc in 6_1_fill.sdc 6_final.sdc; do
+    grep -q '^set_timing_derate -early 0.95' "$results/$sdc" && grep -q '^set_timing_derate -late 1.05' "$results/$sdc" || {
+        echo "seq_flow: no 5 % set_timing_derate in $results/$sdc" >&2; exit 1; }
+done
 
 # Read the figures; python3 exits non-zero on a missing file or key, or on a value that is
 # not a finite number.
