@@ -60,7 +60,7 @@ reports="$work/reports/ihp-sg13g2/seq/base"
 results="$work/results/ihp-sg13g2/seq/base"
 
 # The derate must have reached the constraints that the final report read (6_1_fill.sdc) and
-# the final ones. (Timed again by hand from 6_final.odb and its SPEF, 2026-12-21 07:05 UTC: the
+# the final ones. (Timed again by hand from 6_final.odb and its SPEF, 2026-12-21 06:50 UTC: the
 # derate takes 0.044 ns of setup and 0.024 ns of hold slack.)
 for sdc in 6_1_fill.sdc 6_final.sdc; do
     grep -q '^set_timing_derate -early 0.95' "$results/$sdc" && grep -q '^set_timing_derate -late 1.05' "$results/$sdc" || {

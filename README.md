@@ -200,5 +200,5 @@ run once (no analog corner bears on them):
   the 50 MHz clock, routed and extracted, in a work folder under the run's own folder. It reads
   setup and hold slack (worst over both corners) and the detailed-route DRC count from the
   flow's metrics, cross-read against its reports. The flow's `make lvs` fails as installed
-  and is left out. `signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:47 UTC, on 2
-  cores: 63 cells, setup slack 14.98 ns, hold slack 0.253 ns, no route violation, 162 s.
+  and is left out. `signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:50–06:52 UTC, on 2
+  cores: 63 cells, setup slack 14.98 ns, hold slack 0.253 ns, no route violation, 123 s.

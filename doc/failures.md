@@ -370,11 +370,11 @@ tt_2v5_27C unless named.
   signal.
 - **Thin hold margin.** Symptom: the first routed run gave a hold slack of 0.095 ns (fast
   corner, en_sync[1] to count[4]) with HOLD_SLACK_MARGIN = 0.1. Cause: the flow repairs hold
-  against its estimated parasitics before detailed routing; the extracted wires took 5 ps of
-  the margin. Fix: HOLD_SLACK_MARGIN = 0.2: hold slack 0.253 ns, setup 14.98 ns, no route
-  violation (`signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:47 UTC).
+  to that margin on its estimated parasitics, before detailed routing; timed on the routed
+  and extracted block, 5 ps of it were gone. Fix: HOLD_SLACK_MARGIN = 0.2: hold slack 0.253 ns, setup 14.98 ns, no route
+  violation (`signoff sim signoff/vicringmix.toml seq_flow`, 2026-12-21 06:33–06:36 UTC).
 - **The bench took minutes, not seconds.** Symptom: seq_tb ran 4 min 18 s with the model of
-  06:35 UTC (failures = 0), against 3 s with a stub. Cause: the model steps every 10 ps
+  06:34 UTC (failures = 0), against 3 s with a stub. Cause: the model steps every 10 ps
   whatever its inputs; 65 us of simulated time were 6.5 million steps (a whole 1 us settle
   after each READY, and a whole wake with its settle after each of the 22 EN drops). Fix: the
   settled values 300 ns after READY (the wake bench reads them 280 ns after READY), and after
