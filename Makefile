@@ -136,3 +136,12 @@ band: rtl layout
 	  signoff sim $(CONFIG) gain --corner tt_2v5_27C --at f_lo=$${lo}G --at f_rf=$${rf}G \
 	  --out $(BAND_OUT)/lo$$lo > $(BAND_OUT)/lo$$lo.out 2>&1; echo "band: LO $$lo GHz, RF $$rf GHz: exit $$?"' sh {}
 	$(PYTHON) doc/datasheet.py --band $(BAND_OUT)
+
+# The sequencer alone (both are command benches of signoff/vicringmix.toml, run once, no analog
+# corner): its self-checking bench around the model in Icarus, and the stock OpenROAD flow on
+# ihp-sg13g2 (flow/seq_flow.sh, a few minutes; work folder build/signoff/vicringmix.sim.seq_flow).
+.PHONY: seq-tb seq-flow
+seq-tb:
+	signoff sim $(CONFIG) seq_tb
+seq-flow:
+	signoff sim $(CONFIG) seq_flow
