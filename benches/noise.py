@@ -38,126 +38,23 @@ R || C (ring_rin_ohm, ring_cin_ff, differential) and tank_f0_ghz, the frequency 
 rfbuf tank tuned with the ring it drives, review V2). Exits non-zero if any deck fails or a term is
 missing; nothing is estimated when a simulation does not answer.
 """
-import cmath
 import math
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
+
+from blocks import Bench
 
 K = 1.380649e-23
 T0 = 290.0
 F_RF, F_LO, F_IF = 77.1e9, 77.0e9, 100e6
 
-run_dir = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-netlist = os.environ["SIGNOFF_NETLIST"]
-t_sim = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-
-# Supplies, reference and the bias generator, shared by the three decks. Blocks that a deck
-# leaves out have their bias pins ended in 1 kohm stand-ins (a 100 uA source makes 0.1 V).
-BIAS = """
-.options rshunt=1e12
-VDD VDD 0 {vdd}
-BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
-XBG IREF VDD ITL ITI VBCE VBCB VCM VG_B RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
-"""
-
-
-TOP = Path("cells/vicringmix.sp").read_text().splitlines()
-
-
-def routes(*names):
-    """The top's own route instances of these names and their further segments (NAME_2, NAME_3,
-    ...), VSS as node 0; a missing one stops the run."""
-    found = {n: [] for n in names}
-    for line in TOP:
-        words = line.split()
-        if not words:
-            continue
-        base = re.sub(r"_\d+$", "", words[0])
-        for n in (words[0], base):
-            if n in found:
-                found[n].append(" ".join("0" if w == "VSS" else w for w in words))
-                break
-    missing = [n for n in names if not found[n]]
-    if missing:
-        sys.exit(f"noise: route instances {missing} not found in cells/vicringmix.sp")
-    return "\n".join(l for n in names for l in found[n])
-
-
-def simulate(name, body):
-    deck = run_dir / f"{name}.sp"
-    deck.write_text(f"noise bench, deck {name}\n{header}\n.include {netlist}\n{BIAS}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run_dir / f"{name}.log").write_text(log)
-    bad = [l for l in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", l)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"noise: deck {name} failed (exit {done.returncode}): {bad[:3]}")
-    values = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))
-    return {k: float(v) for k, v in values.items()}
-
-
-def need(values, *names):
-    missing = [n for n in names if n not in values]
-    if missing:
-        sys.exit(f"noise: missing {missing} in a deck's output")
-    return [values[n] for n in names]
-
-
-def fit(t, v, freqs):
-    """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f (f = 0: a
-    constant; f = "ramp": a straight line through the window's middle), by the normal equations;
-    returns {f: (a, b)}. Exact for a sum of these terms."""
-    basis = []
-    mid = (t[0] + t[-1]) / 2
-    for f in freqs:
-        if f == "ramp":
-            basis.append([(x - mid) * 1e9 for x in t])
-        elif f == 0:
-            basis.append([1.0] * len(t))
-        else:
-            w = 2 * math.pi * f
-            basis.append([math.cos(w * x) for x in t])
-            basis.append([math.sin(w * x) for x in t])
-    n = len(basis)
-    a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
-         + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
-    for c in range(n):  # Gauss-Jordan with partial pivoting
-        r = max(range(c, n), key=lambda k: abs(a[k][c]))
-        a[c], a[r] = a[r], a[c]
-        if a[c][c] == 0:
-            sys.exit("noise: the tones of a fit are not independent over its window")
-        for k in range(n):
-            if k != c:
-                m = a[k][c] / a[c][c]
-                a[k] = [x - m * y for x, y in zip(a[k], a[c])]
-    x = [a[i][n] / a[i][i] for i in range(n)]
-    out, i = {}, 0
-    for f in freqs:
-        if f == 0 or f == "ramp":
-            out[f] = (x[i], 0.0)
-            i += 1
-        else:
-            out[f] = (x[i], x[i + 1])
-            i += 2
-    return out
+bench = Bench("noise")
+run_dir, t_sim = bench.run_dir, bench.t_sim
+simulate, routes, need, fit = bench.simulate, bench.routes, bench.need, bench.fit
 
 
 # ---- A: rfbuf, F1, G1 and the Norton equivalent at its output
 a = simulate("a_rfbuf", f"""
-RITL ITL 0 1k
-RITI ITI 0 1k
-VS S 0 dc 0 ac 1
-ERP SP 0 S 0 0.5
-ERN SN 0 S 0 -0.5
-RSP SP RFP 50
-RSN SN RFN 50
-IINJ RFB RFA dc 0 ac 0
-XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
-{routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
+{bench.rfbuf_ac()}
 .control
 ac lin 1 {F_RF} {F_RF}
 let voc = v(RFA) - v(RFB)
@@ -176,11 +73,7 @@ echo "zo_im = $&zo_im"
 ac lin 121 50G 110G
 let zs = v(RFA) - v(RFB)
 wrdata a_zout.txt zs
-alter @VS[acmag] = 1
-alter @IINJ[acmag] = 0
-noise v(RFA,RFB) VS lin 1 {F_RF} {F_RF}
-let inoise2 = inoise_spectrum^2
-echo "inoise2 = $&inoise2"
+{bench.rfbuf_noise(F_RF)}
 .endc
 """)
 voc_re, voc_im, zo_re, zo_im, in2_a = need(a, "voc_re", "voc_im", "zo_re", "zo_im", "inoise2")
@@ -200,23 +93,9 @@ y = 1 / zout
 w = 2 * math.pi * F_RF
 shunt = f"RSH RFA RFB {1 / y.real:.6g}\n" + (f"CSH RFA RFB {y.imag / w:.6g}" if y.imag > 0
                                                    else f"LSH RFA RFB {-1 / (w * y.imag):.6g}")
-vlo = 0.5 * math.sqrt(800 * 1e-3)
 b = simulate("b_ring", f"""
-RITI ITI 0 1k
-RVBCE VBCE 0 1k
-VLOP LOPS 0 sin(0 {vlo} {F_LO} 0 0 0)
-VLON LONS 0 sin(0 {vlo} {F_LO} 0 0 180)
-RLOP LOPS LOP 50
-RLON LONS LON 50
-XLO LOP_L LON_L LOBP_L LOBN_L LOCP_L LOCN_L LOE_L GA_L GB_L ITL RAIL_LO VDD 0 lobuf
-XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE 0 core
-{routes("XW_LOP", "XW_LON", "XW_LOBP", "XW_LOBN", "XW_LOCP", "XW_LOCN", "XW_GA", "XW_GB", "XW_LOE",
-        "XLK_LOBP", "XLK_LOBN", "XLK_LOCP", "XLK_LOCN", "XLK_GA", "XLK_GB", "XLK_LOE", "XLK_IFA",
-        "XLK_IFB", "XLK_VG", "XW_IFA", "XW_IFB", "XW_VG")}
-* ifamp's 77 GHz input caps (0.45 pF a side) at the end of the IF routes: the ring's IF terminals
-* see at RF what they see in the chain; 3.5 kohm at 100 MHz, no load at IF
-XCIA IFA_I 0 cap_cmim w=17.5u l=17.5u
-XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u
+{bench.ring_lo(F_LO)}
+* (ifamp's caps: 3.5 kohm at 100 MHz, no load at IF)
 * rfbuf's Norton equivalent at 77.1 GHz; DC of the RF terminals at VCM through 1 Mohm
 IRF RFB RFA dc 0 sin(0 {i_pk:.6g} {F_RF} 0 0 0)
 {shunt}
@@ -237,13 +116,8 @@ let vrf = v(RFA) - v(RFB)
 wrdata b_window.txt vif vrf
 .endc
 """)
-window = []
-for line in (run_dir / "b_window.txt").read_text().split("\n"):
-    cols = line.split()
-    if len(cols) == 4:
-        window.append((float(cols[0]), float(cols[1]), float(cols[3])))
-if len(window) < 9000:
-    sys.exit(f"noise: deck B's window has {len(window)} samples, not the 10,000 of 5 ns at 0.5 ps")
+# 10,000 samples: 5 ns at 0.5 ps
+window = bench.window("b_window.txt", 2, 9000)
 t_w = [w[0] for w in window]
 # IF port: DC and its drift (the open port's DC settles through 1 Mohm and 0.45 pF, 450 ns),
 # 100 MHz (the IF), 200 MHz (the probe); RF port: RF, image, LO

@@ -1,0 +1,177 @@
+"""Block decks of the command benches (noise, model): what they share.
+
+Each command bench builds small ngspice decks at the corner signoff names, from
+$SIGNOFF_HEADER (the kit's models at that corner) and $SIGNOFF_NETLIST (the project's leaf
+cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
+
+  BIAS       supplies, the 50 uA reference and the bias generator, node names as in the top
+  routes()   the analog top's own route instances on the nets a deck simulates
+  simulate() writes, runs and reads one deck; stops the bench when ngspice fails
+  need()     the named values of a deck's output, or a stop
+  fit()      least-squares amplitudes of given tones over a window of samples
+  rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
+             injector at its output (the core's RF pins RFA/RFB) for Zout
+  ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Supplies, reference and the bias generator, shared by the decks. Blocks that a deck leaves
+# out have their bias pins ended in 1 kohm stand-ins (a 100 uA source makes 0.1 V).
+BIAS = """
+.options rshunt=1e12
+VDD VDD 0 {vdd}
+BIREF VDD IREF I = 50u*tanh((V(VDD)-V(IREF))/0.2)
+XBG IREF VDD ITL ITI VBCE VBCB VCM VG_B RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
+"""
+
+TOP = Path("cells/vicringmix.sp").read_text().splitlines()
+
+
+class Bench:
+    """One command bench at one corner: its name (for messages and deck titles), its run
+    folder, header, netlist and temperature from signoff's environment."""
+
+    def __init__(self, name):
+        self.name = name
+        self.run_dir = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.t_sim = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    def stop(self, why):
+        sys.exit(f"{self.name}: {why}")
+
+    def routes(self, *names):
+        """The top's own route instances of these names and their further segments (NAME_2,
+        NAME_3, ...), VSS as node 0; a missing one stops the run."""
+        found = {n: [] for n in names}
+        for line in TOP:
+            words = line.split()
+            if not words:
+                continue
+            base = re.sub(r"_\d+$", "", words[0])
+            for n in (words[0], base):
+                if n in found:
+                    found[n].append(" ".join("0" if w == "VSS" else w for w in words))
+                    break
+        missing = [n for n in names if not found[n]]
+        if missing:
+            self.stop(f"route instances {missing} not found in cells/vicringmix.sp")
+        return "\n".join(l for n in names for l in found[n])
+
+    def rfbuf_ac(self, rail="RAIL_RF"):
+        """rfbuf and its routes from a 100 ohm differential source VS (ac 1: EMF), an ac current
+        injector IINJ at RFA/RFB (off), ITL and ITI ended; its rail pin on node RAIL."""
+        return f"""RITL ITL 0 1k
+RITI ITI 0 1k
+VS S 0 dc 0 ac 1
+ERP SP 0 S 0 0.5
+ERN SN 0 S 0 -0.5
+RSP SP RFP 50
+RSN SN RFN 50
+IINJ RFB RFA dc 0 ac 0
+XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM {rail} 0 rfbuf
+{self.routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}"""
+
+    @staticmethod
+    def rfbuf_noise(f, out="v(RFA,RFB)"):
+        """Control lines after rfbuf_ac's sweeps: the source back on, the injector off, .noise at
+        f of OUT; prints inoise2, the input-referred noise (V^2/Hz) of the source EMF."""
+        return (f"alter @VS[acmag] = 1\nalter @IINJ[acmag] = 0\nnoise {out} VS lin 1 {f} {f}\n"
+                'let inoise2 = inoise_spectrum^2\necho "inoise2 = $&inoise2"')
+
+    def ring_lo(self, f_lo, rail="RAIL_LO", vdd="VDD"):
+        """The core pumped by lobuf from a 0 dBm LO at f_lo (100 ohm differential), the top's
+        routes of both, and ifamp's 77 GHz input caps (0.45 pF a side) at the end of the IF
+        routes (IFA_I, IFB_I), so that the ring's IF terminals see at RF what they see in the
+        chain; ITI and VBCE ended; lobuf's rail and supply pins on RAIL and VDD."""
+        vlo = 0.5 * math.sqrt(800 * 1e-3)
+        return f"""RITI ITI 0 1k
+RVBCE VBCE 0 1k
+VLOP LOPS 0 sin(0 {vlo} {f_lo} 0 0 0)
+VLON LONS 0 sin(0 {vlo} {f_lo} 0 0 180)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+XLO LOP_L LON_L LOBP_L LOBN_L LOCP_L LOCN_L LOE_L GA_L GB_L ITL {rail} {vdd} 0 lobuf
+XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE 0 core
+{self.routes("XW_LOP", "XW_LON", "XW_LOBP", "XW_LOBN", "XW_LOCP", "XW_LOCN", "XW_GA", "XW_GB", "XW_LOE",
+             "XLK_LOBP", "XLK_LOBN", "XLK_LOCP", "XLK_LOCN", "XLK_GA", "XLK_GB", "XLK_LOE", "XLK_IFA",
+             "XLK_IFB", "XLK_VG", "XW_IFA", "XW_IFB", "XW_VG")}
+XCIA IFA_I 0 cap_cmim w=17.5u l=17.5u
+XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
+
+    def simulate(self, name, body, header=None, bias=BIAS):
+        """Runs deck NAME (header, the cells, the bias, BODY) in the run folder; returns every
+        'name = number' line of its output as a dict. A failed run stops the bench."""
+        deck = self.run_dir / f"{name}.sp"
+        head = self.header if header is None else header
+        deck.write_text(f"{self.name} bench, deck {name}\n{head}\n.include {self.netlist}\n{bias}\n{body}\n.end\n")
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.run_dir, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.run_dir / f"{name}.log").write_text(log)
+        bad = [l for l in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", l)]
+        if done.returncode != 0 or bad:
+            self.stop(f"deck {name} failed (exit {done.returncode}): {bad[:3]}")
+        values = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))
+        return {k: float(v) for k, v in values.items()}
+
+    def need(self, values, *names):
+        missing = [n for n in names if n not in values]
+        if missing:
+            self.stop(f"missing {missing} in a deck's output")
+        return [values[n] for n in names]
+
+    def window(self, name, columns, least):
+        """Rows of a wrdata file NAME of COLUMNS real vectors (each written as a time, value
+        pair): [(t, v1, v2, ...)]; stops if it holds fewer than LEAST rows."""
+        rows = []
+        for line in (self.run_dir / name).read_text().split("\n"):
+            cols = line.split()
+            if len(cols) == 2 * columns:
+                rows.append((float(cols[0]),) + tuple(float(cols[2 * i + 1]) for i in range(columns)))
+        if len(rows) < least:
+            self.stop(f"{name} holds {len(rows)} samples, fewer than {least}")
+        return rows
+
+    def fit(self, t, v, freqs):
+        """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f (f = 0: a
+        constant; f = "ramp": a straight line through the window's middle), by the normal
+        equations; returns {f: (a, b)}. Exact for a sum of these terms."""
+        basis = []
+        mid = (t[0] + t[-1]) / 2
+        for f in freqs:
+            if f == "ramp":
+                basis.append([(x - mid) * 1e9 for x in t])
+            elif f == 0:
+                basis.append([1.0] * len(t))
+            else:
+                w = 2 * math.pi * f
+                basis.append([math.cos(w * x) for x in t])
+                basis.append([math.sin(w * x) for x in t])
+        n = len(basis)
+        a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
+             + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
+        for c in range(n):  # Gauss-Jordan with partial pivoting
+            r = max(range(c, n), key=lambda k: abs(a[k][c]))
+            a[c], a[r] = a[r], a[c]
+            if a[c][c] == 0:
+                self.stop("the tones of a fit are not independent over its window")
+            for k in range(n):
+                if k != c:
+                    m = a[k][c] / a[c][c]
+                    a[k] = [x - m * y for x, y in zip(a[k], a[c])]
+        x = [a[i][n] / a[i][i] for i in range(n)]
+        out, i = {}, 0
+        for f in freqs:
+            if f == 0 or f == "ramp":
+                out[f] = (x[i], 0.0)
+                i += 1
+            else:
+                out[f] = (x[i], x[i + 1])
+                i += 2
+        return out
