@@ -112,3 +112,21 @@ stab-neutralisation: rtl layout
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# The real-number model (model/vicringmix_model.sv, seq.sv inside): the model bench fits it from
+# block simulations at one corner, runs it in Icarus and compares it with one chain transient
+# (benches/model.py). The fit stays in the run folder:
+#   build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
+# make twotone: a record, not CI: the two-tone and 1 dB runs of the model with the fit of the
+# last make model at tt (make model first if there is none), doc/twotone.md and doc/twotone.png.
+MODEL_FIT = build/signoff/vicringmix.sim.model/spec/model/$(1)/vicringmix_model.params
+.PHONY: model twotone
+model: layout
+	@$(MAKE) --no-print-directory check-args BENCH=model CORNER=$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@test -s $(call MODEL_FIT,$(CORNER)) && echo "make model: the fit is $(call MODEL_FIT,$(CORNER))"
+
+twotone:
+	@test -s $(call MODEL_FIT,tt_2v5_27C) || $(MAKE) --no-print-directory model CORNER=tt_2v5_27C
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) model/twotone.py $(call MODEL_FIT,tt_2v5_27C)

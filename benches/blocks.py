@@ -85,14 +85,15 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM {rail} 0 rfbuf
         return (f"alter @VS[acmag] = 1\nalter @IINJ[acmag] = 0\nnoise {out} VS lin 1 {f} {f}\n"
                 'let inoise2 = inoise_spectrum^2\necho "inoise2 = $&inoise2"')
 
-    def ring_lo(self, f_lo, rail="RAIL_LO", vdd="VDD"):
+    def ring_lo(self, f_lo, rail="RAIL_LO", vdd="VDD", end_vbce=True):
         """The core pumped by lobuf from a 0 dBm LO at f_lo (100 ohm differential), the top's
         routes of both, and ifamp's 77 GHz input caps (0.45 pF a side) at the end of the IF
         routes (IFA_I, IFB_I), so that the ring's IF terminals see at RF what they see in the
-        chain; ITI and VBCE ended; lobuf's rail and supply pins on RAIL and VDD."""
+        chain; ITI ended, and VBCE unless rfbuf is there; lobuf's rail and supply pins on RAIL
+        and VDD."""
         vlo = 0.5 * math.sqrt(800 * 1e-3)
-        return f"""RITI ITI 0 1k
-RVBCE VBCE 0 1k
+        vbce = "\nRVBCE VBCE 0 1k" if end_vbce else ""
+        return f"""RITI ITI 0 1k{vbce}
 VLOP LOPS 0 sin(0 {vlo} {f_lo} 0 0 0)
 VLON LONS 0 sin(0 {vlo} {f_lo} 0 0 180)
 RLOP LOPS LOP 50
