@@ -106,9 +106,11 @@ XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE 0 core
 XCIA IFA_I 0 cap_cmim w=17.5u l=17.5u
 XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
 
-    def simulate(self, name, body, header=None, bias=BIAS):
+    def simulate(self, name, body, header=None, bias=BIAS, sparse_retry=False):
         """Runs deck NAME (header, the cells, the bias, BODY) in the run folder; returns every
-        'name = number' line of its output as a dict. A failed run stops the bench."""
+        'name = number' line of its output as a dict. A failed run stops the bench; with
+        sparse_retry, a KLU deck whose operating point fails runs once more on the sparse solver
+        (deck NAME_sparse), as the chain benches found KLU's operating point the less robust."""
         deck = self.run_dir / f"{name}.sp"
         head = self.header if header is None else header
         deck.write_text(f"{self.name} bench, deck {name}\n{head}\n.include {self.netlist}\n{bias}\n{body}\n.end\n")
@@ -116,6 +118,11 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
         log = done.stdout + done.stderr
         (self.run_dir / f"{name}.log").write_text(log)
         bad = [l for l in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", l)]
+        if (done.returncode != 0 or bad) and sparse_retry and re.search(r"operating point", log) \
+                and re.search(r"^\.options.*\bklu\b", body, re.M):
+            print(f"note: deck {name}: KLU's operating point failed; run again on the sparse solver")
+            return self.simulate(f"{name}_sparse", re.sub(r"^(\.options.*)\bklu\b", r"\1", body, flags=re.M),
+                                 header, bias)
         if done.returncode != 0 or bad:
             self.stop(f"deck {name} failed (exit {done.returncode}): {bad[:3]}")
         values = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))

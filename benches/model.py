@@ -11,19 +11,19 @@ on the nets each simulates, as in the noise bench):
         Av(f) = Vout/Vin, Yin(f) at its pins; Yc(f) of one 0.45 pF input cap alone; IF common
         mode; RAIL_IF current
   B   rfbuf and the pumped ring (rfbuf, core, lobuf, biasgen, their routes; LO 0 dBm) in one
-      5.75 ns transient from a 100 ohm source at 77.2 GHz (IF 200 MHz) and 78 GHz (IF 1 GHz),
-      -40 dBm each, read over 2-4.5 ns (half a 200 MHz period: a least-squares fit of the tones,
-      as the noise bench reads its deck B); then 78 GHz alone at -20 dBm, read over 4.75-5.75
-      ns. The IF port ends in ifamp's input admittance at 200 MHz and at 1 GHz (from deck C: a
+      5.25 ns transient from a 100 ohm source at 77.25 GHz (IF 250 MHz) and 78 GHz (IF 1 GHz),
+      -40 dBm each, read over 2-4 ns (half a 250 MHz period: a least-squares fit of the tones,
+      as the noise bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the
+      fit); then 78 GHz alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's input admittance at 250 MHz and at 1 GHz (deck C: a
       side, ifamp's own 0.45 pF cap, R1 to VCM, Cx, and R2 + C2 for the conductance that grows
-      with frequency) and carries a 2 uA probe at 400 MHz. Gives the ring's voltage per volt of
-      source EMF (rfbuf into the ring), its conversion K into ifamp's input at 200 MHz and 1 GHz,
-      K at -20 dBm (compression), the ring's IF impedance Z0 at 400 MHz (the termination taken
-      out; for the noise terms and the offset's source), its RF input R || C at 77.2 GHz (from
+      with frequency) and carries a 2 uA probe at 500 MHz. Gives the ring's voltage per volt of
+      source EMF (rfbuf into the ring), its conversion K into ifamp's input at 250 MHz and 1 GHz,
+      K at -20 dBm (compression), the ring's IF impedance Z0 at 500 MHz (the termination taken
+      out; for the noise terms and the offset's source), its RF input R || C at 77.25 GHz (from
       rfbuf's Thevenin equivalent of deck A), its DC at the IF port (LO self-mixing, the
       extracted core's imbalance) and lobuf's current
-  A2  rfbuf and biasgen into the ring's R || C in one transient at 77.1 GHz, four levels of
-      0.75 ns (-40, -26, -20, -14 dBm available), each read over its last 0.4 ns: rfbuf's
+  A2  rfbuf and biasgen into the ring's R || C in one transient at 77.1 GHz, three levels of
+      0.75 ns (-40, -20, -14 dBm available), each read over its last 0.4 ns: rfbuf's
       compression, which .ac and DC cannot show (at DC the coils are shorts)
   C2  ifamp from a source of Re(Z0): .noise at 100 MHz (F3), and a 200 MHz transient at six
       source levels (1 ns settle, one IF period each): its compression
@@ -38,16 +38,16 @@ on the nets each simulates, as in the noise bench):
       RAIL_IF's delay and time constant at wake and its fall time
 
 The fit (written to $SIGNOFF_DIR/vicringmix_model.params, "name = value"; nothing committed is
-read): the chain's gain from blocks, 2 a K Av at LO + 200 MHz and LO + 1 GHz (a: ring volts
+read): the chain's gain from blocks, 2 a K Av at LO + 250 MHz and LO + 1 GHz (a: ring volts
 per source volt, K: the ring into ifamp's input, Av: deck C's gain); the RF pole from rfbuf's
 Voc and Zout (deck A) into the ring's R || C over LO +- 3 GHz; the IF pole takes the rest of
-the fall from 200 MHz to 1 GHz; gain_db at LO + 100 MHz through both poles; each stage's IP3
+the fall from 250 MHz to 1 GHz; gain_db at LO + 100 MHz through both poles; each stage's IP3
 and 1 dB point from a fit of 1 + alpha x^2 + beta x^4 to its gain against level; the noise
-figure by Friis as the noise bench; offset, supply and bias timing as above. Then Icarus runs the model with seq.sv inside
-(model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm (model_gain_db), one at LO + 1 GHz (the
+figure by Friis as the noise bench; offset, supply and bias timing as above. Then Icarus runs
+the model with seq.sv inside (model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm (model_gain_db), one at LO + 1 GHz (the
 comparison point), and two tones at LO + 100 and LO + 120 MHz, -36 dBm each (oip3_dbm). Deck E
 is the whole chain (benches/chain.sp, as the gain bench includes it, the leaf cells from
-$SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 2 ns settle and one 1 GHz period, read by a
+$SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.5 ns settle and one 1 GHz period, read by a
 least-squares fit.
 
 Prints gain_error_db = |model - transistors| at LO + 1 GHz (the row holds its magnitude),
@@ -68,7 +68,7 @@ T0 = 290.0
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
 F_IF = F_RF - F_LO
-F_BRF = 77.2e9                # deck B's low IF tone: half a 200 MHz period is 2.5 ns
+F_BRF = 77.25e9               # deck B's low IF tone: half a 250 MHz period is 2 ns
 F_BIF = F_BRF - F_LO
 F_CMP = 78.0e9                # the comparison point: 1 ns holds 77 LO, 78 RF and 1 IF periods
 F_CIF = F_CMP - F_LO
@@ -234,7 +234,7 @@ if at(sw_c, 1e9, 3).imag <= 0:
     stop("the input cap's admittance is not capacitive")
 
 
-# deck B ends the ring's IF port in ifamp's input admittance at 200 MHz and at 1 GHz: a side,
+# deck B ends the ring's IF port in ifamp's input admittance at 250 MHz and at 1 GHz: a side,
 # ifamp's real 0.45 pF cap (its 77 GHz short), R1 to VCM, an ideal Cx and a branch R2 + C2 to
 # ground whose conductance grows as f^2 (ifamp's input conductance rises with frequency):
 #   Y(f) = Yc(f) + 1/R1 + j w Cx + j w C2 / (1 + j w C2 R2),  Y a side = 2 Y differential
@@ -272,16 +272,16 @@ def y_term(f):
     return (at(sw_c, f, 3) + 1 / r1_term + 1j * w * cx_term + y_branch(w, c2_term)) / 2
 
 
-# ---- B: rfbuf and the pumped ring, at 77.2 and 78 GHz
+# ---- B: rfbuf and the pumped ring, at 77.25 and 78 GHz
 P_SMALL, P_LARGE = -40.0, -20.0            # source-referred, dBm available
-I_PR = 2e-6                                # probe into the IF port at 200 MHz: the ring's IF impedance
+I_PR = 2e-6                                # probe into the IF port at 500 MHz: the ring's IF impedance
 e0, e1 = emf(P_SMALL), emf(P_LARGE)
 b = simulate("b_ring", f"""
 VAR RAIL_LO RAIL_LOM 0
 VAV VDD VDD_LO 0
 {bench.ring_lo(F_LO, "RAIL_LOM", "VDD_LO", end_vbce=False)}
-* IF port: ifamp's input at 200 MHz and 1 GHz (its 0.45 pF caps above; R1, Cx, R2 + C2 a
-* side), a 400 MHz probe
+* IF port: ifamp's input at 250 MHz and 1 GHz (its 0.45 pF caps above; R1, Cx, R2 + C2 a
+* side), a 500 MHz probe
 RTA IFA_I VCM {r1_term:.6g}
 RTB IFB_I VCM {r1_term:.6g}
 CTA IFA_I 0 {cx_term:.6g}
@@ -291,10 +291,10 @@ C2A T2A 0 {c2_term:.6g}
 R2B IFB_I T2B {R2_TERM}
 C2B T2B 0 {c2_term:.6g}
 IPR IFB_I IFA_I dc 0 sin(0 {I_PR} {2 * F_BIF} 0 0 0)
-* rfbuf from a 100 ohm differential source: 77.2 GHz small until 4.5 ns; 78 GHz small, then
-* large from 4.5 ns (EMF amplitudes, differential)
-VE1 E1 0 pwl(0 {e0:.6g} 4.5n {e0:.6g} 4.55n 0)
-VE2 E2 0 pwl(0 {e0:.6g} 4.5n {e0:.6g} 4.55n {e1:.6g})
+* rfbuf from a 100 ohm differential source: 77.25 GHz small until 4 ns; 78 GHz small, then
+* large from 4 ns (EMF amplitudes, differential)
+VE1 E1 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n 0)
+VE2 E2 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n {e1:.6g})
 BSP SP 0 V = 0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 BSN SN 0 V = -0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 RSP SP RFP 50
@@ -304,9 +304,9 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 .options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
-tran 0.5p 5.75n 2n 0.5p
-meas tran ilo avg i(VAR) from=2n to=4.5n
-meas tran ilov avg i(VAV) from=2n to=4.5n
+tran 0.5p 5.25n 2n 0.5p
+meas tran ilo avg i(VAR) from=2n to=4n
+meas tran ilov avg i(VAV) from=2n to=4n
 echo "irail_lo = $&ilo"
 echo "ivdd_lo = $&ilov"
 linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
@@ -314,9 +314,9 @@ let vif = v(IFA_I) - v(IFB_I)
 let vrf = v(RFA) - v(RFB)
 wrdata b_window.txt vif vrf
 .endc
-""")
+""", sparse_retry=True)
 irail_lo, ivdd_lo = need(b, "irail_lo", "ivdd_lo")
-wb = bench.window("b_window.txt", 2, 7000)
+wb = bench.window("b_window.txt", 2, 6000)
 
 
 def phasor(c, f):
@@ -324,34 +324,37 @@ def phasor(c, f):
     return complex(c[f][0], -c[f][1])
 
 
-win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 4.5e-9 + 1e-14]
+win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 4e-9 + 1e-14]
 tw = [r[0] for r in win]
-cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, 2 * F_BIF, F_CIF - F_BIF, F_CIF, 2 * F_CIF])
+cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, 2 * F_BIF, F_CIF, 2 * F_CIF])
 crf = fit(tw, [r[2] for r in win], [F_BRF, F_CMP, 2 * F_LO - F_BRF, F_IMG, F_LO])
-win = [r for r in wb if 4.75e-9 - 1e-14 <= r[0] <= 5.75e-9 + 1e-14]
+win = [r for r in wb if 4.25e-9 - 1e-14 <= r[0] <= 5.25e-9 + 1e-14]
 tw = [r[0] for r in win]
 cif_l = fit(tw, [r[1] for r in win], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
 crf_l = fit(tw, [r[2] for r in win], [F_CMP, F_IMG, F_LO])
 vin0, vin1, vin1_l = phasor(cif, F_BIF), phasor(cif, F_CIF), phasor(cif_l, F_CIF)
 vr0, vr1, vr1_l = phasor(crf, F_BRF), phasor(crf, F_CMP), phasor(crf_l, F_CMP)
-# the ring's IF impedance at 200 MHz, the termination taken out; the probe is a sine: V = |Z| I
+# the ring's IF impedance at 500 MHz, the termination taken out; the probe is a sine: V = |Z| I
 # sin(wt + phi): its sin part is Re Z, its cos part Im Z
 z_pr = complex(cif[2 * F_BIF][1], cif[2 * F_BIF][0]) / I_PR
 z0 = 1 / (1 / z_pr - y_term(2 * F_BIF))
 if z0.real <= 0:
     # a ring that does not conduct (planted fault replica_source): its IF port is open
-    print(f"note: the ring's IF impedance at 200 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}): "
+    print(f"note: the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}): "
           f"taken as an open port, 1 Mohm")
     z0 = complex(1e6, 0)
+# the source resistance of the ifamp decks (noise, compression, offset): Re Z0 within 50 ohm to
+# 5 kohm (a ring that does not conduct leaves ifamp its own 2 kohm bias resistors)
+r_src_if = min(max(z0.real, 50.0), 5000.0)
 # the ring's conversion into ifamp's input at 100 MHz and 1 GHz, as simulated
-v0 = vin0 * (1 + z0 * y_term(F_BIF))              # the ring's IF Thevenin EMF at 200 MHz
+v0 = vin0 * (1 + z0 * y_term(F_BIF))              # the ring's IF Thevenin EMF at 250 MHz
 k0 = abs(vin0) / abs(vr0)
 k1 = abs(vin1) / abs(vr1)
 k1_l = abs(vin1_l) / abs(vr1_l)
 # rfbuf into the ring, per volt of source EMF (at 78 GHz it is 2 dB under 77.1 GHz at tt: the
 # ring's input follows its IF load)
 a0, a1 = abs(vr0) / e0, abs(vr1) / e0
-# the ring's RF input at 77.2 GHz from rfbuf's Thevenin equivalent (deck A): the EMF E sin(wt)
+# the ring's RF input at 77.25 GHz from rfbuf's Thevenin equivalent (deck A): the EMF E sin(wt)
 # is the phasor -jE
 voc_b, zo_b = at(sw_voc, F_BRF, 1), at(sw_zo, F_BRF, 1)
 y_ring = (voc_b * -1j * e0 - vr0) / (zo_b * vr0)
@@ -369,7 +372,7 @@ def a_rf(f):
 
 
 # ---- A2: rfbuf's compression at 77.1 GHz into the ring's R || C
-A2_LEVELS = [-40.0, -26.0, -20.0, -14.0]
+A2_LEVELS = [-40.0, -20.0, -14.0]
 A2_T = 0.75e-9                              # each level; read over its last 0.4 ns
 pw = []
 for k, p in enumerate(A2_LEVELS):
@@ -396,7 +399,7 @@ let vrf = v(RFA) - v(RFB)
 wrdata a2_window.txt vrf
 .endc
 """)
-wa2 = bench.window("a2_window.txt", 1, 5000)
+wa2 = bench.window("a2_window.txt", 1, int(0.9 * len(A2_LEVELS) * A2_T / 0.5e-12))
 rf_gain = []
 for k, p in enumerate(A2_LEVELS):
     win = [r for r in wa2 if (k + 1) * A2_T - 0.4e-9 <= r[0] <= (k + 1) * A2_T]
@@ -415,8 +418,8 @@ BS S2 0 V = v(ENV)*sin({2 * math.pi * F_C2}*time)
 VS S S2 dc 0 ac 1
 ERP SP VCM S 0 0.5
 ERN SN VCM S 0 -0.5
-RSP SP IFA_I {z0.real / 2:.6g}
-RSN SN IFB_I {z0.real / 2:.6g}
+RSP SP IFA_I {r_src_if / 2:.6g}
+RSN SN IFB_I {r_src_if / 2:.6g}
 .options method=gear reltol=1e-4
 .control
 noise v(IFP,IFN) VS lin 1 {F_IF} {F_IF}
@@ -429,7 +432,7 @@ wrdata c2_window.txt vout
 .endc
 """)
 (in2_c,) = need(c2, "inoise2")
-f3 = 1 + (in2_c - 4 * K * bench.t_sim * z0.real) / (4 * K * T0 * z0.real)
+f3 = 1 + (in2_c - 4 * K * bench.t_sim * r_src_if) / (4 * K * T0 * r_src_if)
 wc2 = bench.window("c2_window.txt", 1, 1700)
 if_out = []
 for k, v in enumerate(C2_LEVELS):
@@ -445,14 +448,14 @@ if mm_header.count("_mismatch") != 5:
     stop("the header's MOS, RES, CAP and HBT sections were not all found for the mismatch run")
 copies = [IFAMP.replace("XIF IFA_I", "VITI ITI ITI0 0\nXIF IFA_I").replace(
     "VCM ITI CLAMPH", "VCM ITI0 CLAMPH").replace("RL IFP IFN", "RL0 IFP IFN"),
-          f"RSA0 VCM IFA_I {z0.real / 2:.6g}", f"RSB0 VCM IFB_I {z0.real / 2:.6g}"]
+          f"RSA0 VCM IFA_I {r_src_if / 2:.6g}", f"RSB0 VCM IFB_I {r_src_if / 2:.6g}"]
 for k in range(1, N_OFF):
     copies.append(f"""ER{k} R{k} 0 RAIL_IFM 0 1
 EV{k} V{k} 0 VCM 0 1
 FI{k} 0 I{k} VITI 1
 XIF{k} A{k} B{k} P{k} N{k} V{k} I{k} 0 R{k} 0 ifamp
-RSA{k} V{k} A{k} {z0.real / 2:.6g}
-RSB{k} V{k} B{k} {z0.real / 2:.6g}
+RSA{k} V{k} A{k} {r_src_if / 2:.6g}
+RSB{k} V{k} B{k} {r_src_if / 2:.6g}
 RL{k} P{k} N{k} {R_LOAD}""")
 prints = ["let o0 = v(IFP) - v(IFN)", 'echo "off0 = $&o0"'] + [
     x for k in range(1, N_OFF) for x in (f"let o{k} = v(P{k}) - v(N{k})", f'echo "off{k} = $&o{k}"')]
@@ -486,16 +489,16 @@ rf_peak2 = 1 / (q0 - q1 * q1 / (4 * q2))
 rf_bw = 1 / math.sqrt(q2 * rf_peak2)
 
 # ---- the cascade: rfbuf into the ring (deck B), the ring into ifamp's input (B), ifamp (C)
-gv0 = a0 * k0 * abs(at(sw_c, F_BIF, 1))          # IF diff peak per volt of EMF, LO + 200 MHz
+gv0 = a0 * k0 * abs(at(sw_c, F_BIF, 1))          # IF diff peak per volt of EMF, LO + 250 MHz
 gv1 = a1 * k1 * abs(at(sw_c, F_CIF, 1))          # the same at LO + 1 GHz
-# the IF pole takes what the RF pole (rfbuf's tank) leaves of the fall from 200 MHz to 1 GHz:
+# the IF pole takes what the RF pole (rfbuf's tank) leaves of the fall from 250 MHz to 1 GHz:
 # r^2 = (1 + (f0/fp)^2) / (1 + (f1/fp)^2)
 h_rf = lambda d: 1 / math.sqrt(1 + ((d - rf_delta) / rf_bw) ** 2)
 r2 = (gv1 / gv0 * h_rf(F_BIF) / h_rf(F_CIF)) ** 2
 inv_fp2 = (1 - r2) / (r2 * F_CIF ** 2 - F_BIF ** 2)
 if_fp = 1 / math.sqrt(inv_fp2) if inv_fp2 > 0 else 1e15     # 1e15: no roll-off left
 h_if = lambda f: 1 / math.sqrt(1 + (f / if_fp) ** 2)
-# the gain condition, LO + 100 MHz, through both poles from the 200 MHz point
+# the gain condition, LO + 100 MHz, through both poles from the 250 MHz point
 gain_db = 20 * math.log10(2 * gv0 * h_rf(F_IF) / h_rf(F_BIF) * h_if(F_IF) / h_if(F_BIF))
 # rfbuf: its gain against the source EMF; the ring: against its input referred to the source
 # EMF; ifamp: against its linear output
@@ -505,7 +508,7 @@ g_c2 = if_out[0] / C2_LEVELS[0]
 if_lin = [g_c2 * v for v in C2_LEVELS]
 if_ip3, if_p1 = compression(if_lin, [o / x for o, x in zip(if_out, if_lin)])
 
-# noise: Friis as the noise bench; the ring at its available loss at 77.2 GHz / 200 MHz
+# noise: Friis as the noise bench; the ring at its available loss at 77.25 GHz / 250 MHz
 p_av_rf = abs(at(sw_voc, F_BRF, 1)) ** 2 / (8 * at(sw_zo, F_BRF, 1).real)
 p_av_if = (abs(v0) / emf(P_SMALL)) ** 2 / (8 * z0.real)
 loss = p_av_rf / p_av_if
@@ -630,24 +633,24 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
 .control
-tran 0.5p 3n 2n 0.5p
+tran 0.5p 2.5n 1.5n 0.5p
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
 wrdata e_window.txt vd
 .endc
-""", bias="")
+""", bias="", sparse_retry=True)
 we = bench.window("e_window.txt", 1, 1800)
 ce = fit([r[0] for r in we], [r[1] for r in we], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
 chain_gain = 20 * math.log10(2 * abs(complex(*ce[F_CIF])) / emf(-40))
 
 # ---- figures
 print(f"blocks: rfbuf Zout {zo_c.real:.1f}{zo_c.imag:+.1f}j ohm at 78 GHz; ring R_in {r_ring:.0f} ohm || "
-      f"{c_ring * 1e15:.1f} fF at 77.1 GHz, IF impedance {z0.real:.0f}{z0.imag:+.0f}j ohm, K {k0:.4f} at 100 MHz, {k1:.4f} at 1 GHz "
+      f"{c_ring * 1e15:.1f} fF at 77.25 GHz, IF impedance {z0.real:.0f}{z0.imag:+.0f}j ohm, K {k0:.4f} at 250 MHz, {k1:.4f} at 1 GHz "
       f"(IF termination a side: the cap, {r1_term:.0f} ohm, {cx_term * 1e15:.0f} fF, {R2_TERM:.0f} ohm + {c2_term * 1e15:.0f} fF); IF pole {if_fp / 1e9:.3g} GHz; "
       f"RF pole {rf_delta / 1e9:+.2f} GHz, {rf_bw / 1e9:.2f} GHz wide")
 print(f"compression (gain against the first level): rfbuf {[round(g / rf_gain[0], 4) for g in rf_gain]}, "
       f"ring {round(k1_l / k1, 4)}, ifamp {[round(o / x, 4) for o, x in zip(if_out, if_lin)]}")
-print(f"blocks at LO + 200 MHz: {20 * math.log10(2 * gv0):.3f} dB, at LO + 1 GHz: {20 * math.log10(2 * gv1):.3f} dB")
+print(f"blocks at LO + 250 MHz: {20 * math.log10(2 * gv0):.3f} dB, at LO + 1 GHz: {20 * math.log10(2 * gv1):.3f} dB")
 print(f"transistors at LO + 1 GHz: {chain_gain:.3f} dB; model there: {model_cmp:.3f} dB; fit at LO + 100 MHz: "
       f"{gain_db:.3f} dB")
 print(f"offsets of the 20 ifamp copies, mV: {' '.join(f'{x * 1e3:.2f}' for x in offs)}")

@@ -78,12 +78,14 @@ module vicringmix_model #(
         return $sqrt(2.0 * R_LOAD * 1e-3 * 10.0 ** (p_dbm / 10.0));
     endfunction
 
-    // the knee of x (1 + al x^2 + be x^4): least x where 1 + 3 al x^2 + 5 be x^4 = 0, 1e30 if none
+    // the knee of x (1 + al x^2 + be x^4): least x where 1 + 3 al x^2 + 5 be x^4 = 0; where there
+    // is none and be > 0, the gain's least value, at x^2 = -al / (2 be) (beyond it the polynomial
+    // would expand); else 1e30
     function automatic real knee(input real al, input real be);
         real d, u1, u2;
         if (be == 0.0) return (al < 0.0) ? $sqrt(-1.0 / (3.0 * al)) : 1e30;
         d = 9.0 * al * al - 20.0 * be;
-        if (d < 0.0) return 1e30;
+        if (d < 0.0) return (be > 0.0 && al < 0.0) ? $sqrt(-al / (2.0 * be)) : 1e30;
         u1 = (-3.0 * al - $sqrt(d)) / (10.0 * be);
         u2 = (-3.0 * al + $sqrt(d)) / (10.0 * be);
         if (u1 > 0.0 && (u2 <= 0.0 || u1 < u2)) return $sqrt(u1);

@@ -361,3 +361,47 @@ tt_2v5_27C unless named.
   and 112.3 thread-minutes (`make times`), against about 38 minutes and 214.5 thread-minutes in
   CI run A (00:59–01:37 UTC), every figure of the README's table from that run. The slowest runs
   are now p1db (562 s) and the gain bench in both configurations (206–273 s a corner).
+
+## Model (make model, benches/model.py)
+Runs of the model bench at tt_2v5_27C and ss_2v375_m40C, 2026-12-21 06:36-07:45 UTC (scratch
+runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the gain bench.
+- **No noise data from the ifamp deck.** Symptom: `.noise` ran no analysis ("no data saved").
+  Cause: the deck's `.save v(IFP) v(IFN)` for its transient also held back the noise vectors.
+  Fix: that deck saves everything (it is small).
+- **Icarus would not pass the parameter file on.** Symptom: "Unable to bind variable" for
+  `#(.PARAMS(PARAMS))`. Cause: Icarus 13 binds a `string` parameter of an instance to a literal
+  only. Fix: the bench passes the file as a macro literal (`-DMODEL_PARAMS`).
+- **vvp stopped in the parameter reader.** Symptom: "%cmp/u operand width mismatch". Cause: a
+  `case` on a `string` in Icarus 13. Fix: an if chain.
+- **Model 1 dB over the chain at LO + 1 GHz.** Symptom: 18.75 against 17.76 dB (tt). Cause: the
+  ring's IF port was taken as a Thevenin source whose impedance, read at 2 GHz (751 - 314j
+  ohm), held at every IF; the pumped ring's IF impedance is about 900 ohm at 200 MHz and moves
+  with frequency. Fix: the ring deck ends the IF port in ifamp's input admittance at both IFs
+  it reads, so the ring's conversion is read into the load it has.
+- **Model 1.1 dB under the gain bench at LO + 100 MHz.** Symptom: 23.6 against 24.76 dB (tt).
+  Cause: rfbuf's drive into the ring was computed with the ring's input R || C of 78 GHz at
+  every frequency; the ring's RF input follows its IF load, and the ring voltage a source volt
+  is 2 dB lower at 78 GHz (1 GHz IF) than at 77.1 GHz. Fix: the ring voltage is read in the
+  ring deck at each tone.
+- **Model 0.5 to 1.2 dB off at LO + 100 MHz once the ring deck read 200 MHz.** Symptom: 24.29
+  (tt) and 22.16 dB (ss_2v375_m40C) against 24.76 and 23.2 dB. Cause: rfbuf stood in the ring
+  deck as a Norton source with a shunt R, L, C fitted to its Zout at 76 and 78 GHz; the 79 pH
+  of that shunt shorts RFA to RFB at the IF, where rfbuf's coupling caps leave them apart, so
+  the ring's IF impedance and its fall with frequency were wrong. Fix: rfbuf itself drives the
+  ring in that deck (six more transistors): 24.67 and 22.75 dB, with 0.12 and 0.15 dB from the
+  chain at LO + 1 GHz.
+- **Model bench over 6 minutes at ss_2v375_m40C.** Symptom: 7:03 (two tones at 77.1 and 78 GHz
+  read over 5 ns, half a 100 MHz period), then 6:21 with rfbuf in the ring deck. Fix: the low
+  tone at 77.25 GHz (250 MHz IF, read over 2 ns) and the gain at LO + 100 MHz through the
+  fitted poles; the chain deck settles 1.5 ns (0.04 dB from 2 ns at tt); three levels for
+  rfbuf's compression; ifamp's transient at 20 ps.
+- **The ring deck read nonsense after 1.5 ns of settling.** Symptom: K at 250 MHz 0.51 against
+  0.84, a negative IF impedance, a model of 123 dB at tt. Cause: the IF's DC still drifts then,
+  and over half a 250 MHz period the drift is not the straight line the fit allows for. Fix:
+  the ring deck keeps its 2 ns of settling. And the model's compression polynomial is held at
+  the gain's least value where it has no knee, so that no fit can make it expand.
+- **The planted fault gave a model of 5.8 dB while the chain gave -54 dB.** Cause: with the ring
+  off, the ring deck's IF port is its termination alone (about 1 ns), and the start-up of the
+  10 uA probe leaked into the IF fit as 2 mV of signal; the fit then stopped on a negative IF
+  impedance, and a stop is no catch. Fix: a 2 uA probe, and an open ring's IF port is taken as
+  1 Mohm with a note: -6.9 dB, under the row's 4 dB.
