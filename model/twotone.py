@@ -88,14 +88,15 @@ def main():
 
     fit_time = datetime.datetime.fromtimestamp(params.stat().st_mtime, datetime.timezone.utc)
     head = params.read_text().splitlines()[0].lstrip("# ").strip()
-    commit = subprocess.run(["git", "log", "-1", "--format=%h %s"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True, text=True).stdout.strip()
     stamp = f"{started:%Y-%m-%d %H:%M}-{ended:%H:%M} UTC"
     lines = [
         "# vicringmix model — two-tone record",
         "",
-        f"Made by `make twotone` ({stamp}, commit \"{commit}\"): the real-number model",
-        f"(`model/vicringmix_model.sv`, with `rtl/seq.sv` inside) in Icarus, its parameters the fit of the",
-        f"model bench at tt_2v5_27C (`make model`; the file says: \"{head}\", written {fit_time:%Y-%m-%d %H:%M} UTC).",
+        f"Made by `make twotone` ({stamp}, commit {commit}): the real-number model",
+        "(`model/vicringmix_model.sv`, with `rtl/seq.sv` inside) in Icarus, with the parameter file",
+        f"`{params}`",
+        f"(its first line: \"{head}\"; written {fit_time:%Y-%m-%d %H:%M} UTC).",
         "Two tones at LO + 100 MHz and LO + 110 MHz of equal source power, read over 1 us; one tone at",
         "LO + 100 MHz for the 1 dB point, over 200 ns. Output power into the 100 ohm differential load,",
         "the model's noise included (seeded).",

@@ -16,9 +16,9 @@
 // PARAMS names it; "" keeps the defaults below. Defaults: the typical figures of the CI run of
 // 2026-12-21 04:46-05:03 UTC where it gave them (gain, NF, offset, power, power-down current);
 // the block figures (poles, stage compressions, bias timing, IF common mode) of the model
-// bench's fit at tt_2v5_27C, 2026-12-21 06:57-07:02 UTC ("model fit, tt" below), whose own
-// figures were gain 25.01 dB, NF 5.07 dB, offset 0.93 mV (sigma 2.41 mV, ifamp only),
-// 32.9 mA on and 1.1 nA in power-down at tt.
+// bench's fit at tt_2v5_27C ("model fit, tt" below: decks of 2026-12-21 07:57-08:01 UTC, fitted
+// 08:01 UTC), whose own figures were gain 24.83 dB, NF 4.21 dB, offset -1.40 mV (sigma 2.52 mV,
+// ifamp only), 32.9 mA on and 1.1 nA in power-down.
 `timescale 1ns / 1ps
 module vicringmix_model #(
     parameter string PARAMS = ""   // fitted parameter file ("name = value" lines); "" keeps the defaults
@@ -32,15 +32,15 @@ module vicringmix_model #(
 );
     // ---- parameters (the fit overrides them) ----
     real gain_db        = 24.76;    // conversion gain at RF = LO + 100 MHz, dB (CI: gain bench, tt)
-    real rf_delta_hz    = -1.20e9;  // RF pole's centre above the LO, Hz (model fit, tt)
-    real rf_bw_hz       = 5.96e9;   // RF pole's half bandwidth, Hz (model fit, tt)
-    real if_fp_hz       = 495e6;    // IF pole, Hz (model fit, tt)
-    real rf_iip3_dbm    = 3.2;      // rfbuf's input IP3, source dBm (model fit, tt)
+    real rf_delta_hz    = -1.86e9;  // RF pole's centre above the LO, Hz (model fit, tt)
+    real rf_bw_hz       = 5.94e9;   // RF pole's half bandwidth, Hz (model fit, tt)
+    real if_fp_hz       = 510e6;    // IF pole, Hz (model fit, tt)
+    real rf_iip3_dbm    = 3.6;      // rfbuf's input IP3, source dBm (model fit, tt)
     real rf_ip1db_dbm   = 99.0;     // rfbuf's input 1 dB point, source dBm (99: none up to -14 dBm; model fit, tt)
-    real ring_iip3_dbm  = -9.17;    // the ring's IP3, source-referred dBm (model fit, tt)
-    real ring_ip1db_dbm = -18.8;    // the ring's 1 dB point, source-referred dBm (model fit, tt)
-    real if_oip3_dbm    = 10.3;     // ifamp's output IP3 into 100 ohm, dBm (model fit, tt)
-    real if_op1db_dbm   = 0.55;     // ifamp's output 1 dB point, dBm (model fit, tt)
+    real ring_iip3_dbm  = -6.35;    // the ring's IP3, source-referred dBm (model fit, tt)
+    real ring_ip1db_dbm = -16.0;    // the ring's 1 dB point, source-referred dBm (model fit, tt)
+    real if_oip3_dbm    = 9.67;     // ifamp's output IP3 into 100 ohm, dBm (model fit, tt)
+    real if_op1db_dbm   = 0.24;     // ifamp's output 1 dB point, dBm (model fit, tt)
     real nf_dsb_db      = 4.96;     // DSB noise figure at 100 MHz IF, dB (CI: noise bench, tt)
     real if_bw_hz       = 200e6;    // noise bandwidth: the IF band of the specification
     real offset_v       = 0.995e-3; // IF differential DC offset, mean (CI: offset bench, tt)

@@ -177,3 +177,69 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
   R1–R14 and V1–V9 and what shows each), `design_review.rst` (the plan's second review),
   `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, the plots, and
   `results_table.py` (writes the table above).
+
+## Model
+
+`model/vicringmix_model.sv` is the macro as real-number SystemVerilog, for simulation only
+(Icarus `-g2012`; never synthesised); `rtl/seq.sv` runs inside it. The RF is the complex envelope
+of the source EMF about the LO; the IF is the differential voltage at the pins.
+
+    e = rf_re + j rf_im  ->  H_rf (one complex pole: rfbuf's tank into the ring)
+      ->  rfbuf's AM-AM  ->  the ring's AM-AM  ->  G Re{.} (DSB conversion)  ->  H_if (one pole)
+      ->  ifamp's compression (memoryless, output-referred)  ->  x rail state, + offset + noise
+    each compression: c(x) = 1 + alpha x^2 + beta x^4, alpha = -1/IP3^2, c(P1dB) = -1 dB, held at its knee
+
+| port | dir | what |
+|---|---|---|
+| clk, rst_n, en | in | the macro's logic pins (seq.sv inside) |
+| rf_re, rf_im | in (real) | complex envelope about the LO of the differential source EMF, V peak (100 ohm source) |
+| lo_on | in | LO applied at 0 dBm (1) or held off (0: no conversion) |
+| ifp, ifn | out (real) | IF pins, V, into 100 ohm differential and 0.3 pF a side |
+| idd | out (real) | VDD current, A, the IREF path included |
+| bias_en, clamp, ready | out | seq's outputs; CLAMP holds IFP = IFN |
+
+Parameters (`PARAMS`: a file of `name = value` lines; `""` keeps the defaults): `gain_db` (at RF =
+LO + 100 MHz), `rf_delta_hz` and `rf_bw_hz` (the RF pole), `if_fp_hz`, the stages' IP3 and 1 dB
+points (`rf_iip3_dbm`, `rf_ip1db_dbm`, `ring_iip3_dbm`, `ring_ip1db_dbm`: source dBm;
+`if_oip3_dbm`, `if_op1db_dbm`: dBm into the load), `nf_dsb_db` and `if_bw_hz` (Gaussian noise
+samples at twice the IF band, `noise_seed`), `offset_v`, `offset_sigma_v` and `offset_draw` (0: the
+mean), `idd_on_a`, `idd_bias_a`, `idd_pd_a`, `ifcm_on_v`, and the rails' `bias_delay_s`,
+`bias_tau_s`, `bias_off_tau_s` after BIAS_EN. The defaults are the CI run's typical figures where
+it has them (gain, NF, offset, power, power-down current) and the model bench's fit at tt for
+the rest; the model's header says which.
+
+The model bench (`benches/model.py`, `[[bench]] model`) fits the model at each corner from block
+simulations (rfbuf `.ac`/`.noise` and a large-signal 77 GHz transient into the ring's input; the
+pumped ring with its LO path, driven by rfbuf's Norton equivalent and ended in ifamp's input;
+ifamp `.ac`, `.noise` and a transient; 20 ifamp mismatch copies; biasgen's wake), runs the
+model in Icarus (`model/model_tb.sv`) and one whole-chain transient at RF = LO + 1 GHz, where a
+1 ns window is coherent. It prints `gain_error_db` (the magnitude of model minus transistors
+there, row model_gain_error), `model_gain_db` (the model at LO + 100 MHz, the project's row
+model_conv_gain, at least 4 dB) and `oip3_dbm` (two tones, stretch row oip3), and the fitted
+figures as information. The planted fault `replica_source` (biasgen's replica source on VSS:
+the ring never turns on) must fail model_conv_gain through the refit.
+
+    make model CORNER=ss_2v375_m40C   # the fit: build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
+    make twotone                      # record: two-tone and 1 dB runs of the model with the tt fit -> doc/twotone.md, doc/twotone.png
+
+Model bench runs of 2026-12-21 (`signoff sim signoff/vicringmix.toml model`, one corner a run,
+three runs at once on this machine; extracted core; the fit at tt is the one `make twotone`
+used):
+
+| corner | transistors at LO + 1 GHz (dB) | model there (dB) | gain_error_db | model_gain_db (LO + 100 MHz) | gain bench, CI (dB) | oip3_dbm | run, UTC | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt_2v5_27C | 17.79 | 17.66 | 0.13 | 24.80 | 24.8 | 8.96 | 07:57-08:01, fitted again 08:01 | 3:46 |
+| ss_2v375_m40C | 15.56 | 15.40 | 0.16 | 23.19 | 23.2 | 8.72 | 07:57-08:02, fitted again 08:02 | 4:33 |
+| ss_2v375_125C | 10.43 | 10.17 | 0.26 | 18.04 | 17.8 | 8.79 | 08:02-08:06 | 3:42 |
+| ff_2v625_m40C | 22.97 | 22.79 | 0.18 | 28.58 | 28.9 | 1.42 | 08:02-08:06 | 3:16 |
+| ff_2v625_125C | 18.98 | 18.88 | 0.10 | 25.01 | 25 | 9.25 | 08:02-08:06 | 3:12 |
+
+"Fitted again": those two runs' decks, refitted after the fit stopped reading a 750 MHz term
+(the tone set of the ring deck's window); the decks were the same. The chain loses about 7 dB
+from 100 MHz to 1 GHz of IF (24.8 to 17.8 dB at tt), the model's IF pole is at 0.51 GHz at tt;
+at 200 MHz the model is 0.5 dB under its 100 MHz gain. The model's OIP3 at ff_2v625_m40C
+(1.4 dBm) is under the stretch row's 2 dBm. The two-tone record at tt is `doc/twotone.md`
+(OIP3 9.0 dBm, OP1dB -1.3 dBm at 100 MHz IF; the p1db bench gives -1.00 dBm at 500 MHz IF).
+What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (ifamp's alone:
+sigma 2.1-3.0 mV over the corners, against 3.6 mV for the whole chain in the offset bench), LO
+leakage and LO amplitude, even-order products, memory in the compression.
