@@ -15,9 +15,9 @@ on the nets each simulates, as in the noise bench):
       -40 dBm each, read over 2-4 ns (half a 250 MHz period: a least-squares fit of the tones,
       as the noise bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the
       fit); then 78 GHz alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's
-      input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1 to VCM, Cx, and R2 + C2 for the conductance that grows
-      with frequency) and carries a 2 uA probe at 500 MHz. Gives the ring's voltage per volt of
-      source EMF (rfbuf into the ring), its conversion K into ifamp's input at 250 MHz and 1 GHz,
+      input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1
+      to VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
+      probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring), its conversion K into ifamp's input at 250 MHz and 1 GHz,
       K at -20 dBm (compression), the ring's IF impedance Z0 at 500 MHz (the termination taken
       out; for the noise terms and the offset's source), its RF input R || C at 77.25 GHz (from
       rfbuf's Thevenin equivalent of deck A), its DC at the IF port (LO self-mixing, the
@@ -26,8 +26,8 @@ on the nets each simulates, as in the noise bench):
   A2  rfbuf and biasgen into the ring's R || C in one transient at 77.1 GHz, three levels of
       0.75 ns (-40, -20, -14 dBm available), each read over its last 0.4 ns: rfbuf's
       compression, which .ac and DC cannot show (at DC the coils are shorts)
-  C2  ifamp from a source of Re(Z0) (held within 50 ohm to 5 kohm): .noise at 100 MHz (F3), and a 200 MHz transient at six
-      source levels (1 ns settle, one IF period each): its compression
+  C2  ifamp from a source of Re(Z0) (held within 50 ohm to 5 kohm): .noise at 100 MHz (F3), and
+      a 200 MHz transient at six source levels (1 ns settle, one IF period each): its compression
   D   offset: 20 ifamp copies in one .op on the mismatch sections of the corner's models (the
       header's seed, fixed; each copy is its own draw), each from Re(Z0)/2 a side to VCM, into
       100 ohm: the spread of ifamp's offset (its pair's Vbe, its loads, degeneration and base
@@ -46,10 +46,10 @@ the fall from 250 MHz to 1 GHz; gain_db at LO + 100 MHz through both poles; each
 and 1 dB point from a fit of 1 + alpha x^2 + beta x^4 to its gain against level; the noise
 figure by Friis as the noise bench; offset, supply and bias timing as above. Then Icarus runs
 the model with seq.sv inside (model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm
-(model_gain_db), one at LO + 1 GHz (the comparison point), and two tones at LO + 100 and LO + 120 MHz, -36 dBm each (oip3_dbm). Deck E
-is the whole chain (benches/chain.sp, as the gain bench includes it, the leaf cells from
-$SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.5 ns settle and one 1 GHz period, read by a
-least-squares fit.
+(model_gain_db), one at LO + 1 GHz (the comparison point), and two tones at LO + 100 and
+LO + 120 MHz, -36 dBm each (oip3_dbm). Deck E is the whole chain (benches/chain.sp, as the
+gain bench includes it, the leaf cells from $SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.5 ns
+settle (0.04 dB from 2 ns at tt) and one 1 GHz period, read by a least-squares fit.
 
 Prints gain_error_db = |model - transistors| at LO + 1 GHz (the row holds its magnitude),
 model_gain_db, oip3_dbm, and as information the fitted figures. Exits non-zero when any
