@@ -17,9 +17,9 @@ on the nets each simulates, as in the noise bench):
       fit); then 78 GHz alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's
       input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1
       to VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
-      probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring), its conversion K into ifamp's input at 250 MHz and 1 GHz,
-      K at -20 dBm (compression), the ring's IF impedance Z0 at 500 MHz (the termination taken
-      out; for the noise terms and the offset's source), its RF input R || C at 77.25 GHz (from
+      probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring),
+      its conversion K into ifamp's input at 250 MHz and 1 GHz, K at -20 dBm (compression), the
+      ring's IF impedance Z0 at 500 MHz (the termination taken out; for the noise terms and the offset's source), its RF input R || C at 77.25 GHz (from
       rfbuf's Thevenin equivalent of deck A), its DC at the IF port (LO self-mixing, the
       extracted core's imbalance) and lobuf's current. Where KLU's operating point fails
       (ss_2v375_125C), the deck runs again on the sparse solver; so does deck E.
