@@ -15,14 +15,15 @@ on the nets each simulates, as in the noise bench):
       -40 dBm each, read over 2-4 ns (half a 250 MHz period: a least-squares fit of the tones,
       as the noise bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the
       fit); then 78 GHz alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's
-      input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1
-      to VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
+      input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1 to
+      VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
       probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring),
       its conversion K into ifamp's input at 250 MHz and 1 GHz, K at -20 dBm (compression), the
-      ring's IF impedance Z0 at 500 MHz (the termination taken out; for the noise terms and the offset's source), its RF input R || C at 77.25 GHz (from
-      rfbuf's Thevenin equivalent of deck A), its DC at the IF port (LO self-mixing, the
-      extracted core's imbalance) and lobuf's current. Where KLU's operating point fails
-      (ss_2v375_125C), the deck runs again on the sparse solver; so does deck E.
+      ring's IF impedance Z0 at 500 MHz (the termination taken out; for the noise terms and the
+      offset's source), its RF input R || C at 77.25 GHz (from rfbuf's Thevenin equivalent of
+      deck A), its DC at the IF port (LO self-mixing, the extracted core's imbalance) and
+      lobuf's current. Where KLU's operating point fails (ss_2v375_125C), the deck runs again on
+      the sparse solver; so does deck E.
   A2  rfbuf and biasgen into the ring's R || C in one transient at 77.1 GHz, three levels of
       0.75 ns (-40, -20, -14 dBm available), each read over its last 0.4 ns: rfbuf's
       compression, which .ac and DC cannot show (at DC the coils are shorts)
