@@ -217,7 +217,8 @@ model in Icarus (`model/model_tb.sv`) and one whole-chain transient at RF = LO +
 there, row model_gain_error), `model_gain_db` (the model at LO + 100 MHz, the project's row
 model_conv_gain, at least 4 dB) and `oip3_dbm` (two tones, stretch row oip3), and the fitted
 figures as information. The planted fault `replica_source` (biasgen's replica source on VSS:
-the ring never turns on) must fail model_conv_gain through the refit.
+the ring never turns on) must fail model_conv_gain through the refit: on a patched copy the
+model gave -11 to -23 dB over the five corners (2026-12-21 08:07-08:18 UTC).
 
     make model CORNER=ss_2v375_m40C   # the fit: build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
     make twotone                      # record: two-tone and 1 dB runs of the model with the tt fit -> doc/twotone.md, doc/twotone.png

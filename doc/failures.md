@@ -405,8 +405,8 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   10 uA probe leaked into the IF fit as 2 mV of signal; the fit then stopped on a negative IF
   impedance, and a stop is no catch. Fix: a 2 uA probe, and an open ring's IF port is taken as
   1 Mohm with a note (ifamp's decks then see at most 5 kohm). Under the patch the model gives
-  -5.2 dB at tt_2v5_27C (fit of 08:01 UTC), -17.9 dB at ss_2v375_125C, -11.2 dB at
-  ff_2v625_m40C and -17.6 dB at ff_2v625_125C (runs of 08:07-08:12 UTC on a patched copy),
-  under model_conv_gain's 4 dB; the chain there gives -54 to -71 dB. The model stays 40-55 dB
+  -23.3 dB at tt_2v5_27C, -14.9 dB at ss_2v375_m40C, -17.9 dB at ss_2v375_125C, -11.2 dB at
+  ff_2v625_m40C and -17.6 dB at ff_2v625_125C (model bench on a patched copy, 2026-12-21
+  08:07-08:18 UTC), under model_conv_gain's 4 dB; the chain there gives -54 to -71 dB. The model stays 40-55 dB
   over the chain under the patch (what is left of the probe in the fit): model_gain_error is
   not the row this fault is for.
