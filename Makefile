@@ -14,6 +14,7 @@ BENCHES := $(shell $(PYTHON) -c "import tomllib;print(' '.join(b['name'] for b i
 CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c in tomllib.load(open('signoff/vicringmix.limits.toml','rb'))['corner']))")
 
 SEQ_VVP := build/seq/seq.vvp
+CORE_GDS := build/layout/core.gds
 
 .PHONY: tb wake signoff test rtl check-args times record-windows layout pex core-png stab-neutralisation
 all: rtl
@@ -31,13 +32,13 @@ check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
 	  echo "make tb: unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2;; esac
 
-tb: check-args rtl layout
+tb: check-args rtl $(CORE_GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
-signoff: rtl layout
+signoff: rtl $(CORE_GDS)
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
@@ -82,9 +83,14 @@ geometry:
 # generators and writes build/layout/core.gds; its log keeps the 77 GHz route lengths.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC   := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS  := build/layout/core.gds
 
+# make layout always draws anew (CI, and the layout fault's copy); the benches' targets take the
+# file, drawn only when a source is newer, so that one run never deletes the GDS under another.
 layout:
+	@rm -f $(CORE_GDS)
+	@$(MAKE) --no-print-directory $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl layout/kit.py cells/core.sp
 	@mkdir -p build/layout
 	@rm -f $(CORE_GDS)
 	LAYOUT_PY=$(LAYOUT_PY) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
@@ -94,11 +100,11 @@ layout:
 	@grep -E '^(route|core.tcl)' build/layout/magic.log
 
 # C-only extraction of the core (build/extracted/core.spice), through signoff's match.
-pex: layout
+pex: $(CORE_GDS)
 	signoff extract signoff/core.toml core
 
 # The layout plot of the datasheet.
-core-png: layout
+core-png: $(CORE_GDS)
 	$(LAYOUT_PY) layout/png.py $(CORE_GDS) doc/core_layout.png
 
 # Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
@@ -108,7 +114,7 @@ STAB_OUT := build/stab_neutralisation
 STAB_JOBS ?= 2
 comma := ,
 CORNER_LIST = $(subst $(eval) ,$(comma),$(CORNERS))
-stab-neutralisation: rtl layout
+stab-neutralisation: rtl $(CORE_GDS)
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
@@ -129,7 +135,7 @@ datasheet:
 BAND_OUT    := build/band
 BAND_POINTS := 76.0:76.1 77.0:77.1 78.0:78.1 79.0:79.1 80.0:80.1 80.8:80.9
 BAND_JOBS   ?= 2
-band: rtl layout
+band: rtl $(CORE_GDS)
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@rm -rf $(BAND_OUT); mkdir -p $(BAND_OUT)
 	-printf '%s\n' $(BAND_POINTS) | xargs -P $(BAND_JOBS) -I{} sh -c 'lo=$${1%:*}; rf=$${1#*:}; \
@@ -154,7 +160,7 @@ seq-flow:
 # last make model at tt (make model first if there is none), doc/twotone.md and doc/twotone.png.
 MODEL_FIT = build/signoff/vicringmix.sim.model/spec/model/$(1)/vicringmix_model.params
 .PHONY: model twotone
-model: layout
+model: rtl $(CORE_GDS)
 	@$(MAKE) --no-print-directory check-args BENCH=model CORNER=$(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	@test -s $(call MODEL_FIT,$(CORNER)) && echo "make model: the fit is $(call MODEL_FIT,$(CORNER))"
