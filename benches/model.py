@@ -11,10 +11,11 @@ on the nets each simulates, as in the noise bench):
         Av(f) = Vout/Vin, Yin(f) at its pins; Yc(f) of one 0.45 pF input cap alone; IF common
         mode; RAIL_IF current
   B   rfbuf and the pumped ring (rfbuf, core, lobuf, biasgen, their routes; LO 0 dBm) in one
-      5.25 ns transient from a 100 ohm source at 77.25 GHz (IF 250 MHz) and 78 GHz (IF 1 GHz),
-      -40 dBm each, read over 2-4 ns (half a 250 MHz period: a least-squares fit of the tones,
-      as the noise bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the
-      fit); then 78 GHz alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's
+      7.25 ns transient from a 100 ohm source at 77.25 GHz (IF 250 MHz) and 78 GHz (IF 1 GHz),
+      -40 dBm each, read over 2-6 ns (one 250 MHz period, so that the IF tones, their 750 MHz
+      product and the probe are whole periods: a least-squares fit of the tones, as the noise
+      bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the fit); then
+      78 GHz alone at -20 dBm, read over 6.25-7.25 ns. The IF port ends in ifamp's
       input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1 to
       VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
       probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring),
@@ -70,7 +71,7 @@ T0 = 290.0
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
 F_IF = F_RF - F_LO
-F_BRF = 77.25e9               # deck B's low IF tone: half a 250 MHz period is 2 ns
+F_BRF = 77.25e9               # deck B's low IF tone: one 250 MHz period is 4 ns
 F_BIF = F_BRF - F_LO
 F_CMP = 78.0e9                # the comparison point: 1 ns holds 77 LO, 78 RF and 1 IF periods
 F_CIF = F_CMP - F_LO
@@ -295,8 +296,8 @@ C2B T2B 0 {c2_term:.6g}
 IPR IFB_I IFA_I dc 0 sin(0 {I_PR} {2 * F_BIF} 0 0 0)
 * rfbuf from a 100 ohm differential source: 77.25 GHz small until 4 ns; 78 GHz small, then
 * large from 4 ns (EMF amplitudes, differential)
-VE1 E1 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n 0)
-VE2 E2 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n {e1:.6g})
+VE1 E1 0 pwl(0 {e0:.6g} 6n {e0:.6g} 6.05n 0)
+VE2 E2 0 pwl(0 {e0:.6g} 6n {e0:.6g} 6.05n {e1:.6g})
 BSP SP 0 V = 0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 BSN SN 0 V = -0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 RSP SP RFP 50
@@ -306,9 +307,9 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 .options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
-tran 0.5p 5.25n 2n 0.5p
-meas tran ilo avg i(VAR) from=2n to=4n
-meas tran ilov avg i(VAV) from=2n to=4n
+tran 0.5p 7.25n 2n 0.5p
+meas tran ilo avg i(VAR) from=2n to=6n
+meas tran ilov avg i(VAV) from=2n to=6n
 echo "irail_lo = $&ilo"
 echo "ivdd_lo = $&ilov"
 linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
@@ -326,11 +327,11 @@ def phasor(c, f):
     return complex(c[f][0], -c[f][1])
 
 
-win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 4e-9 + 1e-14]
+win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 6e-9 + 1e-14]
 tw = [r[0] for r in win]
-cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, 2 * F_BIF, F_CIF, 2 * F_CIF])
+cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, 2 * F_BIF, F_CMP - F_BRF, F_CIF, 2 * F_CIF])
 crf = fit(tw, [r[2] for r in win], [F_BRF, F_CMP, 2 * F_LO - F_BRF, F_IMG, F_LO])
-win = [r for r in wb if 4.25e-9 - 1e-14 <= r[0] <= 5.25e-9 + 1e-14]
+win = [r for r in wb if 6.25e-9 - 1e-14 <= r[0] <= 7.25e-9 + 1e-14]
 tw = [r[0] for r in win]
 cif_l = fit(tw, [r[1] for r in win], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
 crf_l = fit(tw, [r[2] for r in win], [F_CMP, F_IMG, F_LO])
@@ -340,9 +341,15 @@ vr0, vr1, vr1_l = phasor(crf, F_BRF), phasor(crf, F_CMP), phasor(crf_l, F_CMP)
 # sin(wt + phi): its sin part is Re Z, its cos part Im Z
 z_pr = complex(cif[2 * F_BIF][1], cif[2 * F_BIF][0]) / I_PR
 z0 = 1 / (1 / z_pr - y_term(2 * F_BIF))
+K_OPEN = 0.05                # the ring's conversion into ifamp's input under which it does not conduct
 if z0.real <= 0:
-    # a ring that does not conduct (planted fault replica_source): its IF port is open
-    print(f"note: the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}): "
+    # a ring that does not conduct (planted fault replica_source) leaves its IF port open, and
+    # the probe reads the termination alone; a ring that converts must give a passive port
+    if abs(vin0) / abs(vr0) >= K_OPEN:
+        stop(f"the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
+             f"while the ring converts (K {abs(vin0) / abs(vr0):.3f} at 250 MHz)")
+    print(f"note: the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
+          f"and the ring does not convert (K {abs(vin0) / abs(vr0):.2g} at 250 MHz, under {K_OPEN}): "
           f"taken as an open port, 1 Mohm")
     z0 = complex(1e6, 0)
 # the source resistance of the ifamp decks (noise, compression, offset): Re Z0 within 50 ohm to

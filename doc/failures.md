@@ -428,3 +428,19 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   08:07-08:18 UTC), under model_conv_gain's 4 dB; the chain there gives -54 to -71 dB. The model stays 40-55 dB
   over the chain under the patch (what is left of the probe in the fit): model_gain_error is
   not the row this fault is for.
+- **A working ring taken as an open port at ff_2v625_m40C.** Symptom: the model bench's first
+  runs at the five corners (2026-12-21 08:02-08:06 UTC) printed the open-port note at
+  ff_2v625_m40C, whose ring converts (K 0.83); ifamp's decks then took a 5 kohm source, and
+  the model's OIP3 there fell to 1.4 dBm, under the stretch row's 2 dBm, with an NF of 2.7 dB
+  against the noise bench's 3.3 dB. Cause: the ring deck's IF window (2-4 ns) was half a
+  250 MHz period; over it the tones and the two RF tones' 750 MHz product are far from
+  orthogonal, and a 0.25 mV probe response was lost in the fit (refits of the same window with
+  and without a 750 MHz term gave probe impedances of -22-121j and 2665-1214j ohm). Fix: the
+  window is one 250 MHz period (2-6 ns; the deck runs 7.25 ns) and the fit takes the 750 MHz
+  product; the open-port reading is taken only where the ring does not convert (K under
+  0.05), and a ring that converts with a non-passive port stops the bench. Model bench,
+  2026-12-21 08:23-08:29 UTC, four runs at once: Z0 903-122j (tt), 893-101j (ss_2v375_m40C),
+  821-95j ohm (ff_2v625_m40C); OIP3 9.5, 9.2, 9.3 dBm; NF 5.06, 5.26, 3.35 dB (noise bench in
+  CI: 4.96, 5.08, 3.32); model_gain_db 24.89, 23.30, 28.93 dB (gain bench in CI: 24.76, 23.16,
+  28.89); gain_error_db 0.10, 0.14, 0.09; 290, 326, 313 s. Under replica_source at
+  ff_2v625_m40C the model gives -27.8 dB (open-port note, K 0.001), under 4 dB.
