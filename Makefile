@@ -157,8 +157,11 @@ seq-flow:
 # (benches/model.py). The fit stays in the run folder:
 #   build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
 # make twotone: a record, not CI: the two-tone and 1 dB runs of the model with the fit of the
-# last make model at tt (make model first if there is none), doc/twotone.md and doc/twotone.png.
+# last make model at tt (make model first if there is none), or with the fit given as FIT (for
+# one of a sign-off run: build/signoff/vicringmix/spec/model/tt_2v5_27C/vicringmix_model.params),
+# doc/twotone.md and doc/twotone.png.
 MODEL_FIT = build/signoff/vicringmix.sim.model/spec/model/$(1)/vicringmix_model.params
+FIT ?= $(call MODEL_FIT,tt_2v5_27C)
 .PHONY: model twotone
 model: rtl $(CORE_GDS)
 	@$(MAKE) --no-print-directory check-args BENCH=model CORNER=$(CORNER)
@@ -166,6 +169,7 @@ model: rtl $(CORE_GDS)
 	@test -s $(call MODEL_FIT,$(CORNER)) && echo "make model: the fit is $(call MODEL_FIT,$(CORNER))"
 
 twotone:
-	@test -s $(call MODEL_FIT,tt_2v5_27C) || $(MAKE) --no-print-directory model CORNER=tt_2v5_27C
+	@test -s $(FIT) || { [ "$(origin FIT)" = file ] && $(MAKE) --no-print-directory model CORNER=tt_2v5_27C; } \
+	  || { echo "make twotone: no fit at $(FIT)" >&2; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) model/twotone.py $(call MODEL_FIT,tt_2v5_27C)
+	$(PYTHON) model/twotone.py $(FIT)

@@ -115,6 +115,13 @@ def printed(run, bench, key):
     return out
 
 
+
+def corner_table(w, first, corners, last=()):
+    """A table's head: the columns before the corners, one column a corner, the columns after."""
+    cols = list(first) + [SHORT.get(c, c) for c in corners] + list(last)
+    w("| " + " | ".join(cols) + " |")
+    w("|" + "---|" * len(cols))
+
 def fmt(v, digits=3):
     if v is None:
         return "—"
@@ -630,8 +637,7 @@ def main(build):
       "(the other blocks schematics with their estimated route loads); *schematic* where every block was a "
       "schematic; *model* for the real-number model's figures.")
     w("")
-    w("| config | row | figure | limit | " + " | ".join(SHORT.get(c, c) for c in corners) + " | made by | status |")
-    w("|---|---|---|---|" + "---|" * len(corners) + "---|---|")
+    corner_table(w, ['config', 'row', 'figure', 'limit'], corners, ['made by', 'status'])
     for n in CONFIGS:
         for e in tables[n]:
             r = e["row"]
@@ -640,11 +646,28 @@ def main(build):
     w("")
     w("The model's figures (model bench; the real-number model against the transistors at each corner):")
     w("")
-    w("| figure | " + " | ".join(SHORT.get(c, c) for c in corners) + " |")
-    w("|---|" + "---|" * len(corners))
+    corner_table(w, ['figure'], corners, [])
     for k in model:
         w(f"| model.{k} | " + " | ".join(fmt(model[k].get(c)) if model[k] else "not in this run" for c in corners) + " |")
     w("")
+    # the IF response: the model's fitted IF pole at each corner (its parameter file in each run folder)
+    fits = {}
+    for d in sorted((vic["folder"] / "spec" / "model").glob("*")) if (vic["folder"] / "spec" / "model").is_dir() else []:
+        f = d / "vicringmix_model.params"
+        if f.exists():
+            m = re.search(rf"^\s*if_fp_hz\s*=\s*{NUMBER}\s*$", f.read_text(), re.M)
+            if m:
+                fits[d.name] = float(m.group(1))
+    if fits:
+        drop = {c: 10 * math.log10((1 + (0.2e9 / fits[c]) ** 2) / (1 + (0.1e9 / fits[c]) ** 2)) for c in fits}
+        w("IF response (the model's fitted IF pole, from the ring's IF impedance into ifamp's input "
+          "capacitance; each run folder's vicringmix_model.params): the gain at 200 MHz IF, the top of the "
+          "specification's IF band, against 100 MHz.")
+        w("")
+        corner_table(w, ['figure'], corners, [])
+        w("| IF pole, GHz | " + " | ".join(fmt(fits[c] / 1e9) if c in fits else "—" for c in corners) + " |")
+        w("| gain at 200 MHz less gain at 100 MHz, dB | " + " | ".join(fmt(-drop[c]) if c in drop else "—" for c in corners) + " |")
+        w("")
 
     # ---- plots
     w("## Plots")
@@ -673,8 +696,7 @@ def main(build):
     w("Noise estimate terms at every corner (noise bench; available-power quantities, F1, F3 and NF in dB of "
       "noise factor, G1 and L in dB of gain and loss):")
     w("")
-    w("| term | " + " | ".join(SHORT.get(c, c) for c in corners) + " |")
-    w("|---|" + "---|" * len(corners))
+    corner_table(w, ['term'], corners, [])
     for k, label in NOISE_TERMS:
         w(f"| {label} | " + " | ".join(fmt(terms[k].get(c)) for c in corners) + " |")
     w("")
@@ -722,8 +744,7 @@ def main(build):
       "runs from power-down through the enable rise and the enable fall (LO off, RF terminated). Limits: every "
       "npn13G2 Vce ≤ 1.5 V, swing included; the ring's Vgs and Vgd ≤ 1.3 V.")
     w("")
-    w("| figure | limit | " + " | ".join(SHORT.get(c, c) for c in corners) + " | run |")
-    w("|---|---|" + "---|" * len(corners) + "---|")
+    corner_table(w, ['figure', 'limit'], corners, ['run'])
     rows_soa = [("npn13G2 Vce peak, soa", soa["vce_max_v"], "<= 1.5 V"),
                 ("npn13G2 Vce peak, wake (both edges)", wake["vce_max_v"], "<= 1.5 V"),
                 ("ring Vgs/Vgd peak, soa", soa["vgs_peak_v"], "<= 1.3 V"),

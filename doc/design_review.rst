@@ -32,9 +32,23 @@ What was done:
 Case 2 — the model's block benches cannot give RF-buffer compression or per-corner offset
 ----------------------------------------------------------------------------------------
 
-Held for the plan, and not built yet: the model and its bench come with a later issue. The
-rule is in the pending list (``model_gain_error`` and ``oip3`` rows, the ``vicringmix_model``
-entry): the model bench must take rfbuf's compression from a short large-signal 77 GHz
-transient of rfbuf into the ring's input impedance (``.ac`` and DC cannot show it: at DC the
-coils are shorts and the pair expands before it limits), and offset from block mismatch
-simulations at the same corner as the fit, not from the typical-only offset bench.
+Held for the plan. The model bench (``benches/model.py``, command bench ``model`` of
+``signoff/vicringmix.toml``) does both, at each of the five corners, from the netlists of that
+corner's run:
+
+- rfbuf's compression comes from a 77.1 GHz transient of rfbuf and biasgen into the ring's
+  input, taken as the R ∥ C that the pumped ring shows in the same run (its deck A2: three
+  levels, −40, −20 and −14 dBm available, each read over its last 0.4 ns); the ring's own
+  compression from the pumped ring at −20 dBm (deck B), and ifamp's from a 200 MHz transient at
+  six levels (deck C2). ``.ac`` and DC give only the small-signal terms.
+- the offset's spread comes from 20 copies of ifamp in one operating point on the mismatch
+  sections of that corner's models (deck D), each its own draw with the header's fixed seed;
+  the mean is the nominal ifamp plus the ring's DC at the IF port from the pumped ring. Not
+  included: the mismatch of the ring, lobuf and rfbuf, which would need an LO transient a
+  sample; the model's offset sigma (2.1–2.4 mV at tt, ss_2v375_m40C and ff_2v625_m40C in the
+  model bench runs of 2026-12-21 08:23–08:29 UTC) is therefore under the offset bench's 3.6 mV
+  of the whole chain at tt.
+
+The rows that keep it: ``model_gain_error`` (locked, the model against one chain transient at
+the same corner), the project's ``model_conv_gain``, the stretch row ``oip3``, and the planted
+fault ``replica_source``, which moves a figure of the model through the refit.

@@ -44,9 +44,17 @@ def drawn(files):
         any("core" in one.get("library", {}).get("cells", []) and one.get("library", {}).get("layout") for one in conf)
 
 
-def netlist(word, core_drawn):
+# Figures that no transistor netlist makes as such: the model's (fitted from block simulations
+# of the same netlists), the sequencer's bench (RTL in Icarus) and its flow (routed, ORFS).
+MADE_BY = {"model": "model (fitted from the blocks, extracted core)", "seq_tb": "RTL (Icarus)",
+           "seq_flow": "routed (OpenROAD flow)"}
+
+
+def netlist(word, core_drawn, bench=""):
     """values.csv says 'schematic' wherever any block of the bench is a schematic; the core alone
     is drawn, so a figure of a configuration that gives it a layout is of the extracted core."""
+    if bench in MADE_BY:
+        return MADE_BY[bench]
     return "extracted core" if core_drawn else "schematic"
 
 
@@ -57,11 +65,13 @@ for name, files in CONFIGS:
     rows = [r for f in files if Path(f).exists() for r in tomllib.loads(Path(f).read_text()).get("spec", [])]
     values, made, core_drawn = {}, {}, drawn(files + (["signoff/core.toml"] if name == "core" else []))
     table = build / name / "spec" / "values.csv"
+    bench_of = {r["name"]: r["figure"].split(".")[0] for f in files if Path(f).exists()
+                for r in tomllib.loads(Path(f).read_text()).get("spec", [])}
     if table.exists():
         with open(table) as f:
             for r in csv.DictReader(f):
                 values.setdefault(r["row"], {}).setdefault(r["where"], []).append(r["value"])
-                made.setdefault(r["row"], set()).add(netlist(r["netlist"], core_drawn))
+                made.setdefault(r["row"], set()).add(netlist(r["netlist"], core_drawn, bench_of.get(r["row"], "")))
     for r in rows:
         lim = " and ".join(x for x in (f">= {r['min']}" if "min" in r else "", f"<= {r['max']}" if "max" in r else "") if x)
         lim += f" {r.get('unit', '')}".rstrip() + (" (stretch)" if r.get("stretch") else "")
