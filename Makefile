@@ -1,7 +1,7 @@
 # vicringmix: make targets as the chip team types them.
 #   make tb BENCH=gain CORNER=tt_2v5_27C   one bench at one corner (signoff sim)
 #   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
-#   make signoff                           signoff run on every configuration in signoff/
+#   make signoff                           signoff run on both configurations in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
 #   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
 CONFIG  := signoff/vicringmix.toml
@@ -38,11 +38,21 @@ tb: check-args rtl $(CORE_GDS)
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
+# Both configurations. vicringmix, the longer, runs first on every core. Once it plants its
+# faults (signoff gives each fault a share of the cores, and replica_source's five model-bench
+# runs then leave most of them idle), core runs beside it on half the cores. Each run's output
+# goes to build/signoff-logs/NAME.log and is printed whole when both have ended; either failing
+# fails the target.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: rtl $(CORE_GDS)
-	@rc=0; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
-	done; exit $$rc
+	@mkdir -p $(SIGNOFF_LOGS); rm -rf build/signoff/vicringmix/faults
+	@echo "== signoff run signoff/vicringmix.toml (log $(SIGNOFF_LOGS)/vicringmix.log), then signoff/core.toml beside its faults"
+	@signoff run signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && [ ! -d build/signoff/vicringmix/faults ]; do sleep 5; done; \
+	half=$$(( $$(nproc) / 2 )); [ $$half -ge 1 ] || half=1; \
+	rc=0; signoff run -j $$half signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
+	wait $$pid || rc=1; \
+	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
 
 test: rtl layout
 	bash tests/make_tb_args.sh
