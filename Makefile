@@ -38,16 +38,18 @@ tb: check-args rtl $(CORE_GDS)
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
-# Both configurations. vicringmix, the longer, runs first on every core. Once it plants its
-# faults (signoff gives each fault a share of the cores, and replica_source's five model-bench
-# runs then leave most of them idle), core runs beside it on half the cores. Each run's output
-# goes to build/signoff-logs/NAME.log and is printed whole when both have ended; either failing
-# fails the target.
+# Both configurations. vicringmix, the longer, runs first, with one worker more than the cores:
+# signoff gives each of its three planted faults a third of the workers, and replica_source
+# reruns the model bench (about five minutes) at five corners, so three workers for it make two
+# rounds where two make three (about five minutes of CI). Once vicringmix plants its faults,
+# which leave most cores idle, core runs beside it on half the cores. Each run's output goes to
+# build/signoff-logs/NAME.log and is printed whole when both have ended; either failing fails
+# the target.
 SIGNOFF_LOGS := build/signoff-logs
 signoff: rtl $(CORE_GDS)
 	@mkdir -p $(SIGNOFF_LOGS); rm -rf build/signoff/vicringmix/faults
 	@echo "== signoff run signoff/vicringmix.toml (log $(SIGNOFF_LOGS)/vicringmix.log), then signoff/core.toml beside its faults"
-	@signoff run signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
+	@signoff run -j $$(( $$(nproc) + 1 )) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -d build/signoff/vicringmix/faults ]; do sleep 5; done; \
 	half=$$(( $$(nproc) / 2 )); [ $$half -ge 1 ] || half=1; \
 	rc=0; signoff run -j $$half signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
@@ -73,7 +75,7 @@ record-windows: rtl
 # is 200 thread-minutes). A run's time is its log's last write less its command file's.
 times:
 	@echo "== bench run times of the last sign-off, seconds, slowest first"
-	@find build/signoff -name '*.log.cmd' 2>/dev/null | grep -v '\.sim\.' | while read -r cmd; do \
+	@find build/signoff -name '*.log.cmd' 2>/dev/null | grep -v '\.sim\.' | grep -Ev '/faults/[^/]+/(run|patch)\.log\.cmd$$' | while read -r cmd; do \
 	  log=$${cmd%.cmd}; [ -f "$$log" ] || continue; d=$$(dirname "$$cmd"); \
 	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
 	done | sort -rn | awk '{print; s += $$1; n++} END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
