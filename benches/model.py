@@ -11,17 +11,18 @@ on the nets each simulates, as in the noise bench):
         Av(f) = Vout/Vin, Yin(f) at its pins; Yc(f) of one 0.45 pF input cap alone; IF common
         mode; RAIL_IF current
   B   rfbuf and the pumped ring (rfbuf, core, lobuf, biasgen, their routes; LO 0 dBm) in one
-      7.25 ns transient from a 100 ohm source at 77.25 GHz (IF 250 MHz) and 78 GHz (IF 1 GHz),
-      -40 dBm each, read over 2-6 ns (one 250 MHz period, so that the IF tones, their 750 MHz
-      product and the probe are whole periods: a least-squares fit of the tones, as the noise
-      bench reads its deck B; after 1.5 ns of settling the IF's drift spoilt the fit); then
-      78 GHz alone at -20 dBm, read over 6.25-7.25 ns. The IF port ends in ifamp's
-      input admittance at 250 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1 to
+      5.25 ns transient from a 100 ohm source at 77.5 GHz (IF 500 MHz) and 78 GHz (IF 1 GHz),
+      -40 dBm each, read over 2-4 ns (one 500 MHz period, so that the IF tones and the probe
+      are whole periods: a least-squares fit of the tones, as the noise bench reads its deck B;
+      after 1.5 ns of settling the IF's drift spoilt the fit; the two tones' 500 MHz product
+      falls on the low IF, 57 dB under it in a run with tones 750 MHz apart); then 78 GHz
+      alone at -20 dBm, read over 4.25-5.25 ns. The IF port ends in ifamp's
+      input admittance at 500 MHz and at 1 GHz (deck C: a side, ifamp's own 0.45 pF cap, R1 to
       VCM, Cx, and R2 + C2 for the conductance that grows with frequency) and carries a 2 uA
-      probe at 500 MHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring),
-      its conversion K into ifamp's input at 250 MHz and 1 GHz, K at -20 dBm (compression), the
-      ring's IF impedance Z0 at 500 MHz (the termination taken out; for the noise terms and the
-      offset's source), its RF input R || C at 77.25 GHz (from rfbuf's Thevenin equivalent of
+      probe at 1.5 GHz. Gives the ring's voltage per volt of source EMF (rfbuf into the ring),
+      its conversion K into ifamp's input at 500 MHz and 1 GHz, K at -20 dBm (compression), the
+      ring's IF impedance Z0 at 1.5 GHz (the termination taken out; for the noise terms and the
+      offset's source), its RF input R || C at 77.5 GHz (from rfbuf's Thevenin equivalent of
       deck A), its DC at the IF port (LO self-mixing, the extracted core's imbalance) and
       lobuf's current. Where KLU's operating point fails (ss_2v375_125C), the deck runs again on
       the sparse solver; so does deck E.
@@ -41,10 +42,10 @@ on the nets each simulates, as in the noise bench):
       RAIL_IF's delay and time constant at wake and its fall time
 
 The fit (written to $SIGNOFF_DIR/vicringmix_model.params, "name = value"; nothing committed is
-read): the chain's gain from blocks, 2 a K Av at LO + 250 MHz and LO + 1 GHz (a: ring volts
+read): the chain's gain from blocks, 2 a K Av at LO + 500 MHz and LO + 1 GHz (a: ring volts
 per source volt, K: the ring into ifamp's input, Av: deck C's gain); the RF pole from rfbuf's
 Voc and Zout (deck A) into the ring's R || C over LO +- 3 GHz; the IF pole takes the rest of
-the fall from 250 MHz to 1 GHz; gain_db at LO + 100 MHz through both poles; each stage's IP3
+the fall from 500 MHz to 1 GHz; gain_db at LO + 100 MHz through both poles; each stage's IP3
 and 1 dB point from a fit of 1 + alpha x^2 + beta x^4 to its gain against level; the noise
 figure by Friis as the noise bench; offset, supply and bias timing as above. Then Icarus runs
 the model with seq.sv inside (model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm
@@ -71,7 +72,7 @@ T0 = 290.0
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
 F_IF = F_RF - F_LO
-F_BRF = 77.25e9               # deck B's low IF tone: one 250 MHz period is 4 ns
+F_BRF = 77.5e9                # deck B's low IF tone: one 500 MHz period is 2 ns
 F_BIF = F_BRF - F_LO
 F_CMP = 78.0e9                # the comparison point: 1 ns holds 77 LO, 78 RF and 1 IF periods
 F_CIF = F_CMP - F_LO
@@ -237,7 +238,7 @@ if at(sw_c, 1e9, 3).imag <= 0:
     stop("the input cap's admittance is not capacitive")
 
 
-# deck B ends the ring's IF port in ifamp's input admittance at 250 MHz and at 1 GHz: a side,
+# deck B ends the ring's IF port in ifamp's input admittance at 500 MHz and at 1 GHz: a side,
 # ifamp's real 0.45 pF cap (its 77 GHz short), R1 to VCM, an ideal Cx and a branch R2 + C2 to
 # ground whose conductance grows as f^2 (ifamp's input conductance rises with frequency):
 #   Y(f) = Yc(f) + 1/R1 + j w Cx + j w C2 / (1 + j w C2 R2),  Y a side = 2 Y differential
@@ -275,16 +276,17 @@ def y_term(f):
     return (at(sw_c, f, 3) + 1 / r1_term + 1j * w * cx_term + y_branch(w, c2_term)) / 2
 
 
-# ---- B: rfbuf and the pumped ring, at 77.25 and 78 GHz
+# ---- B: rfbuf and the pumped ring, at 77.5 and 78 GHz
 P_SMALL, P_LARGE = -40.0, -20.0            # source-referred, dBm available
-I_PR = 2e-6                                # probe into the IF port at 500 MHz: the ring's IF impedance
+I_PR = 2e-6                                # probe into the IF port: the ring's IF impedance
+F_PR = 1.5e9                               # the probe's frequency: three periods of the 2 ns window
 e0, e1 = emf(P_SMALL), emf(P_LARGE)
 b = simulate("b_ring", f"""
 VAR RAIL_LO RAIL_LOM 0
 VAV VDD VDD_LO 0
 {bench.ring_lo(F_LO, "RAIL_LOM", "VDD_LO", end_vbce=False)}
-* IF port: ifamp's input at 250 MHz and 1 GHz (its 0.45 pF caps above; R1, Cx, R2 + C2 a
-* side), a 500 MHz probe
+* IF port: ifamp's input at 500 MHz and 1 GHz (its 0.45 pF caps above; R1, Cx, R2 + C2 a
+* side), a 1.5 GHz probe
 RTA IFA_I VCM {r1_term:.6g}
 RTB IFB_I VCM {r1_term:.6g}
 CTA IFA_I 0 {cx_term:.6g}
@@ -293,11 +295,11 @@ R2A IFA_I T2A {R2_TERM}
 C2A T2A 0 {c2_term:.6g}
 R2B IFB_I T2B {R2_TERM}
 C2B T2B 0 {c2_term:.6g}
-IPR IFB_I IFA_I dc 0 sin(0 {I_PR} {2 * F_BIF} 0 0 0)
-* rfbuf from a 100 ohm differential source: 77.25 GHz small until 4 ns; 78 GHz small, then
+IPR IFB_I IFA_I dc 0 sin(0 {I_PR} {F_PR} 0 0 0)
+* rfbuf from a 100 ohm differential source: 77.5 GHz small until 4 ns; 78 GHz small, then
 * large from 4 ns (EMF amplitudes, differential)
-VE1 E1 0 pwl(0 {e0:.6g} 6n {e0:.6g} 6.05n 0)
-VE2 E2 0 pwl(0 {e0:.6g} 6n {e0:.6g} 6.05n {e1:.6g})
+VE1 E1 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n 0)
+VE2 E2 0 pwl(0 {e0:.6g} 4n {e0:.6g} 4.05n {e1:.6g})
 BSP SP 0 V = 0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 BSN SN 0 V = -0.5*(v(E1)*sin({2 * math.pi * F_BRF}*time) + v(E2)*sin({2 * math.pi * F_CMP}*time))
 RSP SP RFP 50
@@ -307,9 +309,9 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 .options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
-tran 0.5p 7.25n 2n 0.5p
-meas tran ilo avg i(VAR) from=2n to=6n
-meas tran ilov avg i(VAV) from=2n to=6n
+tran 0.5p 5.25n 2n 0.5p
+meas tran ilo avg i(VAR) from=2n to=4n
+meas tran ilov avg i(VAV) from=2n to=4n
 echo "irail_lo = $&ilo"
 echo "ivdd_lo = $&ilov"
 linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
@@ -327,43 +329,43 @@ def phasor(c, f):
     return complex(c[f][0], -c[f][1])
 
 
-win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 6e-9 + 1e-14]
+win = [r for r in wb if 2e-9 - 1e-14 <= r[0] <= 4e-9 + 1e-14]
 tw = [r[0] for r in win]
-cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, 2 * F_BIF, F_CMP - F_BRF, F_CIF, 2 * F_CIF])
+cif = fit(tw, [r[1] for r in win], [0.0, "ramp", F_BIF, F_CIF, F_PR, 2 * F_CIF])
 crf = fit(tw, [r[2] for r in win], [F_BRF, F_CMP, 2 * F_LO - F_BRF, F_IMG, F_LO])
-win = [r for r in wb if 6.25e-9 - 1e-14 <= r[0] <= 7.25e-9 + 1e-14]
+win = [r for r in wb if 4.25e-9 - 1e-14 <= r[0] <= 5.25e-9 + 1e-14]
 tw = [r[0] for r in win]
 cif_l = fit(tw, [r[1] for r in win], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
 crf_l = fit(tw, [r[2] for r in win], [F_CMP, F_IMG, F_LO])
 vin0, vin1, vin1_l = phasor(cif, F_BIF), phasor(cif, F_CIF), phasor(cif_l, F_CIF)
 vr0, vr1, vr1_l = phasor(crf, F_BRF), phasor(crf, F_CMP), phasor(crf_l, F_CMP)
-# the ring's IF impedance at 500 MHz, the termination taken out; the probe is a sine: V = |Z| I
+# the ring's IF impedance at 1.5 GHz, the termination taken out; the probe is a sine: V = |Z| I
 # sin(wt + phi): its sin part is Re Z, its cos part Im Z
-z_pr = complex(cif[2 * F_BIF][1], cif[2 * F_BIF][0]) / I_PR
-z0 = 1 / (1 / z_pr - y_term(2 * F_BIF))
+z_pr = complex(cif[F_PR][1], cif[F_PR][0]) / I_PR
+z0 = 1 / (1 / z_pr - y_term(F_PR))
 K_OPEN = 0.05                # the ring's conversion into ifamp's input under which it does not conduct
 if z0.real <= 0:
     # a ring that does not conduct (planted fault replica_source) leaves its IF port open, and
     # the probe reads the termination alone; a ring that converts must give a passive port
     if abs(vin0) / abs(vr0) >= K_OPEN:
-        stop(f"the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
-             f"while the ring converts (K {abs(vin0) / abs(vr0):.3f} at 250 MHz)")
-    print(f"note: the ring's IF impedance at 500 MHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
-          f"and the ring does not convert (K {abs(vin0) / abs(vr0):.2g} at 250 MHz, under {K_OPEN}): "
+        stop(f"the ring's IF impedance at 1.5 GHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
+             f"while the ring converts (K {abs(vin0) / abs(vr0):.3f} at 500 MHz)")
+    print(f"note: the ring's IF impedance at 1.5 GHz is not positive ({z0:.4g}; probe {z_pr:.4g}) "
+          f"and the ring does not convert (K {abs(vin0) / abs(vr0):.2g} at 500 MHz, under {K_OPEN}): "
           f"taken as an open port, 1 Mohm")
     z0 = complex(1e6, 0)
 # the source resistance of the ifamp decks (noise, compression, offset): Re Z0 within 50 ohm to
 # 5 kohm (a ring that does not conduct leaves ifamp its own 2 kohm bias resistors)
 r_src_if = min(max(z0.real, 50.0), 5000.0)
 # the ring's conversion into ifamp's input at 100 MHz and 1 GHz, as simulated
-v0 = vin0 * (1 + z0 * y_term(F_BIF))              # the ring's IF Thevenin EMF at 250 MHz
+v0 = vin0 * (1 + z0 * y_term(F_BIF))              # the ring's IF Thevenin EMF at 500 MHz
 k0 = abs(vin0) / abs(vr0)
 k1 = abs(vin1) / abs(vr1)
 k1_l = abs(vin1_l) / abs(vr1_l)
 # rfbuf into the ring, per volt of source EMF (at 78 GHz it is 2 dB under 77.1 GHz at tt: the
 # ring's input follows its IF load)
 a0, a1 = abs(vr0) / e0, abs(vr1) / e0
-# the ring's RF input at 77.25 GHz from rfbuf's Thevenin equivalent (deck A): the EMF E sin(wt)
+# the ring's RF input at 77.5 GHz from rfbuf's Thevenin equivalent (deck A): the EMF E sin(wt)
 # is the phasor -jE
 voc_b, zo_b = at(sw_voc, F_BRF, 1), at(sw_zo, F_BRF, 1)
 y_ring = (voc_b * -1j * e0 - vr0) / (zo_b * vr0)
@@ -498,16 +500,16 @@ rf_peak2 = 1 / (q0 - q1 * q1 / (4 * q2))
 rf_bw = 1 / math.sqrt(q2 * rf_peak2)
 
 # ---- the cascade: rfbuf into the ring (deck B), the ring into ifamp's input (B), ifamp (C)
-gv0 = a0 * k0 * abs(at(sw_c, F_BIF, 1))          # IF diff peak per volt of EMF, LO + 250 MHz
+gv0 = a0 * k0 * abs(at(sw_c, F_BIF, 1))          # IF diff peak per volt of EMF, LO + 500 MHz
 gv1 = a1 * k1 * abs(at(sw_c, F_CIF, 1))          # the same at LO + 1 GHz
-# the IF pole takes what the RF pole (rfbuf's tank) leaves of the fall from 250 MHz to 1 GHz:
+# the IF pole takes what the RF pole (rfbuf's tank) leaves of the fall from 500 MHz to 1 GHz:
 # r^2 = (1 + (f0/fp)^2) / (1 + (f1/fp)^2)
 h_rf = lambda d: 1 / math.sqrt(1 + ((d - rf_delta) / rf_bw) ** 2)
 r2 = (gv1 / gv0 * h_rf(F_BIF) / h_rf(F_CIF)) ** 2
 inv_fp2 = (1 - r2) / (r2 * F_CIF ** 2 - F_BIF ** 2)
 if_fp = 1 / math.sqrt(inv_fp2) if inv_fp2 > 0 else 1e15     # 1e15: no roll-off left
 h_if = lambda f: 1 / math.sqrt(1 + (f / if_fp) ** 2)
-# the gain condition, LO + 100 MHz, through both poles from the 250 MHz point
+# the gain condition, LO + 100 MHz, through both poles from the 500 MHz point
 gain_db = 20 * math.log10(2 * gv0 * h_rf(F_IF) / h_rf(F_BIF) * h_if(F_IF) / h_if(F_BIF))
 # rfbuf: its gain against the source EMF; the ring: against its input referred to the source
 # EMF; ifamp: against its linear output
@@ -517,7 +519,7 @@ g_c2 = if_out[0] / C2_LEVELS[0]
 if_lin = [g_c2 * v for v in C2_LEVELS]
 if_ip3, if_p1 = compression(if_lin, [o / x for o, x in zip(if_out, if_lin)])
 
-# noise: Friis as the noise bench; the ring at its available loss at 77.25 GHz / 250 MHz
+# noise: Friis as the noise bench; the ring at its available loss at 77.5 GHz / 500 MHz
 p_av_rf = abs(at(sw_voc, F_BRF, 1)) ** 2 / (8 * at(sw_zo, F_BRF, 1).real)
 p_av_if = (abs(v0) / emf(P_SMALL)) ** 2 / (8 * z0.real)
 loss = p_av_rf / p_av_if
@@ -654,12 +656,12 @@ chain_gain = 20 * math.log10(2 * abs(complex(*ce[F_CIF])) / emf(-40))
 
 # ---- figures
 print(f"blocks: rfbuf Zout {zo_c.real:.1f}{zo_c.imag:+.1f}j ohm at 78 GHz; ring R_in {r_ring:.0f} ohm || "
-      f"{c_ring * 1e15:.1f} fF at 77.25 GHz, IF impedance {z0.real:.0f}{z0.imag:+.0f}j ohm, K {k0:.4f} at 250 MHz, {k1:.4f} at 1 GHz "
+      f"{c_ring * 1e15:.1f} fF at 77.5 GHz, IF impedance {z0.real:.0f}{z0.imag:+.0f}j ohm, K {k0:.4f} at 500 MHz, {k1:.4f} at 1 GHz "
       f"(IF termination a side: the cap, {r1_term:.0f} ohm, {cx_term * 1e15:.0f} fF, {R2_TERM:.0f} ohm + {c2_term * 1e15:.0f} fF); IF pole {if_fp / 1e9:.3g} GHz; "
       f"RF pole {rf_delta / 1e9:+.2f} GHz, {rf_bw / 1e9:.2f} GHz wide")
 print(f"compression (gain against the first level): rfbuf {[round(g / rf_gain[0], 4) for g in rf_gain]}, "
       f"ring {round(k1_l / k1, 4)}, ifamp {[round(o / x, 4) for o, x in zip(if_out, if_lin)]}")
-print(f"blocks at LO + 250 MHz: {20 * math.log10(2 * gv0):.3f} dB, at LO + 1 GHz: {20 * math.log10(2 * gv1):.3f} dB")
+print(f"blocks at LO + 500 MHz: {20 * math.log10(2 * gv0):.3f} dB, at LO + 1 GHz: {20 * math.log10(2 * gv1):.3f} dB")
 print(f"transistors at LO + 1 GHz: {chain_gain:.3f} dB; model there: {model_cmp:.3f} dB; fit at LO + 100 MHz: "
       f"{gain_db:.3f} dB")
 print(f"offsets of the 20 ifamp copies, mV: {' '.join(f'{x * 1e3:.2f}' for x in offs)}")

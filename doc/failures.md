@@ -444,3 +444,17 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   CI: 4.96, 5.08, 3.32); model_gain_db 24.89, 23.30, 28.93 dB (gain bench in CI: 24.76, 23.16,
   28.89); gain_error_db 0.10, 0.14, 0.09; 290, 326, 313 s. Under replica_source at
   ff_2v625_m40C the model gives -27.8 dB (open-port note, K 0.001), under 4 dB.
+- **CI over 30 minutes with the model bench.** Symptom: the CI run of 2026-12-21 08:30-09:05
+  UTC took 34.2 minutes (`make test` 2053 s; SIGNOFF PASS for both configurations). Cause:
+  signoff runs the three planted faults side by side with two workers each, and replica_source
+  reruns the model bench (270-370 s) at five corners: three rounds, 906 s, while six of the
+  eight cores idled; the core configuration (215 s) ran before vicringmix. Fix: the ring deck
+  reads 77.5 and 78 GHz (500 MHz and 1 GHz IF) over one 500 MHz period (2-4 ns; 5.25 ns in all)
+  with its probe at 1.5 GHz, in place of a 4 ns window for 250 MHz; `make signoff` gives
+  vicringmix one worker more than the cores (three workers for replica_source: two rounds) and
+  runs core beside vicringmix's faults. Model bench with the 500 MHz window, 2026-12-21
+  09:04-09:10 UTC, four runs at once beside the end of that CI: gain_error_db 0.07 (tt), 0.10
+  (ss_2v375_m40C), 0.22 (ss_2v375_125C), 0.06 dB (ff_2v625_m40C); model_gain_db 24.76, 23.21,
+  18.10, 28.80 dB (gain bench in CI: 24.76, 23.16, 17.81, 28.89); Z0 at 1.5 GHz 932-161j,
+  945-137j, 1000-241j, 822-75j ohm; 276-320 s. The ring deck's cost is mostly its start-up:
+  120-144 s for 5.25 ns against 129-160 s for 7.25 ns.
