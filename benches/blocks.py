@@ -118,7 +118,8 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
         log = done.stdout + done.stderr
         (self.run_dir / f"{name}.log").write_text(log)
         bad = [l for l in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", l)]
-        if (done.returncode != 0 or bad) and sparse_retry and re.search(r"operating point", log) \
+        if (done.returncode != 0 or bad) and sparse_retry \
+                and re.search(r"operating point|singular matrix|gmin stepping|source stepping", log, re.I) \
                 and re.search(r"^\.options.*\bklu\b", body, re.M):
             print(f"note: deck {name}: KLU's operating point failed; run again on the sparse solver")
             return self.simulate(f"{name}_sparse", re.sub(r"^(\.options.*)\bklu\b", r"\1", body, flags=re.M),

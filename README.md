@@ -129,6 +129,7 @@ seq.sv drives through two level shifters.
 | bias (`cells/biasgen.sp`, `cells/lvlshift.sp`) | mirrors of IREF, sg13_hv headers with soft start, ordered power-down edges |
 | routes (`cells/wire.sp`, `doc/floorplan.md`) | every route between blocks as a pi section: C from the kit's extraction rules, microstrip L over the Metal1 plane, skin-effect R |
 | sequencer (`rtl/seq.sv`) | 2-flop EN synchroniser, CLAMP held 18 cycles, READY one cycle later |
+| model (`model/vicringmix_model.sv`) | fitted at each corner by the model bench from block simulations; its defaults are the typical figures (its header names their runs) |
 
 ## Use
 
@@ -139,7 +140,7 @@ Verilog, Magic, Netgen, KLayout, the ihp-sg13g2 kit under `$PDK_ROOT` and `signo
     make test                              # the tests: make's own tests, both sign-off runs, times, the pending list
 
 `make tb` takes any bench of `signoff/vicringmix.toml` (gain, soa, noise, p1db, offset, power,
-pd, wake, stab) and any corner of the locked limits; an unknown name stops at once with the valid
+pd, wake, stab, model, seq_tb, seq_flow) and any corner of the locked limits; an unknown name stops at once with the valid
 ones. `.ci/run` checks the tools, installs what is missing and runs `make test`. Other targets:
 
 | target | what it does |
@@ -149,6 +150,9 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make core-png` | the layout plot `doc/core_layout.png` |
 | `make geometry` | the ring geometry sweep and its record `doc/geometry.md` (about 15 minutes on 8 cores) |
 | `make wake` | the enable-to-ready bench with seq.sv in d_cosim |
+| `make model CORNER=...` | the model bench at one corner: the fit (in its run folder), the model in Icarus, the chain to compare |
+| `make twotone` | record, not CI: the model's two-tone and 1 dB runs with the tt fit (`FIT=` another), `doc/twotone.md` and `doc/twotone.png` |
+| `make seq-tb`, `make seq-flow` | the sequencer's self-checking bench (Icarus), and its OpenROAD flow (a few minutes on 2 cores) |
 | `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
 | `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200) |
@@ -173,16 +177,21 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
 - `layout/`: `core.tcl` (Magic: the drawn core), `kit.py` (the kit's npn13G2 PCell and the
   rppd marker layer), `png.py` (the layout plot).
 - `benches/`: plain ngspice decks, one a bench, sharing the chain's fixture `chain.sp`; `noise.py`
-  runs the noise estimate's three decks; `geometry.py` the geometry sweep; `stab_record.py`
-  writes the neutralisation record; `records/` the window records; `seq_cosim.sv` presents
-  seq.sv to d_cosim.
+  runs the noise estimate's three decks and `model.py` the model bench, both on `blocks.py` (their
+  shared decks and the least-squares tone fit); `seq_tb.sv` the sequencer's self-checking bench;
+  `geometry.py` the geometry sweep; `stab_record.py` writes the neutralisation record;
+  `records/` the window records; `seq_cosim.sv` presents seq.sv to d_cosim.
+- `model/`: `vicringmix_model.sv` (the real-number model), `model_tb.sv` (its bench in the model
+  bench), `twotone.py` (the two-tone record).
+- `flow/`: `seq_flow.sh` and its configuration, SDC and track files (the sequencer's flow).
 - `rtl/seq.sv`: the sequencer. `signoff/`: both configurations, their locked limits, the
   records' configuration and the pending list.
 - `tests/`: `make_tb_args.sh` (make tb's refusals), `faults/` (planted faults).
 - `doc/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the review findings
   R1–R14 and V1–V9 and what shows each), `design_review.rst` (the plan's second review),
-  `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, the plots, and
-  `results_table.py` (writes the table above).
+  `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, `band.md`, `twotone.md`,
+  the plots, `datasheet.md` and its generator `datasheet.py`, and `results_table.py` (writes the
+  table above).
 
 ## Sequencer
 
@@ -240,38 +249,28 @@ it has them (gain, NF, offset, power, power-down current) and the model bench's 
 the rest; the model's header says which.
 
 The model bench (`benches/model.py`, `[[bench]] model`) fits the model at each corner from block
-simulations (rfbuf `.ac`/`.noise` and a large-signal 77 GHz transient into the ring's input; the
-pumped ring with its LO path, driven by rfbuf's Norton equivalent and ended in ifamp's input;
-ifamp `.ac`, `.noise` and a transient; 20 ifamp mismatch copies; biasgen's wake), runs the
-model in Icarus (`model/model_tb.sv`) and one whole-chain transient at RF = LO + 1 GHz, where a
-1 ns window is coherent. It prints `gain_error_db` (the magnitude of model minus transistors
-there, row model_gain_error), `model_gain_db` (the model at LO + 100 MHz, the project's row
-model_conv_gain, at least 4 dB) and `oip3_dbm` (two tones, stretch row oip3), and the fitted
-figures as information. The planted fault `replica_source` (biasgen's replica source on VSS:
-the ring never turns on) must fail model_conv_gain through the refit: on a patched copy the
-model gave -11 to -23 dB over the five corners (2026-12-21 08:07-08:18 UTC).
+simulations of that corner's netlists (the extracted core among them): rfbuf `.ac`/`.noise`, and
+a large-signal 77 GHz transient of rfbuf into the ring's input (rfbuf's compression, which `.ac`
+and DC cannot show); rfbuf driving the pumped ring with its LO path, ended in ifamp's input, at
+500 MHz and 1 GHz of IF and at −20 dBm (the ring's conversion, IF impedance and compression);
+ifamp `.ac`, `.noise` and a six-level transient; 20 ifamp copies on the mismatch models (the
+offset's spread); biasgen's wake and power-down. It then runs the model in Icarus
+(`model/model_tb.sv`: one tone for the gain, two for the intercept) and the whole chain once at
+RF = LO + 1 GHz, where a 1 ns window is coherent, and prints `gain_error_db` (the magnitude of
+model minus transistors there, row model_gain_error), `model_gain_db` (the model at LO + 100 MHz,
+the project's row model_conv_gain, at least 4 dB) and `oip3_dbm` (stretch row oip3), with the
+fitted figures as information. Its figures at every corner are in the results table above. The
+planted fault `replica_source` (biasgen's replica source on VSS: the ring never turns on) fails
+model_conv_gain through the refit.
 
     make model CORNER=ss_2v375_m40C   # the fit: build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
     make twotone                      # record: two-tone and 1 dB runs of the model with the tt fit -> doc/twotone.md, doc/twotone.png
 
-Model bench runs of 2026-12-21 (`signoff sim signoff/vicringmix.toml model`, one corner a run,
-three runs at once on this machine; extracted core; the fit at tt is the one `make twotone`
-used):
+The chain loses about 7 dB from 100 MHz to 1 GHz of IF (24.8 to 17.8 dB at tt): the ring's IF
+impedance (about 0.9 kohm) into ifamp's input capacitance makes a pole near 0.5 GHz, and the
+datasheet gives the gain at 200 MHz against 100 MHz at each corner.
 
-| corner | transistors at LO + 1 GHz (dB) | model there (dB) | gain_error_db | model_gain_db (LO + 100 MHz) | gain bench, CI (dB) | oip3_dbm | run, UTC | wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt_2v5_27C | 17.79 | 17.66 | 0.13 | 24.80 | 24.8 | 8.96 | 07:57-08:01, fitted again 08:01 | 3:46 |
-| ss_2v375_m40C | 15.56 | 15.40 | 0.16 | 23.19 | 23.2 | 8.72 | 07:57-08:02, fitted again 08:02 | 4:33 |
-| ss_2v375_125C | 10.43 | 10.17 | 0.26 | 18.04 | 17.8 | 8.79 | 08:02-08:06 | 3:42 |
-| ff_2v625_m40C | 22.97 | 22.79 | 0.18 | 28.58 | 28.9 | 1.42 | 08:02-08:06 | 3:16 |
-| ff_2v625_125C | 18.98 | 18.88 | 0.10 | 25.01 | 25 | 9.25 | 08:02-08:06 | 3:12 |
-
-"Fitted again": those two runs' decks, refitted after the fit stopped reading a 750 MHz term
-(the tone set of the ring deck's window); the decks were the same. The chain loses about 7 dB
-from 100 MHz to 1 GHz of IF (24.8 to 17.8 dB at tt), the model's IF pole is at 0.51 GHz at tt;
-at 200 MHz the model is 0.5 dB under its 100 MHz gain. The model's OIP3 at ff_2v625_m40C
-(1.4 dBm) is under the stretch row's 2 dBm. The two-tone record at tt is `doc/twotone.md`
-(OIP3 9.0 dBm, OP1dB -1.3 dBm at 100 MHz IF; the p1db bench gives -1.00 dBm at 500 MHz IF).
-What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (ifamp's alone:
-sigma 2.1-3.0 mV over the corners, against 3.6 mV for the whole chain in the offset bench), LO
-leakage and LO amplitude, even-order products, memory in the compression.
+What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (its sigma is
+ifamp's alone: OFFSIG mV over the corners in the CI run above, against 3.6 mV for the whole
+chain in the offset bench at tt), LO leakage and the LO's amplitude, even-order products, and
+memory in the compression.
