@@ -14,12 +14,15 @@ are those of "NMOS Device Optimization for the Design of a W-band Double-Balance
 Mixer" (a 76.8 GHz down-converter with 14.5 dB of gain); the buffers around the ring make up
 for its loss and set the LO drive.
 
-**Status: the core is drawn and extracted; the model and the sequencer's own bench and flow come
-later.** Every block is transistors and the whole chain runs in ngspice at every corner inside
+**Status: the whole specification is built, and both sign-off configurations end SIGNOFF
+PASS.** Every block is transistors and the whole chain runs in ngspice at every corner inside
 the sign-off. The core (the ring, its rppd gate feeds and the LO pair) is drawn by a Magic script
 from the kit's generators, passes the kit's DRC deck and LVS, and every bench simulates its
 C-only extraction; the other blocks are schematics that carry the estimated loads of a floor
-plan (`doc/floorplan.md`). What is not built yet stands in `signoff/pending`.
+plan (`doc/floorplan.md`). The real-number model is fitted at every corner from block
+simulations and agrees with the transistors within 0.22 dB; the sequencer has its
+self-checking bench and its routed flow. Two targets of the plan that are not rows of the
+specification stay open in `signoff/pending`.
 
 ```
           RFP/RFN 100R diff             core (drawn, extracted)                      IFP/IFN
@@ -41,19 +44,22 @@ sign-off run of both configurations, with its plots (gain over corners and acros
 compression, noise terms, wake-up, the core's layout).
 
 Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME,
-on 8 cores: 2026-12-21 04:46–05:03 UTC, commit "The offset bench keeps the sparse solver (KLU
-failed mismatch sample 12's operating point); KLU in the benches at the five corners". core:
-SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every corner). vicringmix:
-SIGNOFF OPEN: every row built is met at every corner it names, the fault enable_phase is caught
-(pd_current 35.8 mA under the patch), and what stays open is in `signoff/pending`: the model
-and the sequencer's bench and flow, which come later, and two targets of the plan that are not
-met (`bench_time_77ghz`, `lo_gate_amplitude`). The whole CI took 17.5 minutes;
-`make times`: 69 runs, 112.3 thread-minutes in all (budget 200): within the budget.
+on 8 cores: 2026-12-21 09:43–10:09 UTC, commit "Model bench: the offset deck on KLU (6-11 s against 10-47 s, the same offsets), the sparse
+solver again where KLU's operating point fails; README: the model, its files and targets". core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open,
+conv_gain_core at every corner). vicringmix: SIGNOFF PASS: every row is met at every corner it
+names, and the three planted faults are caught (enable_phase: pd_current 35.8 mA; clamp_count:
+seq_bench_failures 429; replica_source: model_conv_gain −41.5 to −44.2 dB over the five
+corners). What stays open in `signoff/pending` is two targets of the plan that are not rows
+(`bench_time_77ghz`, `lo_gate_amplitude`). The whole CI took 26.1 minutes; `make times`:
+80 runs, 189.2 thread-minutes in all (budget 200): within the budget. `make signoff`
+runs vicringmix with nine workers on the eight cores and core beside its planted faults
+(`doc/failures.md`, "CI over 30 minutes with the model bench").
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
 bench simulated the core's C-only extraction (`make layout`, then signoff's extraction) in the
-whole chain, the other blocks being schematics that carry the floor plan's route loads: every
-figure here is of the extracted core. Offset is the mean minus and plus three sigma of 20
+whole chain, the other blocks being schematics that carry the floor plan's route loads; "model"
+where the figure is the real-number model's, fitted in the same run from block simulations of
+those netlists; "RTL" and "routed" for the sequencer's bench and flow. Offset is the mean minus and plus three sigma of 20
 fixed-seed mismatch samples at typical. The drawn core is 1359.7 um² (core.area_um2, signoff's
 lvs).
 
@@ -71,16 +77,17 @@ lvs).
 | vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.29 | 1.3 | 1.3 | 1.32 | 1.23 | met, extracted core |
 | vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | 1.34 | 1.22 | 1.35 | 1.16 | met, extracted core |
 | vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.04 | 1.04 | 0.951 | 1.07 | 0.992 | met, extracted core |
-| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | pending | pending | pending | pending | pending | pending: not built yet: the real-number model, its fit and the model bench come with a later issue |
-| vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | pending | — | — | — | — | pending: not built yet: the self-checking sequencer bench around the model comes with the model |
-| vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | pending | — | — | — | — | pending: not built yet: the reset test in Icarus comes with the sequencer bench |
-| vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script (ORFS ihp-sg13g2, slow and fast, 5 % derate) |
-| vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
-| vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | pending | — | — | — | — | pending: not built yet: the sequencer's flow script |
+| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.0674 | 0.0953 | 0.219 | 0.058 | 0.0443 | met, model (fitted from the blocks, extracted core) |
+| vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
+| vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
+| vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 15 | — | — | — | — | met, routed (OpenROAD flow) |
+| vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.253 | — | — | — | — | met, routed (OpenROAD flow) |
+| vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | 0 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.8 | — | — | — | — | met, extracted core (stretch) |
-| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | not measured | not measured | not measured | not measured | not measured | not measured |
+| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 9.4 | 9.13 | 8.52 | 9.3 | 9.37 | met, model (fitted from the blocks, extracted core) (stretch) |
 | vicringmix | stab_decay | stab.decay_ratio | <= 0.1 | 1.33e-06 | 3.48e-06 | 3.59e-06 | 4.31e-06 | 7.16e-06 | met, extracted core |
 | vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.667 | 0.73 | 0.616 | 0.717 | 0.676 | met, extracted core |
+| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.8 | 23.2 | 18.1 | 28.8 | 25 | met, model (fitted from the blocks, extracted core) |
 | core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
 
 More from the same run (information, no row):
@@ -95,11 +102,15 @@ More from the same run (information, no row):
 - Noise terms at tt: F1 4.34 dB, G1 9.18 dB, L 8.23 dB, F3 1.29 dB (available-power quantities).
 - OP1dB at tt: −1.00 dBm, from four transients (small-signal gain at the 500 MHz IF of that
   bench 21.8 dB).
-- The slowest runs: p1db (562 s), the gain bench (206–273 s a corner, in both configurations),
-  noise (up to 186 s); a 77 GHz transient still takes more than the plan's 2 minutes
+- The model at each corner (model bench): NF 5.08, 5.29, 8.02, 3.38, 5.30 dB (tt, ss_2v375_m40C,
+  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 4.96, 5.08, 7.77,
+  3.32, 5.26 dB); offset sigma of ifamp's 20 mismatch copies 2.1–2.9 mV; IF pole 0.46–0.60 GHz
+  (from it, the gain at 200 MHz is 0.34–0.55 dB under 100 MHz; the datasheet has each corner).
+- The slowest runs: p1db (680 s), the model bench (290–354 s a corner, 231–306 s under replica_source), the
+  gain bench (246–307 s a corner in vicringmix, 202–285 s in core), noise (up to 217 s), with
+  nine simulations at once on eight cores; a 77 GHz transient still takes more than the plan's 2 minutes
   (`bench_time_77ghz` in `signoff/pending`). How the CI came down from about 38 minutes and
   214.5 thread-minutes (CI run of 2026-12-21 00:59–01:37 UTC) is in `doc/failures.md`, "CI time".
-
 
 ## Signal interface
 
@@ -271,6 +282,6 @@ impedance (about 0.9 kohm) into ifamp's input capacitance makes a pole near 0.5 
 datasheet gives the gain at 200 MHz against 100 MHz at each corner.
 
 What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (its sigma is
-ifamp's alone: OFFSIG mV over the corners in the CI run above, against 3.6 mV for the whole
+ifamp's alone: 2.1–2.9 mV over the corners in the CI run above, against 3.6 mV for the whole
 chain in the offset bench at tt), LO leakage and the LO's amplitude, even-order products, and
 memory in the compression.

@@ -457,4 +457,8 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   (ss_2v375_m40C), 0.22 (ss_2v375_125C), 0.06 dB (ff_2v625_m40C); model_gain_db 24.76, 23.21,
   18.10, 28.80 dB (gain bench in CI: 24.76, 23.16, 17.81, 28.89); Z0 at 1.5 GHz 932-161j,
   945-137j, 1000-241j, 822-75j ohm; 276-320 s. The ring deck's cost is mostly its start-up:
-  120-144 s for 5.25 ns against 129-160 s for 7.25 ns.
+  120-144 s for 5.25 ns against 129-160 s for 7.25 ns. With these and the offset deck on KLU
+  (6-11 s against 10-47 s, the same offsets): CI run of 2026-12-21 09:43-10:09 UTC, 26.1
+  minutes, 189.2 thread-minutes, both configurations SIGNOFF PASS; replica_source's faults
+  check 559 s. The ninth worker makes each run of the spec phase slower (the gain bench
+  246-307 s a corner, against 206-273 s with eight), which `make times` counts.

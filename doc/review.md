@@ -11,31 +11,31 @@ work that are not part of the project.
 
 | id | finding | bench or run that shows it | result today |
 |---|---|---|---|
-| R1 | LO path must reach the gate amplitude | soa bench prints `gate_amp_v` (half the peak-to-peak of v(GA) − VG); gain bench at all corners | gate amplitude 0.423 V at tt, 0.358–0.484 V over the corners with the extracted core; gain met at all five corners, 17.8–28.9 dB (CI run of 2026-12-21 04:46–05:03 UTC). With the core's gate wiring (about 27 fF a gate) the tail that gives it is 7.6 mA, not the plan's 18 mA. Regulation from IREF: the amplitude spreads −15 %/+14 % about tt, wider than the first cut's ±10 % target (pending: lo_gate_amplitude) |
+| R1 | LO path must reach the gate amplitude | soa bench prints `gate_amp_v` (half the peak-to-peak of v(GA) − VG); gain bench at all corners | gate amplitude 0.423 V at tt, 0.358–0.484 V over the corners with the extracted core; gain met at all five corners, 17.8–28.9 dB (CI run of 2026-12-21 09:43–10:09 UTC). With the core's gate wiring (about 27 fF a gate) the tail that gives it is 7.6 mA, not the plan's 18 mA. Regulation from IREF: the amplitude spreads −15 %/+14 % about tt, wider than the first cut's ±10 % target (pending: lo_gate_amplitude) |
 | R2 | ring simulated with its RF gate resistance | every 77 GHz bench; `make geometry` sweep on the RF card; the extracted ring | the schematic ring is rfmode=1, 4 instances a device; `make geometry` swept L, finger width and count on the RF card and chose today's device (`doc/geometry.md`, 2026-12-20 22:21 UTC); the extracted netlist (`make pex`, read) has the 32 ring fingers with `pre_layout=0 rfmode=1`. The VG replica takes the plain card (same Vgs within 20 nV at three corners) |
-| R3 | RF buffer gain into the load it sees | gain bench; noise bench prints rfbuf's G1, the ring's pumped input and the tank's peak | the extracted ring presents 391–444 ohm ∥ 32–33 fF differential; rfbuf's tank peaks at 76–79 GHz into it; G1 9.2 dB at tt (CI run of 2026-12-21 04:46–05:03 UTC) |
-| R4 | NF Friis terms defined as available powers | noise bench prints F1, G1, L, F3 (`f1_db`, `g1_db`, `l_db`, `f3_db`) | printed at every corner; at tt F1 4.34 dB, G1 9.18 dB, L 8.23 dB, F3 1.29 dB, NF 4.96 dB; worst NF 7.77 dB at ss_2v375_125C (CI run of 2026-12-21 04:46–05:03 UTC) |
-| R5 | npn13G2 Vce in power-down and ramp | wake bench `vce_max_v` over the whole run (880 ns), EN rise and fall, all corners | met: at most 1.35 V (ff_2v625_m40C, the LO pair) over the whole run, EN rise and fall, at every corner (CI run of 2026-12-21 04:46–05:03 UTC). Before the slower soft start of the first cut: 1.72 V at tt (LO pair, rail-up edge), see "vicringmix — design failures", section "Whole chain" |
-| R6 | IF offset with a single-device pair | offset bench, 20 samples; ifamp has 32 instances a side | met: mean ± 3σ of 20 samples −9.9 / +11.9 mV against ±20 mV with the extracted core (CI run of 2026-12-21 04:46–05:03 UTC); the core's first, mirror-image layout gave 41 mV of systematic offset from 0.66 fF of unbalanced gate-to-RF coupling, which the point-symmetric layout removed (design failures, "Core layout") |
-| R7 | gate stress under RF overdrive | soa bench `vgs_peak_v`, all corners | met: at most 1.07 V (ff_2v625_m40C), 0.95–1.07 V over corners (CI run of 2026-12-21 04:46–05:03 UTC); the plan's 1.2 V budget holds too. Through the wake edges: at most 0.73 V (ss_2v375_m40C) at every corner (wake bench, row vgs_peak_wake) |
-| R8 | planted fault enable_phase | sign-off run, faults check | caught: spec:pd_current goes from 1.66 uA to 35.8 mA under the patch (faults check passed, CI run of 2026-12-21 04:46–05:03 UTC) |
-| R9 | planted fault replica_source | the model and its refit | not yet (pending) |
-| R10 | IF common mode at READY | wake bench `ifcm_error_mv` and `bias_error_pct`, all corners | met: bias error at most 0.0054 % (ss_2v375_125C); IF common mode at most 1.93 mV (ss_2v375_125C) at READY, at every corner (CI run of 2026-12-21 04:46–05:03 UTC) |
-| R11 | CI time | CI log: `make times` lists every run's wall time and their sum | met: 112.3 thread-minutes (budget 200) and 17.5 minutes on 8 cores (target 30) (CI run of 2026-12-21 04:46–05:03 UTC), against 214.5 and about 38 in the CI run of 00:59–01:37 UTC (design failures, "CI time"). A 77 GHz transient still takes 3.5–4.5 minutes on one thread, over the plan's 2 (pending: bench_time_77ghz) |
-| R12 | d_cosim bridges at {vddd} | wake bench: bridges `out_high={vddd}`, thresholds {vddd}/2, 100 ps edges; ss corners at 1.08 V | wake met, at most 431.5 ns (ff_2v625_125C) at every corner, with VDDD = 1.08 V at the ss corners (CI run of 2026-12-21 04:46–05:03 UTC). The 50 MHz clock is now a sine about the bridge's threshold (the same edges; a pulse source's breakpoints cost a third of the bench's time) |
-| R13 | ifamp Vce room for overdrive | soa bench Vce peaks (IF pair, read at ifamp's end of the IF routes), ff_2v625_m40C | IF pair Vce at ff_2v625_m40C 1.32 V peak under −15 dBm overdrive (soa bench, CI run of 2026-12-21 04:46–05:03 UTC), under 1.5 V |
-| R14 | power margin | power bench at tt | 82.9 mW at tt against 140 mW (CI run of 2026-12-21 04:46–05:03 UTC); the lobuf tail fell from 11.6 to 7.6 mA |
+| R3 | RF buffer gain into the load it sees | gain bench; noise bench prints rfbuf's G1, the ring's pumped input and the tank's peak | the extracted ring presents 391–444 ohm ∥ 32–33 fF differential; rfbuf's tank peaks at 76–79 GHz into it; G1 9.2 dB at tt (CI run of 2026-12-21 09:43–10:09 UTC) |
+| R4 | NF Friis terms defined as available powers | noise bench prints F1, G1, L, F3 (`f1_db`, `g1_db`, `l_db`, `f3_db`) | printed at every corner; at tt F1 4.34 dB, G1 9.18 dB, L 8.23 dB, F3 1.29 dB, NF 4.96 dB; worst NF 7.77 dB at ss_2v375_125C (CI run of 2026-12-21 09:43–10:09 UTC) |
+| R5 | npn13G2 Vce in power-down and ramp | wake bench `vce_max_v` over the whole run (880 ns), EN rise and fall, all corners | met: at most 1.35 V (ff_2v625_m40C, the LO pair) over the whole run, EN rise and fall, at every corner (CI run of 2026-12-21 09:43–10:09 UTC). Before the slower soft start of the first cut: 1.72 V at tt (LO pair, rail-up edge), see "vicringmix — design failures", section "Whole chain" |
+| R6 | IF offset with a single-device pair | offset bench, 20 samples; ifamp has 32 instances a side | met: mean ± 3σ of 20 samples −9.9 / +11.9 mV against ±20 mV with the extracted core (CI run of 2026-12-21 09:43–10:09 UTC); the core's first, mirror-image layout gave 41 mV of systematic offset from 0.66 fF of unbalanced gate-to-RF coupling, which the point-symmetric layout removed (design failures, "Core layout") |
+| R7 | gate stress under RF overdrive | soa bench `vgs_peak_v`, all corners | met: at most 1.07 V (ff_2v625_m40C), 0.95–1.07 V over corners (CI run of 2026-12-21 09:43–10:09 UTC); the plan's 1.2 V budget holds too. Through the wake edges: at most 0.73 V (ss_2v375_m40C) at every corner (wake bench, row vgs_peak_wake) |
+| R8 | planted fault enable_phase | sign-off run, faults check | caught: spec:pd_current goes from 1.66 uA to 35.8 mA under the patch (faults check passed, CI run of 2026-12-21 09:43–10:09 UTC) |
+| R9 | planted fault replica_source | the model bench (`benches/model.py`) refits the model at each corner from block simulations; the fault's row model_conv_gain (model.model_gain_db at least 4 dB, every corner) | caught: under the patch the model's gain is −41.5 to −44.2 dB over the five corners, against 18.1–28.8 dB without it (faults check passed, CI run of 2026-12-21 09:43–10:09 UTC) |
+| R10 | IF common mode at READY | wake bench `ifcm_error_mv` and `bias_error_pct`, all corners | met: bias error at most 0.0054 % (ss_2v375_125C); IF common mode at most 1.93 mV (ss_2v375_125C) at READY, at every corner (CI run of 2026-12-21 09:43–10:09 UTC) |
+| R11 | CI time | CI log: `make times` lists every run's wall time and their sum | met: 26.1 minutes on 8 cores (target 30) and 189.2 thread-minutes (budget 200), with the model bench (ten runs of 231–354 s), the sequencer's bench and flow (CI run of 2026-12-21 09:43–10:09 UTC). `make signoff` gives vicringmix nine workers on the eight cores, so that replica_source's five model runs take two rounds, and runs core beside vicringmix's faults; the first CI with the model took 34.2 minutes (08:30–09:05 UTC; design failures, "CI over 30 minutes with the model bench"). A 77 GHz transient still takes 3.4–5.1 minutes on one thread, over the plan's 2 (pending: bench_time_77ghz) |
+| R12 | d_cosim bridges at {vddd} | wake bench: bridges `out_high={vddd}`, thresholds {vddd}/2, 100 ps edges; ss corners at 1.08 V | wake met, at most 431.5 ns (ff_2v625_125C) at every corner, with VDDD = 1.08 V at the ss corners (CI run of 2026-12-21 09:43–10:09 UTC). The 50 MHz clock is now a sine about the bridge's threshold (the same edges; a pulse source's breakpoints cost a third of the bench's time) |
+| R13 | ifamp Vce room for overdrive | soa bench Vce peaks (IF pair, read at ifamp's end of the IF routes), ff_2v625_m40C | IF pair Vce at ff_2v625_m40C 1.32 V peak under −15 dBm overdrive (soa bench, CI run of 2026-12-21 09:43–10:09 UTC), under 1.5 V |
+| R14 | power margin | power bench at tt | 82.9 mW at tt against 140 mW (CI run of 2026-12-21 09:43–10:09 UTC); the lobuf tail fell from 11.6 to 7.6 mA |
 
 ## Review of the first cut (V1–V9)
 
 | id | finding | bench or run that shows it | result today |
 |---|---|---|---|
-| V1 | no estimated wire loads; 77 GHz nets need series L | floor plan (`doc/floorplan.md`); cell `wire` on every route between blocks in the analog top; cap_rfcmim for the 77 GHz capacitors of 7–75 um; the core's own routes keep their series L from the drawn lengths outside the extracted core; every row at every corner | every locked row met at every corner it names with the routes and the extracted core (CI run of 2026-12-21 04:46–05:03 UTC; table in the README). The review's LO case was met on the schematic: with about 24 pH of lead the gate resonance moved onto the LO (collector swing 0.26 → 0.37 V); Lg 62 pH and 6.5 um series caps fixed it. The extracted core then added about 27 fF a gate and doubled the gate amplitude; lobuf's tail went from 11.6 to 7.6 mA (design failures, "Chain with the extracted core") |
-| V2 | rfbuf's tank tuned without the ring | noise bench prints `tank_f0_ghz` (peak of the ring's voltage per source volt, with the ring's pumped input and the routes) and `ring_rin_ohm`, `ring_cin_ff` | tank peak at 77.5 GHz at tt, 76–79 GHz over the corners, with the extracted ring's pumped input of 391–444 ohm ∥ 32–33 fF differential (CI run of 2026-12-21 04:46–05:03 UTC). The first cut's tank sat at 53 GHz with the routes; no separate tank capacitor now, Lc 39 pH with the extracted ring (33 fF differential, twice the schematic's) |
-| V3 | the neutralised LO buffer's stability shown only by one kick | stab bench, row `stab_decay` (at most 0.1), every corner; `make stab-neutralisation` (−30 %, +30 %, none) | met: decay ratio at most 7.2e-6 over the five corners (CI run of 2026-12-21 04:46–05:03 UTC). Record (`doc/stab_neutralisation.md`, 2026-12-21 00:34 UTC, extracted core): at −30 % and +30 % every corner decays to the simulation's floor (at most 7.2e-6); without neutralisation the chain oscillates at ff_2v625_m40C (20.8) and rings at ff_2v625_125C (0.45), the other three corners decay. The bench integrates with the trapezoidal rule: gear at 0.5 ps damped a Q = 300 test resonator to 0.006 and would have passed it |
-| V4 | rfbuf's VBCB bypass only to VSS | rfbuf: 0.80 pF to RAIL_RF and 0.18 pF to VSS (0.81 : 0.19); wake bench `vce_max_v`, all corners | wake Vce at most 1.35 V at every corner (the LO pair at ff_2v625_m40C; rfbuf's cascode at most 1.27 V) (CI run of 2026-12-21 04:46–05:03 UTC); the rfbuf cascode's at ss_2v375_m40C fell from 1.43 V to 1.27 V on the schematic (wire-load work, 2026-12-20) |
-| V5 | CI time leaves no room for extraction and the model | `make times` (every run and the sum in thread-minutes, budget 200); KLU in the benches at the five corners; settles of 2 ns (gain, offset, soa) and shorter windows (offset: 20 LO periods; gain: half an IF period; noise's deck B: a 5 ns least-squares fit); p1db placed by the third-order law (four transients, not seven); the wake bench's clock a sine, and its charge tolerance 100 fC | met: 112.3 thread-minutes and 17.5 minutes on 8 cores (CI run of 2026-12-21 04:46–05:03 UTC), against 214.5 and about 38 in the CI run of 00:59–01:37 UTC; the wake run at ss_2v375_m40C fell from 1472 s to 178 s. The windows are recorded in `doc/records.md` ("Settling of the chain benches"): the gain bench reads at most 0.04 dB under a whole, settled IF period (ff_2v625_m40C), the offset window within 0.18 mV of one 7 ns later, the soa window on the safe side |
+| V1 | no estimated wire loads; 77 GHz nets need series L | floor plan (`doc/floorplan.md`); cell `wire` on every route between blocks in the analog top; cap_rfcmim for the 77 GHz capacitors of 7–75 um; the core's own routes keep their series L from the drawn lengths outside the extracted core; every row at every corner | every locked row met at every corner it names with the routes and the extracted core (CI run of 2026-12-21 09:43–10:09 UTC; table in the README). The review's LO case was met on the schematic: with about 24 pH of lead the gate resonance moved onto the LO (collector swing 0.26 → 0.37 V); Lg 62 pH and 6.5 um series caps fixed it. The extracted core then added about 27 fF a gate and doubled the gate amplitude; lobuf's tail went from 11.6 to 7.6 mA (design failures, "Chain with the extracted core") |
+| V2 | rfbuf's tank tuned without the ring | noise bench prints `tank_f0_ghz` (peak of the ring's voltage per source volt, with the ring's pumped input and the routes) and `ring_rin_ohm`, `ring_cin_ff` | tank peak at 77.5 GHz at tt, 76–79 GHz over the corners, with the extracted ring's pumped input of 391–444 ohm ∥ 32–33 fF differential (CI run of 2026-12-21 09:43–10:09 UTC). The first cut's tank sat at 53 GHz with the routes; no separate tank capacitor now, Lc 39 pH with the extracted ring (33 fF differential, twice the schematic's) |
+| V3 | the neutralised LO buffer's stability shown only by one kick | stab bench, row `stab_decay` (at most 0.1), every corner; `make stab-neutralisation` (−30 %, +30 %, none) | met: decay ratio at most 7.2e-6 over the five corners (CI run of 2026-12-21 09:43–10:09 UTC). Record (`doc/stab_neutralisation.md`, 2026-12-21 00:34 UTC, extracted core): at −30 % and +30 % every corner decays to the simulation's floor (at most 7.2e-6); without neutralisation the chain oscillates at ff_2v625_m40C (20.8) and rings at ff_2v625_125C (0.45), the other three corners decay. The bench integrates with the trapezoidal rule: gear at 0.5 ps damped a Q = 300 test resonator to 0.006 and would have passed it |
+| V4 | rfbuf's VBCB bypass only to VSS | rfbuf: 0.80 pF to RAIL_RF and 0.18 pF to VSS (0.81 : 0.19); wake bench `vce_max_v`, all corners | wake Vce at most 1.35 V at every corner (the LO pair at ff_2v625_m40C; rfbuf's cascode at most 1.27 V) (CI run of 2026-12-21 09:43–10:09 UTC); the rfbuf cascode's at ss_2v375_m40C fell from 1.43 V to 1.27 V on the schematic (wire-load work, 2026-12-20) |
+| V5 | CI time leaves no room for extraction and the model | `make times` (every run and the sum in thread-minutes, budget 200); KLU in the benches at the five corners; settles of 2 ns (gain, offset, soa) and shorter windows (offset: 20 LO periods; gain: half an IF period; noise's deck B: a 5 ns least-squares fit); p1db placed by the third-order law (four transients, not seven); the wake bench's clock a sine, and its charge tolerance 100 fC | met with the extraction and the model: 26.1 minutes on 8 cores and 189.2 thread-minutes (CI run of 2026-12-21 09:43–10:09 UTC); before the model 17.5 minutes and 112.3 thread-minutes (CI run of 04:46–05:03 UTC), against 214.5 and about 38 in the CI run of 00:59–01:37 UTC; the wake run at ss_2v375_m40C fell from 1472 s to 178 s. The windows are recorded in `doc/records.md` ("Settling of the chain benches"): the gain bench reads at most 0.04 dB under a whole, settled IF period (ff_2v625_m40C), the offset window within 0.18 mV of one 7 ns later, the soa window on the safe side |
 | V6 | the offset bench's settle not shown to be enough | `make record-windows`: the offset bench's window (2–2.26 ns, 20 LO periods) against 9–10 ns, three fixed-seed samples at tt | within 0.18 mV (record of 2026-12-21 03:50–03:57 UTC with the extracted core, `doc/records.md`), inside the review's 0.5 mV; the first cut's window (3–4 ns) read within 0.09 mV (record of 2026-12-20, before the wire loads) |
-| V7 | a size the kit cannot draw (ifamp's RE, l = 0.3 um) | ifamp's RE is an rppd of 40 × 0.5 um (5.0 ohm at tt, .op); every rppd is at least 0.5 um wide and long; the core's devices pass the kit's DRC deck | every row met (CI run of 2026-12-21 04:46–05:03 UTC) |
-| V8 | the ring's gate-to-bulk peak over the card's VGB_MAX | soa bench prints `vgb_peak_v` beside the card's 1.6 V, as information for the datasheet's safe-operating note (no row) | 2.00–2.16 V at −15 dBm RF (CI run of 2026-12-21 04:46–05:03 UTC): over the card's VGB_MAX of 1.6 V; the specification's limit is on Vgs and Vgd (at most 1.07 V), since source and drain sit at VCM |
+| V7 | a size the kit cannot draw (ifamp's RE, l = 0.3 um) | ifamp's RE is an rppd of 40 × 0.5 um (5.0 ohm at tt, .op); every rppd is at least 0.5 um wide and long; the core's devices pass the kit's DRC deck | every row met (CI run of 2026-12-21 09:43–10:09 UTC) |
+| V8 | the ring's gate-to-bulk peak over the card's VGB_MAX | soa bench prints `vgb_peak_v` beside the card's 1.6 V, as information for the datasheet's safe-operating note (no row) | 2.00–2.16 V at −15 dBm RF (CI run of 2026-12-21 09:43–10:09 UTC): over the card's VGB_MAX of 1.6 V; the specification's limit is on Vgs and Vgd (at most 1.07 V), since source and drain sit at VCM |
 | V9 | documents split between doc/ and docs/ | one folder, `doc/` | done |
