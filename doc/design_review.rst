@@ -45,9 +45,9 @@ corner's run:
   sections of that corner's models (deck D), each its own draw with the header's fixed seed;
   the mean is the nominal ifamp plus the ring's DC at the IF port from the pumped ring. Not
   included: the mismatch of the ring, lobuf and rfbuf, which would need an LO transient a
-  sample; the model's offset sigma (2.1–2.4 mV at tt, ss_2v375_m40C and ff_2v625_m40C in the
-  model bench runs of 2026-12-21 08:23–08:29 UTC) is therefore under the offset bench's 3.6 mV
-  of the whole chain at tt.
+  sample; the model's offset sigma (2.1–2.9 mV over the five corners in the CI run of
+  2026-12-21 09:43–10:09 UTC) is therefore under the offset bench's 3.6 mV of the whole chain
+  at tt.
 
 The rows that keep it: ``model_gain_error`` (locked, the model against one chain transient at
 the same corner), the project's ``model_conv_gain``, the stretch row ``oip3``, and the planted
