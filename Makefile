@@ -59,7 +59,7 @@ signoff: rtl $(CORE_GDS)
 test: rtl layout
 	bash tests/make_tb_args.sh
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
-	$(MAKE) --no-print-directory times; \
+	$(MAKE) --no-print-directory times || rc=1; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
 # Records of the measurement windows (review V5, V6), not CI: the offset bench's window against
@@ -72,14 +72,19 @@ record-windows: rtl
 
 # Wall time of every bench run of the last sign-off (both configurations, faults included),
 # slowest first, then their sum in thread-minutes (each run is one ngspice thread; the budget
-# is 200 thread-minutes). A run's time is its log's last write less its command file's.
+# is 200 thread-minutes). A run's time is its log's last write less its command file's. A sum over
+# the budget fails unless signoff/pending has its row ci_thread_minutes (review W6).
 times:
 	@echo "== bench run times of the last sign-off, seconds, slowest first"
 	@find build/signoff -name '*.log.cmd' 2>/dev/null | grep -v '\.sim\.' | grep -Ev '/faults/[^/]+/(run|patch)\.log\.cmd$$' | while read -r cmd; do \
 	  log=$${cmd%.cmd}; [ -f "$$log" ] || continue; d=$$(dirname "$$cmd"); \
 	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
-	done | sort -rn | awk '{print; s += $$1; n++} END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
-	  printf "times: %d runs, %.1f thread-minutes in all (budget 200): %s\n", n, s/60, (s/60 <= 200 ? "within the budget" : "OVER THE BUDGET, see signoff/pending")}'
+	done | sort -rn | awk -v row="$$(grep -c '^ci_thread_minutes ' signoff/pending)" '{print; s += $$1; n++} \
+	  END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
+	  over = s/60 > 200; \
+	  printf "times: %d runs, %.1f thread-minutes in all (budget 200): %s\n", n, s/60, (over ? "OVER THE BUDGET" : "within the budget"); \
+	  if (over && row == 0) {print "times: over the budget and signoff/pending has no row ci_thread_minutes"; exit 1} \
+	  if (over) print "times: over the budget, listed in signoff/pending (ci_thread_minutes)"}'
 
 # The ring geometry sweep (the specification's "Commands"): ring nMOS length, finger width and
 # finger count on the kit's RF card, at most GEOMETRY_JOBS one-thread ngspice runs at a time.
