@@ -30,27 +30,43 @@ XLO LOP_L LON_L LOBP_L LOBN_L LOCP_L LOCN_L LOE_L GA_L GB_L ITL RAIL_LO_L VDD VS
 XCORE RFA RFB IFA IFB GA GB VG LOBP LOBN LOCP LOCN LOE VSS core
 XIF IFA_I IFB_I IFP_I IFN_I VCM_I ITI CLAMPH_I RAIL_IF_I VSS ifamp
 
-* ---- 77 GHz routes between blocks (TopMetal2 over the Metal1 plane)
-* RF pins to rfbuf's input caps: 20 um, 18 um wide (49 ohm line)
-XW_RFP RFP RFP_R VSS wire len=20 w=18 lay=7
-XW_RFN RFN RFN_R VSS wire len=20 w=18 lay=7
-* rfbuf's coupling caps to the core's west edge: 40 um, 4 um wide
+* ---- 77 GHz routes between blocks, as drawn in the macro's floor plan (layout/macro.tcl, make
+* floorplan; doc/floorplan.md). Each route's line "XW_name: block.port edge, block.port edge"
+* names the ports it joins and their edges; make floorplan checks every route's length (within
+* 2 %), width and layer, and those ports and edges, against the drawing.
+* RF pins (west and east edges) to rfbuf's halves: 35 um, 18 um wide (49 ohm lines)
+* XW_RFP: PIN.RFP west, XRF.RFP west
+* XW_RFN: PIN.RFN east, XRF.RFN east
+XW_RFP RFP RFP_R VSS wire len=35 w=18 lay=7
+XW_RFN RFN RFN_R VSS wire len=35 w=18 lay=7
+* rfbuf's coupling caps (the halves' inner edges) to the core's RF ports: 40 um, 4 um wide
+* XW_RFA: XRF.RFA east, XCORE.RFA west
+* XW_RFB: XRF.RFB west, XCORE.RFB east
 XW_RFA RFA_R RFA_K VSS wire len=40 w=4 lay=7
 XW_RFB RFB_R RFB_K VSS wire len=40 w=4 lay=7
-* LO pins to lobuf's input line: 20 um, 18 um wide
+* LO pins (north edge) to lobuf's input line: 20 um, 18 um wide
+* XW_LOP: PIN.LOP north, XLO.LOP north
+* XW_LON: PIN.LON north, XLO.LON north
 XW_LOP LOP LOP_L VSS wire len=20 w=18 lay=7
 XW_LON LON LON_L VSS wire len=20 w=18 lay=7
-* lobuf's match to the core's south edge (LO pair bases): 20 um, 3 um wide
-XW_LOBP LOBP_L LOBP_K VSS wire len=20 w=3 lay=7
-XW_LOBN LOBN_L LOBN_K VSS wire len=20 w=3 lay=7
-* LO pair collectors to lobuf's coils and series caps: 20 um, 3 um wide
-XW_LOCP LOCP_L LOCP_K VSS wire len=20 w=3 lay=7
-XW_LOCN LOCN_L LOCN_K VSS wire len=20 w=3 lay=7
-* series caps and Lg to the core's gate ports: 20 um, 3 um wide
-XW_GA GA_L GA_K VSS wire len=20 w=3 lay=7
-XW_GB GB_L GB_K VSS wire len=20 w=3 lay=7
-* tail to the LO pair's joint emitters (2fLO common mode): 20 um of TopMetal1, 10 um wide
-XW_LOE LOE_L LOE_K VSS wire len=20 w=10 lay=6
+* lobuf's match (its north part) to the core's north edge (LO pair bases, joint emitters):
+* 5 um of TopMetal1 at the ports' width and pitch (1.64 um, 3.3 um)
+* XW_LOBP: XLO.LOBP south, XCORE.LOBP north
+* XW_LOBN: XLO.LOBN south, XCORE.LOBN north
+* XW_LOE: XLO.LOE south, XCORE.LOE north
+XW_LOBP LOBP_L LOBP_K VSS wire len=5 w=1.64 lay=6
+XW_LOBN LOBN_L LOBN_K VSS wire len=5 w=1.64 lay=6
+XW_LOE LOE_L LOE_K VSS wire len=5 w=1.64 lay=6
+* LO pair collectors and the ring's gates to lobuf's arms beside the core: 5 um at the ports'
+* layers and widths (collectors TopMetal1 1.64 um; GA TopMetal1, GB TopMetal2, 2 um)
+* XW_LOCP: XLO.LOCP east, XCORE.LOCP west
+* XW_LOCN: XLO.LOCN west, XCORE.LOCN east
+* XW_GA: XLO.GA east, XCORE.GA west
+* XW_GB: XLO.GB west, XCORE.GB east
+XW_LOCP LOCP_L LOCP_K VSS wire len=5 w=1.64 lay=6
+XW_LOCN LOCN_L LOCN_K VSS wire len=5 w=1.64 lay=6
+XW_GA GA_L GA_K VSS wire len=5 w=2 lay=6
+XW_GB GB_L GB_K VSS wire len=5 w=2 lay=7
 
 * ---- the core's own routes, port to devices: series L and R (wire, kc=0), drawn as in
 * layout/core.tcl (its "route" lines; first-cut sizes). Where a route feeds several devices
@@ -84,13 +100,13 @@ XLK_LOCN LOCN_K LOCN VSS wire len=5.86 w=1.64 lay=6 kc=0
 * Metal2 gap tracks 0.3 um wide (up to 2.6 um: 0.22 um weighted)
 XLK_GA GA_K GA_K1 VSS wire len=10.71 w=2 lay=6 kc=0
 XLK_GA_2 GA_K1 GA_K2 VSS wire len=8.04 w=1.64 lay=6 kc=0
-XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0
+XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0 rx=0.73
 * GB: bar TopMetal2 2 um wide from the east end, 7.2 um to the east GB line and 14.2 um to the
 * west one; each line (TopMetal2 2 um wide) feeds two gate tracks, 7.1 and 10.7 um (east), 11.4
 * and 15.0 um (west) from the bar: 14.02 um weighted for bar and lines; Metal2 gap tracks (up
 * to 6.1 um: 0.88 um weighted)
 XLK_GB GB_K GB_K1 VSS wire len=14.02 w=2 lay=7 kc=0
-XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0
+XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0 rx=0.73
 * LOE (the 2fLO common mode): TopMetal1 1.64 um wide, 4.7 um to the emitter bar; Metal4 bar
 * 0.8 um wide, 4.7 um to each emitter (two branches: 2.35 um); Metal2 1.44 um wide, 3.4 um to
 * each emitter strip and the strip itself (14.9 um fed at its end): 4.2 um weighted
@@ -104,28 +120,65 @@ XLK_IFA IFA IFA_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
 XLK_IFA_2 IFA_K1 IFA_K VSS wire len=21.9 w=0.5 lay=3 kc=0
 XLK_IFB IFB IFB_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
 XLK_IFB_2 IFB_K1 IFB_K VSS wire len=21.9 w=0.5 lay=3 kc=0
+* Gate resistance (review W2): the card's RGO (40 ohm) counts once an instance, so a drawn
+* instance (ng = 2) carries 40 ohm and its extraction, two one-finger devices, 40 || 40 = 20 ohm:
+* 20 ohm lost an instance, 8 instances on a gate node in parallel, 20/8 = 2.5 ohm in series with
+* the devices' gates if each instance's gate were one lumped node. That 2.5 ohm sits behind the
+* node's wiring capacitance (26.8 fF GA, 27.2 fF GB, extracted) in parallel with the devices'
+* 31.6 fF (58.4 fF in all at 77 GHz), so at the port it is 2.5 x (31.6/58.4)^2 = 0.73 ohm (rx of
+* XLK_GA_3 and XLK_GB_2). make gate-z (doc/gate_z.md): with it the extracted core's gate
+* impedance at 77 GHz is within 2 % of the drawn instances' on the extracted nets; 2.5 ohm at the
+* port would put 55 % on the real part. A run on the schematic core (signoff sim --schematic)
+* carries these 0.73 ohm too.
 * VG (DC): Metal2 bus 0.3 um wide from the west edge over the four rppd far ends (9.7 um
 * weighted)
 XLK_VG VG_K VG VSS wire len=9.7 w=0.3 lay=2 kc=0
 
-* ---- IF routes: ring to ifamp on Metal5, ifamp to the IF pins on TopMetal1 (0.7 ohm)
-XW_IFA IFA_K IFA_I VSS wire len=20 w=2 lay=5
-XW_IFB IFB_K IFB_I VSS wire len=20 w=2 lay=5
-XW_IFP IFP_I IFP VSS wire len=160 w=4 lay=6
-XW_IFN IFN_I IFN VSS wire len=160 w=4 lay=6
+* ---- IF routes: the ring to ifamp (5 um of Metal3 at the ports' width), ifamp to the IF pins
+* on the east edge (170 um of TopMetal2, 4 um wide, 0.6 ohm)
+* XW_IFA: XCORE.IFA south, XIF.IFA north
+* XW_IFB: XCORE.IFB south, XIF.IFB north
+* XW_IFP: XIF.IFP east, PIN.IFP east
+* XW_IFN: XIF.IFN east, PIN.IFN east
+XW_IFA IFA_K IFA_I VSS wire len=5 w=0.5 lay=3
+XW_IFB IFB_K IFB_I VSS wire len=5 w=0.5 lay=3
+XW_IFP IFP_I IFP VSS wire len=170 w=4 lay=7
+XW_IFN IFN_I IFN VSS wire len=170 w=4 lay=7
 
-* ---- bias and control routes from biasgen and the level shifters (Metal5, Metal3, rails on
-* TopMetal1)
-XW_VG VG_B VG_K VSS wire len=150 w=1 lay=5
-XW_VCMR VCM VCM_R VSS wire len=150 w=2 lay=5
-XW_VCMI VCM VCM_I VSS wire len=200 w=2 lay=5
-XW_VBCE VBCE_B VBCE VSS wire len=120 w=1 lay=5
-XW_VBCB VBCB_B VBCB VSS wire len=120 w=2 lay=5
-XW_ITL ITL_B ITL VSS wire len=300 w=1 lay=5
-XW_ITI ITI_B ITI VSS wire len=200 w=1 lay=5
-XW_RRF RAIL_RF RAIL_RF_R VSS wire len=150 w=20 lay=6
-XW_RLO RAIL_LO RAIL_LO_L VSS wire len=300 w=20 lay=6
-XW_RIF RAIL_IF RAIL_IF_I VSS wire len=150 w=20 lay=6
-XW_BEN BIASENH BIASENH_B VSS wire len=100 w=0.5 lay=3
-XW_CLH CLAMPH CLAMPH_I VSS wire len=250 w=0.5 lay=3
+* ---- bias and control routes from biasgen (south) and the level shifters (Metal5, Metal3,
+* rails on TopMetal1). rfbuf's halves each take their own route from biasgen (the _2 routes
+* feed the east half; both end on rfbuf's one port); lobuf's tail reference and rail run up
+* the macro's west side to lobuf's north part.
+* XW_VG: XBG.VG north, XCORE.VG west
+* XW_VCMR: XBG.VCM north, XRF.VCM south
+* XW_VCMR_2: XBG.VCM north, XRF.VCM south
+* XW_VCMI: XBG.VCM north, XIF.VCM south
+* XW_VBCE: XBG.VBCE north, XRF.VBCE south
+* XW_VBCE_2: XBG.VBCE north, XRF.VBCE south
+* XW_VBCB: XBG.VBCB north, XRF.VBCB south
+* XW_VBCB_2: XBG.VBCB north, XRF.VBCB south
+* XW_ITL: XBG.ITL west, XLO.ITL west
+* XW_ITI: XBG.ITI north, XIF.ITI south
+* XW_RRF: XBG.RAIL_RF north, XRF.RAIL south
+* XW_RRF_2: XBG.RAIL_RF north, XRF.RAIL south
+* XW_RLO: XBG.RAIL_LO west, XLO.RAIL west
+* XW_RIF: XBG.RAIL_IF north, XIF.RAIL south
+* XW_BEN: XLSB.OUT south, XBG.BIASENH north
+* XW_CLH: XLSC.OUT east, XIF.CLAMPH west
+XW_VG VG_B VG_K VSS wire len=198.9 w=1 lay=5
+XW_VCMR VCM VCM_R VSS wire len=35 w=2 lay=5
+XW_VCMR_2 VCM VCM_R VSS wire len=35 w=2 lay=5
+XW_VCMI VCM VCM_I VSS wire len=5 w=2 lay=5
+XW_VBCE VBCE_B VBCE VSS wire len=35 w=1 lay=5
+XW_VBCE_2 VBCE_B VBCE VSS wire len=35 w=1 lay=5
+XW_VBCB VBCB_B VBCB VSS wire len=35 w=2 lay=5
+XW_VBCB_2 VBCB_B VBCB VSS wire len=35 w=2 lay=5
+XW_ITL ITL_B ITL VSS wire len=505.71 w=1 lay=5
+XW_ITI ITI_B ITI VSS wire len=5 w=1 lay=5
+XW_RRF RAIL_RF RAIL_RF_R VSS wire len=35 w=10 lay=6
+XW_RRF_2 RAIL_RF RAIL_RF_R VSS wire len=35 w=10 lay=6
+XW_RLO RAIL_LO RAIL_LO_L VSS wire len=410.71 w=20 lay=6
+XW_RIF RAIL_IF RAIL_IF_I VSS wire len=5 w=20 lay=6
+XW_BEN BIASENH BIASENH_B VSS wire len=5 w=0.5 lay=3
+XW_CLH CLAMPH CLAMPH_I VSS wire len=10.29 w=0.5 lay=3
 .ends vicringmix

@@ -9,6 +9,10 @@
 *           surface under the field oxide
 *   kc      1: the route's C at both ends; 0: series L and R only (a core route whose C the
 *           core's extraction will carry: see wirec)
+*   rx      series resistance (ohm) added to the route's own: only the core's gate routes use it,
+*           for the gate resistance that the extraction's finger split drops (cells/vicringmix.sp)
+* lscale (global, 1) scales the series L of every route, for the record of make route-spread
+* (signoff sim --at lscale=0.7,1.3); every bench of the sign-off uses 1.
 * C = (ca*w + 2*cf)*len * cap_cpara
 *     ca, cf: area and fringe ("overlap" and "sideoverlap") capacitance of the layer to metal1,
 *     nominal, from the kit's Magic extraction rules (ihp-sg13g2-extract.tech, style ngspice,
@@ -30,7 +34,8 @@
 *     below the DC value rs*len/w; rs and t from the kit's parasitic tables (sg13g2_typ.itf):
 *     TopMetal2 0.011 ohm/sq, 3 um; TopMetal1 0.018, 2 um; Metal2 to Metal5 0.088, 0.49 um;
 *     Metal1 0.110, 0.42 um.
-.subckt wire A B VSS len=10 w=2 lay=7 kc=1
+.param lscale=1
+.subckt wire A B VSS len=10 w=2 lay=7 kc=1 rx=0
 .param h  = {lay==7 ? 9.77 : lay==6 ? 4.97 : lay==5 ? 3.63 : lay==4 ? 2.60 : lay==3 ? 1.57 : lay==2 ? 0.54 : 1.04}
 .param rs = {lay==7 ? 0.011 : lay==6 ? 0.018 : lay==1 ? 0.110 : 0.088}
 .param t  = {lay==7 ? 3.0   : lay==6 ? 2.0   : lay==1 ? 0.42  : 0.49}
@@ -40,8 +45,8 @@
 .param rac  = {rho*1e6*len/(2*dsk*(w + t))}
 .param rdc  = {rs*len/w}
 XCA A VSS wirec len={len/2} w={w} lay={lay} k={kc}
-L1 A n1 {lpu*len}
-R1 n1 B {max(rac, rdc)}
+L1 A n1 {lpu*len*lscale}
+R1 n1 B {max(rac, rdc) + rx}
 XCB B VSS wirec len={len/2} w={w} lay={lay} k={kc}
 .ends wire
 
