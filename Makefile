@@ -4,6 +4,9 @@
 #   make signoff                           signoff run on both configurations in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
 #   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
+#   make floorplan                         the macro's floor plan drawn (layout/macro.tcl), the top's routes checked against it
+#   make route-spread                      gain, soa, offset at three corners, every route's series L at 0.7x, 1x, 1.3x (record)
+#   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -16,7 +19,8 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib;print(' '.join(c['name'] for c i
 SEQ_VVP := build/seq/seq.vvp
 CORE_GDS := build/layout/core.gds
 
-.PHONY: tb wake signoff test rtl check-args times record-windows layout pex core-png stab-neutralisation
+.PHONY: tb wake signoff test rtl check-args times record-windows layout pex core-png stab-neutralisation \
+        floorplan floorplan-png route-spread gate-z
 all: rtl
 
 rtl: $(SEQ_VVP)
@@ -56,8 +60,9 @@ signoff: rtl $(CORE_GDS)
 	wait $$pid || rc=1; \
 	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
 
-test: rtl layout
+test: rtl layout floorplan
 	bash tests/make_tb_args.sh
+	$(LAYOUT_PY) tests/floorplan_check_test.py
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
 	$(MAKE) --no-print-directory times; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
@@ -118,6 +123,50 @@ pex: $(CORE_GDS)
 # The layout plot of the datasheet.
 core-png: $(CORE_GDS)
 	$(LAYOUT_PY) layout/png.py $(CORE_GDS) doc/core_layout.png
+
+# The macro's floor plan (review W1): Magic runs layout/macro.tcl, which places the drawn core and
+# draws every other block as an outline with its ports, every route between blocks on its metal
+# at its width, and the macro's pins (build/layout/macro.gds, not committed); then
+# layout/floorplan_check.py fails if a route of the analog top (cells/vicringmix.sp) differs from
+# the drawing in length (over 2 %), width or layer, or a port it names lies on another edge.
+MACRO_GDS := build/layout/macro.gds
+floorplan: $(CORE_GDS)
+	@rm -f $(MACRO_GDS)
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/macro.tcl </dev/null >build/layout/macro.log 2>&1 \
+	  || { tail -20 build/layout/macro.log; exit 1; }
+	@grep -q '^macro.tcl: wrote $(MACRO_GDS)' build/layout/macro.log && test -s $(MACRO_GDS) \
+	  || { tail -20 build/layout/macro.log; echo "make floorplan: $(MACRO_GDS) was not written" >&2; exit 1; }
+	@grep -E '^floorplan: macro' build/layout/macro.log
+	$(LAYOUT_PY) layout/floorplan_check.py $(MACRO_GDS) cells/vicringmix.sp
+
+# The floor plan's plot (doc/floorplan.png).
+floorplan-png: floorplan
+	$(LAYOUT_PY) layout/png.py $(MACRO_GDS) doc/floorplan.png 600
+
+# Record, not CI: the gain, soa and offset benches at tt, ss_2v375_125C and ff_2v625_m40C with the
+# series L of every route (cell wire: between blocks, inside rfbuf and lobuf, the core's own)
+# scaled by lscale = 0.7, 1 and 1.3 (review W1), offset with 3 mismatch samples; written to
+# doc/route_spread.md. A run that gives no value is recorded and makes the target fail.
+ROUTE_OUT     := build/route_spread
+ROUTE_CORNERS := tt_2v5_27C,ss_2v375_125C,ff_2v625_m40C
+ROUTE_JOBS    ?= 4
+route-spread: rtl $(CORE_GDS)
+	-signoff sim signoff/records/route_spread.toml gain soa offset --corner $(ROUTE_CORNERS) \
+	  --at lscale=0.7,1,1.3 --samples 3 -j $(ROUTE_JOBS) --out $(ROUTE_OUT)
+	$(PYTHON) benches/route_spread_record.py $(ROUTE_OUT) $(ROUTE_CORNERS) > doc/route_spread.md.new
+	mv doc/route_spread.md.new doc/route_spread.md
+
+# Record, not CI: the ring's gate impedance at 77 GHz (review W2), tt: the extracted core (as the
+# benches simulate it) against its drawn instances put back on the extracted nets, and the
+# schematic; doc/gate_z.md. GATE_RX is the series resistance the top carries at each gate node.
+GATE_RX := $(shell sed -n 's/^XLK_GA_3 .* rx=\([0-9.]*\).*/\1/p' cells/vicringmix.sp)
+gate-z: $(CORE_GDS)
+	signoff extract signoff/core.toml core
+	$(PYTHON) benches/gate_z_record.py drawn build/extracted/core.spice build/gate_z/core_drawn.spice
+	signoff sim signoff/records/gate_z.toml gate_z --corner tt_2v5_27C --out build/gate_z/ext
+	signoff sim signoff/records/gate_z.toml gate_z --corner tt_2v5_27C --schematic --out build/gate_z/sch
+	$(PYTHON) benches/gate_z_record.py report build/gate_z $(GATE_RX) > doc/gate_z.md.new
+	mv doc/gate_z.md.new doc/gate_z.md
 
 # Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
 # +30 % (review V3), and with none (must fail), written to doc/stab_neutralisation.md. A failing run is recorded too; a run

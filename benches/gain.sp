@@ -8,6 +8,9 @@ vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz a
 * gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); with the
 * 3 ns settle of the previous bench the difference was at most 0.012 dB.
 .include benches/chain.sp
+* lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
+* record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
+.csparam route_lscale={lscale}
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
 .param prf_dbm=-40
@@ -24,6 +27,7 @@ RRFN RFNS RFN 50
 .tran 0.5p 7n 2n 0.5p
 .control
 run
+echo "route series L scale lscale = $&route_lscale"
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
 let ph = 2*pi*100e6*(time - 2n)

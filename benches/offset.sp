@@ -6,6 +6,9 @@ vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimm
 * record-windows); the previous window, 3-4 ns, read 0.032 mV from it on sample 1 (doc/records.md,
 * "Settling of the chain benches").
 .include benches/chain.sp
+* lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
+* record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
+.csparam route_lscale={lscale}
 * The sparse solver of the fixture, not KLU: with KLU sample 12's operating point failed.
 
 RRFP RFP 0 50
@@ -15,6 +18,7 @@ RRFN RFN 0 50
 .tran 0.5p 2.2597n 2n 0.5p
 .control
 run
+echo "route series L scale lscale = $&route_lscale"
 meas tran vp avg v(IFP) from=2n to=2.2597n
 meas tran vn avg v(IFN) from=2n to=2.2597n
 let vmv = (vp - vn)*1e3

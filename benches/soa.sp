@@ -10,6 +10,9 @@ vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-1
 * of the IF routes). Ring: gate against every source and drain (absolute value). Also prints
 * the LO gate amplitude (review R1): half the peak-to-peak of v(GA) - v(VG).
 .include benches/chain.sp
+* lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
+* record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
+.csparam route_lscale={lscale}
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
 .param prf_dbm=-15
@@ -28,6 +31,7 @@ RRFN RFNS RFN 50
 .tran 0.5p 4n 2n 0.5p
 .control
 run
+echo "route series L scale lscale = $&route_lscale"
 * ---- npn13G2 Vce, swing included
 let vce = vector(9)
 let vce[0] = vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))
