@@ -159,7 +159,7 @@ route-spread: rtl $(CORE_GDS)
 # Record, not CI: the ring's gate impedance at 77 GHz (review W2), tt: the extracted core (as the
 # benches simulate it) against its drawn instances put back on the extracted nets, and the
 # schematic; doc/gate_z.md. GATE_RX is the series resistance the top carries at each gate node.
-GATE_RX := $(shell sed -n 's/^XLK_GA_3 .* rx=\([0-9.]*\).*/\1/p' cells/vicringmix.sp)
+GATE_RX := $(shell sed -n "s/^.param rx_gate=\([0-9.]*\).*/\1/p" cells/wire.sp)
 gate-z: $(CORE_GDS)
 	signoff extract signoff/core.toml core
 	$(PYTHON) benches/gate_z_record.py drawn build/extracted/core.spice build/gate_z/core_drawn.spice

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The record of make gate-z (review W2): the ring's gate impedance at 77 GHz.
 
-  gate_z_record.py drawn EXTRACTED.spice OUT.spice
-      writes subcircuit core_drawn: the extracted core (signoff extract, C only) with each pair
+  gate_z_record.py drawn EXTRACTED.spice OUT.spice [NAME]
+      writes subcircuit NAME (default core_drawn): the extracted core (signoff extract, C only) with each pair
       of one-finger ring devices that Magic extracts from one drawn instance (w = 5 um, ng = 2)
       put back as that instance (w = 2 x the finger's, ng = 2, the pair's junction areas and
       perimeters on their own terminals). Its gate resistance is the drawn instance's (the RF
@@ -28,13 +28,13 @@ def um(v):
     return float(m[1]) * scale
 
 
-def drawn(src, dst):
+def drawn(src, dst, name="core_drawn"):
     lines = Path(src).read_text().split("\n")
     out, groups = [], defaultdict(list)
     for line in lines:
         w = line.split()
         if w and w[0].lower() == ".subckt":
-            line = line.replace(w[1], "core_drawn", 1)
+            line = line.replace(w[1], name, 1)
         if len(w) > 5 and w[5] == "sg13_lv_nmos" and "rfmode=1" in w:
             d, g, s, b = w[1:5]
             p = dict(x.split("=", 1) for x in w[6:] if "=" in x)
@@ -125,8 +125,8 @@ shown for reference only.
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "drawn":
-        drawn(sys.argv[2], sys.argv[3])
+    if len(sys.argv) in (4, 5) and sys.argv[1] == "drawn":
+        drawn(*sys.argv[2:])
     elif len(sys.argv) == 4 and sys.argv[1] == "report":
         sys.exit(report(sys.argv[2], float(sys.argv[3])))
     else:

@@ -3,11 +3,12 @@
 *   (XQ1/XQ2 in core). The pair, driven hard, steers a tail mirrored from ITL; its collectors drive
 *   the ring gates through series caps and a coil Lg across GA-GB that resonates the ring's gate
 *   capacitance (step-up, review R1). The gate amplitude follows the tail current (IREF), not the
-*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives ~0.42 V peak at each gate at tt with the
-*   extracted core (soa bench, gate_amp_v; 0.35-0.48 V over the five corners).
-*   The network is tuned with the routes of the floor plan (review V1): the top carries the routes
-*   between lobuf and the core and the core's own routes to its ports; the routes inside lobuf
-*   are here (cell wire). Each coil's value is its whole drawn length, terminal to terminal.
+*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives 0.45 V peak at each gate at tt with the
+*   extracted core and the drawn floor plan's routes (soa bench, gate_amp_v, 2026-12-21 12:51 UTC).
+*   The network is tuned with the routes of the drawn floor plan (layout/macro.tcl, review W1):
+*   the top carries the routes between lobuf and the core (5 um: lobuf's north part above the
+*   core, its arms beside it) and the core's own routes to its ports; the routes inside lobuf are
+*   here (cell wire). Each coil's value is its whole drawn length, terminal to terminal.
 * Ports:
 *   LOP LON    LO input, 100 ohm differential source, 0 dBm; AC-coupled here (no DC on the pins)
 *   LOBP LOBN  to core's LO pair bases (match output, base bias ~RAIL - 0.3 V)
@@ -61,18 +62,21 @@ XLcn lcn RAIL coil l=150p
 * current return here.
 XCrail RAIL VSS VSS cap_rfcmim w=30u l=30u wfeed=20u
 * --- series caps collector -> gate (6.5 x 6.5 um, ~64 fF, under the cap_rfcmim range), 10 um of
-* TopMetal2 to the GA/GB ports, with Lg across GA-GB (62 pH, 31 pH a side). Behind the gate
-* routes (about 25 pH a side: the top's and the drawn core's) the extracted ring's gate node (its
-* devices finger by finger and about 27 fF of wiring a gate) looks several times larger at the
-* ports; Lg resonates it so that the L-section steps the collector up to the gate node:
-* gate/collector ~1.35. 62 pH is the top of that resonance with the extracted core (above), so
-* the tail, not the tuning, sets the amplitude. With the first cut's 92 pH the leads put the gate
-* resonance onto the LO (review V1).
+* TopMetal2 to the GA/GB ports, with Lg across GA-GB (74 pH, 37 pH a side). Behind the gate
+* routes (about 21 pH a side: 6.5 here, 3.0 or 3.7 in the top, 11.6 or 10.8 in the drawn core)
+* the extracted ring's gate node (its devices and 27 fF of wiring a gate) looks larger at the
+* ports; Lg resonates it so that the L-section steps the collector up to the gate node. 74 pH is
+* the top of that resonance with the drawn routes (soa bench, tt, with 2.5 ohm at the gate
+* ports, 12:43-12:48 UTC: Lg 62, 70, 74, 78, 86 pH gave 0.315, 0.365, 0.370, 0.362, 0.343 V), where
+* the amplitude is least sensitive to the route and gate reactance: every route's L at 0.7x and
+* 1.3x moved it by -1.5 % and -7.5 % at tt (same runs); make route-spread keeps the record. With
+* the floor plan's first 25 pH of gate route the top was at 62 pH (review W1: 10 pH off the top
+* halved the amplitude).
 XCsp lcp gsp cap_cmim w=6.5u l=6.5u
 XCsn lcn gsn cap_cmim w=6.5u l=6.5u
 XWgp gsp GA VSS wire len=10 w=3 lay=7
 XWgn gsn GB VSS wire len=10 w=3 lay=7
-XLg GA GB coil l=62p
+XLg GA GB coil l=74p
 * --- neutralisation: with a tuned input (Lin) and a tuned output (Lcp/Lcn and the gate network)
 * the pair's Cbc closed a loop that oscillated at 44 GHz, differentially, with no LO applied (seen
 * in the wake bench once the rails came up). Cross-coupled caps of about the pair's Cbc cancel it:
@@ -80,10 +84,9 @@ XLg GA GB coil l=62p
 XCnp LOCP LOBN cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 * --- tail: sg13_hv (LOE ~1.3-1.8 V over corners), mirror of ITL, ratio 380/5 = 76 (~7.6 mA).
-* It sets the gate amplitude: the gate network sits at the top of its resonance (Lg 50, 62 and
-* 80 pH gave 0.54, 0.61 and 0.45 V at the gates at 11.6 mA with the extracted core), where the
-* amplitude is least sensitive to the gate's capacitance, so the amplitude is set by the current
-* that the pair steers, not by detuning: 0.35-0.48 V over the five corners (soa bench).
+* It sets the gate amplitude: the gate network sits at the top of its resonance (Lg above), where
+* the amplitude is least sensitive to the gate's capacitance, so the amplitude is set by the
+* current that the pair steers, not by detuning (soa bench at the five corners: doc/floorplan.md).
 * L = 0.5 um; reference Vov ~0.25 V. Separate instances (matched pair).
 * The tail sits at lobuf's north edge under the LO pair: 10 um of TopMetal1, 10 um wide, to the
 * port, and Cle (7 x 7 um, 75 fF) holds the node at 2fLO there. Behind about 25 pH of narrower

@@ -100,13 +100,13 @@ XLK_LOCN LOCN_K LOCN VSS wire len=5.86 w=1.64 lay=6 kc=0
 * Metal2 gap tracks 0.3 um wide (up to 2.6 um: 0.22 um weighted)
 XLK_GA GA_K GA_K1 VSS wire len=10.71 w=2 lay=6 kc=0
 XLK_GA_2 GA_K1 GA_K2 VSS wire len=8.04 w=1.64 lay=6 kc=0
-XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0 rx=0.73
+XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0 rx={rx_gate}
 * GB: bar TopMetal2 2 um wide from the east end, 7.2 um to the east GB line and 14.2 um to the
 * west one; each line (TopMetal2 2 um wide) feeds two gate tracks, 7.1 and 10.7 um (east), 11.4
 * and 15.0 um (west) from the bar: 14.02 um weighted for bar and lines; Metal2 gap tracks (up
 * to 6.1 um: 0.88 um weighted)
 XLK_GB GB_K GB_K1 VSS wire len=14.02 w=2 lay=7 kc=0
-XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0 rx=0.73
+XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0 rx={rx_gate}
 * LOE (the 2fLO common mode): TopMetal1 1.64 um wide, 4.7 um to the emitter bar; Metal4 bar
 * 0.8 um wide, 4.7 um to each emitter (two branches: 2.35 um); Metal2 1.44 um wide, 3.4 um to
 * each emitter strip and the strip itself (14.9 um fed at its end): 4.2 um weighted
@@ -129,7 +129,8 @@ XLK_IFB_2 IFB_K1 IFB_K VSS wire len=21.9 w=0.5 lay=3 kc=0
 * XLK_GA_3 and XLK_GB_2). make gate-z (doc/gate_z.md): with it the extracted core's gate
 * impedance at 77 GHz is within 2 % of the drawn instances' on the extracted nets; 2.5 ohm at the
 * port would put 55 % on the real part. A run on the schematic core (signoff sim --schematic)
-* carries these 0.73 ohm too.
+* carries these 0.73 ohm too (--at rx_gate=0 takes them out). rx_gate is set in cells/wire.sp,
+* which every bench's netlist carries.
 * VG (DC): Metal2 bus 0.3 um wide from the west edge over the four rppd far ends (9.7 um
 * weighted)
 XLK_VG VG_K VG VSS wire len=9.7 w=0.3 lay=2 kc=0
@@ -146,9 +147,11 @@ XW_IFP IFP_I IFP VSS wire len=170 w=4 lay=7
 XW_IFN IFN_I IFN VSS wire len=170 w=4 lay=7
 
 * ---- bias and control routes from biasgen (south) and the level shifters (Metal5, Metal3,
-* rails on TopMetal1). rfbuf's halves each take their own route from biasgen (the _2 routes
-* feed the east half; both end on rfbuf's one port); lobuf's tail reference and rail run up
-* the macro's west side to lobuf's north part.
+* rails on TopMetal1); lobuf's tail reference and rail run up the macro's west side to lobuf's
+* north part. rfbuf's halves each take their own route from biasgen (drawn XW_name to the west
+* half, XW_name_2 to the east), both ending on rfbuf's one port: one wire with n=2 (two equal
+* routes in parallel); two wire instances in parallel between the same nets made the operating
+* point fail with KLU at ss_2v375_m40C (design failures).
 * XW_VG: XBG.VG north, XCORE.VG west
 * XW_VCMR: XBG.VCM north, XRF.VCM south
 * XW_VCMR_2: XBG.VCM north, XRF.VCM south
@@ -166,17 +169,13 @@ XW_IFN IFN_I IFN VSS wire len=170 w=4 lay=7
 * XW_BEN: XLSB.OUT south, XBG.BIASENH north
 * XW_CLH: XLSC.OUT east, XIF.CLAMPH west
 XW_VG VG_B VG_K VSS wire len=198.9 w=1 lay=5
-XW_VCMR VCM VCM_R VSS wire len=35 w=2 lay=5
-XW_VCMR_2 VCM VCM_R VSS wire len=35 w=2 lay=5
+XW_VCMR VCM VCM_R VSS wire len=35 w=2 lay=5 n=2
 XW_VCMI VCM VCM_I VSS wire len=5 w=2 lay=5
-XW_VBCE VBCE_B VBCE VSS wire len=35 w=1 lay=5
-XW_VBCE_2 VBCE_B VBCE VSS wire len=35 w=1 lay=5
-XW_VBCB VBCB_B VBCB VSS wire len=35 w=2 lay=5
-XW_VBCB_2 VBCB_B VBCB VSS wire len=35 w=2 lay=5
+XW_VBCE VBCE_B VBCE VSS wire len=35 w=1 lay=5 n=2
+XW_VBCB VBCB_B VBCB VSS wire len=35 w=2 lay=5 n=2
 XW_ITL ITL_B ITL VSS wire len=505.71 w=1 lay=5
 XW_ITI ITI_B ITI VSS wire len=5 w=1 lay=5
-XW_RRF RAIL_RF RAIL_RF_R VSS wire len=35 w=10 lay=6
-XW_RRF_2 RAIL_RF RAIL_RF_R VSS wire len=35 w=10 lay=6
+XW_RRF RAIL_RF RAIL_RF_R VSS wire len=35 w=10 lay=6 n=2
 XW_RLO RAIL_LO RAIL_LO_L VSS wire len=410.71 w=20 lay=6
 XW_RIF RAIL_IF RAIL_IF_I VSS wire len=5 w=20 lay=6
 XW_BEN BIASENH BIASENH_B VSS wire len=5 w=0.5 lay=3

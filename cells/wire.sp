@@ -11,6 +11,8 @@
 *           core's extraction will carry: see wirec)
 *   rx      series resistance (ohm) added to the route's own: only the core's gate routes use it,
 *           for the gate resistance that the extraction's finger split drops (cells/vicringmix.sp)
+*   n       equal routes drawn in parallel between the same two nets (1): C times n, L and R over
+*           n; for a block in two halves that its subcircuit joins at one port (rfbuf's bias)
 * lscale (global, 1) scales the series L of every route, for the record of make route-spread
 * (signoff sim --at lscale=0.7,1.3); every bench of the sign-off uses 1.
 * C = (ca*w + 2*cf)*len * cap_cpara
@@ -35,7 +37,11 @@
 *     TopMetal2 0.011 ohm/sq, 3 um; TopMetal1 0.018, 2 um; Metal2 to Metal5 0.088, 0.49 um;
 *     Metal1 0.110, 0.42 um.
 .param lscale=1
-.subckt wire A B VSS len=10 w=2 lay=7 kc=1 rx=0
+* rx_gate: the series resistance at each of the ring's gate nodes that the top carries for the
+* gate resistance the extraction drops (cells/vicringmix.sp, XLK_GA_3 and XLK_GB_2: its
+* arithmetic; make gate-z)
+.param rx_gate=0.73
+.subckt wire A B VSS len=10 w=2 lay=7 kc=1 rx=0 n=1
 .param h  = {lay==7 ? 9.77 : lay==6 ? 4.97 : lay==5 ? 3.63 : lay==4 ? 2.60 : lay==3 ? 1.57 : lay==2 ? 0.54 : 1.04}
 .param rs = {lay==7 ? 0.011 : lay==6 ? 0.018 : lay==1 ? 0.110 : 0.088}
 .param t  = {lay==7 ? 3.0   : lay==6 ? 2.0   : lay==1 ? 0.42  : 0.49}
@@ -44,10 +50,10 @@
 .param dsk  = {1e6*sqrt(rho/(3.14159265*77e9*1.25664e-6))}
 .param rac  = {rho*1e6*len/(2*dsk*(w + t))}
 .param rdc  = {rs*len/w}
-XCA A VSS wirec len={len/2} w={w} lay={lay} k={kc}
-L1 A n1 {lpu*len*lscale}
-R1 n1 B {max(rac, rdc) + rx}
-XCB B VSS wirec len={len/2} w={w} lay={lay} k={kc}
+XCA A VSS wirec len={len/2} w={w} lay={lay} k={kc*n}
+L1 A n1 {lpu*len*lscale/n}
+R1 n1 B {max(rac, rdc)/n + rx}
+XCB B VSS wirec len={len/2} w={w} lay={lay} k={kc*n}
 .ends wire
 
 * wirec: the capacitance of a route (C above, times k); wire's ends, and alone the capacitance

@@ -7,7 +7,8 @@ macro's pins; the drawn core (its own cell, whose ports are its labels); every o
 outline cell named after the top's instance (NAME, or NAME_part for one part of a block) with a
 prBoundary box and its ports as labels; every route as a cell named after the top's wire
 instance, drawn on one metal. TOP.sp is the analog top (cells/vicringmix.sp): its wire instances
-XW_* (len, w, lay) and, for each, a line "* XW_name: INST.PORT edge, INST.PORT edge" (INST is the
+XW_* (len, w, lay; one with n=K stands for K equal routes drawn as NAME, NAME_2, ..., NAME_K)
+and, for each drawn route, a line "* XW_name: INST.PORT edge, INST.PORT edge" (INST is the
 top's instance, or PIN for a pin of the macro). The subcircuits' port lists come from the files
 that TOP.sp includes.
 
@@ -114,8 +115,12 @@ def read_top(path):
         nodes = nodes[:-1]
         if sub == "wire":
             try:
-                wires[words[0]] = dict(nodes=nodes[:2], len=float(params["len"]), w=float(params["w"]),
+                entry = dict(nodes=nodes[:2], len=float(params["len"]), w=float(params["w"]),
                                        lay=int(params["lay"]))
+                # n equal routes in parallel: drawn as NAME, NAME_2, ..., NAME_n
+                n = int(params.get("n", "1"))
+                for k in range(1, n + 1):
+                    wires[words[0] + ("" if k == 1 else f"_{k}")] = entry
             except (KeyError, ValueError) as e:
                 raise CheckError(f"{path}: {words[0]}: wire without a number for {e}") from None
         else:
