@@ -462,3 +462,32 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   minutes, 189.2 thread-minutes, both configurations SIGNOFF PASS; replica_source's faults
   check 559 s. The ninth worker makes each run of the spec phase slower (the gain bench
   246-307 s a corner, against 206-273 s with eight), which `make times` counts.
+
+## Floor plan drawn, routes from it, gate resistance (issue 12, parts 2 and 3; review W1, W2)
+Runs through `signoff sim` on 2026-12-21 (UTC), extracted core, at tt_2v5_27C unless named; the
+floor plan is `layout/macro.tcl` (`doc/floorplan.md`).
+
+- **Gate amplitude 0.315 V with the drawn routes.** Symptom: with the top's routes taken from the
+  drawn floor plan (every LO route between lobuf and the core 5 um in place of 20 um) the soa
+  bench gave gate_amp_v = 0.315 V against 0.423 V in the CI run of 09:43 UTC (12:43-12:44; 0.276 V
+  at ss_2v375_125C, 0.334 V at ff_2v625_m40C). Cause: 10 pH less between Lg and the gates a side
+  (21 pH in place of 31 pH) makes the gate node look smaller at Lg, so 62 pH was below the top of
+  the gate resonance, on its steep side. Fix: Lg at the new top, 74 pH (Lg 62, 70, 74, 78, 86 pH:
+  0.315, 0.365, 0.370, 0.362, 0.343 V, 12:45-12:48, with 2.5 ohm at the gate ports, next entry);
+  there every route's L at 0.7x and 1.3x moved the amplitude by -1.5 % and -7.5 %.
+- **2.5 ohm at the gate ports made the gate three times lossier than the drawn instances.**
+  Symptom: the gate impedance at 77 GHz (`make gate-z`'s deck, 12:46) was 2.32 - j35.2 ohm for the
+  extracted core and 3.11 - j35.4 ohm for the drawn instances put back on the extracted nets:
+  0.79 ohm apart, not the 2.5 ohm of the lumped estimate (20 ohm an instance over 8 instances);
+  with 2.5 ohm the soa bench gave 0.370 V at the gates. Cause: the missing resistance sits in the
+  fingers, behind the node's 27 fF of wiring capacitance, which is in parallel with the devices'
+  31.6 fF; seen at the port the 2.5 ohm shrink by (31.6/58.4)^2. Fix: 0.73 ohm at each gate port:
+  gate amplitude 0.452 V, against 0.457 V with the drawn-instance netlist as the core (scratch
+  configuration, 12:51-12:52).
+- **The operating point failed at ss_2v375_m40C (soa, gain, stab).** Symptom: "Transient op failed,
+  timestep too small" at rfbuf's reference HBT after gmin and source stepping, singular matrix at a
+  ring dummy's inner node, with KLU (12:51-12:53); the sparse solver ran (soa: Vce 1.299 V, Vgs
+  1.062 V). Cause: two wire instances in parallel between the same two nets (rfbuf's two halves
+  each fed from biasgen, both ending on rfbuf's one bias port): runs with only those changed
+  back, then with only them left out, located it (stab bench, 12:55-13:01). Fix: one wire with
+  n = 2 (C times 2, L and R halved), the same circuit: stab at ss_2v375_m40C ran (13:00-13:01).

@@ -1,42 +1,81 @@
 # vicringmix — floor plan and wire loads
 
-A floor plan of the macro, drawn before any layout, so that every route between blocks carries an
-estimated load in the schematic (review of the first cut, V1). The analog top instantiates each
-route below as a cell `wire` (a pi section: half the capacitance at each end, series inductance
-and resistance between) or `wirec` (capacitance alone); rfbuf and lobuf carry their own inner
-routes the same way. Every value in the tables is the cell's own at the nominal parasitic corner;
-at the slow and fast corners the capacitance follows the kit's factor (below). These are
-estimates from the kit's tables and the formulas given, replaced by extraction where a block is
-drawn: today the core is drawn and extracted (capacitance only), and the top keeps only its
+The macro's floor plan, drawn: `layout/macro.tcl` (`make floorplan`) places the drawn core
+(`build/layout/core.gds`) as a cell, draws every other block as an outline of its planned size with
+its ports on their edges, every route between blocks on its metal at its width, and the macro's
+pins, and writes `build/layout/macro.gds` (not committed); `doc/floorplan.png` is its plot (`make
+floorplan-png`). The analog top (`cells/vicringmix.sp`) takes every route between blocks (its
+`XW_*`, cell `wire`: a pi section, half the capacitance at each end, series inductance and
+resistance between) from that drawing, and names for each the two ports it joins and their edges
+("`* XW_GA: XLO.GA east, XCORE.GA west`"). `layout/floorplan_check.py`, run by `make floorplan`
+and so by `make test`, reads the drawing and the top and fails when a route's length differs by
+more than 2 %, its width or layer differs, a port it names is not drawn, lies on another edge or
+is not at the route's end, or its nets do not reach the ports it names; its own tests are
+`tests/floorplan_check_test.py` (cases in `tests/cases/floorplan/`). rfbuf and lobuf carry their
+inner routes the same way, in their own netlists. Every value in the tables is the cell's own at
+the nominal parasitic corner; at the slow and fast corners the capacitance follows the kit's
+factor (below). The core is drawn and extracted (capacitance only): the top keeps only its own
 routes' series inductance, from their drawn lengths (section "The core's own routes").
 
-## Macro and blocks
+## Macro and blocks (as drawn)
 
-Origin at the macro's lower-left corner, units um. The macro is 720 × 540 um. RF enters from the
-west, the LO from the south, the IF leaves to the east; bias and logic sit along the north edge.
+Coordinates in um with the drawn core's origin (its quad's centre) at 0, 0; x east, y north
+(`make floorplan` prints them). The macro is 431.42 × 594.48 um (256,471 um², from −215.71,
+−409.87 to 215.71, 184.61). LO enters from the north, RF from the west and east (one side each),
+the IF leaves to the east; biasgen sits south, the sequencer in the north-west corner.
 
-| block | x0, y0 | x1, y1 | size | what fills it |
+| block (outline cell) | x0, y0 | x1, y1 | size | what fills it |
 |---|---|---|---|---|
-| rfbuf | 20, 150 | 280, 330 | 260 × 180 | four coils (Lb 140 pH, Lc 39 pH, a pair each), Le pair, five cap_rfcmim pairs and singles up to 36 um, the rsil Rref meander |
-| core (drawn) | 300, 200 | 360, 260 | 60 × 60 | ring quad (north part, RF pair on the west side, IF pair on the east), rppd gate-feed row (north edge), LO pair (south part) |
-| lobuf | 220, 20 | 440, 180 | 220 × 160 | LO input lines (south to north), Lin, Lc pair, Lg along the north edge under the core, tail (north edge, under the LO pair), caps |
-| ifamp | 380, 150 | 560, 290 | 180 × 140 | 64 npn13G2 in common centroid, tail, loads, clamp |
-| biasgen | 20, 350 | 460, 520 | 440 × 170 | three sg13_hv headers (2.2, 3.2, 2.2 mm of width), mirrors, VCM and VG buffers, 4–5 pF of decoupling |
-| lvlshift × 2, seq | 480, 350 | 700, 520 | 220 × 170 | logic on VDDD, two level shifters |
+| core (drawn, `core`) | −10.71, −23.87 | 10.71, 39.61 | 21.42 × 63.48 | ring quad, rppd gate feeds, LO pair (north part); 1359.7 um² |
+| lobuf, north part (`XLO_n`) | −110, 44.61 | 110, 164.61 | 220 × 120 | LO input lines (from the north pins), Lin and the match, base bias and Cbb, tail and Cle (south edge, over the LO pair), collector coils, Lg, RAIL bypass |
+| lobuf, west and east arms (`XLO_w`, `XLO_e`) | ∓50.71, 6 | ∓15.71, 44.61 | 35 × 38.61 each | series caps and the collector and gate feeds beside the core's upper half |
+| rfbuf, west and east halves (`XRF_w`, `XRF_e`) | ∓180.71, −147 | ∓50.71, 3 | 130 × 150 each | a CE + CB cascode a half: Lb, Le, Lc, Cdeg, Cc, bypasses, half the Rref meander |
+| ifamp (`XIF`) | −45.71, −177 | 45.71, −28.87 | 91.42 × 148.13 | 64 npn13G2 in common centroid, tail, loads, clamp |
+| biasgen (`XBG`) | −180.71, −389.87 | 180.71, −182 | 361.42 × 207.87 | three sg13_hv headers, mirrors, VCM and VG buffers, 4–5 pF of decoupling |
+| level shifters (`XLSB`, `XLSC`) | −120, −177 / −80, −177 | −96, −152 / −56, −152 | 24 × 25 each | BIAS_EN and CLAMP up to 2.5 V, beside biasgen and ifamp |
+| sequencer (`seq`) | −180.71, 90 | −115, 164.61 | 65.71 × 74.61 | seq.sv on VDDD (its routed block, `make seq-flow`) |
 
-Pins on the macro's edge: RFP, RFN at x = 0, y = 260 and 220; LOP, LON at y = 0, x = 310 and
-350; IFP, IFN at x = 720, y = 240 and 200; supplies, IREF and the logic pins on the north edge.
+Pins on the macro's edge (labels of the top cell): RFP west and RFN east at y = −87; LOP, LON
+north at x = −20, 20; IFP, IFN east at y = −160, −170; IREF, VDD, VSS south; EN, CLK, RST_N,
+READY, VDDD north over the sequencer.
 
-Ports of the core on its edges (the layout of the core keeps these sides): RFA, RFB on the west
-edge (y = 240, 220); IFA, IFB on the east edge (y = 240, 220); GA, LOCP, LOBP, LOE, LOBN, LOCN,
-GB along the south edge (x = 305, 315, 324, 330, 336, 345, 355); VG on the north edge (x = 330).
-The routes inside the core that the estimates assume (table "The core's own routes") are limits
-for its drawing: longer routes need a new estimate and a retune.
+Ports of the drawn core (`layout/core.tcl`): GA (TopMetal1, y = 11.02), LOCP (TopMetal1,
+y = 24.285), RFA (TopMetal2, y = 0) and VG (Metal2, y = −20.6) on the west edge; GB (TopMetal2),
+LOCN and RFB on the east edge at the same heights; LOBP, LOE, LOBN (TopMetal1, x = −3.3, 0, 3.3)
+on the north edge; IFA, IFB (Metal3, x = ∓1.72) on the south edge. The blocks sit round these
+ports; the core's drawing, DRC, LVS, extraction and its point symmetry are untouched.
 
-A ground plane of Metal1 (with Metal2 strapped to it) lies under every 77 GHz route and block;
-it is the return of every line below. VDD, VSS, VDDD and IREF carry no estimate: the benches drive
-them at the macro's pins, and each block's local rail and bias routes are listed below. The differential pairs run side by side, 10 um apart at
-their centres, symmetric about each block's axis.
+### Why this arrangement
+
+- The LO ports: the bases and the joint emitters on the core's north edge, the collectors and the
+  gates on its west and east edges near the north end. lobuf sits north of the core (the match,
+  base bias and tail face LOBP, LOE, LOBN across a 5 um gap) with an arm on each side of the
+  core's upper half, whose inner edge faces LOCP and GA (west) or LOCN and GB (east) across 5 um.
+  Every LO route between lobuf and the core is 5 um, at its port's layer and width, and the west
+  and east routes are mirror images. The floor plan's first plan (20 um of 3 um TopMetal2 each,
+  25 pH from Lg to the gates) and the shortest routes to these ports from a lobuf south of the
+  core (48.6 um to the gates, review W1) both put more inductance between Lg and the gates, where
+  10 pH had moved the gate amplitude by a factor of two.
+- The RF ports: RFA on the west edge, RFB on the east, on the core's centre line. rfbuf is two
+  halves, one a side, mirror images; each coupling cap reaches its port by 40 um of 4 um
+  TopMetal2 (the length the tank was tuned with, review V2), and each half takes its own 49 ohm
+  line from its own pin (RFP west, RFN east, 35 um). RFA and RFB are fed alike; no RF route goes
+  round the core (the review's 130 um route to RFB cost 7 dB at tt and 6 mV of IF offset).
+- The IF ports on the south edge: ifamp directly south, 5 um of Metal3 at the ports' width, so the
+  ring's IF terminals see ifamp's input at RF as before; the IF leaves east on 4 um TopMetal2 to
+  the pins, between rfbuf's east half and biasgen.
+- biasgen south of rfbuf and ifamp: 35 um to each rfbuf half's bias ports, 5 um to ifamp's.
+  VG runs up the 5 um channel between rfbuf's west half and ifamp to the core's west edge; lobuf's
+  tail reference and rail run up the macro's west side (DC and 2fLO-bypassed).
+- Coupling between routes is not in the top, and this arrangement is not balanced for it: on each
+  side the gate route lies 8 um (edge to edge) above the RF route's last 5 um, and lobuf's arm
+  sits 4 um above the RF route, so GA couples to RFA and GB to RFB, not crosswise, and the LO
+  reaches the RF ports differentially (the mechanism of the first core layout's 41 mV,
+  `doc/failures.md`, "41 mV of systematic IF offset": about 32 mV a femtofarad of imbalance).
+  An estimate, not a simulation: two TopMetal lines 8 um apart over the plane couple by about
+  5 aF/um, 0.03 fF over the gate route's 5 um, so about 2 mV of offset; the gate metal inside the
+  arms is to stay in their north part, away from the RF route. The offset bench cannot show it
+  (the routes' coupling is not in the netlist).
 
 ## How each load is estimated
 
@@ -67,26 +106,26 @@ their centres, symmetric about each block's axis.
   network; smaller ones stay `cap_cmim` (the 20 fF neutralisation, the 47 fF LO coupling, the
   64 fF gate series caps) and get their inductance from the routes to them.
 
-## Routes between blocks, 77 GHz (analog top)
+## Routes between blocks, 77 GHz (analog top, as drawn)
 
-Per side; the other side of each pair is equal. TopMetal2 lines of 18 um are about 49 ohm lines
+Per route; west and east are mirror images. The 18 um TopMetal2 lines are about 49 ohm lines
 (L' = 0.31 pH/um, C' = 0.13 fF/um) and do not transform the 100 ohm differential sources.
 
 | instance | route | layer | width (um) | length (um) | C (fF) | L (pH) | R at 77 GHz (ohm) |
 |---|---|---|---|---|---|---|---|
-| XW_RFP | RFP → RFP_R | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
-| XW_RFN | RFN → RFN_R | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
+| XW_RFP | RFP → RFP_R | TopMetal2 | 18 | 35 | 4.60 | 10.9 | 0.08 |
+| XW_RFN | RFN → RFN_R | TopMetal2 | 18 | 35 | 4.60 | 10.9 | 0.08 |
 | XW_RFA | RFA_R → RFA_K | TopMetal2 | 4 | 40 | 3.18 | 23.8 | 0.29 |
 | XW_RFB | RFB_R → RFB_K | TopMetal2 | 4 | 40 | 3.18 | 23.8 | 0.29 |
 | XW_LOP | LOP → LOP_L | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
 | XW_LON | LON → LON_L | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
-| XW_LOBP | LOBP_L → LOBP_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_LOBN | LOBN_L → LOBN_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_LOCP | LOCP_L → LOCP_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_LOCN | LOCN_L → LOCN_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_GA | GA_L → GA_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_GB | GB_L → GB_K | TopMetal2 | 3 | 20 | 1.52 | 13.1 | 0.17 |
-| XW_LOE | LOE_L → LOE_K | TopMetal1 | 10 | 20 | 3.05 | 5.9 | 0.09 |
+| XW_LOBP | LOBP_L → LOBP_K | TopMetal1 | 1.64 | 5 | 0.46 | 3.2 | 0.07 |
+| XW_LOBN | LOBN_L → LOBN_K | TopMetal1 | 1.64 | 5 | 0.46 | 3.2 | 0.07 |
+| XW_LOE | LOE_L → LOE_K | TopMetal1 | 1.64 | 5 | 0.46 | 3.2 | 0.07 |
+| XW_LOCP | LOCP_L → LOCP_K | TopMetal1 | 1.64 | 5 | 0.46 | 3.2 | 0.07 |
+| XW_LOCN | LOCN_L → LOCN_K | TopMetal1 | 1.64 | 5 | 0.46 | 3.2 | 0.07 |
+| XW_GA | GA_L → GA_K | TopMetal1 | 2 | 5 | 0.47 | 3.0 | 0.07 |
+| XW_GB | GB_L → GB_K | TopMetal2 | 2 | 5 | 0.36 | 3.7 | 0.05 |
 
 ## The core's own routes (analog top, outside the core's netlist)
 
@@ -132,37 +171,48 @@ Per port, against the floor plan's estimates before the core was drawn (all Meta
 3.3 pH (10.7), LOBP, LOBN 9.0 (8.1), LOCP, LOCN 3.7 (8.1), GA 11.7 and GB 10.8 (13.4), LOE 5.6
 (2.6), IFA, IFB 14.3 (10.7), VG 5.2 (13.5).
 
-The drawn core does not keep the sides that the floor plan gave its ports (above: RFA and RFB on
-the west edge, the LO and gate ports on the south edge, IFA and IFB on the east edge): it has RFA
-on the west edge and RFB on the east, the LO ports and the gate bar ends on and near its north
-edge, IFA and IFB on its south edge. The routes between blocks in the top (XW_*) are still the
-floor plan's; placing the drawn core in the macro needs a new estimate of those (one RF route must
-reach the far side of the core).
+## The ring's gate resistance (review W2)
 
-## IF, bias and control routes (analog top)
+The extraction splits each drawn instance (w = 5 um, ng = 2) into two one-finger devices; the RF
+card counts its RGO (40 ohm) once an instance, so the split leaves each instance with 20 ohm of
+gate resistance instead of 40. The top carries the missing part at each gate node, as rx of the
+core's last gate route (XLK_GA_3, XLK_GB_2; the value is `rx_gate` in `cells/wire.sp`):
+
+- 20 ohm lost an instance, 8 instances on a gate node in parallel: 2.5 ohm in series with the
+  devices' gates, if each instance's gate were one lumped node;
+- that resistance lies behind the node's wiring capacitance (26.8 fF GA, 27.2 fF GB, extracted),
+  which is in parallel with the devices' 31.6 fF (58.4 fF in all at 77 GHz), so seen at the port
+  it is 2.5 × (31.6 / 58.4)² = 0.73 ohm.
+
+`make gate-z` (`doc/gate_z.md`) compares, at 77 GHz and tt, the extracted core's gate impedance
+with 0.73 ohm against the drawn instances put back on the extracted nets (the reference), and
+shows the schematic's. A scratch run of the soa bench at tt with that reference netlist as the
+core (through a copy of the configuration's `extracted` key, 2026-12-21 12:51–12:52 UTC) gave a
+gate amplitude of 0.457 V against 0.452 V with the extracted core and 0.73 ohm (same time).
+
+## IF, bias and control routes (analog top, as drawn)
+
+rfbuf's bias reaches each half by its own route (drawn XW_name west, XW_name_2 east), both ending
+on rfbuf's one port: one wire with n = 2 in the top (the values below are one route's).
 
 | instance | route | layer | width (um) | length (um) | C (fF) | L (pH) | R at 77 GHz (ohm) |
 |---|---|---|---|---|---|---|---|
-| XW_RFP | RFP → RFP_R | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
-| XW_RFN | RFN → RFN_R | TopMetal2 | 18 | 20 | 2.63 | 6.2 | 0.05 |
-| XW_RFA | RFA_R → RFA_K | TopMetal2 | 4 | 40 | 3.18 | 23.8 | 0.29 |
-| XW_RFB | RFB_R → RFB_K | TopMetal2 | 4 | 40 | 3.18 | 23.8 | 0.29 |
-| XW_IFA | IFA_K → IFA_I | Metal5 | 2 | 20 | 1.60 | 10.7 | 0.88 |
-| XW_IFB | IFB_K → IFB_I | Metal5 | 2 | 20 | 1.60 | 10.7 | 0.88 |
-| XW_IFP | IFP_I → IFP | TopMetal1 | 4 | 160 | 17.37 | 74.1 | 1.39 |
-| XW_IFN | IFN_I → IFN | TopMetal1 | 4 | 160 | 17.37 | 74.1 | 1.39 |
-| XW_VG | VG_B → VG_K | Metal5 | 1 | 150 | 10.48 | 101.1 | 13.20 |
-| XW_VCMR | VCM → VCM_R | Metal5 | 2 | 150 | 11.98 | 80.5 | 6.60 |
-| XW_VCMI | VCM → VCM_I | Metal5 | 2 | 200 | 15.98 | 107.4 | 8.80 |
-| XW_VBCE | VBCE_B → VBCE | Metal5 | 1 | 120 | 8.39 | 80.9 | 10.56 |
-| XW_VBCB | VBCB_B → VBCB | Metal5 | 2 | 120 | 9.59 | 64.4 | 5.28 |
-| XW_ITL | ITL_B → ITL | Metal5 | 1 | 300 | 20.96 | 202.3 | 26.40 |
-| XW_ITI | ITI_B → ITI | Metal5 | 1 | 200 | 13.98 | 134.8 | 17.60 |
-| XW_RRF | RAIL_RF → RAIL_RF_R | TopMetal1 | 20 | 150 | 33.82 | 28.8 | 0.36 |
-| XW_RLO | RAIL_LO → RAIL_LO_L | TopMetal1 | 20 | 300 | 67.63 | 57.6 | 0.71 |
-| XW_RIF | RAIL_IF → RAIL_IF_I | TopMetal1 | 20 | 150 | 33.82 | 28.8 | 0.36 |
-| XW_BEN | BIASENH → BIASENH_B | Metal3 | 0.5 | 100 | 8.56 | 64.5 | 17.60 |
-| XW_CLH | CLAMPH → CLAMPH_I | Metal3 | 0.5 | 250 | 21.40 | 161.3 | 44.00 |
+| XW_IFA | IFA_K → IFA_I | Metal3 | 0.5 | 5 | 0.43 | 3.2 | 0.88 |
+| XW_IFB | IFB_K → IFB_I | Metal3 | 0.5 | 5 | 0.43 | 3.2 | 0.88 |
+| XW_IFP | IFP_I → IFP | TopMetal2 | 4 | 170 | 13.52 | 101.2 | 1.22 |
+| XW_IFN | IFN_I → IFN | TopMetal2 | 4 | 170 | 13.52 | 101.2 | 1.22 |
+| XW_VG | VG_B → VG_K | Metal5 | 1 | 198.9 | 13.90 | 134.1 | 17.50 |
+| XW_VCMR | VCM → VCM_R | Metal5 | 2 | 35 | 2.80 | 18.8 | 1.54 |
+| XW_VCMI | VCM → VCM_I | Metal5 | 2 | 5 | 0.40 | 2.7 | 0.22 |
+| XW_VBCE | VBCE_B → VBCE | Metal5 | 1 | 35 | 2.45 | 23.6 | 3.08 |
+| XW_VBCB | VBCB_B → VBCB | Metal5 | 2 | 35 | 2.80 | 18.8 | 1.54 |
+| XW_ITL | ITL_B → ITL | Metal5 | 1 | 505.71 | 35.33 | 341.0 | 44.50 |
+| XW_ITI | ITI_B → ITI | Metal5 | 1 | 5 | 0.35 | 3.4 | 0.44 |
+| XW_RRF | RAIL_RF → RAIL_RF_R | TopMetal1 | 10 | 35 | 5.33 | 10.4 | 0.15 |
+| XW_RLO | RAIL_LO → RAIL_LO_L | TopMetal1 | 20 | 410.71 | 92.59 | 78.8 | 0.98 |
+| XW_RIF | RAIL_IF → RAIL_IF_I | TopMetal1 | 20 | 5 | 1.13 | 1.0 | 0.01 |
+| XW_BEN | BIASENH → BIASENH_B | Metal3 | 0.5 | 5 | 0.43 | 3.2 | 0.88 |
+| XW_CLH | CLAMPH → CLAMPH_I | Metal3 | 0.5 | 10.29 | 0.88 | 6.6 | 1.81 |
 
 ## Routes inside rfbuf (in rfbuf's netlist)
 
@@ -205,12 +255,20 @@ sits under the LO pair.
 
 ## Totals on the 77 GHz paths (per side)
 
-- RF: pin to Cin 6.2 pH; rfbuf's collector to the ring's devices 14.9 + 23.8 + 3.3 = 42 pH,
+- RF: pin to Cin 10.9 pH; rfbuf's collector to the ring's devices 14.9 + 23.8 + 3.3 = 42 pH,
   with Cc (0.14 pF, about −j12 ohm with its own inductance) in between.
-- LO input: 150 um of 49 ohm line in lobuf, then 13.1 + 9.0 = 22 pH from the match to the bases.
-- LO collectors to the coils and series caps: 3.7 + 13.1 + 6.5 = 23 pH.
-- Series caps to the gates: 6.5 + 13.1 + 11.7 (GA) or 10.8 (GB) = 31 or 30 pH, of which 25 or 24 pH
-  between Lg and the gates.
-- LO pair emitters to the tail: 5.6 + 5.9 + 3.0 = 14.5 pH, with 75 fF (Cle) at lobuf's port.
+- LO input: 150 um of 49 ohm line in lobuf, then 3.2 + 9.0 = 12 pH from the match to the bases.
+- LO collectors to the coils and series caps: 3.7 + 3.2 + 6.5 = 13 pH.
+- Series caps to the gates: 6.5 + 3.0 + 11.7 (GA) or 6.5 + 3.7 + 10.8 (GB) = 21 pH, all of it
+  between Lg and the gates (25 pH in the floor plan's first plan).
+- LO pair emitters to the tail: 5.6 + 3.2 + 3.0 = 11.8 pH, with 75 fF (Cle) at lobuf's port.
 - rfbuf's emitter: 6.9 pH of route, 14 pH of Le, Cdeg (−j0.5 ohm at 77 GHz) and 0.2 pH to the plane.
 - rfbuf's CB bases to their bypass: 6.9 pH; the cascode node between CE and CB: 2.3 pH.
+
+## What the check leaves out
+
+- The core's own routes (XLK_*) are not compared with a drawing: their lengths are
+  current-weighted by hand from `layout/core.tcl`'s geometry and its "route" lines (above), and
+  stay as they were (`signoff/pending`, floorplan_check_core_routes).
+- Crossings of routes on different metals, and the spacing between routes, are drawn but not
+  checked; coupling between routes is not in the top.
