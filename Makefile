@@ -137,7 +137,7 @@ floorplan: $(CORE_GDS)
 	@grep -q '^macro.tcl: wrote $(MACRO_GDS)' build/layout/macro.log && test -s $(MACRO_GDS) \
 	  || { tail -20 build/layout/macro.log; echo "make floorplan: $(MACRO_GDS) was not written" >&2; exit 1; }
 	@grep -E '^floorplan: macro' build/layout/macro.log
-	$(LAYOUT_PY) layout/floorplan_check.py $(MACRO_GDS) cells/vicringmix.sp
+	$(LAYOUT_PY) layout/floorplan_check.py $(MACRO_GDS) cells/vicringmix.sp build/layout/core_routes.txt
 
 # The floor plan's plot (doc/floorplan.png).
 floorplan-png: floorplan

@@ -69,7 +69,8 @@ XW_GA GA_L GA_K VSS wire len=5 w=2 lay=6
 XW_GB GB_L GB_K VSS wire len=5 w=2 lay=7
 
 * ---- the core's own routes, port to devices: series L and R (wire, kc=0), drawn as in
-* layout/core.tcl (its "route" lines; first-cut sizes). Where a route feeds several devices
+* layout/core.tcl, which writes them as drawn into build/layout/core_routes.txt (make floorplan
+* checks these lines against it: length within 2 %, width, layer). Where a route feeds several devices
 * along its length, len is its current-weighted length, sum of segment length x (segment
 * current / port current)^2 over the segments between taps, each device drawing an equal share
 * (same stored energy as the distributed route); parallel branches and the K = 4 row tracks are
@@ -100,7 +101,7 @@ XLK_LOCN LOCN_K LOCN VSS wire len=5.86 w=1.64 lay=6 kc=0
 * Metal2 gap tracks 0.3 um wide (up to 2.6 um: 0.22 um weighted)
 XLK_GA GA_K GA_K1 VSS wire len=10.71 w=2 lay=6 kc=0
 XLK_GA_2 GA_K1 GA_K2 VSS wire len=8.04 w=1.64 lay=6 kc=0
-XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0 rx={rx_gate}
+XLK_GA_3 GA_K2 GA VSS wire len=0.215 w=0.3 lay=2 kc=0 rx={rx_gate}
 * GB: bar TopMetal2 2 um wide from the east end, 7.2 um to the east GB line and 14.2 um to the
 * west one; each line (TopMetal2 2 um wide) feeds two gate tracks, 7.1 and 10.7 um (east), 11.4
 * and 15.0 um (west) from the bar: 14.02 um weighted for bar and lines; Metal2 gap tracks (up
@@ -108,18 +109,18 @@ XLK_GA_3 GA_K2 GA VSS wire len=0.22 w=0.3 lay=2 kc=0 rx={rx_gate}
 XLK_GB GB_K GB_K1 VSS wire len=14.02 w=2 lay=7 kc=0
 XLK_GB_2 GB_K1 GB VSS wire len=0.88 w=0.3 lay=2 kc=0 rx={rx_gate}
 * LOE (the 2fLO common mode): TopMetal1 1.64 um wide, 4.7 um to the emitter bar; Metal4 bar
-* 0.8 um wide, 4.7 um to each emitter (two branches: 2.35 um); Metal2 1.44 um wide, 3.4 um to
+* 0.8 um wide, 4.7 um to each emitter (two branches: 2.35 um); Metal2 1.555 um wide, 3.4 um to
 * each emitter strip and the strip itself (14.9 um fed at its end): 4.2 um weighted
 XLK_LOE LOE_K LOE_K1 VSS wire len=4.7 w=1.64 lay=6 kc=0
 XLK_LOE_2 LOE_K1 LOE_K2 VSS wire len=2.35 w=0.8 lay=4 kc=0
-XLK_LOE_3 LOE_K2 LOE VSS wire len=4.2 w=1.44 lay=2 kc=0
+XLK_LOE_3 LOE_K2 LOE VSS wire len=4.2 w=1.555 lay=2 kc=0
 * IFA, IFB: Metal3 strap 0.5 um wide from the south edge, 30.4 um to the highest row's IF track,
-* four rows 18.5 to 29.3 um from the port (21.9 um weighted); Metal2 row tracks (0.32 um
-* weighted)
+* four rows 18.5 to 29.3 um from the port (21.9 um weighted; IFB's tracks lie 0.62 um lower in
+* each row: 21.3 um); Metal2 row tracks (0.32 um weighted)
 XLK_IFA IFA IFA_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
 XLK_IFA_2 IFA_K1 IFA_K VSS wire len=21.9 w=0.5 lay=3 kc=0
 XLK_IFB IFB IFB_K1 VSS wire len=0.32 w=0.37 lay=2 kc=0
-XLK_IFB_2 IFB_K1 IFB_K VSS wire len=21.9 w=0.5 lay=3 kc=0
+XLK_IFB_2 IFB_K1 IFB_K VSS wire len=21.31 w=0.5 lay=3 kc=0
 * Gate resistance (review W2): the card's RGO (40 ohm) counts once an instance, so a drawn
 * instance (ng = 2) carries 40 ohm and its extraction, two one-finger devices, 40 || 40 = 20 ohm:
 * 20 ohm lost an instance, 8 instances on a gate node in parallel, 20/8 = 2.5 ohm in series with

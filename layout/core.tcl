@@ -493,6 +493,119 @@ puts "route LOE: TopMetal1 [format $fmt [expr {$north - $y_e}]] um port to the e
 puts "core.tcl: core is [format %.2f [expr {$east - $west}]] x [format %.2f [expr {$north - $south}]] um"
 
 # ---------------------------------------------------------------------------------------------
+# The core's own routes as the analog top carries them (XLK_*: series L and R outside the C-only
+# extraction), from the geometry above, into build/layout/core_routes.txt, which
+# layout/floorplan_check.py compares with cells/vicringmix.sp. Where a route feeds several taps
+# along its length, its length is the current-weighted one: the sum over the segments between
+# taps of segment length x (segment current / port current)^2, each tap drawing an equal share
+# (the same stored energy as the distributed route); parallel branches count the same way.
+# ---------------------------------------------------------------------------------------------
+# wl FEED TAPS FRAC: a line fed at coordinate FEED that carries FRAC of the port's current to the
+# taps at coordinates TAPS (an equal share each), on either side of the feed
+proc wl {feed taps {frac 1.0}} {
+    set n [llength $taps]
+    set sum 0.0
+    foreach side {1 -1} {
+        set d {}
+        foreach t $taps { if {($t - $feed) * $side > 0 || ($side > 0 && $t == $feed)} { lappend d [expr {abs($t - $feed)}] } }
+        set d [lsort -real $d]
+        set prev 0.0
+        set left [llength $d]
+        foreach x $d {
+            set sum [expr {$sum + ($x - $prev) * pow($frac * $left / double($n), 2)}]
+            set prev $x
+            incr left -1
+        }
+    }
+    return $sum
+}
+proc xs_of {n r} {
+    global vias
+    set xs {}
+    foreach v $vias { lassign $v vn x y vr; if {$vn eq $n && $vr == $r} { lappend xs $x } }
+    return $xs
+}
+set croutes {}
+proc croute {name len w lay} { global croutes; lappend croutes [format "wire %s len=%.4f w=%.4f lay=%d" $name $len $w $lay] }
+# RF: port to the strap's stack; the strap fed at y = 0, a tap at each row's RF track; each row
+# track fed at the strap, carrying 1/K, a tap at each of its RF vias
+set rows {}
+for {set r 0} {$r < $ring_k} {incr r} { lappend rows [expr {($r - ($ring_k - 1) / 2.0) * $rowp}] }
+set taps {}; foreach yr $rows { lappend taps [expr {$yr + $ty(RFA)}] }
+set rf3 0.0
+for {set r 0} {$r < $ring_k} {incr r} { set rf3 [expr {$rf3 + [wl [expr {-$x_rf}] [xs_of RFA $r] [expr {1.0 / $ring_k}]]}] }
+croute XLK_RFA [expr {abs($west) - $x_rf}] 2.0 7
+croute XLK_RFA_2 [wl 0 $taps] 2.0 3
+croute XLK_RFA_3 $rf3 $tw 2
+set taps {}; foreach yr $rows { lappend taps [expr {$yr + $ty(RFB)}] }
+set rf3 0.0
+for {set r 0} {$r < $ring_k} {incr r} { set rf3 [expr {$rf3 + [wl $x_rf [xs_of RFB $r] [expr {1.0 / $ring_k}]]}] }
+croute XLK_RFB [expr {$east - $x_rf}] 2.0 7
+croute XLK_RFB_2 [wl 0 $taps] 2.0 3
+croute XLK_RFB_3 $rf3 $tw 2
+# LO pair bases: TopMetal1 port to the base stack; Metal1 to the rail and the rail fed at its end
+foreach n {LOBP LOBN} {
+    croute XLK_$n [expr {$north - $y_b}] 1.64 6
+    croute XLK_${n}_2 [expr {$y_b - $rail_n + $lo_len / 3.0}] 0.24 1
+}
+# LO pair collectors: TopMetal1 port to the strip, then the strip fed at its middle, three taps
+set ym [expr {($rail_s + $rail_n) / 2.0}]
+set taps {}; foreach f {0.15 0.5 0.85} { lappend taps [expr {$rail_s + $f * $lo_len}] }
+foreach n {LOCP LOCN} { croute XLK_$n [expr {abs($west) + $x_c + [wl $ym $taps]}] 1.64 6 }
+# GA: bar from the west end to the GA line (x = 0); the line fed at the bar, a tap at each GA
+# gap track; each gap track fed at its stack (x = 0), carrying its share, a tap at each gate via
+set nga [llength $gate_ys(GA)]
+set ga3 0.0
+foreach y $gate_ys(GA) {
+    set xs {}; foreach v $vias { lassign $v vn vx vy; if {$vn eq "GA" && abs($vy - $y) < 0.01} { lappend xs $vx } }
+    set ga3 [expr {$ga3 + [wl 0 $xs [expr {1.0 / $nga}]]}]
+}
+croute XLK_GA [expr {abs($west)}] 2.0 6
+croute XLK_GA_2 [wl $y_bar $gate_ys(GA)] 1.64 6
+croute XLK_GA_3 $ga3 0.3 2
+# GB: bar from the east end to the east line, on to the west line (carrying the west line's
+# share); each line fed at the bar, a tap at each of its gap tracks; each gap track fed at its
+# stack on its line, a tap at each gate via
+set ngb [llength $gate_ys(GB)]
+set ye {}; set yw {}
+foreach y $gate_ys(GB) { if {$y > 0} { lappend ye $y } else { lappend yw $y } }
+set fe [expr {[llength $ye] / double($ngb)}]; set fw [expr {[llength $yw] / double($ngb)}]
+set gb1 [expr {($east - $x_gb) + 2 * $x_gb * $fw * $fw + [wl $y_bar $ye $fe] + [wl $y_bar $yw $fw]}]
+set gb2 0.0
+foreach y $gate_ys(GB) {
+    set xst [expr {$y > 0 ? $x_gb : -$x_gb}]
+    set xs {}; foreach v $vias { lassign $v vn vx vy; if {$vn eq "GB" && abs($vy - $y) < 0.01} { lappend xs $vx } }
+    set gb2 [expr {$gb2 + [wl $xst $xs [expr {1.0 / $ngb}]]}]
+}
+croute XLK_GB $gb1 2.0 7
+croute XLK_GB_2 $gb2 0.3 2
+# LOE: TopMetal1 port to the emitter bar; the Metal4 bar, two branches to the emitter strips;
+# Metal2 on to each strip and the strip, fed at its end (two branches, half the current each)
+set e3 [expr {$y_e - ($yq - $ex0)}]
+croute XLK_LOE [expr {$north - $y_e}] 1.64 6
+croute XLK_LOE_2 [wl 0 [list $xe(1) $xe(-1)]] 0.8 4
+croute XLK_LOE_3 [expr {2 * ($e3 + $lo_len / 3.0) * 0.25}] [expr {$ey1 - $ey0}] 2
+# IF: the row tracks, each fed at the strap, a tap at each of its IF vias; the strap fed at the
+# south edge, a tap at each row's IF track
+foreach n {IFA IFB} s {-1 1} {
+    set if1 0.0; set taps {}
+    for {set r 0} {$r < $ring_k} {incr r} {
+        set if1 [expr {$if1 + [wl [expr {$s * $x_if}] [xs_of $n $r] [expr {1.0 / $ring_k}]]}]
+        lappend taps [expr {[lindex $rows $r] + $ty($n)}]
+    }
+    croute XLK_$n $if1 $tw 2
+    croute XLK_${n}_2 [wl $south $taps] 0.5 3
+}
+# VG: the Metal2 bus from the west edge over the far ends of the rppd it takes
+set taps {}; foreach i $vg_feeds { lappend taps [expr {($i - 2.5) * $resp}] }
+croute XLK_VG [wl $west $taps] 0.3 2
+set f [open build/layout/core_routes.txt w]
+puts $f "# the core's own routes (XLK_* of cells/vicringmix.sp), written by layout/core.tcl"
+foreach l $croutes { puts $f $l }
+close $f
+puts "core.tcl: wrote build/layout/core_routes.txt ([llength $croutes] routes)"
+
+# ---------------------------------------------------------------------------------------------
 load core
 select top cell
 gds write build/layout/core.gds

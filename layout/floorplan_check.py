@@ -1,6 +1,7 @@
 """Checks the analog top's routes against the drawn floor plan (make floorplan).
 
-    $PYTHON_EXE layout/floorplan_check.py [-v] MACRO.gds TOP.sp      (-v: every route, not only failures)
+    $PYTHON_EXE layout/floorplan_check.py [-v] MACRO.gds TOP.sp [CORE_ROUTES.txt]
+                                                         (-v: every route, not only failures)
 
 MACRO.gds is what layout/macro.tcl draws: a top cell with a prBoundary (189/4) box and the
 macro's pins; the drawn core (its own cell, whose ports are its labels); every other block as an
@@ -11,6 +12,11 @@ XW_* (len, w, lay; one with n=K stands for K equal routes drawn as NAME, NAME_2,
 and, for each drawn route, a line "* XW_name: INST.PORT edge, INST.PORT edge" (INST is the
 top's instance, or PIN for a pin of the macro). The subcircuits' port lists come from the files
 that TOP.sp includes.
+
+CORE_ROUTES.txt (build/layout/core_routes.txt, written by layout/core.tcl) holds the drawn core's
+own routes as the top carries them ("wire XLK_name len=L w=W lay=N", current-weighted lengths
+from the core's geometry); given, every XLK_* wire of the top must be there with the same
+length (within 2 %), width and layer, and every route there must be in the top.
 
 A route's drawn width and centre-line length come from its merged shape: a Manhattan path of
 width w with flush ends has area w*L and perimeter 2*(L + w). The check fails (exit 1) when a
@@ -358,14 +364,61 @@ def check(gds, top_sp):
     return out, bad
 
 
+def check_core(top_sp, path):
+    """The top's XLK_* wires against the core's own routes as drawn."""
+    top = read_top(top_sp)
+    if not Path(path).is_file():
+        raise CheckError(f"{path}: no such file (make layout writes it)")
+    drawn = {}
+    for line in Path(path).read_text().split("\n"):
+        w = line.split()
+        if not w or w[0].startswith("#"):
+            continue
+        try:
+            if w[0] != "wire":
+                raise ValueError
+            p = dict(x.split("=", 1) for x in w[2:])
+            drawn[w[1]] = dict(len=float(p["len"]), w=float(p["w"]), lay=int(p["lay"]))
+        except (ValueError, KeyError):
+            raise CheckError(f"{path}: cannot read '{line}'") from None
+    if not drawn:
+        raise CheckError(f"{path}: no route")
+    out, bad = [], []
+    mine = {n: w for n, w in top["wires"].items() if n.startswith("XLK_")}
+    for name in sorted(set(mine) | set(drawn)):
+        wire, d = mine.get(name), drawn.get(name)
+        if wire is None:
+            bad.append(f"{name}: drawn in the core, but the top has no such wire")
+            continue
+        if d is None:
+            bad.append(f"{name}: in the top, but not among the core's drawn routes")
+            continue
+        errs = []
+        dl = (wire["len"] - d["len"]) / d["len"]
+        if abs(dl) > TOL_LEN:
+            errs.append(f"length {wire['len']:g} um in the top, {d['len']:.3f} um drawn ({100 * dl:+.1f} %)")
+        if abs(wire["w"] - d["w"]) > TOL_W:
+            errs.append(f"width {wire['w']:g} um in the top, {d['w']:.3f} um drawn")
+        if wire["lay"] != d["lay"]:
+            errs.append(f"layer {NAMES.get(wire['lay'], wire['lay'])} in the top, {NAMES.get(d['lay'], d['lay'])} drawn")
+        out.append(f"{'FAIL' if errs else 'ok':4} {name:10} {NAMES.get(d['lay'], d['lay']):9} w {d['w']:5.2f} "
+                   f"len {d['len']:7.2f} um" + (": " + "; ".join(errs) if errs else ""))
+        if errs:
+            bad.append(f"{name}: " + "; ".join(errs))
+    return out, bad
+
+
 def main(argv):
     verbose = "-v" in argv
     argv = [a for a in argv if a != "-v"]
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.split("\n\n")[1])
         return 2
     try:
         lines, bad = check(argv[1], argv[2])
+        if len(argv) == 4:
+            more, worse = check_core(argv[2], argv[3])
+            lines, bad = lines + more, bad + worse
     except CheckError as e:
         print(f"floorplan_check: FAIL: {e}")
         return 1
@@ -374,7 +427,8 @@ def main(argv):
             print(line)
     n = len(lines)
     print(f"floorplan_check: {n - len([l for l in lines if l.startswith('FAIL')])} of {n} routes agree with "
-          f"the drawing" + (f"; {len(bad)} failures" if bad else ""))
+          f"the drawing" + (" (the core's own routes included)" if len(argv) == 4 else "")
+          + (f"; {len(bad)} failures" if bad else ""))
     for b in bad:
         if not any(l.startswith("FAIL") and b.split(":")[0] in l for l in lines):
             print(f"FAIL {b}")
