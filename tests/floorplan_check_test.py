@@ -55,8 +55,9 @@ def draw(txt, gds):
     ly.write(str(gds))
 
 
-def run(gds, top):
-    r = subprocess.run([sys.executable, str(CHECK), "-v", str(gds), str(top)], capture_output=True, text=True)
+def run(gds, top, core=None):
+    args = [sys.executable, str(CHECK), "-v", str(gds), str(top)] + ([str(core)] if core else [])
+    r = subprocess.run(args, capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
 
@@ -81,9 +82,15 @@ def main():
             ("a missing top", known, "none.sp", False, "no such file"),
             ("a garbled drawing", CASES / "garbled.gds", "known.sp", False, "not a readable GDS"),
             ("a garbled top", known, "garbled.sp", False, "without a number"),
+            # the core's own routes (XLK_*) against the core's drawn routes
+            ("a core route as drawn, through it to the port", known, "known_core.sp", True, "ok   XLK_Q", "core_routes.txt"),
+            ("a core route 3 % off", known, "known_core.sp", False, "length 3 um in the top", "core_routes_off.txt"),
+            ("a core route the drawing lacks", known, "known_core.sp", False, "not among the core's drawn routes", "core_routes_none.txt"),
+            ("a missing file of core routes", known, "known_core.sp", False, "no such file", "none.txt"),
+            ("a garbled file of core routes", known, "known_core.sp", False, "cannot read", "core_routes_garbled.txt"),
         ]
-        for what, gds, top, ok, text in cases:
-            rc, out = run(gds, CASES / top)
+        for what, gds, top, ok, text, *core in cases:
+            rc, out = run(gds, CASES / top, CASES / core[0] if core else None)
             good = (rc == 0) == ok and text in out and (ok or "Traceback" not in out)
             passed += good
             failed += not good

@@ -1,0 +1,19 @@
+* A small analog top for layout/floorplan_check.py's own tests, drawn in known.txt.
+.subckt blka I P VSS
+R1 I P 50
+.ends blka
+.subckt blkb Q VSS
+R1 Q VSS 50
+.ends blkb
+.subckt wire A B VSS len=10 w=2 lay=7 kc=1
+R1 A B 1
+.ends wire
+.subckt top IN VSS
+XA IN_A P VSS blka
+XB Q_D VSS blkb
+* XW_I: PIN.IN west, XA.I west
+* XW_T: XA.P east, XB.Q west
+XW_I IN IN_A VSS wire len=10 w=2 lay=7
+XW_T P Q VSS wire len=30 w=4 lay=7
+XLK_Q Q Q_D VSS wire len=3 w=1 lay=6 kc=0
+.ends top

@@ -129,8 +129,8 @@ Per route; west and east are mirror images. The 18 um TopMetal2 lines are about 
 
 ## The core's own routes (analog top, outside the core's netlist)
 
-From the core's ports to its devices, as drawn by `layout/core.tcl` (its "route" lines and its
-geometry, first-cut sizes). The core's extraction is capacitance only, so the top keeps these
+From the core's ports to its devices, as drawn by `layout/core.tcl`, which also writes them, with
+their current-weighted lengths, into `build/layout/core_routes.txt` for the check. The core's extraction is capacitance only, so the top keeps these
 routes' series inductance and resistance (XLK_*, cell `wire` with kc=0, one instance a layer);
 their capacitance is the extracted core's, and the floor plan's estimates of it (XCK_*) are gone
 from the top. A run on the schematic core (`signoff sim --schematic`) therefore lacks the core's
@@ -265,10 +265,16 @@ sits under the LO pair.
 - rfbuf's emitter: 6.9 pH of route, 14 pH of Le, Cdeg (−j0.5 ohm at 77 GHz) and 0.2 pH to the plane.
 - rfbuf's CB bases to their bypass: 6.9 pH; the cascode node between CE and CB: 2.3 pH.
 
-## What the check leaves out
+## What the check checks, and what it leaves out
 
-- The core's own routes (XLK_*) are not compared with a drawing: their lengths are
-  current-weighted by hand from `layout/core.tcl`'s geometry and its "route" lines (above), and
-  stay as they were (`signoff/pending`, floorplan_check_core_routes).
-- Crossings of routes on different metals, and the spacing between routes, are drawn but not
-  checked; coupling between routes is not in the top.
+- Checked (`make floorplan`): every XW_* of the top against its drawn route in
+  `build/layout/macro.gds` (length within 2 %, width, layer; the ports its line names, their
+  edges, and that they sit at the route's ends; that the wire's nets reach those ports in the
+  netlist); every XLK_* against the core's own routes as `layout/core.tcl` writes them from its
+  geometry into `build/layout/core_routes.txt` (current-weighted lengths, widths, layers). Drawing
+  those showed three hand values off: XLK_IFB_2 21.9 um where IFB's tracks, 0.62 um lower than
+  IFA's in each row, give 21.31 um; XLK_LOE_3 1.44 um wide where the emitter strip is 1.555 um;
+  XLK_GA_3 0.22 for 0.215 um. The top now has the drawn values.
+- Not checked: crossings of routes on different metals and the spacing between routes (drawn, not
+  checked); coupling between routes (not in the top, above); the blocks' insides (rfbuf's and
+  lobuf's own routes are estimates in their netlists, as before).
