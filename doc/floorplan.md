@@ -157,14 +157,14 @@ extraction cannot show, since both emitters are the one net LOE.
 | XLK_LOCP, XLK_LOCN | port → collector strip, strip | TopMetal1 | 1.64 | 5.86 | 3.7 | 0.08 | 4.7 um, then taps at the middle and 5.2 um either way |
 | XLK_GA | bar | TopMetal1 | 2 | 10.71 | 6.4 | 0.14 | west end to the GA line |
 | XLK_GA_2 | GA line | TopMetal1 | 1.64 | 8.04 | 5.1 | 0.12 | four gate tracks 4.2–17.9 um from the bar |
-| XLK_GA_3 | gap tracks | Metal2 | 0.3 | 0.22 | 0.1 | 0.06 | up to 2.6 um |
+| XLK_GA_3 | gap tracks | Metal2 | 0.3 | 0.215 | 0.1 | 0.06 | up to 2.6 um; with rx = 0.73 ohm (gate resistance, below) |
 | XLK_GB | bar and the two GB lines | TopMetal2 | 2 | 14.02 | 10.3 | 0.14 | 7.2 um to the east line, 14.2 to the west one; tracks 7.1–15.0 um from the bar |
-| XLK_GB_2 | gap tracks | Metal2 | 0.3 | 0.88 | 0.5 | 0.26 | up to 6.1 um |
+| XLK_GB_2 | gap tracks | Metal2 | 0.3 | 0.88 | 0.5 | 0.26 | up to 6.1 um; with rx = 0.73 ohm |
 | XLK_LOE | port → emitter bar | TopMetal1 | 1.64 | 4.7 | 3.0 | 0.07 | |
 | XLK_LOE_2 | emitter bar | Metal4 | 0.8 | 2.35 | 1.5 | 0.26 | 4.7 um to each emitter, two branches |
-| XLK_LOE_3 | to and along the emitter strips | Metal2 | 1.44 | 4.2 | 1.1 | 0.26 | 3.4 um, then the 14.9 um strip fed at its end, two branches |
+| XLK_LOE_3 | to and along the emitter strips | Metal2 | 1.555 | 4.2 | 1.0 | 0.24 | 3.4 um, then the 14.9 um strip fed at its end, two branches |
 | XLK_IFA, XLK_IFB | row tracks | Metal2 | 0.37 | 0.32 | 0.2 | 0.08 | |
-| XLK_IFA_2, XLK_IFB_2 | IF strap | Metal3 | 0.5 | 21.9 | 14.1 | 3.85 | 30.4 um from the south edge, rows 18.5–29.3 um from the port |
+| XLK_IFA_2, XLK_IFB_2 | IF strap | Metal3 | 0.5 | 21.9, 21.31 | 14.1, 13.7 | 3.85, 3.75 | 30.4 um from the south edge, rows 18.5–29.3 um (IFB 17.9–28.7 um) from the port |
 | XLK_VG | VG bus | Metal2 | 0.3 | 9.7 | 5.2 | 2.85 | from the west edge over the four rppd ends (DC) |
 
 Per port, against the floor plan's estimates before the core was drawn (all Metal5): RFA, RFB
