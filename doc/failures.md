@@ -491,3 +491,9 @@ floor plan is `layout/macro.tcl` (`doc/floorplan.md`).
   each fed from biasgen, both ending on rfbuf's one bias port): runs with only those changed
   back, then with only them left out, located it (stab bench, 12:55-13:01). Fix: one wire with
   n = 2 (C times 2, L and R halved), the same circuit: stab at ss_2v375_m40C ran (13:00-13:01).
+- **Three of the core's own route lengths were off the drawing.** Symptom: once `layout/core.tcl`
+  wrote its routes' current-weighted lengths from its geometry (build/layout/core_routes.txt),
+  the check found XLK_IFB_2 at 21.9 um against 21.31 um drawn (2.7 %), XLK_LOE_3 1.44 um wide
+  against the 1.555 um emitter strip, XLK_GA_3 0.22 against 0.215 um. Cause: the hand estimate
+  took IFA's tap heights for IFB, whose tracks lie 0.62 um lower in each row, and a width from
+  another strip. Fix: the drawn values in the top (0.4 pH less on IFB's strap).

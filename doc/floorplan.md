@@ -77,6 +77,33 @@ ports; the core's drawing, DRC, LVS, extraction and its point symmetry are untou
   arms is to stay in their north part, away from the RF route. The offset bench cannot show it
   (the routes' coupling is not in the netlist).
 
+## The chain with the drawn routes
+
+lobuf's Lg is retuned for the drawn gate routes (74 pH in place of 62 pH, the top of the gate
+resonance: `cells/lobuf.sp`, `doc/failures.md`); nothing else changed size. Runs of
+`signoff sim signoff/vicringmix.toml BENCH --corner CORNER -j 1` on commit 37d78cb,
+2026-12-21 13:05–13:29 UTC, three or four one-thread runs at once (`make route-spread` has the
+spread of every route's L; `make gate-z` the gate impedance):
+
+| figure (bench) | tt_2v5_27C | ss_2v375_m40C | ss_2v375_125C | ff_2v625_m40C | ff_2v625_125C |
+|---|---|---|---|---|---|
+| conversion gain, dB (gain; >= 4) | 24.13 | 22.39 | 17.41 | 28.30 | 24.61 |
+| LO gate amplitude, V (soa) | 0.452 | 0.386 | 0.417 | 0.455 | 0.504 |
+| against tt | — | −14.8 % | −7.7 % | +0.5 % | +11.4 % |
+| largest npn13G2 Vce, V (soa; <= 1.5) | 1.227 | 1.299 | 1.268 | 1.319 | 1.224 |
+| ring Vgs/Vgd peak, V (soa; <= 1.3) | 1.066 | 1.062 | 0.955 | 1.129 | 1.021 |
+| ring gate-to-bulk peak, V (soa; information) | 2.15 | 2.13 | 2.01 | 2.23 | 2.14 |
+| NF DSB, dB (noise; <= 14) | 5.02 | 5.17 | 7.88 | 3.34 | 5.30 |
+| rfbuf tank with the extracted ring, GHz (noise) | 77.5 | 76.0 | 76.0 | 78.5 | 79.0 |
+| stab decay ratio (stab; <= 0.1) | 1.36e-6 | 2.28e-6 | 3.58e-6 | 1.23e-6 | 7.13e-7 |
+
+At tt alone: OP1dB −0.93 dBm (p1db, 13:05–13:16); supply 82.8 mW (power, 13:22); IF offset,
+mean ∓ 3 sigma of 20 mismatch samples, −8.71 / 13.74 mV (offset, 13:05–13:28); the model bench
+24.16 dB, 0.09 dB from its chain run, NF 5.09 dB, OIP3 8.97 dBm (model, 13:11–13:16). At
+ff_2v625_125C, power-down current 1.66 uA (pd, 13:22). Before this change (CI run of 09:43–10:09
+UTC, the floor plan's first routes): gain 24.8, 23.2, 17.8, 28.9, 25.0 dB; gate amplitude 0.423 V
+at tt, 0.36–0.48 V over the corners.
+
 ## How each load is estimated
 
 - Capacitance: C = (ca·w + 2·cf)·len, with ca and cf the area and fringe capacitance of the
