@@ -141,7 +141,7 @@ floorplan: $(CORE_GDS)
 
 # The floor plan's plot (doc/floorplan.png).
 floorplan-png: floorplan
-	$(LAYOUT_PY) layout/png.py $(MACRO_GDS) doc/floorplan.png 600
+	$(LAYOUT_PY) layout/floorplan_png.py $(MACRO_GDS) doc/floorplan.png 600
 
 # Record, not CI: the gain, soa and offset benches at tt, ss_2v375_125C and ff_2v625_m40C with the
 # series L of every route (cell wire: between blocks, inside rfbuf and lobuf, the core's own)
