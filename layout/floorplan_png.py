@@ -1,5 +1,5 @@
 """Writes the floor plan's plot (make floorplan-png): build/layout/macro.gds with each block's name
-written in its outline (on a text layer, in a copy), then drawn as layout/png.py draws the core.
+written in its outline (as text on prBoundary, in a copy), then drawn as layout/png.py draws the core.
 
     $PYTHON_EXE layout/floorplan_png.py build/layout/macro.gds doc/floorplan.png [WIDTH_PX]
 """
