@@ -426,12 +426,12 @@ def main(argv):
         if verbose or line.startswith("FAIL"):
             print(line)
     n = len(lines)
-    print(f"floorplan_check: {n - len([l for l in lines if l.startswith('FAIL')])} of {n} routes agree with "
-          f"the drawing" + (" (the core's own routes included)" if len(argv) == 4 else "")
-          + (f"; {len(bad)} failures" if bad else ""))
     for b in bad:
         if not any(l.startswith("FAIL") and b.split(":")[0] in l for l in lines):
             print(f"FAIL {b}")
+    failed = len({b.split(":")[0] for b in bad})
+    print(f"floorplan_check: the top's routes against the drawing"
+          + (" and the core's own routes" if len(argv) == 4 else "") + f": {sum(l.startswith('ok') for l in lines)} passed, {failed} failed")
     return 1 if bad else 0
 
 
