@@ -145,14 +145,17 @@ floorplan-png: floorplan
 
 # Record, not CI: the gain, soa and offset benches at tt, ss_2v375_125C and ff_2v625_m40C with the
 # series L of every route (cell wire: between blocks, inside rfbuf and lobuf, the core's own)
-# scaled by lscale = 0.7, 1 and 1.3 (review W1), offset with 3 mismatch samples; written to
-# doc/route_spread.md. A run that gives no value is recorded and makes the target fail.
+# scaled by lscale = 0.7, 1 and 1.3 (review W1), offset with 3 mismatch samples (gain and soa
+# with none: --samples 0 leaves out the rows that draw samples); written to doc/route_spread.md.
+# A run that gives no value is recorded and makes the target fail.
 ROUTE_OUT     := build/route_spread
 ROUTE_CORNERS := tt_2v5_27C,ss_2v375_125C,ff_2v625_m40C
 ROUTE_JOBS    ?= 4
 route-spread: rtl $(CORE_GDS)
-	-signoff sim signoff/records/route_spread.toml gain soa offset --corner $(ROUTE_CORNERS) \
-	  --at lscale=0.7,1,1.3 --samples 3 -j $(ROUTE_JOBS) --out $(ROUTE_OUT)
+	-signoff sim signoff/records/route_spread.toml gain soa --corner $(ROUTE_CORNERS) \
+	  --at lscale=0.7,1,1.3 --samples 0 -j $(ROUTE_JOBS) --out $(ROUTE_OUT)/chain
+	-signoff sim signoff/records/route_spread.toml offset --corner $(ROUTE_CORNERS) \
+	  --at lscale=0.7,1,1.3 --samples 3 -j $(ROUTE_JOBS) --out $(ROUTE_OUT)/offset
 	$(PYTHON) benches/route_spread_record.py $(ROUTE_OUT) $(ROUTE_CORNERS) > doc/route_spread.md.new
 	mv doc/route_spread.md.new doc/route_spread.md
 

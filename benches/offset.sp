@@ -10,6 +10,12 @@ vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimm
 * record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
 .csparam route_lscale={lscale}
 * The sparse solver of the fixture, not KLU: with KLU sample 12's operating point failed.
+* 1 Gohm shunts (rshunt) in place of the fixture's 1 Tohm, as the pd bench has: with 1 Tohm the
+* operating point of mismatch samples at ss_2v375_125C failed ("temperature limiting function
+* received NaN" in an npn13G2's self-heating, then gmin and source stepping) with the drawn
+* floor plan's rfbuf bias routes (make route-spread; doc/failures.md). 1 Gohm at the IF nodes
+* draws about 1.3 nA: under 1 uV at the IF output.
+.options rshunt=1e9
 
 RRFP RFP 0 50
 RRFN RFN 0 50

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the record of make route-spread (Markdown on stdout) from its signoff sim folder.
 
-    route_spread_record.py FOLDER CORNERS
+    route_spread_record.py FOLDER CORNERS     (FOLDER/chain: gain and soa; FOLDER/offset: offset)
 
 The gain, soa and offset benches at CORNERS (commas between) with the series L of every route
 (cell wire) scaled by lscale = 0.7, 1 and 1.3 (review W1). Each run's figures come from its log
@@ -20,7 +20,7 @@ from pathlib import Path
 out, corners = Path(sys.argv[1]), sys.argv[2].split(",")
 scales = ["0.7", "1.0", "1.3"]
 figs = {}      # (bench, corner, scale) -> list of dicts (one a run)
-logs = sorted(out.glob("spec/*/*/run.log"))
+logs = sorted(out.glob("*/spec/*/*/run.log"))
 for log in logs:
     bench, where = log.parent.parent.name, log.parent.name
     corner = next((c for c in corners if where.startswith(c)), None)
@@ -29,6 +29,8 @@ for log in logs:
         continue
     scale = f"{float(m[1]):.1f}"
     vals = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M)}
+    if bench != "offset" and "_sample_" in where:
+        continue
     figs.setdefault((bench, corner, scale), []).append(vals)
 
 holes, broken = [], []
@@ -84,8 +86,8 @@ print(f"""# Route inductance spread (make route-spread)
 
 Written by `make route-spread` (benches/route_spread_record.py) from the runs of {span}, commit
 {commit}{" with changes in cells/ or benches/ not committed" if dirty else ""}: `signoff sim
-signoff/records/route_spread.toml gain soa offset --corner {sys.argv[2]} --at lscale=0.7,1,1.3
---samples 3`. lscale multiplies the series L of every route (cell wire: the routes between
+signoff/records/route_spread.toml gain soa --corner {sys.argv[2]} --at lscale=0.7,1,1.3
+--samples 0`, then the same for offset with `--samples 3`. lscale multiplies the series L of every route (cell wire: the routes between
 blocks of the drawn floor plan, those inside rfbuf and lobuf, and the core's own XLK_*). Offset:
 the three fixed-seed mismatch samples of each run (the row itself is 20 samples at tt). Gate
 amplitude: half the peak-to-peak of v(GA) - v(VG) (soa bench); its spread is against tt at
