@@ -28,7 +28,10 @@ for log in logs:
     if corner is None or m is None:
         continue
     scale = f"{float(m[1]):.1f}"
-    vals = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M)}
+    text = log.read_text()
+    # a run that ngspice aborted prints leftovers of its measures: it has no figure
+    failed = re.search(r"simulation\(s\) aborted|Transient op failed|could not be simulated", text)
+    vals = {} if failed else {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
     if bench != "offset" and "_sample_" in where:
         continue
     figs.setdefault((bench, corner, scale), []).append(vals)
@@ -89,7 +92,9 @@ Written by `make route-spread` (benches/route_spread_record.py) from the runs of
 signoff/records/route_spread.toml gain soa --corner {sys.argv[2]} --at lscale=0.7,1,1.3
 --samples 0`, then the same for offset with `--samples 3`. lscale multiplies the series L of every route (cell wire: the routes between
 blocks of the drawn floor plan, those inside rfbuf and lobuf, and the core's own XLK_*). Offset:
-the three fixed-seed mismatch samples of each run (the row itself is 20 samples at tt). Gate
+the three fixed-seed mismatch samples of each run, each against the row's limits (the row itself
+is the mean and 3 sigma of 20 samples at tt; the 3 sigma of three samples that signoff sim
+prints is no judgement). Gate
 amplitude: half the peak-to-peak of v(GA) - v(VG) (soa bench); its spread is against tt at
 lscale = 1.
 

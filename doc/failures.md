@@ -497,3 +497,20 @@ floor plan is `layout/macro.tcl` (`doc/floorplan.md`).
   against the 1.555 um emitter strip, XLK_GA_3 0.22 against 0.215 um. Cause: the hand estimate
   took IFA's tap heights for IFB, whose tracks lie 0.62 um lower in each row, and a width from
   another strip. Fix: the drawn values in the top (0.4 pH less on IFB's strap).
+- **Offset samples at ss_2v375_125C gave no value.** Symptom: in the first make route-spread
+  (13:28-14:08 UTC) every offset sample at ss_2v375_125C stopped: "The temperature limiting
+  function received NaN" (an npn13G2's self-heating), then gmin and source stepping and the
+  transient operating point failed (sparse solver, 1 Tohm shunts). Swapping the top's routes one
+  group at a time back to the floor plan's first plan (offset bench, 2 samples, scratch copies
+  of the project, 14:10-14:27 UTC) located it at rfbuf's VBCB routes: 35 um (two in parallel, or
+  one, 1 or 2 um wide) failed, the first plan's 120 um ran; VBCB is a 2.25 kohm bias, so this is
+  the operating-point search's fragility, not the circuit's. Fix: the offset bench takes 1 Gohm
+  shunts, as the pd bench does: every sample converged (the make route-spread of 14:28-15:05);
+  at tt the 20 samples read -8.70 / 13.74 mV against -8.71 / 13.74 mV with 1 Tohm.
+- **Open: the soa bench stops at ff_2v625_m40C with every route's L at 0.7x.** Symptom: "Timestep
+  too small" at 0.85 ns at xdut.rfa (0.72 ns at rfbuf's reference HBT with 0.75x; with
+  reltol 1e-4 the operating point failed), soa bench with LO 0 dBm and RF -15 dBm (make
+  route-spread, 14:28-15:05, and scratch runs 14:30-14:35 UTC). The gain bench there ran (26.4 dB),
+  and the chain without drive is stable (stab deck with lscale = 0.7 at ff_2v625_m40C: decay
+  ratio 8.6e-7, scratch run 15:00 UTC). Cause not found (the first-cut failure at this corner was
+  the LO pair saturating in the first LO cycles); `signoff/pending` (route_spread_soa_ff_m40).

@@ -98,11 +98,21 @@ spread of every route's L; `make gate-z` the gate impedance):
 | stab decay ratio (stab; <= 0.1) | 1.36e-6 | 2.28e-6 | 3.58e-6 | 1.23e-6 | 7.13e-7 |
 
 At tt alone: OP1dB −0.93 dBm (p1db, 13:05–13:16); supply 82.8 mW (power, 13:22); IF offset,
-mean ∓ 3 sigma of 20 mismatch samples, −8.71 / 13.74 mV (offset, 13:05–13:28); the model bench
+mean ∓ 3 sigma of 20 mismatch samples, −8.70 / 13.74 mV (offset with its 1 Gohm shunts, commit
+5ce38fe, 14:29–14:58; −8.71 / 13.74 mV with 1 Tohm, 13:05–13:28); wake-up 431.2 ns, bias error
+0.00017 %, IF common-mode error 0.078 mV, Vce 1.256 V, Vgs 0.665 V (wake, 13:29–13:31); the model bench
 24.16 dB, 0.09 dB from its chain run, NF 5.09 dB, OIP3 8.97 dBm (model, 13:11–13:16). At
 ff_2v625_125C, power-down current 1.66 uA (pd, 13:22). Before this change (CI run of 09:43–10:09
 UTC, the floor plan's first routes): gain 24.8, 23.2, 17.8, 28.9, 25.0 dB; gate amplitude 0.423 V
 at tt, 0.36–0.48 V over the corners.
+
+`make route-spread` (`doc/route_spread.md`, 14:28–15:05 UTC) scales every route's series L by 0.7
+and 1.3 at tt, ss_2v375_125C and ff_2v625_m40C: gain 13.65–28.30 dB, Vce at most 1.312 V, Vgs at
+most 1.129 V, every offset sample within ±10.4 mV, and the gate amplitude −16.0 % to +1.2 % of
+tt's, in every run that gave a value; the soa run at ff_2v625_m40C with 0.7× stopped ("Timestep
+too small" at 0.85 ns) and is open in `signoff/pending`. `signoff run signoff/core.toml` after
+`layout/core.tcl` learned to write its routes (its GDS unchanged): SIGNOFF PASS, DRC, LVS, the fault
+vg_feed_open, conv_gain_core 24.13, 22.39, 17.41, 28.30, 24.61 dB (13:35–13:52 UTC).
 
 ## How each load is estimated
 
