@@ -512,5 +512,7 @@ floor plan is `layout/macro.tcl` (`doc/floorplan.md`).
   reltol 1e-4 the operating point failed), soa bench with LO 0 dBm and RF -15 dBm (make
   route-spread, 14:28-15:05, and scratch runs 14:30-14:35 UTC). The gain bench there ran (26.4 dB),
   and the chain without drive is stable (stab deck with lscale = 0.7 at ff_2v625_m40C: decay
-  ratio 8.6e-7, scratch run 15:00 UTC). Cause not found (the first-cut failure at this corner was
-  the LO pair saturating in the first LO cycles); `signoff/pending` (route_spread_soa_ff_m40).
+  ratio 8.6e-7, scratch run 15:00 UTC), and with RF at -25 dBm the soa run goes through (Vce
+  1.226 V, Vgs 0.988 V, gate amplitude 0.470 V; 15:07-15:09 UTC): the RF overdrive is part of it.
+  Cause not found (the first-cut failure at this corner was the LO pair saturating in the first
+  LO cycles); `signoff/pending` (route_spread_soa_ff_m40).
