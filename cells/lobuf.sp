@@ -69,7 +69,8 @@ XCrail RAIL VSS VSS cap_rfcmim w=30u l=30u wfeed=20u
 * the top of that resonance with the drawn routes (soa bench, tt, with 2.5 ohm at the gate
 * ports, 12:43-12:48 UTC: Lg 62, 70, 74, 78, 86 pH gave 0.315, 0.365, 0.370, 0.362, 0.343 V), where
 * the amplitude is least sensitive to the route and gate reactance: every route's L at 0.7x and
-* 1.3x moved it by -1.5 % and -7.5 % at tt (same runs); make route-spread keeps the record. With
+* 1.3x moved it by +1.2 % and -11.1 % at tt with 0.73 ohm at the gate ports (make route-spread,
+* doc/route_spread.md, 2026-12-21 14:28-15:05 UTC). With
 * the floor plan's first 25 pH of gate route the top was at 62 pH (review W1: 10 pH off the top
 * halved the amplitude).
 XCsp lcp gsp cap_cmim w=6.5u l=6.5u
