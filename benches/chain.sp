@@ -33,4 +33,8 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * for the gain bench at tt with the same gain (24.7589 dB). The offset bench keeps the sparse
 * solver: with KLU, mismatch sample 12's operating point failed (singular matrix; CI of
 * 2026-12-21 04:22-04:38 UTC), as the first cut's did at ss_2v375_125C.
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
+* gminfactor: the operating point comes out of ngspice's dynamic gmin stepping at every corner
+* (its first Newton run meets NaN from the npn13G2's self-heating at ngspice's initial junction
+* guess); with the default factor of 10 the stepping failed at ff, 2.375 V, 125 C, and every later
+* method started from NaN. A factor of 3 takes smaller gmin steps (doc/failures.md, "Crossings").
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 gminfactor=3
