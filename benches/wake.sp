@@ -99,6 +99,36 @@ let vce[8] = vecmax(v(xdut.ifp_i) - v(xdut.xif.eb))
 let vcemax = vecmax(vce)
 echo "Vce peaks (rfbuf CE+ CE- CB+ CB- ref, LO pair +/-, IF pair A/B): $&vce"
 echo "vce_max_v = $&vcemax"
+* when each Vce peak falls, ns, same order (information for the crossings record, no figure)
+let tvce = vector(9)
+let vcek = v(xdut.xrf.c1p) - v(xdut.xrf.e1p)
+meas tran tpk0 max_at vcek
+let tvce[0] = tpk0*1e9
+let vcek = v(xdut.xrf.c1n) - v(xdut.xrf.e1n)
+meas tran tpk1 max_at vcek
+let tvce[1] = tpk1*1e9
+let vcek = v(xdut.xrf.c2p) - v(xdut.xrf.c1p)
+meas tran tpk2 max_at vcek
+let tvce[2] = tpk2*1e9
+let vcek = v(xdut.xrf.c2n) - v(xdut.xrf.c1n)
+meas tran tpk3 max_at vcek
+let tvce[3] = tpk3*1e9
+let vcek = v(xdut.vbce) - v(xdut.xrf.eref)
+meas tran tpk4 max_at vcek
+let tvce[4] = tpk4*1e9
+let vcek = v(xdut.locp) - v(xdut.loe)
+meas tran tpk5 max_at vcek
+let tvce[5] = tpk5*1e9
+let vcek = v(xdut.locn) - v(xdut.loe)
+meas tran tpk6 max_at vcek
+let tvce[6] = tpk6*1e9
+let vcek = v(xdut.ifn_i) - v(xdut.xif.ea)
+meas tran tpk7 max_at vcek
+let tvce[7] = tpk7*1e9
+let vcek = v(xdut.ifp_i) - v(xdut.xif.eb)
+meas tran tpk8 max_at vcek
+let tvce[8] = tpk8*1e9
+echo "Vce peak times, ns: $&tvce"
 * ---- ring Vgs and Vgd (absolute) over the whole run, both edges
 let vg = vector(8)
 let vg[0] = vecmax(abs(v(xdut.ga) - v(xdut.rfa)))
