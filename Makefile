@@ -4,6 +4,7 @@
 #   make signoff                           signoff run on both configurations in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
 #   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
+#   make crossings                         the blocks' benches at the specification's crossings (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -130,6 +131,33 @@ stab-neutralisation: rtl $(CORE_GDS)
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# Record, not CI: the specification's crossings (slow and cold at high supply, fast and hot at low
+# supply, passives against transistors, MOS against HBT), the corners of
+# signoff/records/crossings.toml. The chain benches gain, soa, noise and wake at every crossing (one
+# signoff sim, so that the runs share the workers); pd at the hot ones; stab where the HBTs are fast
+# (bcs). The runs land in build/crossings/{chain,pd,stab}; benches/crossings_record.py writes
+# doc/crossings.md from them, recording a run that gave no figure before the target fails on it.
+# At most CROSSINGS_JOBS one-thread runs at a time.
+CROSSINGS_CONFIG := signoff/records/crossings.toml
+CROSSINGS_OUT    := build/crossings
+CROSSINGS_JOBS   ?= $(shell nproc)
+XING_ALL  := xing_ss_2v625_m40C_wcs,xing_ff_2v375_125C_bcs,xing_ff_2v625_m40C_rcwcs,xing_ss_2v375_125C_rcbcs,xing_ssmos_bcshbt_2v625_m40C,xing_ffmos_wcshbt_2v375_125C,xing_ffmos_wcshbt_2v375_125C_rcwcs,xing_ffmos_wcshbt_2v375_125C_rcbcs
+XING_HOT  := xing_ff_2v375_125C_bcs,xing_ss_2v375_125C_rcbcs,xing_ffmos_wcshbt_2v375_125C,xing_ffmos_wcshbt_2v375_125C_rcwcs,xing_ffmos_wcshbt_2v375_125C_rcbcs
+XING_BCS  := xing_ff_2v375_125C_bcs,xing_ff_2v625_m40C_rcwcs,xing_ssmos_bcshbt_2v625_m40C
+XING_PLAN := gain:$(XING_ALL) soa:$(XING_ALL) noise:$(XING_ALL) wake:$(XING_ALL) pd:$(XING_HOT) stab:$(XING_BCS)
+.PHONY: crossings
+crossings: rtl $(CORE_GDS)
+	@rm -rf $(CROSSINGS_OUT); mkdir -p $(CROSSINGS_OUT)
+	@start=$$(date +%s); \
+	for g in "chain:gain soa noise wake:$(XING_ALL)" "pd:pd:$(XING_HOT)" "stab:stab:$(XING_BCS)"; do \
+	  n=$${g%%:*}; r=$${g#*:}; b=$${r%%:*}; c=$${r#*:}; \
+	  echo "== crossings: $$b at $$c ($(CROSSINGS_OUT)/$$n)"; \
+	  signoff sim $(CROSSINGS_CONFIG) $$b --corner $$c -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$n \
+	    > $(CROSSINGS_OUT)/$$n.out 2>&1 || echo "crossings: signoff sim $$b: exit status $$?"; \
+	done; echo "crossings: the runs took $$(( ($$(date +%s) - start) / 60 )) minutes with CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+	$(PYTHON) benches/crossings_record.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) $(XING_PLAN) > doc/crossings.md.new; \
+	  rc=$$?; mv doc/crossings.md.new doc/crossings.md; exit $$rc
 
 # The datasheet, doc/datasheet.md and its plots (doc/*.png), from the last sign-off run of both
 # configurations (build/signoff/vicringmix/ and build/signoff/core/), or from the folder given
