@@ -10,6 +10,7 @@ figure is written as such, and the script exits non-zero after writing: a record
 not a record. Runs no simulation.
 """
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -84,7 +85,8 @@ print(f"`{config}`, which includes the sign-off configuration and adds only corn
 print("row names them, so each figure is held against the limit of the rows that read it, as a")
 print("finding. Each bench runs the macro as the sign-off does (every block transistors, the")
 print("core's C-only extraction, the floor plan's route loads).\n")
-print(f"Design recorded: branch `{branch}`, commit {commit}{' with local changes' if dirty else ''}.\n")
+print(f"Design recorded: branch `{branch}`, commit {commit}{' with local changes' if dirty else ''}; `make crossings`")
+print("on another design writes this file anew.\n")
 
 print("## What runs, and what does not\n")
 print("- gain, soa, noise and wake at every crossing: the chain benches are the blocks' benches here")
@@ -157,10 +159,29 @@ for bench, cs in plan:
         print("\n".join(notes))
     print()
 
+print("## Findings (written with the record; each names the runs it rests on)\n")
+print("- The chain benches stopped at their operating point at ff, 2.375 V, 125 C (gain bench at")
+print("  xing_ff_2v375_125C_bcs, 2026-12-21 12:40 UTC, before the fix). Cause: ngspice's")
+print("  operating-point search, not the circuit: the first Newton run meets NaN from the npn13G2's")
+print("  self-heating at ngspice's initial junction guess at every corner, and the dynamic gmin")
+print("  stepping that follows met NaN again at this corner. Fix: gminfactor=3 in")
+print("  benches/chain.sp; the chain benches now run there (tables above). `doc/failures.md`,")
+print("  \"Crossings\", has the evidence, the options tried and the combinations that still fail.")
+print("- The wake bench's largest Vce at the cold, high-supply crossings is the LO pair's, during")
+print("  the wake-up: 1.440 V at 195.4 ns, 155 ns after EN rises, while RAIL_LO comes up through")
+print("  its header's soft start (wake bench at xing_ss_2v625_m40C_wcs, 2026-12-21 13:58-14:01 UTC;")
+print("  every device's peak and time is in the wake table's notes). At the five sign-off corners")
+print("  it is at most 1.35 V (ff_2v625_m40C, CI run of 2026-12-21 09:43-10:09 UTC). It meets the")
+print("  1.5 V row with 60 mV to spare (the card's vce_max is 1.6 V): the mechanism is the one of")
+print("  doc/failures.md, \"LO pair Vce of 1.72 V at wake\" (the pair's base divider lags the rail while")
+print("  the tail holds the emitters), and a slower RAIL_LO ramp or a faster base bias would widen")
+print("  the margin. Accepted as a finding: the row is met at every crossing.\n")
 print("## Summary\n")
 if first:
+    jobs = os.environ.get("CROSSINGS_JOBS")
     print(f"Runs from {first:%Y-%m-%d %H:%M} to {last:%H:%M} UTC, {total / 60:.1f} thread-minutes "
-          f"in all ({(last - first).total_seconds() / 60:.1f} minutes of wall time).\n")
+          f"in all, {(last - first).total_seconds() / 60:.1f} minutes of wall time"
+          + (f" with at most {jobs} runs at a time" if jobs else "") + ".\n")
 if missed:
     print("Rows missed at a crossing (each stands in `signoff/pending` as crossing_NAME):\n")
     for b, c, r, lim, v in missed:
