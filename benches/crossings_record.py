@@ -108,7 +108,7 @@ for n in own:
           f"| {c['vdd']} | {c.get('params', {}).get('vddd', '')} | {c['temp']} |")
 print("\nres, cap or hbt written typ: the kit's typical library (the key is left out).\n")
 
-missing, missed = [], []
+missing, missed, reruns = [], [], []
 first = last = None
 total = 0.0
 for bench, cs in plan:
@@ -117,20 +117,25 @@ for bench, cs in plan:
     print("|---|---|---|---|")
     notes = []
     for c in cs:
-        found = sorted(out.glob(f"*/spec/{bench}/{c}"))
-        d = found[0] if found else out / "missing" / bench / c
-        log, cmd = d / "run.log", d / "run.log.cmd"
+        # a deck bench logs to run.log, a command bench to command.log; the latest run counts
+        logs = [p for p in out.glob(f"*/spec/{bench}/{c}/*.log") if p.name in ("run.log", "command.log")]
+        log = max(logs, key=lambda p: p.stat().st_mtime) if logs else out / "missing.log"
+        cmd = log.with_name(log.name + ".cmd")
         text = log.read_text(errors="replace") if log.exists() else ""
         figs = [(m.group(1), m.group(2)) for m in
                 re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$", text, re.M)]
         when = "not run"
         if log.exists() and cmd.exists():
             t0, t1 = stamp(cmd), stamp(log)
+            if log.parts[-5] != "chain" and log.parts[-5] not in ("pd", "stab"):
+                reruns.append((bench, c, log.parts[-5]))
             first = min(first or t0, t0)
             last = max(last or t1, t1)
             total += (t1 - t0).total_seconds()
             when = f"{t0:%Y-%m-%d %H:%M}–{t1:%H:%M}, {(t1 - t0).total_seconds():.0f} s"
-        if not figs:
+        # as in signoff, an ngspice error voids the run, whatever it printed after it
+        void = re.search(r"^(?:Error|doAnalyses:|.*simulation\(s\) aborted|.*failed \(exit)", text, re.M)
+        if not figs or void:
             err = re.findall(r"^.*(?:Error|error|too small).*$", text, re.M)
             missing.append((bench, c, err[:2]))
             print(f"| {c} | no figure: {'; '.join(e.strip() for e in err[:2]) or 'no log'} | — | {when} |")
@@ -177,6 +182,9 @@ print("  doc/failures.md, \"LO pair Vce of 1.72 V at wake\" (the pair's base div
 print("  the tail holds the emitters), and a slower RAIL_LO ramp or a faster base bias would widen")
 print("  the margin. Accepted as a finding: the row is met at every crossing.\n")
 print("## Summary\n")
+if reruns:
+    print("Runs taken from a rerun after `make crossings` (folder under the run root): "
+          + "; ".join(f"{b} at {c} ({f})" for b, c, f in reruns) + ".\n")
 if first:
     jobs = os.environ.get("CROSSINGS_JOBS")
     print(f"Runs from {first:%Y-%m-%d %H:%M} to {last:%H:%M} UTC, {total / 60:.1f} thread-minutes "

@@ -106,7 +106,9 @@ RDB RFB VCM 1meg
 RDIA IFA_I VCM 1meg
 RDIB IFB_I VCM 1meg
 IIF IFB_I IFA_I dc 0 sin(0 10u {2 * F_IF} 0 0 0)
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
+* gminfactor 3: smaller gmin steps to the operating point, as in benches/chain.sp (at ff, 2.375 V,
+* 125 C the default steps failed; doc/failures.md, "Crossings")
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu gminfactor=3
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB)
 .control
 tran 0.5p 7n 2n 0.5p
