@@ -156,6 +156,12 @@ crossings: rtl $(CORE_GDS)
 	  signoff sim $(CROSSINGS_CONFIG) $$b --corner $$c -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$n \
 	    > $(CROSSINGS_OUT)/$$n.out 2>&1 || echo "crossings: signoff sim $$b: exit status $$?"; \
 	done; echo "crossings: the runs took $$(( ($$(date +%s) - start) / 60 )) minutes with CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+	@$(MAKE) --no-print-directory crossings-doc
+
+# doc/crossings.md anew from the run folders as they are (no simulation): the latest run of each
+# bench at each crossing counts, a rerun's folder under $(CROSSINGS_OUT) included.
+.PHONY: crossings-doc
+crossings-doc:
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) $(PYTHON) benches/crossings_record.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) $(XING_PLAN) > doc/crossings.md.new; \
 	  rc=$$?; mv doc/crossings.md.new doc/crossings.md; exit $$rc
 

@@ -462,3 +462,63 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   minutes, 189.2 thread-minutes, both configurations SIGNOFF PASS; replica_source's faults
   check 559 s. The ninth worker makes each run of the spec phase slower (the gain bench
   246-307 s a corner, against 206-273 s with eight), which `make times` counts.
+
+## Crossings (issue 12, part 1)
+Runs of `signoff sim signoff/records/crossings.toml BENCH --corner NAME` and op-only copies of the
+gain bench's deck (its `.tran` and measures replaced by `op`, the same netlist, extracted core),
+2026-12-21 (UTC). The corners are those of `signoff/records/crossings.toml`; doc/crossings.md
+has every crossing's figures.
+
+- **The chain's operating point failed at ff, 2.375 V, 125 C.** Symptom: the gain bench at
+  xing_ff_2v375_125C_bcs stopped after 6 s (12:40 UTC): "The temperature limiting function
+  received NaN", then dynamic and true gmin stepping, source stepping and the transient operating
+  point failed, the last node voltages all NaN, "timestep too small". Cause: ngspice's
+  operating-point search, not the circuit. The first Newton run starts every npn13G2 at ngspice's
+  initial junction guess (Vbe at Vcrit), where the VBIC's self-heating evaluation returns NaN: one
+  grounded npn13G2 alone has NaN at its substrate and thermal nodes after one iteration, and none
+  with selft = 0 or with the device flagged off. So at every corner of every chain deck the first
+  Newton run fails and the operating point comes out of dynamic gmin stepping, which at this
+  corner met NaN again on its way down, after which every later method started from NaN node
+  voltages. Which corners fail is chaotic: with the defaults the same corner converged at VDD 2.40
+  and 2.50 V and failed at 2.45 V (op-only decks). The circuit has its operating point there: the
+  op-only deck converges with smaller gmin steps (VCM 1.2176 V, RAIL_RF 2.338 V, RAIL_LO 2.360 V)
+  and with every npn13G2's self-heating off (VCM 1.2177 V), and the wake bench powers the same
+  netlist up by a transient and settles (wake bench at ff, 2.375 V, 125 C in doc/crossings.md).
+  Fix: `gminfactor=3` in benches/chain.sp (gmin divided by 3 a step rather than 10). The operating
+  point at the five sign-off corners is the same within the Newton tolerance (op-only decks: VCM,
+  VBCE and the rails within 10 nV, VG within 18 uV at ss_2v375_m40C and 1 nV elsewhere); gain at
+  tt 24.7591 dB as before, in 177 s (gain bench, 13:32-13:35 UTC), offset at tt -9.91 and +11.89 mV
+  over the 20 samples, every sample converged (offset bench, 13:36-13:51 UTC), wake at tt as in CI
+  (431.24 ns, Vce 1.257 V, 13:56-13:58 UTC); the gain bench at the crossing then gave 24.64 dB
+  (13:32-13:35 UTC). Tried at 22 corner combinations (the five sign-off corners, the six
+  crossings and eleven more within the ranges; op-only decks, 1 minute a set) and not taken: the
+  defaults (6 failed), gminfactor 2 (8) and 5 (5), noopiter (6), gmin 1e-13 (6) and 1e-10, rshunt
+  1 Gohm (5), source stepping alone (22), the transient operating point alone with and without a
+  supply ramp, a .nodeset on 17 bias nodes (6), every npn13G2 started off by `alter ...[off]=1`
+  (5; with gminfactor 3, 4); with rfbuf, lobuf, ifamp or the core left out, or the level
+  shifters replaced by sources, the failures moved but stayed.
+  Open: gminfactor 3 leaves 4 of the 22 failing: ff MOS with wcs HBT and bcs passives at 2.375 V,
+  125 C, a crossing (gain, soa and noise deck A stop there in the record; row
+  crossing_ffmos_wcshbt_2v375_125C_rcbcs in signoff/pending), and three that no list of the
+  specification names (ff, typical passives, bcs HBT, 2.375 V, 125 C; ff bcs at 2.375 V, -40 C; tt
+  at 2.375 V, 125 C). Because the outcome is chaotic, another design (the merged branches) may
+  meet it at another corner; the robust mend is in the simulator (a NaN-free first guess for the
+  self-heated VBIC), which the project cannot change.
+- **The noise bench and the stab bench stopped at the same corner.** Symptom: in `make crossings`
+  (2026-12-21 14:00-14:35 UTC) noise deck B (the pumped ring) and the stab bench gave no figure
+  at xing_ff_2v375_125C_bcs: operating point, as above. Cause: their decks keep their own
+  .options. Fix: gminfactor 3 in noise deck B (NF 5.30 dB there, rerun 14:36-14:39 UTC; at tt
+  every term as in CI: NF 4.963 dB, F1 4.337, G1 9.175, L 8.234, F3 1.287 dB, 14:36-14:39 UTC).
+  The stab bench is changed on another branch and is left as it is here: with gminfactor 3 added
+  by hand (not committed) it gave decay_ratio 2.9e-6 at that corner (14:38-14:40 UTC); until it
+  takes it, row crossing_ff_2v375_125C_bcs stays not met for stab.
+- **The soa bench stopped at ss MOS, bcs HBT, 2.625 V, -40 C.** Symptom: "timestep too small" at
+  0.69 ns at the LO pair's Q1 (xing_ssmos_bcshbt_2v625_m40C, make crossings, 14:30-14:31 UTC);
+  gain (RF -40 dBm), noise, wake and stab ran at that corner. Cause: not found in the time of this
+  work (the LO pair saturating in its first cycles, as in "Timestep too small at ff_2v625_m40C"
+  above, is the first suspect: the strongest HBTs with the slowest ring). Open: row
+  crossing_ssmos_bcshbt_2v625_m40C.
+- **Time of the record.** `make crossings` with two runs at a time took 35 minutes for 40 runs
+  (69 thread-minutes; 2026-12-21 14:00-14:35 UTC); on eight cores an estimated 15 minutes (not
+  run here: its three signoff sim calls run one after another, and the gain bench, 3-4.5 minutes a
+  run alone, sets each round).
