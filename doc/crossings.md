@@ -7,7 +7,7 @@ row names them, so each figure is held against the limit of the rows that read i
 finding. Each bench runs the macro as the sign-off does (every block transistors, the
 core's C-only extraction, the floor plan's route loads).
 
-Design recorded: branch `crossings`, commit 156aa42 with local changes; `make crossings`
+Design recorded: branch `crossings`, commit 70ba4af with local changes; `make crossings`
 on another design writes this file anew.
 
 ## What runs, and what does not
@@ -16,12 +16,15 @@ on another design writes this file anew.
   (every block sits in the chain; gain and noise judge rfbuf, the ring, lobuf and ifamp together,
   soa and wake every npn13G2's Vce and the ring's Vgs and Vgd, wake also biasgen and the
   sequencer's wake-up).
-- pd at the three hot crossings, where leakage is largest (its row is judged at ff, 2.625 V, 125 C).
+- pd at the hot crossings, where leakage is largest (its row is judged at ff, 2.625 V, 125 C).
 - stab at the three crossings with fast HBTs (hbt bcs), where the LO pair has the most gain.
 - Not run: p1db, offset and power, whose rows name the typical corner only (compression, the
   mismatch offset and the supply power are typical figures), and the model bench, which fits
   the model and compares it with the chain (its subject is the model, not the blocks' ranges).
   The sequencer's bench and flow have no analog corner.
+- Beside the six crossings of the specification's list, the MOS-against-HBT crossing at
+  2.375 V, 125 C also runs with its passives at wcs and at bcs (the list leaves them open; the
+  review's rerun of that crossing had stopped at its operating point).
 
 ## Corners
 
@@ -148,7 +151,10 @@ From the logs (information):
   a slower RAIL_LO ramp or a faster base bias would widen the margin. A finding, not a
   break: the row is met at every crossing where the wake bench ran.
 - The soa bench stops at ss MOS, bcs HBT, 2.625 V, -40 C (timestep too small at 0.69 ns at the
-  LO pair's Q1), where gain, noise, wake and stab run; row crossing_ssmos_bcshbt_2v625_m40C.
+  LO pair's Q1), where gain, noise, wake and stab run. With reltol 1e-4 in place of the bench's
+  1e-3 (by hand, not committed; 2026-12-21 14:39-14:45 UTC) it ran: Vce 1.278 V, Vgs 1.258 V
+  against the 1.3 V row, LO gate amplitude 0.478 V, the largest of the record. Row
+  crossing_ssmos_bcshbt_2v625_m40C.
 
 ## Summary
 

@@ -514,10 +514,14 @@ has every crossing's figures.
   takes it, row crossing_ff_2v375_125C_bcs stays not met for stab.
 - **The soa bench stopped at ss MOS, bcs HBT, 2.625 V, -40 C.** Symptom: "timestep too small" at
   0.69 ns at the LO pair's Q1 (xing_ssmos_bcshbt_2v625_m40C, make crossings, 14:30-14:31 UTC);
-  gain (RF -40 dBm), noise, wake and stab ran at that corner. Cause: not found in the time of this
-  work (the LO pair saturating in its first cycles, as in "Timestep too small at ff_2v625_m40C"
-  above, is the first suspect: the strongest HBTs with the slowest ring). Open: row
-  crossing_ssmos_bcshbt_2v625_m40C.
+  gain (RF -40 dBm), noise, wake and stab ran at that corner. Cause, as far as traced: the step
+  control at the bench's reltol of 1e-3 where the LO drive is largest (the strongest HBTs with the
+  slowest ring), as in "Timestep too small at ff_2v625_m40C" above: with reltol 1e-4 (by hand, not
+  committed) the run went through, Vce 1.278 V, Vgs 1.258 V against the 1.3 V row, LO gate
+  amplitude 0.478 V, the largest of the record (14:39-14:45 UTC, 382 s). Open: row
+  crossing_ssmos_bcshbt_2v625_m40C; the 42 mV of Vgs margin there is for lobuf's retune.
+- **The gminfactor change at ss_2v375_m40C.** The one sign-off corner whose operating point moved
+  (VG by 18 uV, above): gain 23.1642 dB against 23.16 dB in CI (gain bench, 14:41-14:46 UTC).
 - **Time of the record.** `make crossings` with two runs at a time took 35 minutes for 40 runs
   (69 thread-minutes; 2026-12-21 14:00-14:35 UTC); on eight cores an estimated 15 minutes (not
   run here: its three signoff sim calls run one after another, and the gain bench, 3-4.5 minutes a
