@@ -521,7 +521,9 @@ has every crossing's figures.
   amplitude 0.478 V, the largest of the record (14:39-14:45 UTC, 382 s). Open: row
   crossing_ssmos_bcshbt_2v625_m40C; the 42 mV of Vgs margin there is for lobuf's retune.
 - **The gminfactor change at ss_2v375_m40C.** The one sign-off corner whose operating point moved
-  (VG by 18 uV, above): gain 23.1642 dB against 23.16 dB in CI (gain bench, 14:41-14:46 UTC).
+  (VG by 18 uV, above): gain 23.1642 dB against 23.16 dB in CI (gain bench, 14:41-14:46 UTC). At tt
+  the soa and power benches give the figures of CI: Vce 1.288 V, Vgs 1.035 V, gate amplitude
+  0.423 V; 82.89 mW (14:46-14:49 UTC). p1db was not rerun.
 - **Time of the record.** `make crossings` with two runs at a time took 35 minutes for 40 runs
   (69 thread-minutes; 2026-12-21 14:00-14:35 UTC); on eight cores an estimated 15 minutes (not
   run here: its three signoff sim calls run one after another, and the gain bench, 3-4.5 minutes a
