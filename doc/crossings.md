@@ -7,7 +7,7 @@ row names them, so each figure is held against the limit of the rows that read i
 finding. Each bench runs the macro as the sign-off does (every block transistors, the
 core's C-only extraction, the floor plan's route loads).
 
-Design recorded: branch `crossings`, commit 70ba4af with local changes; `make crossings`
+Design recorded: branch `crossings`, commit 1dcb439; `make crossings`
 on another design writes this file anew.
 
 ## What runs, and what does not
