@@ -7,6 +7,7 @@
 #   make floorplan                         the macro's floor plan drawn (layout/macro.tcl), the top's routes checked against it
 #   make route-spread                      gain, soa, offset at three corners, every route's series L at 0.7x, 1x, 1.3x (record)
 #   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
+#   make crossings                         the blocks' benches at the specification's crossings (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -187,6 +188,39 @@ stab-neutralisation: rtl $(CORE_GDS)
 	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# Record, not CI: the specification's crossings (slow and cold at high supply, fast and hot at low
+# supply, passives against transistors, MOS against HBT), the corners of
+# signoff/records/crossings.toml. The chain benches gain, soa, noise and wake at every crossing (one
+# signoff sim, so that the runs share the workers); pd at the hot ones; stab where the HBTs are fast
+# (bcs). The runs land in build/crossings/{chain,pd,stab}; benches/crossings_record.py writes
+# doc/crossings.md from them, recording a run that gave no figure before the target fails on it.
+# At most CROSSINGS_JOBS one-thread runs at a time.
+CROSSINGS_CONFIG := signoff/records/crossings.toml
+CROSSINGS_OUT    := build/crossings
+CROSSINGS_JOBS   ?= $(shell nproc)
+XING_ALL  := xing_ss_2v625_m40C_wcs,xing_ff_2v375_125C_bcs,xing_ff_2v625_m40C_rcwcs,xing_ss_2v375_125C_rcbcs,xing_ssmos_bcshbt_2v625_m40C,xing_ffmos_wcshbt_2v375_125C,xing_ffmos_wcshbt_2v375_125C_rcwcs,xing_ffmos_wcshbt_2v375_125C_rcbcs
+XING_HOT  := xing_ff_2v375_125C_bcs,xing_ss_2v375_125C_rcbcs,xing_ffmos_wcshbt_2v375_125C,xing_ffmos_wcshbt_2v375_125C_rcwcs,xing_ffmos_wcshbt_2v375_125C_rcbcs
+XING_BCS  := xing_ff_2v375_125C_bcs,xing_ff_2v625_m40C_rcwcs,xing_ssmos_bcshbt_2v625_m40C
+XING_PLAN := gain:$(XING_ALL) soa:$(XING_ALL) noise:$(XING_ALL) wake:$(XING_ALL) pd:$(XING_HOT) stab:$(XING_BCS)
+.PHONY: crossings
+crossings: rtl $(CORE_GDS)
+	@rm -rf $(CROSSINGS_OUT); mkdir -p $(CROSSINGS_OUT)
+	@start=$$(date +%s); \
+	for g in "chain:gain soa noise wake:$(XING_ALL)" "pd:pd:$(XING_HOT)" "stab:stab:$(XING_BCS)"; do \
+	  n=$${g%%:*}; r=$${g#*:}; b=$${r%%:*}; c=$${r#*:}; \
+	  echo "== crossings: $$b at $$c ($(CROSSINGS_OUT)/$$n)"; \
+	  signoff sim $(CROSSINGS_CONFIG) $$b --corner $$c -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$n \
+	    > $(CROSSINGS_OUT)/$$n.out 2>&1 || echo "crossings: signoff sim $$b: exit status $$?"; \
+	done; echo "crossings: the runs took $$(( ($$(date +%s) - start) / 60 )) minutes with CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+	@$(MAKE) --no-print-directory crossings-doc
+
+# doc/crossings.md anew from the run folders as they are (no simulation): the latest run of each
+# bench at each crossing counts, a rerun's folder under $(CROSSINGS_OUT) included.
+.PHONY: crossings-doc
+crossings-doc:
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) $(PYTHON) benches/crossings_record.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) $(XING_PLAN) > doc/crossings.md.new; \
+	  rc=$$?; mv doc/crossings.md.new doc/crossings.md; exit $$rc
 
 # The datasheet, doc/datasheet.md and its plots (doc/*.png), from the last sign-off run of both
 # configurations (build/signoff/vicringmix/ and build/signoff/core/), or from the folder given
