@@ -1,7 +1,24 @@
-* coil: lumped on-chip inductor, series loss for Q = 15 at 77 GHz.
+* coil: lumped on-chip inductor with skin-effect loss, R growing as sqrt(f), Q = 15 at 77 GHz.
 * The only coil model of vicringmix; never inside the drawn core.
+* An R-L ladder fitted to R(f) = (2 pi 77 GHz l / 15) sqrt(f / 77 GHz) over 5-200 GHz: R within
+* 0.7 % of that law over the range, and at 77 GHz the same L and Q as the former fixed-R coil
+* (Q 15.00, L = l). Q 4.5, 6.0, 8.2, 11.5, 15, 17.0, 23.6 at 5, 10, 20, 44, 77, 100, 200 GHz; the
+* ladder's internal inductance makes L 1.17 l at 5 GHz, 1.02 l at 44 GHz and 0.97 l at 200 GHz.
+* Every element scales with l. Fit and element values: doc/coil_ladder.md.
 .subckt coil A B l=100p
-* R = omega*L/Q at 77 GHz, Q = 15
-L1 A n1 {l}
-R1 n1 B {2*3.14159265*77e9*l/15}
+* wq: the series R per henry that gives Q = 15 at 77 GHz
+.param wq={2*3.14159265*77e9/15}
+* the outer inductance: l less the three sections' inductance seen at 77 GHz
+L0 A n1 {0.95355*l}
+* DC resistance (the floor of the sqrt(f) law under the first section's corner)
+R0 n1 n2 {0.16619*wq*l}
+* section 1: corner R/(2 pi L) = 7.33 GHz, the current leaves the inner conductor from 5 GHz up
+R1 n2 n3 {0.24670*wq*l}
+L1 n2 n3 {0.17271*l}
+* section 2: corner 37.7 GHz, the loss rise through the LO's second-harmonic band down to 20 GHz
+R2 n3 n4 {0.49625*wq*l}
+L2 n3 n4 {0.067493*l}
+* section 3: corner 194 GHz, the rise from 77 GHz up to 200 GHz
+R3 n4 B {1.39372*wq*l}
+L3 n4 B {0.036826*l}
 .ends coil
