@@ -1,16 +1,31 @@
-vicringmix stab: ring-down of the biased chain after short kicks into the LO and RF inputs
+vicringmix stab: damping of the least-damped mode of the biased chain after short kicks
 * Full chain at one corner, biased (BIAS_EN high, CLAMP low), no LO and no RF: the LO and RF
 * inputs end in their 100 ohm differential sources (50 ohm a side), the IF in 100 ohm || 0.3 pF a
 * side. Four current pulses of 2 ps (1 ps edges, 2 mA) kick the LO inputs differentially (20 ps)
 * and in common mode (30 ps), then the RF inputs likewise (40 and 50 ps). Watched: the LO pair's
 * collectors and the ring's gates (the core's pins) and rfbuf's collectors, each through an
 * ideal two-stage 10 GHz high-pass (E-source buffers, RC), so that the bias's slow settling does
-* not count. decay_ratio: over the six nodes, the largest ratio of the late amplitude (2.5-3 ns)
-* to the early amplitude (0.2-0.5 ns) of the same node; a stage that rings on, or grows, fails.
-* A mode of quality factor Q at f keeps exp(-pi f t / Q) of its amplitude over the t = 2.3 ns
-* between the windows' peaks: Q = 300 keeps 0.16 at 77 GHz and 0.35 at 44 GHz (review V3). Two
-* kicked parallel RLC of Q = 300 at 77 and 44 GHz, watched like the six nodes, read 0.161 and
-* 0.349 in this deck (tt, one run, 2026-12-20 22:34 UTC; not part of the bench).
+* not count. The post script benches/stab_fit.py fits each node's ring-down in two early windows
+* (0.1-0.6 and 0.6-1.1 ns) as damped sinusoids and prints q_max, the quality factor
+* Q = pi f / sigma of the least-damped mode within 10-200 GHz (amplitude ~ exp(-sigma t)), and
+* its frequency; a mode that does not decay prints 1e6.
+* The limit (row stab_q, at most 40): a mode of a passive network stores as much electric as
+* magnetic energy, so Q = sum(w L_i |I_i|^2) / sum(R_i |I_i|^2) over its inductive elements (a
+* lossy capacitor only adds to the sum below): a weighted mean of those elements' own Q, never
+* above the largest. Each coil (cells/coil.sp, loss ~ sqrt(f)) has Q 11.5 at 44 GHz, 15 at
+* 77 GHz and 23.6 at 200 GHz; the plate and feed inductance of the kit's cap_rfcmim (Lmim and
+* Rmim, capacitors_mod.lib) about 9-17 at 77 GHz. The routes (cells/wire.sp, R held at its
+* 77 GHz skin value, so their Q grows as f) are better inductors, and each watched network is a
+* coil with its routes in series: rfbuf's collector (Lc 39 pH, 42 pH of route), the LO pair's
+* collector (150 pH, 23 pH), the gate (Lg, 31 pH a side, 31 pH). Those loops reach Q 16-19 at
+* 77 GHz and 27-36 at 200 GHz (doc/coil_ladder.md), so no passive mode of them exceeds 36 below
+* 200 GHz; a mode above 40 takes its energy from a transistor (the LO pair's Cbc loop without
+* its neutralisation, reviews V3 and W3). The widest routes alone (18 um TopMetal2 input lines,
+* Q 63 at 77 GHz) end in the 50 ohm sources.
+* The deck reads three reference resonators (parallel RLC through the same high-pass, on their
+* own kicks, no tie to the chain) of Q 30 at 44 and 77 GHz and Q 300 at 77 GHz; the post script
+* stops the bench unless it reads each within 2 %, so the trapezoidal integration at 0.5 ps and
+* the fit are checked in every run.
 .include cells/vicringmix.sp
 * kneut scales lobuf's neutralisation capacitors (1 in the sign-off; 0.7 and 1.3 for the record of
 * make stab-neutralisation, through signoff sim --at kneut=...)
@@ -56,37 +71,43 @@ XH4 xdut.gb H4 hp2
 XH5 xdut.xrf.c2p H5 hp2
 XH6 xdut.xrf.c2n H6 hp2
 
+* ---- reference resonators: parallel RLC, L 100 pH, C for f0, R = Q w0 L; kicked at 20 ps; the
+* high-pass outputs are HR*, since node names ignore case (r44 and R44 are one node)
+.param w44={2*3.14159265*44e9}
+.param w77={2*3.14159265*77e9}
+LR44 r44 0 100p
+CR44 r44 0 {1/(w44*w44*100p)}
+RR44 r44 0 {30*w44*100p}
+IKR44 0 r44 pulse(0 2m 20p 1p 1p 2p 10n)
+LR77 r77 0 100p
+CR77 r77 0 {1/(w77*w77*100p)}
+RR77 r77 0 {30*w77*100p}
+IKR77 0 r77 pulse(0 2m 20p 1p 1p 2p 10n)
+LR77H r77h 0 100p
+CR77H r77h 0 {1/(w77*w77*100p)}
+RR77H r77h 0 {300*w77*100p}
+IKR77H 0 r77h pulse(0 2m 20p 1p 1p 2p 10n)
+XHR1 r44 HR44 hp2
+XHR2 r77 HR77 hp2
+XHR3 r77h HR77H hp2
+
 * Trapezoidal integration, step held at 0.5 ps: gear's second order at 0.5 ps damps a 77 GHz
-* mode by itself as a Q of about 160 would, and passes an oscillator (the 77 GHz resonator above
-* read 0.006 with gear); the trapezoidal rule keeps an undamped mode's amplitude. rshunt as in
-* the chain's fixture, and KLU as in the benches at the five corners (benches/chain.sp).
+* mode by itself as a Q of about 160 would, and passes an oscillator (a parallel RLC of Q 300 at
+* 77 GHz kept 0.006 of its amplitude over 2.3 ns with gear, exact 0.16); the trapezoidal rule
+* keeps an undamped mode's amplitude. rshunt as in the chain's fixture, and KLU as in the benches
+* at the five corners (benches/chain.sp).
 .options method=trap reltol=1e-3 trtol=50 rshunt=1e12 klu
-.save v(H1) v(H2) v(H3) v(H4) v(H5) v(H6)
-.tran 0.5p 3n 0 0.5p
+.save v(H1) v(H2) v(H3) v(H4) v(H5) v(H6) v(HR44) v(HR77) v(HR77H)
+.tran 0.5p 1.1n 0 0.5p
 .control
 alterparam lobuf kneut=$&kneut_v
 reset
 echo "neutralisation scale kneut = $&kneut_v"
 run
-let early = vector(6)
-let late = vector(6)
-let peak = vector(6)
-let inkick = time le 0.2n
-let inearly = (time ge 0.2n) and (time le 0.5n)
-let inlate = (time ge 2.5n) and (time le 3n)
-let k = 0
-foreach n H1 H2 H3 H4 H5 H6
-  let a = abs(v($n))
-  let peak[k] = vecmax(a*inkick)
-  let early[k] = vecmax(a*inearly)
-  let late[k] = vecmax(a*inlate)
-  let k = k + 1
-end
-let ratio = late/early
-let dr = vecmax(ratio)
-echo "kick peaks (0-0.2 ns), V: $&peak"
-echo "early amplitudes, V (LO collectors +/-, gates A/B, rfbuf collectors +/-): $&early"
-echo "late amplitudes, V: $&late"
-echo "decay_ratio = $&dr"
+linearize v(H1) v(H2) v(H3) v(H4) v(H5) v(H6) v(HR44) v(HR77) v(HR77H)
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+wrdata stab_wave.txt v(H1) v(H2) v(H3) v(H4) v(H5) v(H6) v(HR44) v(HR77) v(HR77H)
 .endc
 .end

@@ -52,6 +52,21 @@ fitted (it tends to R0 and 1.2 l at DC); every network of the macro is tuned at 
 
 ## Where it bears on the stab row
 
-The Q of any mode of a passive network is bounded by the largest Q of its lossy elements at the
-mode's frequency (benches/stab.sp): with this ladder that bound is Q 23.6 at 200 GHz and
-11.5 at 44 GHz for the coils.
+The row stab_q (benches/stab.sp) asks for the Q of the least-damped mode of the kicked chain.
+A mode of a passive network stores as much electric as magnetic energy, so its Q is
+sum(w L_i |I_i|²) / sum(R_i |I_i|²) over the inductive elements: a weighted mean of their own
+Q, never above the largest. Each network that the bench watches is a coil with its routes in
+series (cells/wire.sp: R held at its 77 GHz skin value, so a route's Q grows as f). With the
+ladder's R and the routes' L and R from the wire formulas (arithmetic, a side):
+
+| network | coil | routes in series | route L | loop Q at 44 / 77 / 165 / 200 GHz |
+|---|---|---|---|---|
+| rfbuf collector | Lc 39 pH | XWcp 25 um, XW_RFA 40 um (4 um TopMetal2), XLK_RFA* | 42.0 pH | 11.5 / 17.3 / 29.5 / 33.6 |
+| LO pair collector | Lcp 150 pH | XWcp 10 um, XW_LOCP 20 um (3 um TopMetal2), XLK_LOCP | 23.3 pH | 12.0 / 16.2 / 24.2 / 26.8 |
+| gate | Lg 62 pH (31 a side) | XWgp 10 um, XW_GA 20 um (3 um TopMetal2), XLK_GA* | 31.2 pH | 13.0 / 19.2 / 31.7 / 35.8 |
+
+(Loop Q here takes the coil as R77 sqrt(f/77 GHz), within 0.7 % of the ladder.) The kit's
+cap_rfcmim carries its plate and feed inductance with Rmim in series: Q about 9 (7 um) to 17
+(16 um) at 77 GHz. So no passive mode of these loops exceeds about 36 below 200 GHz, and the
+row's limit is 40; the sign-off's least-damped modes read 11.2-12.1 (stab bench, five corners,
+2026-12-21 12:52-12:54 UTC), the chain without lobuf's neutralisation 373 to a growing mode.
