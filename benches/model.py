@@ -521,11 +521,12 @@ g_c2 = if_out[0] / C2_LEVELS[0]
 if_lin = [g_c2 * v for v in C2_LEVELS]
 if_ip3, if_p1 = compression(if_lin, [o / x for o, x in zip(if_out, if_lin)])
 
-# noise: Friis as the noise bench; the ring at its available loss at 77.5 GHz / 500 MHz
+# noise: Friis as the noise bench; the ring at its available loss at 77.5 GHz / 500 MHz, a
+# passive at the corner's temperature (review W4)
 p_av_rf = abs(at(sw_voc, F_BRF, 1)) ** 2 / (8 * at(sw_zo, F_BRF, 1).real)
 p_av_if = (abs(v0) / emf(P_SMALL)) ** 2 / (8 * z0.real)
 loss = p_av_rf / p_av_if
-f_dsb = f1 + (loss / 2 - 1) / g1 + (f3 - 1) * loss / (2 * g1)
+f_dsb = f1 + (loss / 2 - 1) * (bench.t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
 nf_db = 10 * math.log10(f_dsb)
 
 # offset at the IF pins: the nominal ifamp (deck C) and the ring's DC at ifamp's input (deck B:

@@ -30,7 +30,11 @@ $SIGNOFF_NETLIST (the kit's models and the project's leaf cells):
   C  ifamp with biasgen, .noise at 100 MHz from a source of Re(Z_IF), into its load:
        F3  noise factor (source at 290 K)
 
-  F = F1 + (L/2 - 1)/G1 + (F3 - 1) * L/(2 G1)      (DSB: both sidebands fold onto the IF)
+  F = F1 + (L/2 - 1) (T/T0)/G1 + (F3 - 1) * L/(2 G1)   (DSB: both sidebands fold onto the IF)
+
+  The ring is a passive at the corner's temperature T (signoff's SIGNOFF_TEMP), pumped: its
+  DSB loss L/2 adds (L/2 - 1) T/T0 to a noise factor, as any matched passive at T does
+  (review W4; until then the term was taken at T0 at every corner).
 
 Prints F1, G1, L and F3 in dB and nf_dsb_db; as information (no row), the ring's input as
 R || C (ring_rin_ohm, ring_cin_ff, differential) and tank_f0_ghz, the frequency of the peak of
@@ -168,7 +172,7 @@ echo "inoise2 = $&inoise2"
 (in2_c,) = need(c, "inoise2")
 f3 = 1 + (in2_c - 4 * K * t_sim * r_if) / (4 * K * T0 * r_if)
 
-f = f1 + (loss / 2 - 1) / g1 + (f3 - 1) * loss / (2 * g1)
+f = f1 + (loss / 2 - 1) * (t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
 
 # ---- the tank: peak of |Zout || Z_ring| over 50-110 GHz, Z_ring as R || C from deck B
 rows = [l.split() for l in (run_dir / "a_zout.txt").read_text().splitlines() if l.strip()]
