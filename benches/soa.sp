@@ -8,7 +8,8 @@ vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-1
 * CB a side and its bias diode, the LO pair, the two IF pair sides (each side's 32 instances
 * share collector and emitter nets; the collectors are the top's IFN_I and IFP_I, ifamp's end
 * of the IF routes). Ring: gate against every source and drain (absolute value). Also prints
-* the LO gate amplitude (review R1): half the peak-to-peak of v(GA) - v(VG).
+* the LO gate amplitude (review R1): half the peak-to-peak of v(GA) - v(VG), and as information
+* the ring's gate-to-bulk and junction-to-bulk peaks beside the card's limits.
 .include benches/chain.sp
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
@@ -63,6 +64,22 @@ if vecmax(v(xdut.gb)) > vgb
 end
 echo "vgb_peak_v = $&vgb"
 echo "card limit VGB_MAX of sg13_lv_nmos: 1.6 V (information)"
+* ---- ring junction-to-bulk peaks (bulk at VSS), information, no row (review W6): each ring
+* nMOS has one terminal on the RF nodes (RFA/RFB) and one on the IF nodes (IFA/IFB), either of
+* which is its drain or its source as the LO turns; both junctions sit near VCM (about 1.3 V,
+* 1.37 V at 2.625 V) plus the swing. The kit's RF card, sg13g2_lv_nmos_psp_rf in
+* sg13g2_moslv_parm.lib (rfmode=1), gives VDB_MAX = 1.6 and VSB_MAX = 1.6.
+let vjrf = vecmax(v(xdut.rfa))
+if vecmax(v(xdut.rfb)) > vjrf
+  let vjrf = vecmax(v(xdut.rfb))
+end
+let vjif = vecmax(v(xdut.ifa))
+if vecmax(v(xdut.ifb)) > vjif
+  let vjif = vecmax(v(xdut.ifb))
+end
+echo "ring_vjb_rf_peak_v = $&vjrf"
+echo "ring_vjb_if_peak_v = $&vjif"
+echo "card limits VDB_MAX and VSB_MAX of sg13_lv_nmos (RF card): 1.6 V (information)"
 * ---- LO gate amplitude at GA
 let ga = v(xdut.ga) - v(xdut.vg)
 let gamp = (vecmax(ga) - vecmin(ga))/2
