@@ -25,7 +25,8 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * converged there and in the clean run. The shunts draw about 0.7 uA more from VDD at that
 * corner (1.66 uA against 1.00 uA with 1 Tohm): counted in the figure, so it reads high.
 .options method=gear rshunt=1e9
-.save i(VDD) i(VDDD)
+.save i(VDD) i(VDDD) v(xdut.xif.tail) v(xdut.xif.ea) v(xdut.xif.eb) v(xdut.xrf.e1p) v(xdut.xrf.e1n)
++ v(xdut.xrf.c1p) v(xdut.xrf.c1n) v(xdut.loe) v(xdut.locp) v(xdut.lobp) v(xdut.ifa) v(xdut.ifp_i)
 .tran 0.2n 200n
 .control
 run
@@ -33,5 +34,22 @@ meas tran idd avg i(VDD) from=100n to=200n
 meas tran iddd avg i(VDDD) from=100n to=200n
 let ipd = -(idd + iddd)*1e6
 echo "pd_current_ua = $&ipd"
+* ---- nodes with no DC path of their own in power-down (review W5), information, no row: ifamp's
+* tail and emitters, rfbuf's cascode node (CE collector, CB emitter) and the LO pair's emitters,
+* at the end of the run; beside them the nodes they face across a junction
+let pdn = vector(8)
+let pdn[0] = v(xdut.xif.tail)[length(time)-1]
+let pdn[1] = v(xdut.xif.ea)[length(time)-1]
+let pdn[2] = v(xdut.xif.eb)[length(time)-1]
+let pdn[3] = v(xdut.xrf.c1p)[length(time)-1]
+let pdn[4] = v(xdut.xrf.c1n)[length(time)-1]
+let pdn[5] = v(xdut.xrf.e1p)[length(time)-1]
+let pdn[6] = v(xdut.loe)[length(time)-1]
+let pdn[7] = v(xdut.ifa)[length(time)-1]
+echo "power-down nodes, V (ifamp TAIL EA EB, rfbuf CE collectors +/-, CE emitter +, LOE, ring IFA): $&pdn"
+let pdmin = vecmin(pdn)
+let pdmax = vecmax(pdn)
+echo "pd_node_min_v = $&pdmin"
+echo "pd_node_max_v = $&pdmax"
 .endc
 .end

@@ -53,7 +53,7 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 + v(xdut.xrf.c1p) v(xdut.xrf.e1p) v(xdut.xrf.c1n) v(xdut.xrf.e1n)
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
-+ v(xdut.ga) v(xdut.gb) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
++ v(xdut.ga) v(xdut.gb) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb) v(xdut.xif.tail)
 .tran 0.1n 880n 0 0.5n
 .control
 run
@@ -111,6 +111,23 @@ let vg[6] = vecmax(abs(v(xdut.gb) - v(xdut.rfb)))
 let vg[7] = vecmax(abs(v(xdut.gb) - v(xdut.ifa)))
 let vgsmax = vecmax(vg)
 echo "vgs_max_v = $&vgsmax"
+* ---- nodes with no DC path of their own in power-down (review W5), information, no row: at the
+* run's end, 160 ns after the enable fall: ifamp's tail and emitters, rfbuf's cascode nodes (CE
+* collector, CB emitter) and CE emitter, the LO pair's emitters, the ring's IF node
+let pdn = vector(8)
+let pdn[0] = v(xdut.xif.tail)[length(time)-1]
+let pdn[1] = v(xdut.xif.ea)[length(time)-1]
+let pdn[2] = v(xdut.xif.eb)[length(time)-1]
+let pdn[3] = v(xdut.xrf.c1p)[length(time)-1]
+let pdn[4] = v(xdut.xrf.c1n)[length(time)-1]
+let pdn[5] = v(xdut.xrf.e1p)[length(time)-1]
+let pdn[6] = v(xdut.loe)[length(time)-1]
+let pdn[7] = v(xdut.ifa)[length(time)-1]
+echo "power-down nodes at 880 ns, V (ifamp TAIL EA EB, rfbuf CE collectors +/-, CE emitter +, LOE, ring IFA): $&pdn"
+let pdmin = vecmin(pdn)
+let pdmax = vecmax(pdn)
+echo "pd_node_min_v = $&pdmin"
+echo "pd_node_max_v = $&pdmax"
 * ---- the datasheet's waveform (no figure): EN, BIAS_EN, CLAMP, READY, the IF common mode and
 * the IF tail current on a 1 ns grid (881 points, about 70 kB), written to wake_wave.txt in the
 * run folder; make datasheet plots it. Linear interpolation of the run's own points, after every

@@ -10,8 +10,12 @@
 * Each side is 32 separate npn13G2 instances (review R6): the kit draws area mismatch per instance,
 * so 32 instances average the Vbe mismatch to about 3.7 mV/sqrt(32) = 0.65 mV per pair.
 .subckt ifamp IFA IFB IFP IFN VCM ITI CLAMPH RAIL VSS
-* input bias: the ring's DC is VCM through RB; base current 6 mA/beta gives a few mV of drop
-XRBA VCM IFA VSS rppd w=1u l=7.5u b=0 ; 2 kohm: >> ring's IF impedance (~50 ohm), small Ib drop
+* input bias: the ring's DC is VCM through RB; base current 6 mA/beta gives a few mV of drop.
+* RB loads the ring: its IF port is 844 - j257 ohm differential (noise bench Z_IF, tt, 2026-12-21
+* 13:28 UTC), so the two RB (4 kohm across the port) cost about 1.7 dB of IF signal (divider
+* arithmetic, estimate; review W6); a larger RB would turn the pair's base-current mismatch into
+* more input offset.
+XRBA VCM IFA VSS rppd w=1u l=7.5u b=0 ; 2 kohm: ~4.7x the ring's IF resistance a side, -1.7 dB
 XRBB VCM IFB VSS rppd w=1u l=7.5u b=0 ; 2 kohm, as XRBA
 * 77 GHz shunt caps: 0.45 pF is 4.6 ohm at 77 GHz (holds LO and RF leakage off the bases)
 * and 3.5 kohm at 100 MHz (no load on the IF)
@@ -100,4 +104,11 @@ XMCN IFP CLAMPH IFN VSS sg13_hv_nmos w=20u l=0.45u ng=4 ; about 100 ohm on
 XMCP IFP CLAMPB IFN RAIL sg13_hv_pmos w=40u l=0.45u ng=8 ; parallel p side for the 1.5 V output CM
 XMIP CLAMPB CLAMPH RAIL RAIL sg13_hv_pmos w=2u l=0.45u ; clamp inverter on RAIL
 XMIN CLAMPB CLAMPH VSS VSS sg13_hv_nmos w=1u l=0.45u ; clamp inverter
+* TAIL pull-down (review W5): with RAIL and ITI at VSS in power-down nothing else holds TAIL, EA
+* and EB (the wake bench read -22 mV held by charge 160 ns after the enable fall, tt); rhigh
+* (1360 ohm/sq) 0.5 x 68 um, about 200 kohm: about 2 uA of the 12 mA tail when on, none in power-down
+XRPD TAIL VSS VSS rhigh w=0.5u l=68u b=0 ; 200 kohm, defines TAIL, EA, EB in power-down
+* Operating-point hint, no circuit: ITI, MT0's diode, sits at 0.37-0.51 V over the corners (gain
+* bench); as lobuf's ITL, it is driven while its diode is off at the all-zero start.
+.nodeset v(ITI)=0.45
 .ends ifamp

@@ -92,4 +92,14 @@ XWt LOE lt VSS wire len=10 w=10 lay=6
 XCle LOE VSS VSS cap_rfcmim w=7u l=7u wfeed=5u
 XMr ITL ITL VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 XMt lt ITL VSS VSS sg13_hv_nmos w=380u l=0.5u ng=38
+* LOE pull-down (review W5): with ITL and RAIL at VSS in power-down nothing else holds LOE (the
+* wake bench read -0.23 V held by charge 160 ns after the enable fall, tt); rhigh 0.5 x 68 um,
+* about 200 kohm: about 7 uA beside the 7.6 mA tail when on (0.1 %), none in power-down; behind
+* Cle (75 fF) its few fF are nothing at 2fLO.
+XRpd LOE VSS VSS rhigh w=0.5u l=68u b=0
+* Operating-point hint, no circuit: ITL, the tail's reference diode, sits at 0.97-1.07 V over the
+* corners (gain bench). From the all-zero start biasgen's source drives it while the diode is off,
+* and the first Newton step threw it to about -3e25 V; with KLU the recovery then failed in some
+* decks (noise bench deck B at tt, doc/failures.md). A nodeset only starts the iteration.
+.nodeset v(ITL)=1.0
 .ends lobuf
