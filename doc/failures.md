@@ -462,3 +462,39 @@ runs, not committed); the chain figures are its deck E (RF = LO + 1 GHz) and the
   minutes, 189.2 thread-minutes, both configurations SIGNOFF PASS; replica_source's faults
   check 559 s. The ninth worker makes each run of the spec phase slower (the gain bench
   246-307 s a corner, against 206-273 s with eight), which `make times` counts.
+
+## Coils with skin-effect loss, the damping figure (review W3) and W4-W6
+Failures met while giving the coils a loss that grows as sqrt(f) (cells/coil.sp,
+doc/coil_ladder.md), turning the stab row into the Q of the least-damped mode (benches/stab.sp,
+benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-21, UTC.
+- **The chain's operating point failed with the ladder coil.** Symptom: "Transient op failed,
+  timestep too small" at ss_2v375_m40C and ff_2v625_125C in the stab and gain benches (12:45-12:47),
+  after "The temperature limiting function received NaN" and singular matrices at the extracted
+  ring's internal nodes; the same decks with the fixed-R coil converged, and so did the stab deck
+  without KLU. Cause: each section's inductor lay bare across its resistor, which with KLU's
+  ordering left the operating point's gmin stepping no way out of the first iterations' NaN
+  (the same ladder with the coil's DC resistance raised to the former value failed as well).
+  Fix: 1 mohm in series with each section's inductor (no change at 77 GHz: Q 14.9975, L 99.999 pH
+  for 100 pH). Gain then 23.17 dB at ss_2v375_m40C and 25.03 dB at ff_2v625_125C (12:50-12:53;
+  CI of 09:43: 23.2 and 25.0), and the stab bench ran at every corner.
+- **Without neutralisation the LO pair now oscillates at every corner.** Symptom: with the
+  sqrt(f) coils and lobuf's neutralisation at kneut = 0.01, the stab bench found a growing mode at
+  35 GHz at tt (12:44) and ss_2v375_m40C, and Q 373 at 35 GHz at ss_2v375_125C; with the fixed-R
+  coil the decay ratios had been 0.0186, 0.00039 and 3.75e-6 there (review W3). Cause: the
+  fixed-R coil had Q 7.8 at 35 GHz where the ladder has Q 10.5; that extra loss damped the LO
+  pair's Cbc loop. Fix: none needed in the design (the sign-off neutralises, q_max 11.2-12.1);
+  the planted fault neutralisation_dropped shows the row catching it (1e6 or 373 at every corner).
+- **The stab deck's reference resonator read Q 11.45 for Q 30.** Cause: its high-pass output
+  node R44 was the resonator's own node r44 (ngspice's node names ignore case), so the buffer
+  drove the tank. Fix: outputs named HR44, HR77, HR77H; they read 30.09, 30.29 and 302.9 for
+  29.99, 29.99 and 300.0 (every run since 12:43).
+- **A 250 GHz component at every watched node.** Symptom: at ss_2v375_m40C (fixed-R coil, 12:46)
+  the least-damped "mode" was 249.7 GHz with the same decay (27.3 /ns) at all six nodes, Q 28.8.
+  Cause: at 0.5 ps the step holds 8 points a period there; the same decay at every node marks the
+  integration, not a circuit mode. Fix: the fit looks at 10-200 GHz, the range over which the
+  coil model is fitted and the step holds at least 10 points a period.
+- **The late window fitted the floor.** Symptom: in the 0.6-1.1 ns window the gates and rfbuf's
+  collectors, whose modes decay at 14-28 /ns, gave "modes" near 245 GHz decaying at 210 /ns.
+  Cause: a threshold relative to the window's own peak counts the numerical floor once the
+  ring-down has died. Fix: a mode counts only if it reaches 1e-4 of the node's peak in the first
+  window.
