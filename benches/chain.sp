@@ -29,8 +29,10 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * tmax; a loose trtol stops local truncation error from cutting the step further (each run costs
 * about a third less). rshunt: 1 Tohm from every node to ground; without it one mismatch
 * sample's operating point failed (offset bench, sample 5 at tt). The solver is the sparse one
-* here; the benches at the five corners add KLU (.options klu), which took 247 s against 295 s
-* for the gain bench at tt with the same gain (24.7589 dB). The offset bench keeps the sparse
+* here; power and p1db (tt only) add KLU (.options klu), which took 247 s against 295 s for the
+* gain bench at tt with the same gain (24.7589 dB); gain and soa, at the five corners, stay on the
+* sparse solver since KLU's operating point failed at ff_2v625_125C with the coils' skin-effect
+* ladder (doc/failures.md). The offset bench keeps the sparse
 * solver: with KLU, mismatch sample 12's operating point failed (singular matrix; CI of
 * 2026-12-21 04:22-04:38 UTC), as the first cut's did at ss_2v375_125C.
 .options method=gear reltol=1e-3 trtol=50 rshunt=1e12

@@ -8,8 +8,9 @@ vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz a
 * gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); with the
 * 3 ns settle of the previous bench the difference was at most 0.012 dB.
 .include benches/chain.sp
-* KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
-.options klu
+* The sparse solver (benches/chain.sp): KLU took about 16 % less time a run, but with the coils'
+* skin-effect ladder its operating point failed at ff_2v625_125C (gain bench, 2026-12-21 13:51 UTC;
+* doc/failures.md).
 .param prf_dbm=-40
 * RF frequency: 77.1 GHz in the sign-off (IF 100 MHz); make band moves it with f_lo (signoff sim --at)
 .param f_rf=77.1G

@@ -119,7 +119,7 @@ let vif = v(IFA_I) - v(IFB_I)
 let vrf = v(RFA) - v(RFB)
 wrdata b_window.txt vif vrf
 .endc
-""")
+""", sparse_retry=True)
 # 10,000 samples: 5 ns at 0.5 ps
 window = bench.window("b_window.txt", 2, 9000)
 t_w = [w[0] for w in window]

@@ -11,8 +11,9 @@ vicringmix soa: npn13G2 Vce and ring Vgs/Vgd under LO 0 dBm and RF overdrive (-1
 * the LO gate amplitude (review R1): half the peak-to-peak of v(GA) - v(VG), and as information
 * the ring's gate-to-bulk and junction-to-bulk peaks beside the card's limits.
 .include benches/chain.sp
-* KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
-.options klu
+* The sparse solver (benches/chain.sp): KLU took about 16 % less time a run, but with the coils'
+* skin-effect ladder its operating point failed at ff_2v625_125C (gain bench, 2026-12-21 13:51 UTC;
+* doc/failures.md).
 .param prf_dbm=-15
 .param vrf={0.5*sqrt(800*1e-3*10**(prf_dbm/10))}
 

@@ -94,9 +94,10 @@ XHR3 r77h HR77H hp2
 * Trapezoidal integration, step held at 0.5 ps: gear's second order at 0.5 ps damps a 77 GHz
 * mode by itself as a Q of about 160 would, and passes an oscillator (a parallel RLC of Q 300 at
 * 77 GHz kept 0.006 of its amplitude over 2.3 ns with gear, exact 0.16); the trapezoidal rule
-* keeps an undamped mode's amplitude. rshunt as in the chain's fixture, and KLU as in the benches
-* at the five corners (benches/chain.sp).
-.options method=trap reltol=1e-3 trtol=50 rshunt=1e12 klu
+* keeps an undamped mode's amplitude. rshunt as in the chain's fixture. The sparse solver, not KLU:
+* with KLU the operating point failed at ff_2v625_125C once the coils had their skin-effect ladder
+* (2026-12-21 13:30 UTC; doc/failures.md), and the run is short.
+.options method=trap reltol=1e-3 trtol=50 rshunt=1e12
 .save v(H1) v(H2) v(H3) v(H4) v(H5) v(H6) v(HR44) v(HR77) v(HR77H)
 .tran 0.5p 1.1n 0 0.5p
 .control

@@ -498,3 +498,24 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   Cause: a threshold relative to the window's own peak counts the numerical floor once the
   ring-down has died. Fix: a mode counts only if it reaches 1e-4 of the node's peak in the first
   window.
+- **The noise bench's ring deck lost its operating point at tt.** Symptom: deck B (the pumped
+  ring, KLU) stopped with "Transient op failed" at tt (13:00 and 13:22, the second with gmin
+  1e-10); a copy of the deck converged with the fixed-R coil, with the sparse solver, with gmin
+  1e-10 before the LOE pull-down, and with a nodeset at ITL. Cause: every operating point of the
+  chain starts with a diverging first iteration (ITL at -3e25 V and biasgen's header gates at 4e33
+  V: bias lines driven by biasgen while the diodes that take them are off at the all-zero start,
+  then "The temperature limiting function received NaN"); whether KLU's gmin stepping recovers
+  from there changes with any small change of the netlist. Fix: `.nodeset` hints at ITL (lobuf)
+  and ITI (ifamp), gmin 1e-10 in the configurations' [spice] options; noise then ran at all five
+  corners (13:27-13:44).
+- **The stab deck lost its operating point at ff_2v625_125C** (13:30, with the hints above) while
+  the same deck without lobuf's neutralisation converged there. Cause: as above, KLU's recovery
+  from the first iteration. Fix: the stab deck uses the sparse solver (a 1.1 ns run: a few
+  seconds more), which converged in every case tried.
+- **Floating nodes in power-down (review W5).** Symptom: 160 ns after the enable fall the wake
+  bench read ifamp's TAIL (EA, EB) at -22 mV, rfbuf's cascode nodes (CE collector, CB emitter) at
+  -0.22 V and LOE at -0.23 V, held by charge (tt, 13:01). Cause: nothing but junctions and off
+  devices hold them once the rails and bias lines fall to VSS. Fix: 200 kohm rhigh pull-downs at
+  TAIL and LOE (about 2 and 7 uA when on); rfbuf's cascode nodes are 77 GHz nodes and are left: at
+  -0.11 to -0.26 V over the five corners (13:32-13:36) every junction on them is forward by at most
+  0.26 V and none is reverse biased beyond it, so no npn13G2 junction conducts or breaks down.
