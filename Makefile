@@ -3,7 +3,7 @@
 #   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
 #   make signoff                           signoff run on both configurations in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
-#   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
+#   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, 1, +30 %, none (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -119,7 +119,7 @@ pex: $(CORE_GDS)
 core-png: $(CORE_GDS)
 	$(LAYOUT_PY) layout/png.py $(CORE_GDS) doc/core_layout.png
 
-# Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
+# Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 %, 1 and
 # +30 % (review V3), and with none (must fail), written to doc/stab_neutralisation.md. A failing run is recorded too; a run
 # that gives no value makes the target fail.
 STAB_OUT := build/stab_neutralisation
@@ -127,7 +127,7 @@ STAB_JOBS ?= 2
 comma := ,
 CORNER_LIST = $(subst $(eval) ,$(comma),$(CORNERS))
 stab-neutralisation: rtl $(CORE_GDS)
-	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
+	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
 

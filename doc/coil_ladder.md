@@ -68,5 +68,7 @@ ladder's R and the routes' L and R from the wire formulas (arithmetic, a side):
 (Loop Q here takes the coil as R77 sqrt(f/77 GHz), within 0.7 % of the ladder.) The kit's
 cap_rfcmim carries its plate and feed inductance with Rmim in series: Q about 9 (7 um) to 17
 (16 um) at 77 GHz. So no passive mode of these loops exceeds about 36 below 200 GHz, and the
-row's limit is 40; the sign-off's least-damped modes read 11.2-12.1 (stab bench, five corners,
-2026-12-21 12:52-12:54 UTC), the chain without lobuf's neutralisation 373 to a growing mode.
+row's limit is 40; the sign-off's least-damped modes read 10.2-15.3 (stab bench, five corners,
+2026-12-21 13:57-13:59 UTC), and the chain without lobuf's neutralisation (planted fault
+neutralisation_dropped, 13:59-14:03 UTC) a mode that does not decay, at 34-39 GHz, at four
+corners and Q 109 at 68 GHz at ss_2v375_125C.
