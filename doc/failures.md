@@ -482,8 +482,9 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   35 GHz at tt (12:44) and ss_2v375_m40C, and Q 373 at 35 GHz at ss_2v375_125C; with the fixed-R
   coil the decay ratios had been 0.0186, 0.00039 and 3.75e-6 there (review W3). Cause: the
   fixed-R coil had Q 7.8 at 35 GHz where the ladder has Q 10.5; that extra loss damped the LO
-  pair's Cbc loop. Fix: none needed in the design (the sign-off neutralises, q_max 11.2-12.1);
-  the planted fault neutralisation_dropped shows the row catching it (1e6 or 373 at every corner).
+  pair's Cbc loop. Fix: none needed in the design (the sign-off neutralises: q_max 10.2-15.3 at
+  the five corners, 13:57-13:59); the planted fault neutralisation_dropped shows the row catching
+  it (1e6 at four corners, 109 at ss_2v375_125C, 13:59-14:03).
 - **The stab deck's reference resonator read Q 11.45 for Q 30.** Cause: its high-pass output
   node R44 was the resonator's own node r44 (ngspice's node names ignore case), so the buffer
   drove the tank. Fix: outputs named HR44, HR77, HR77H; they read 30.09, 30.29 and 302.9 for
