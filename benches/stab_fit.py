@@ -57,7 +57,9 @@ def pencil(y, dt):
     m = int(np.sum(sv > SV_TOL * sv[0]))
     v = vh[:m].conj().T
     z = np.linalg.eigvals(np.linalg.pinv(v[:-1]) @ v[1:])
-    z = z[np.abs(z) > 1e-12]
+    # poles that decay or grow by more than e^0.5 a sample (500 /ns) describe nothing that the
+    # windows can see, and their powers over a window overflow the amplitude fit
+    z = z[(np.abs(z) > 1e-12) & (np.abs(np.log(np.abs(z) + 1e-300)) < 0.5)]
     basis = np.power.outer(z, np.arange(n)).T
     amp = np.linalg.lstsq(basis, y.astype(complex), rcond=None)[0]
     return np.log(z) / dt, amp, basis

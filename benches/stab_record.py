@@ -3,8 +3,9 @@
 
 The stab bench at every corner with lobuf's neutralisation capacitors scaled by kneut = 0.7 and 1.3
 (-30 % and +30 %, review V3), by 1 (the sign-off) and by 0.01 (no neutralisation: the planted fault
-neutralisation_dropped removes them). Each run's q_max (the row stab_q) comes from values.csv; the
-least-damped mode's frequency from the run's post.log. A run that gave no value is written as such
+neutralisation_dropped removes them). Each run's q_max (the row stab_q) and the least-damped mode's
+frequency come from the run's post.log (signoff's values.csv holds no value of a row once one run
+of it fails). A run that gave no value is written as such
 and the script exits non-zero after writing: a record with a hole is not a record.
 """
 import csv
@@ -16,18 +17,12 @@ from pathlib import Path
 
 LIMIT = 40.0
 out = Path(sys.argv[1])
-rows = list(csv.DictReader(open(out / "spec" / "values.csv")))
-runs = {}
-for r in rows:
-    if r["row"] == "stab_q":
-        corner, _, at = r["where"].partition(" ")
-        runs[(corner, at)] = r["value"]
-
 corners = sys.argv[2].split(",")
-scales = ["kneut=0.01", "kneut=0.7", "kneut=1", "kneut=1.3"]
+scales = ["0.01", "0.7", "1.0", "1.3"]
 commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
 dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
-stamp = datetime.datetime.fromtimestamp((out / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc)
+stamp = datetime.datetime.fromtimestamp(max(p.stat().st_mtime for p in (out / "spec" / "stab").glob("*/run.log")),
+                                       datetime.timezone.utc)
 
 print("# vicringmix — stab bench with the neutralisation at -30 % and +30 %\n")
 print("Record of `make stab-neutralisation` (not CI): the stab bench (kicked ring-down of the biased")
@@ -45,20 +40,18 @@ print(f"| corner | kneut | q_max | mode (GHz) | meets {LIMIT:g} |")
 print("|---|---|---|---|---|")
 missing = 0
 for c in corners:
-    for s in scales:
-        v = runs.get((c, s))
-        freq = "—"
-        log = out / "spec" / "stab" / f"{c}_{s.replace('=', '_')}" / "post.log"
-        if log.exists():
-            m = re.search(r"^q_max_f_ghz = ([-+0-9.eE]+)", log.read_text(), re.M)
-            if m:
-                freq = f"{float(m.group(1)):.1f}"
-        if v is None:
+    for k in scales:
+        log = out / "spec" / "stab" / f"{c}_kneut_{k}" / "post.log"
+        text = log.read_text() if log.exists() else ""
+        q = re.search(r"^q_max = ([-+0-9.eE]+)", text, re.M)
+        f = re.search(r"^q_max_f_ghz = ([-+0-9.eE]+)", text, re.M)
+        freq = f"{float(f.group(1)):.1f}" if f else "—"
+        if q is None:
             missing += 1
-            print(f"| {c} | {s[6:]} | no value (see the run's log) | {freq} | — |")
+            print(f"| {c} | {k} | no value (see the run's log) | {freq} | — |")
         else:
-            q = float(v)
-            qs = "1e6 (does not decay)" if q >= 1e6 else f"{q:.3g}"
-            print(f"| {c} | {s[6:]} | {qs} | {freq} | {'yes' if q <= LIMIT else 'no'} |")
+            qv = float(q.group(1))
+            qs = "1e6 (does not decay)" if qv >= 1e6 else f"{qv:.3g}"
+            print(f"| {c} | {k} | {qs} | {freq} | {'yes' if qv <= LIMIT else 'no'} |")
 if missing:
     sys.exit(f"stab_record: {missing} runs gave no value")
