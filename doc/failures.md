@@ -520,3 +520,8 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   TAIL and LOE (about 2 and 7 uA when on); rfbuf's cascode nodes are 77 GHz nodes and are left: at
   -0.11 to -0.26 V over the five corners (13:32-13:36) every junction on them is forward by at most
   0.26 V and none is reverse biased beyond it, so no npn13G2 junction conducts or breaks down.
+- **The damping fit stopped on an overflow.** Symptom: "SVD did not converge in Linear Least
+  Squares" in stab_fit.py at ss_2v375_m40C with kneut = 1.3 (make stab-neutralisation, 14:24).
+  Cause: the pencil returned a pole far outside the unit circle; its powers over a 500-sample
+  window overflowed the amplitude fit. Fix: poles beyond 500 /ns of decay or growth are left out
+  (nothing the windows can see); the same waveforms then gave 16.2 there.
