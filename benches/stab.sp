@@ -27,9 +27,11 @@ vicringmix stab: damping of the least-damped mode of the biased chain after shor
 * stops the bench unless it reads each within 2 %, so the trapezoidal integration at 0.5 ps and
 * the fit are checked in every run: 30.09, 30.29 and 302.9 against 29.99, 29.99 and 300.0 at every
 * corner (2026-12-21 13:57-13:59 UTC).
-* Figures, same runs: q_max 10.5 (tt), 10.5 (ss_2v375_m40C), 10.2 (ss_2v375_125C), 15.1
-* (ff_2v625_m40C), 15.3 (ff_2v625_125C); without neutralisation (planted fault
-* neutralisation_dropped, 13:59-14:03 UTC) 1e6 at 34-39 GHz at four corners, 109 at ss_2v375_125C.
+* Figures (make stab-neutralisation, 2026-12-21 14:41-14:51 UTC, doc/stab_neutralisation.md):
+* q_max 10.5 (tt), 10.5 (ss_2v375_m40C), 10.2 (ss_2v375_125C), 14.1 (ff_2v625_m40C), 15.3
+* (ff_2v625_125C); at kneut 0.7 and 1.3 at most 36.0 (0.7, ss_2v375_m40C, 154 GHz); without
+* neutralisation 1e6 at 34-39 GHz at every corner (the planted fault neutralisation_dropped,
+* 13:59-14:03 UTC: 1e6 at four corners, 109 at ss_2v375_125C).
 .include cells/vicringmix.sp
 * kneut scales lobuf's neutralisation capacitors (1 in the sign-off; 0.7 and 1.3 for the record of
 * make stab-neutralisation, through signoff sim --at kneut=...)
