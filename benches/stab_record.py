@@ -8,7 +8,6 @@ frequency come from the run's post.log (signoff's values.csv holds no value of a
 of it fails). A run that gave no value is written as such
 and the script exits non-zero after writing: a record with a hole is not a record.
 """
-import csv
 import datetime
 import re
 import subprocess
