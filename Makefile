@@ -8,6 +8,7 @@
 #   make route-spread                      gain, soa, offset at three corners, every route's series L at 0.7x, 1x, 1.3x (record)
 #   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
 #   make crossings                         the blocks' benches at the specification's crossings (record)
+#   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, 1, +30 %, none (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -178,6 +179,7 @@ gate-z: $(CORE_GDS)
 	mv doc/gate_z.md.new doc/gate_z.md
 
 # Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
+# Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 %, 1 and
 # +30 % (review V3), and with none (must fail), written to doc/stab_neutralisation.md. A failing run is recorded too; a run
 # that gives no value makes the target fail.
 STAB_OUT := build/stab_neutralisation
@@ -185,7 +187,7 @@ STAB_JOBS ?= 2
 comma := ,
 CORNER_LIST = $(subst $(eval) ,$(comma),$(CORNERS))
 stab-neutralisation: rtl $(CORE_GDS)
-	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
+	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
 

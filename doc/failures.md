@@ -581,3 +581,65 @@ has every crossing's figures.
   (69 thread-minutes; 2026-12-21 14:00-14:35 UTC); on eight cores an estimated 15 minutes (not
   run here: its three signoff sim calls run one after another, and the gain bench, 3-4.5 minutes a
   run alone, sets each round).
+## Coils with skin-effect loss, the damping figure (review W3) and W4-W6
+Failures met while giving the coils a loss that grows as sqrt(f) (cells/coil.sp,
+doc/coil_ladder.md), turning the stab row into the Q of the least-damped mode (benches/stab.sp,
+benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-21, UTC.
+- **The chain's operating point failed with the ladder coil.** Symptom: "Transient op failed,
+  timestep too small" at ss_2v375_m40C and ff_2v625_125C in the stab and gain benches (12:45-12:47),
+  after "The temperature limiting function received NaN" and singular matrices at the extracted
+  ring's internal nodes; the same decks with the fixed-R coil converged, and so did the stab deck
+  without KLU. Cause: each section's inductor lay bare across its resistor, which with KLU's
+  ordering left the operating point's gmin stepping no way out of the first iterations' NaN
+  (the same ladder with the coil's DC resistance raised to the former value failed as well).
+  Fix: 1 mohm in series with each section's inductor (no change at 77 GHz: Q 14.9975, L 99.999 pH
+  for 100 pH). Gain then 23.17 dB at ss_2v375_m40C and 25.03 dB at ff_2v625_125C (12:50-12:53;
+  CI of 09:43: 23.2 and 25.0), and the stab bench ran at every corner.
+- **Without neutralisation the LO pair now oscillates at every corner.** Symptom: with the
+  sqrt(f) coils and lobuf's neutralisation at kneut = 0.01, the stab bench found a growing mode at
+  35 GHz at tt (12:44) and ss_2v375_m40C, and Q 373 at 35 GHz at ss_2v375_125C; with the fixed-R
+  coil the decay ratios had been 0.0186, 0.00039 and 3.75e-6 there (review W3). Cause: the
+  fixed-R coil had Q 7.8 at 35 GHz where the ladder has Q 10.5; that extra loss damped the LO
+  pair's Cbc loop. Fix: none needed in the design (the sign-off neutralises: q_max 10.2-15.3 at
+  the five corners, 13:57-13:59); the planted fault neutralisation_dropped shows the row catching
+  it (1e6 at four corners, 109 at ss_2v375_125C, 13:59-14:03).
+- **The stab deck's reference resonator read Q 11.45 for Q 30.** Cause: its high-pass output
+  node R44 was the resonator's own node r44 (ngspice's node names ignore case), so the buffer
+  drove the tank. Fix: outputs named HR44, HR77, HR77H; they read 30.09, 30.29 and 302.9 for
+  29.99, 29.99 and 300.0 (every run since 12:43).
+- **A 250 GHz component at every watched node.** Symptom: at ss_2v375_m40C (fixed-R coil, 12:46)
+  the least-damped "mode" was 249.7 GHz with the same decay (27.3 /ns) at all six nodes, Q 28.8.
+  Cause: at 0.5 ps the step holds 8 points a period there; the same decay at every node marks the
+  integration, not a circuit mode. Fix: the fit looks at 10-200 GHz, the range over which the
+  coil model is fitted and the step holds at least 10 points a period.
+- **The late window fitted the floor.** Symptom: in the 0.6-1.1 ns window the gates and rfbuf's
+  collectors, whose modes decay at 14-28 /ns, gave "modes" near 245 GHz decaying at 210 /ns.
+  Cause: a threshold relative to the window's own peak counts the numerical floor once the
+  ring-down has died. Fix: a mode counts only if it reaches 1e-4 of the node's peak in the first
+  window.
+- **The noise bench's ring deck lost its operating point at tt.** Symptom: deck B (the pumped
+  ring, KLU) stopped with "Transient op failed" at tt (13:00 and 13:22, the second with gmin
+  1e-10); a copy of the deck converged with the fixed-R coil, with the sparse solver, with gmin
+  1e-10 before the LOE pull-down, and with a nodeset at ITL. Cause: every operating point of the
+  chain starts with a diverging first iteration (ITL at -3e25 V and biasgen's header gates at 4e33
+  V: bias lines driven by biasgen while the diodes that take them are off at the all-zero start,
+  then "The temperature limiting function received NaN"); whether KLU's gmin stepping recovers
+  from there changes with any small change of the netlist. Fix: `.nodeset` hints at ITL (lobuf)
+  and ITI (ifamp), gmin 1e-10 in the configurations' [spice] options; noise then ran at all five
+  corners (13:27-13:44).
+- **The stab deck lost its operating point at ff_2v625_125C** (13:30, with the hints above) while
+  the same deck without lobuf's neutralisation converged there. Cause: as above, KLU's recovery
+  from the first iteration. Fix: the stab deck uses the sparse solver (a 1.1 ns run: a few
+  seconds more), which converged in every case tried.
+- **Floating nodes in power-down (review W5).** Symptom: 160 ns after the enable fall the wake
+  bench read ifamp's TAIL (EA, EB) at -22 mV, rfbuf's cascode nodes (CE collector, CB emitter) at
+  -0.22 V and LOE at -0.23 V, held by charge (tt, 13:01). Cause: nothing but junctions and off
+  devices hold them once the rails and bias lines fall to VSS. Fix: 200 kohm rhigh pull-downs at
+  TAIL and LOE (about 2 and 7 uA when on); rfbuf's cascode nodes are 77 GHz nodes and are left: at
+  -0.11 to -0.26 V over the five corners (13:32-13:36) every junction on them is forward by at most
+  0.26 V and none is reverse biased beyond it, so no npn13G2 junction conducts or breaks down.
+- **The damping fit stopped on an overflow.** Symptom: "SVD did not converge in Linear Least
+  Squares" in stab_fit.py at ss_2v375_m40C with kneut = 1.3 (make stab-neutralisation, 14:24).
+  Cause: the pencil returned a pole far outside the unit circle; its powers over a 500-sample
+  window overflowed the amplitude fit. Fix: poles beyond 500 /ns of decay or growth are left out
+  (nothing the windows can see); the same waveforms then gave 16.2 there.
