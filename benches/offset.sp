@@ -9,13 +9,12 @@ vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimm
 * lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
 * record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
 .csparam route_lscale={lscale}
-* The sparse solver of the fixture, not KLU: with KLU sample 12's operating point failed.
-* 1 Gohm shunts (rshunt) in place of the fixture's 1 Tohm, as the pd bench has: with 1 Tohm the
-* operating point of mismatch samples at ss_2v375_125C failed ("temperature limiting function
-* received NaN" in an npn13G2's self-heating, then gmin and source stepping) with the drawn
-* floor plan's rfbuf bias routes (make route-spread; doc/failures.md). 1 Gohm at the IF nodes
-* draws about 1.3 nA: under 1 uV at the IF output.
-.options rshunt=1e9
+* The sparse solver of the fixture, not KLU: with KLU sample 12's operating point failed. The
+* fixture's 1 Tohm shunts: with 1 Gohm (tried for make route-spread, where samples at
+* ss_2v375_125C had failed their operating point with 1 Tohm) sample 8 at tt failed its operating
+* point in the merged design (CI run of 2026-12-21 15:14 UTC; doc/failures.md). The operating point
+* of this chain is sensitive to such details: each failure there is the solver's search, not the
+* circuit (doc/failures.md, "Crossings").
 
 RRFP RFP 0 50
 RRFN RFN 0 50

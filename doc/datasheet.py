@@ -437,6 +437,15 @@ def band(out):
 
 # ---------------------------------------------------------------- the datasheet
 
+def floorplan():
+    """The macro's size as the floor plan's drawing reports it (doc/floorplan.md, section "Macro and blocks")."""
+    text = (DOC / "floorplan.md").read_text()
+    m = re.search(r"The macro is ([0-9.]+) × ([0-9.]+) um \(([0-9,]+) um²", text)
+    if not m:
+        raise Stop("doc/floorplan.md gives no macro size ('The macro is W × H um (A um²')")
+    return f"{m.group(1)} × {m.group(2)} um, {m.group(3)} um²"
+
+
 def pins():
     text = (ROOT / "README.md").read_text()
     m = re.search(r"^## Signal interface\n(.*?)(?=^## )", text, re.M | re.S)
@@ -475,7 +484,8 @@ def main(build):
     for k, _ in NOISE_TERMS:
         if not terms[k]:
             raise Stop(f"vicringmix: the noise runs print no {k} (spec/noise/*/run.log)")
-    soa = {k: printed(vic, "soa", k) for k in ("vce_max_v", "vgs_peak_v", "vgb_peak_v", "gate_amp_v")}
+    soa = {k: printed(vic, "soa", k) for k in ("vce_max_v", "vgs_peak_v", "vgb_peak_v", "gate_amp_v",
+                                                 "ring_vjb_rf_peak_v", "ring_vjb_if_peak_v")}
     wake = {k: printed(vic, "wake", k) for k in ("wake_ns", "vce_max_v", "vgs_max_v", "bias_error_pct", "ifcm_error_mv")}
     if not soa["vce_max_v"] or not wake["wake_ns"]:
         raise Stop("vicringmix: no soa or wake run logs under spec/")
@@ -732,9 +742,15 @@ def main(build):
     w("")
     lvs = core["report"]["checks"].get("lvs", {})
     w(f"The drawn core (the nMOS quad, its rppd gate feeds and the npn13G2 LO pair): {area:.1f} um² "
-      f"(core.area_um2, lvs: {lvs.get('status', 'not in this run')}; core run {utc(core['end'])}). The rest of the macro "
-      "(rfbuf, lobuf, ifamp, biasgen, level shifters, sequencer, coils and routes) is not drawn yet: its area is "
-      "not known.")
+      f"(core.area_um2, lvs: {lvs.get('status', 'not in this run')}; core run {utc(core['end'])}).")
+    w("")
+    fp = floorplan()
+    w(f"The macro's floor plan (`make floorplan`, `layout/macro.tcl`): {fp}. The drawn core sits in it as a cell; "
+      "every other block is an outline of its planned size with its ports on their edges, and every route between "
+      "blocks is drawn on its metal at its width. The analog top takes every route's length, width and layer from "
+      "that drawing, which `make test` checks; the blocks other than the core are not drawn as transistors yet.")
+    w("")
+    w("![floor plan](floorplan.png)")
     w("")
 
     # ---- safe operating
@@ -750,6 +766,10 @@ def main(build):
                 ("ring Vgs/Vgd peak, soa", soa["vgs_peak_v"], "<= 1.3 V"),
                 ("ring Vgs/Vgd peak, wake (both edges)", wake["vgs_max_v"], "<= 1.3 V"),
                 ("ring gate-to-bulk peak, soa (information)", soa["vgb_peak_v"], "card VGB_MAX 1.6 V, no row"),
+                ("ring RF terminals to bulk, peak, soa (information)", soa["ring_vjb_rf_peak_v"],
+                 "card VDB_MAX, VSB_MAX 1.6 V, no row"),
+                ("ring IF terminals to bulk, peak, soa (information)", soa["ring_vjb_if_peak_v"],
+                 "card VDB_MAX, VSB_MAX 1.6 V, no row"),
                 ("LO gate amplitude, soa (information)", soa["gate_amp_v"], "plan 0.5 V ± 10 %, no row")]
     for label, vals, lim in rows_soa:
         w(f"| {label} | {lim} | " + " | ".join(fmt(vals.get(c)) + (" V" if c in vals else "") for c in corners)
@@ -761,6 +781,14 @@ def main(build):
           "the model card's VGB_MAX of 1.6 V. The specification's limit is on Vgs and Vgd, which the oxide over the "
           "channel sees since source and drain sit at VCM; the gate-to-bulk peak is given as information, and no row "
           "holds it.")
+        w("")
+    vjb = {c: max(v for v in (soa["ring_vjb_rf_peak_v"].get(c), soa["ring_vjb_if_peak_v"].get(c)) if v is not None)
+           for c in corners if c in soa["ring_vjb_rf_peak_v"] or c in soa["ring_vjb_if_peak_v"]}
+    over = [c for c, v in vjb.items() if v > 1.6]
+    if over:
+        w(f"The ring's drain- and source-to-bulk peaks (its terminals sit at VCM = 0.52 VDD, bulk at VSS) are over the "
+          f"card's VDB_MAX and VSB_MAX of 1.6 V at {', '.join(over)} (up to {max(vjb.values()):.2f} V under −15 dBm "
+          "RF); given as information, as the gate-to-bulk peak: no row of the specification holds them.")
         w("")
 
     # ---- open

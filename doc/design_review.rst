@@ -52,3 +52,47 @@ corner's run:
 The rows that keep it: ``model_gain_error`` (locked, the model against one chain transient at
 the same corner), the project's ``model_conv_gain``, the stretch row ``oip3``, and the planted
 fault ``replica_source``, which moves a figure of the model through the refit.
+
+Case 3 — the plan's floor plan did not fit the drawn core
+---------------------------------------------------------
+
+Held for the plan after the core was drawn (review of the signed-off macro, W1 and W2). The
+plan's floor plan gave the core a 60 × 60 um outline with every LO port on its south edge and
+both RF ports on its west edge, and the analog top kept that plan's route lengths; the drawn
+core is 21.4 × 63.5 um with the RF ports on opposite edges and the LO ports at its north end.
+A route estimate that no drawing can have is not an estimate of the macro. And the extracted
+ring lost a third of the drawn instances' gate resistance to the finger-by-finger extraction.
+
+What was done:
+
+- The floor plan is drawn (``layout/macro.tcl``, ``make floorplan``): the drawn core placed as a
+  cell, the other blocks as outlines around the ports the core has (lobuf north with an arm each
+  side, rfbuf's halves west and east, ifamp south, biasgen along the south edge), every route
+  between blocks on its metal at its width, and the macro's pins. The analog top takes every
+  route from it, and a check in ``make test`` fails when a route's length differs by more than
+  2 %, its width or layer differs, or a port lies on another edge.
+- The LO routes became 5 um each, and Lg went from 62 to 74 pH, the top of the gate resonance
+  with them. ``make route-spread`` records the rows with every route's inductance at 0.7× and
+  1.3× (``doc/route_spread.md``).
+- The gate resistance that the extraction drops is carried at the core's gate ports as 0.73 ohm
+  each, the 20 ohm an instance over 8 instances seen through the gate wiring's capacitance; a
+  .ac at 77 GHz holds it within 2 % of the drawn instances (``doc/gate_z.md``).
+- Left open and listed: RFP and RFN now sit on opposite edges of the macro (each feeds its own
+  half of rfbuf), which a single differential feed and a second receive channel beside this one
+  do not want (``signoff/pending``, rf_pins_one_edge).
+
+The rows that keep it: every locked row at every corner, simulated with the drawn routes, and
+the floor plan's check in ``make test``.
+
+Case 4 — the specification's crossings had never run
+----------------------------------------------------
+
+Held for the plan (the specification: each block's shortest bench at the crossings its ranges
+allow). ``make crossings`` runs them as a record from ``signoff/records/crossings.toml``, which
+adds eight corners to the sign-off configuration and leaves the locked file as it is. At ff,
+2.375 V, 125 C the chain's operating point failed on both solvers: ngspice's first Newton
+iteration meets a NaN from the npn13G2's self-heating at every corner, and there the gmin
+stepping that follows did not recover. gminfactor 3 in the chain's fixture, noise deck B and the
+stab bench mends it; the circuit has its operating point there (the wake bench powers the same
+netlist up by a transient). What still fails at a crossing stands in ``signoff/pending`` under
+a ``crossing_`` key with its corner and figures until the locked limits gain that corner.

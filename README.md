@@ -15,26 +15,35 @@ Mixer" (a 76.8 GHz down-converter with 14.5 dB of gain); the buffers around the 
 for its loss and set the LO drive.
 
 **Status: the whole specification is built, and both sign-off configurations end SIGNOFF
-PASS.** Every block is transistors and the whole chain runs in ngspice at every corner inside
-the sign-off. The core (the ring, its rppd gate feeds and the LO pair) is drawn by a Magic script
-from the kit's generators, passes the kit's DRC deck and LVS, and every bench simulates its
-C-only extraction; the other blocks are schematics that carry the estimated loads of a floor
-plan (`doc/floorplan.md`). The real-number model is fitted at every corner from block
-simulations and agrees with the transistors within 0.22 dB; the sequencer has its
-self-checking bench and its routed flow. Two targets of the plan that are not rows of the
-specification stay open in `signoff/pending`.
+PASS** (the CI run named under Results). Every block is transistors and the whole chain runs in
+ngspice at every corner inside the sign-off. The core (the ring, its rppd gate feeds and the LO
+pair) is drawn by a Magic script from the kit's generators, passes the kit's DRC deck and LVS, and
+every bench simulates its C-only extraction, with the drawn instances' gate resistance that the
+extraction drops carried at its gate ports (`doc/gate_z.md`). The macro's floor plan is drawn
+(`layout/macro.tcl`, `doc/floorplan.png`): the drawn core placed, the other blocks as outlines
+with their ports, every route between blocks on its metal; the analog top takes every route from
+that drawing, and `make test` checks it. The other blocks are schematics carrying those routes'
+loads. Coils lose as √f (Q = 15 at 77 GHz); the stab row is a damping figure (the Q of the
+least-damped mode) with a planted fault that drops the LO buffer's neutralisation. The
+real-number model is fitted at every corner from block simulations; the sequencer has its
+self-checking bench and its routed flow. The specification's crossings are recorded
+(`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
+are not rows (the 77 GHz bench time, the LO gate amplitude's spread under the route record, the
+RF pins' placement) and the crossing cases that the locked corners do not hold yet.
 
 ```
-          RFP/RFN 100R diff             core (drawn, extracted)                      IFP/IFN
-  RF -->[ rfbuf: CE+CB cascode ]--C-->[ M1..M4 ring, sg13_lv nMOS, Vds=0 ]--->[ ifamp: degen pair ]--> 100R||0.3p/side
-          Lb, Le, Lc coils (Q=15)        gates <- R1..R4 rppd <- VG                 RL rppd, clamp TG
-                                         GA/GB <-C-- Lg across GA-GB (step-up)        ^        ^
-  LO -->[ lobuf: line, match, coils, tail ]-->[ Q1,Q2 LO pair ]                       | VCM    | CLAMPH
-          LOP/LON 0 dBm, 100R diff                                                    |        |
-  IREF 50 uA -->[ biasgen: mirrors, VCM, VG replica, headers, PD ]--------------------+        |
-  EN, CLK 50 MHz, RST_N -->[ seq.sv, 1.2 V ]--BIAS_EN, CLAMP-->[ lvlshift x2, 2.5 V ]----------+--> READY
-  every route between blocks: estimated C, series L and R (cell wire); the core's own routes keep
-  their series L outside the extracted core
+  floor plan as drawn (macro 431 x 594 um): LO from the north, RF from west and east, IF to the east
+                     LOP/LON 0 dBm, 100R diff
+                              |
+           [ lobuf: lines, match, Lin, Lc, Lg, tail; an arm each side ]
+              LOCP,GA (W)   LOBP LOE LOBN (N)   LOCN,GB (E)
+  RFP -->[ rfbuf W ]--Cc--> RFA [ core: ring M1..M4, rppd feeds, Q1 Q2 ] RFB <--Cc--[ rfbuf E ]<-- RFN
+                                        IFA IFB (S)
+                              [ ifamp: degen pair, RL, clamp TG ]--> IFP/IFN 100R||0.3p/side
+  IREF 50 uA -->[ biasgen: mirrors, VCM, VG replica, headers, PD ] (south)
+  EN, CLK, RST_N -->[ seq.sv, 1.2 V ]--BIAS_EN, CLAMP-->[ lvlshift x2, 2.5 V ]--> READY
+  every route between blocks as drawn (cell wire: C, series L and R); the core's own routes
+  keep their series L, and its gate ports 0.73 ohm, outside the extracted core
 ```
 
 ## Results
@@ -118,11 +127,11 @@ More from the same run (information, no row):
 |---|---|---|---|
 | VDD, VSS | supply | 2.5 V ±5 % | every analog block; local rails RAIL_RF/LO/IF come from biasgen's headers |
 | VDDD | supply | 1.2 V ±10 % | sequencer logic and the level shifters' input stage |
-| RFP, RFN | in | 76–81 GHz | 100 ohm differential, AC-coupled inside |
-| LOP, LON | in | 0 dBm | 100 ohm differential, AC-coupled inside |
-| IFP, IFN | out | DC–200 MHz | DC-coupled; load 100 ohm differential plus 0.3 pF a side; common mode about 1.2–1.5 V over corners (RAIL_IF − 6 mA × 190 ohm) |
-| IREF | in | 50 uA | sunk; pulled to VDD in power-down |
-| EN | in | 1.2 V CMOS | 1 = on; asynchronous, synchronised in seq.sv |
+| RFP, RFN | in | 76–81 GHz | 100 ohm differential, AC-coupled inside; RFP on the macro's west edge and RFN on its east edge (each feeds its own half of rfbuf; see `signoff/pending`, rf_pins_one_edge) |
+| LOP, LON | in | 0 dBm | 100 ohm differential, AC-coupled inside; north edge, 40 um apart |
+| IFP, IFN | out | DC–200 MHz | DC-coupled; load 100 ohm differential plus 0.3 pF a side; common mode about 1.2–1.5 V over corners (RAIL_IF − 6 mA × 190 ohm); east edge |
+| IREF | in | 50 uA | sunk; pulled to VDD in power-down; south edge, with VDD and VSS |
+| EN | in | 1.2 V CMOS | 1 = on; asynchronous, synchronised in seq.sv; the logic pins and VDDD on the north edge over the sequencer |
 | CLK, RST_N | in | 1.2 V CMOS | 50 MHz; active-low reset of the sequencer |
 | READY | out | 1.2 V CMOS | high once wake-up is complete |
 
@@ -133,12 +142,14 @@ seq.sv drives through two level shifters.
 
 | block | what sets it |
 |---|---|
-| ring (`cells/core.sp`, drawn by `layout/core.tcl`) | 4 × sg13_lv nMOS, L = 0.13 um, each 4 instances of 5 um × 2 fingers (8 fingers of 2.5 um), RF card: the choice of `make geometry` (`doc/geometry.md`), which is the reference's device; gates biased just under threshold from a replica (VG = VCM + Vth − 0.1 V), terminals at VCM = 0.52 × VDD. Drawn common-centroid and point-symmetric (gate-to-RF coupling balanced to 0.02 fF); core 1359.7 um² |
-| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, 7.6 mA tail from IREF (sets the gate amplitude, about 0.4 V), 150 pH collector coils, 6.5 um series caps and a 62 pH coil across the gates (step-up), neutralised (20 fF), 150 um 49 ohm input line |
+| ring (`cells/core.sp`, drawn by `layout/core.tcl`) | 4 × sg13_lv nMOS, L = 0.13 um, each 4 instances of 5 um × 2 fingers (8 fingers of 2.5 um), RF card: the choice of `make geometry` (`doc/geometry.md`), which is the reference's device; gates biased just under threshold from a replica (VG = VCM + Vth − 0.1 V), terminals at VCM = 0.52 × VDD. Drawn common-centroid and point-symmetric (gate-to-RF coupling balanced to 0.02 fF); core 1359.7 um²; the drawn instances' gate resistance that the C-only extraction drops (20 ohm an instance, 8 a gate node) is carried at each gate port as 0.73 ohm, its value seen through the gate wiring's capacitance (`doc/gate_z.md`) |
+| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, 7.6 mA tail from IREF (sets the gate amplitude, about 0.45 V), 150 pH collector coils, 6.5 um series caps and a 74 pH coil across the gates (step-up, the top of the gate resonance with the drawn 5 um gate routes), neutralised (20 fF), 150 um 49 ohm input line; lobuf sits north of the core with an arm down each side, so every LO route to the core is 5 um |
 | RF buffer (`cells/rfbuf.sp`) | npn13G2 Nx = 3 CE + CB a side, 6 mA a side, inductive-degeneration match (Lb 140 pH, Le 14 pH), 39 pH tank with the extracted ring's input, cap_rfcmim coupling (9.5 um) and bypasses |
 | IF amplifier (`cells/ifamp.sp`) | 32 npn13G2 instances a side, 6 mA a side, RE 5.0 ohm (rppd 40 × 0.5 um), RL 190 ohm, transmission-gate clamp |
 | bias (`cells/biasgen.sp`, `cells/lvlshift.sp`) | mirrors of IREF, sg13_hv headers with soft start, ordered power-down edges |
-| routes (`cells/wire.sp`, `doc/floorplan.md`) | every route between blocks as a pi section: C from the kit's extraction rules, microstrip L over the Metal1 plane, skin-effect R |
+| routes (`cells/wire.sp`, `doc/floorplan.md`) | every route between blocks as drawn in the floor plan (`layout/macro.tcl`), as a pi section: C from the kit's extraction rules, microstrip L over the Metal1 plane, skin-effect R; one parameter (`lscale`) scales every route's L for the route record |
+| coils (`cells/coil.sp`, `doc/coil_ladder.md`) | lumped, outside the drawn core; an R-L ladder whose loss grows as √f (within 0.7 % over 5–200 GHz), L and Q = 15 at 77 GHz |
+| floor plan (`layout/macro.tcl`, `doc/floorplan.md`) | 431.42 × 594.48 um: lobuf north of the core, rfbuf's halves west and east (RFA, RFB fed alike by 40 um each), ifamp south, biasgen along the south edge, the sequencer in the north-west corner |
 | sequencer (`rtl/seq.sv`) | 2-flop EN synchroniser, CLAMP held 18 cycles, READY one cycle later |
 | model (`model/vicringmix_model.sv`) | fitted at each corner by the model bench from block simulations; its defaults are the typical figures (its header names their runs) |
 
@@ -148,7 +159,7 @@ Two commands do all the set-up and work on a machine of this project's kind (ngs
 Verilog, Magic, Netgen, KLayout, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff` on PATH):
 
     make tb BENCH=gain CORNER=tt_2v5_27C   # the main job: one bench at one corner
-    make test                              # the tests: make's own tests, both sign-off runs, times, the pending list
+    make test                              # the tests: make's own tests, the floor plan and its check, both sign-off runs, times, the pending list
 
 `make tb` takes any bench of `signoff/vicringmix.toml` (gain, soa, noise, p1db, offset, power,
 pd, wake, stab, model, seq_tb, seq_flow) and any corner of the locked limits; an unknown name stops at once with the valid
@@ -159,14 +170,19 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make layout` | Magic builds the core from `layout/core.tcl` into `build/layout/core.gds` (not committed) |
 | `make pex` | the core's C-only extraction, `build/extracted/core.spice` (`signoff extract`) |
 | `make core-png` | the layout plot `doc/core_layout.png` |
+| `make floorplan` | Magic draws the macro's floor plan (`layout/macro.tcl`: the drawn core placed, the blocks' outlines and ports, every route between blocks) into `build/layout/macro.gds`, and `layout/floorplan_check.py` holds the top's routes (and the core's own, from the core's drawing) to it: length within 2 %, width, layer, port edges; `make test` runs it and its own tests |
+| `make floorplan-png` | the floor plan's plot `doc/floorplan.png` |
+| `make gate-z` | record, not CI: the ring's gate impedance at 77 GHz, extracted core against the drawn instances, `doc/gate_z.md` |
+| `make route-spread` | record, not CI: gain, soa and offset at tt, ss_2v375_125C and ff_2v625_m40C with every route's series L at 0.7×, 1× and 1.3×, `doc/route_spread.md` |
+| `make crossings` | record, not CI: the chain benches at the specification's crossings (`signoff/records/crossings.toml`), `doc/crossings.md` (`make crossings-doc` writes it again from the run folders) |
 | `make geometry` | the ring geometry sweep and its record `doc/geometry.md` (about 15 minutes on 8 cores) |
 | `make wake` | the enable-to-ready bench with seq.sv in d_cosim |
 | `make model CORNER=...` | the model bench at one corner: the fit (in its run folder), the model in Icarus, the chain to compare |
 | `make twotone` | record, not CI: the model's two-tone and 1 dB runs with the tt fit (`FIT=` another), `doc/twotone.md` and `doc/twotone.png` |
 | `make seq-tb`, `make seq-flow` | the sequencer's self-checking bench (Icarus), and its OpenROAD flow (a few minutes on 2 cores) |
-| `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none: `doc/stab_neutralisation.md` |
+| `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none (and the sign-off's), its damping figure at every corner: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
-| `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200) |
+| `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200); a sum over the budget fails unless `signoff/pending` has its row `ci_thread_minutes` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`SIGNOFF_BUILD=folder` for another); no simulation |
 | `make band` | record, not CI: the gain bench at tt with LO and RF moved together across 76–81 GHz (six points, IF 100 MHz), `doc/band.md` and `doc/band.png` |
 
@@ -178,29 +194,41 @@ faults of `tests/faults/`. Two configurations: `signoff/vicringmix.toml` (kind m
 chain against the specification's rows, with the core extracted) and `signoff/core.toml` (kind
 analog: the drawn core alone, with DRC, LVS, its extraction in the chain for the row
 conv_gain_core, and the layout fault vg_feed_open). Each includes an equal copy of its locked
-limits. The last line of a run is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
+limits. The vicringmix configuration adds the project's own rows `stab_q` (the damping figure:
+the Q of the least-damped mode above 10 GHz after kicks into the biased chain, at most 40, a Q
+that no passive network of these coils and routes reaches; `benches/stab.sp` states why),
+`vgs_peak_wake` and `model_conv_gain`, and four planted faults: enable_phase, clamp_count,
+replica_source and neutralisation_dropped (lobuf's neutralisation capacitors left out, caught by
+`stab_q`). The last line of a run is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Files
 
 - `cells/`: one subcircuit a file (`core`, `lobuf`, `rfbuf`, `ifamp`, `biasgen`, `lvlshift`,
   `coil`, `wire`), and the analog top `vicringmix.sp` (instances and routes).
-- `layout/`: `core.tcl` (Magic: the drawn core), `kit.py` (the kit's npn13G2 PCell and the
-  rppd marker layer), `png.py` (the layout plot).
+- `layout/`: `core.tcl` (Magic: the drawn core; it also writes the core's own routes as drawn),
+  `macro.tcl` (Magic: the macro's floor plan), `floorplan_check.py` (the top's routes against the
+  floor plan), `kit.py` (the kit's npn13G2 PCell and the rppd marker layer), `png.py` and
+  `floorplan_png.py` (the layout plots).
 - `benches/`: plain ngspice decks, one a bench, sharing the chain's fixture `chain.sp`; `noise.py`
   runs the noise estimate's three decks and `model.py` the model bench, both on `blocks.py` (their
   shared decks and the least-squares tone fit); `seq_tb.sv` the sequencer's self-checking bench;
-  `geometry.py` the geometry sweep; `stab_record.py` writes the neutralisation record;
-  `records/` the window records; `seq_cosim.sv` presents seq.sv to d_cosim.
+  `geometry.py` the geometry sweep; `stab_fit.py` the stab bench's damping fit; `stab_record.py`,
+  `route_spread_record.py`, `gate_z_record.py` and `crossings_record.py` write the records;
+  `records/` the records' own decks (windows, gate impedance, the coil's .ac); `seq_cosim.sv`
+  presents seq.sv to d_cosim.
 - `model/`: `vicringmix_model.sv` (the real-number model), `model_tb.sv` (its bench in the model
   bench), `twotone.py` (the two-tone record).
 - `flow/`: `seq_flow.sh` and its configuration, SDC and track files (the sequencer's flow).
 - `rtl/seq.sv`: the sequencer. `signoff/`: both configurations, their locked limits, the
-  records' configuration and the pending list.
-- `tests/`: `make_tb_args.sh` (make tb's refusals), `faults/` (planted faults).
+  records' configurations (`records/`: windows, crossings, route spread, gate impedance) and the
+  pending list.
+- `tests/`: `make_tb_args.sh` (make tb's refusals), `floorplan_check_test.py` (the floor plan
+  check's own cases, inputs in `cases/floorplan/`), `faults/` (planted faults).
 - `doc/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the review findings
-  R1–R14 and V1–V9 and what shows each), `design_review.rst` (the plan's second review),
-  `floorplan.md`, `geometry.md`, `records.md`, `stab_neutralisation.md`, `band.md`, `twotone.md`,
+  R1–R14, V1–V9 and W1–W6 and what shows each), `design_review.rst` (the plan's second review),
+  `floorplan.md`, `coil_ladder.md`, `gate_z.md`, `route_spread.md`, `crossings.md`, `geometry.md`,
+  `records.md`, `stab_neutralisation.md`, `band.md`, `twotone.md`,
   the plots, `datasheet.md` and its generator `datasheet.py`, and `results_table.py` (writes the
   table above).
 

@@ -643,3 +643,18 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   Cause: the pencil returned a pole far outside the unit circle; its powers over a 500-sample
   window overflowed the amplitude fit. Fix: poles beyond 500 /ns of decay or growth are left out
   (nothing the windows can see); the same waveforms then gave 16.2 there.
+
+## Merge of the floor plan, the coil ladder and the crossings (issue 12)
+- **An offset sample's operating point failed in the merged design.** Symptom: in the first CI run
+  of the merged branches (2026-12-21 15:14 UTC, clean clone), offset sample 8 at tt gave no value
+  ("temperature limiting function received NaN", gmin and source stepping failed, then the
+  transient operating point), so the if_offset row had 19 samples of 20; every other bench at
+  every corner ran. Cause: the operating point's search, as in "Crossings": each branch's runs had
+  converged (20 samples with 1 Gohm shunts on the floor plan's branch, 20 with gminfactor 3 on the
+  crossings' branch), the merged netlist with both and the stab branch's gmin 1e-10 did not. An
+  operating-point deck of that sample converged with any one of: the fixture's 1 Tohm shunts in
+  place of the offset bench's 1 Gohm, KLU, or gmin left at 1e-12 (one run each, 15:30–15:38 UTC);
+  ngspice's transient operating point (optran with 1 and 10 ps steps) had not finished after six
+  minutes and was stopped. Fix: the offset bench takes the fixture's 1 Tohm shunts again, the one
+  change that touches no other bench (the 1 Gohm had served the route record at ss_2v375_125C,
+  which is not a sign-off corner of this row).
