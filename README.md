@@ -53,73 +53,86 @@ sign-off run of both configurations, with its plots (gain over corners and acros
 compression, noise terms, wake-up, the core's layout).
 
 Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME,
-on 8 cores: 2026-12-21 09:43–10:09 UTC, commit "Model bench: the offset deck on KLU (6-11 s against 10-47 s, the same offsets), the sparse
-solver again where KLU's operating point fails; README: the model, its files and targets". core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open,
-conv_gain_core at every corner). vicringmix: SIGNOFF PASS: every row is met at every corner it
-names, and the three planted faults are caught (enable_phase: pd_current 35.8 mA; clamp_count:
-seq_bench_failures 429; replica_source: model_conv_gain −41.5 to −44.2 dB over the five
-corners). What stays open in `signoff/pending` is two targets of the plan that are not rows
-(`bench_time_77ghz`, `lo_gate_amplitude`). The whole CI took 26.1 minutes; `make times`:
-80 runs, 189.2 thread-minutes in all (budget 200): within the budget. `make signoff`
-runs vicringmix with nine workers on the eight cores and core beside its planted faults
+on 8 cores: 2026-12-21 15:54–16:25 UTC, commit "Offset bench: the chain fixture's 1 Tohm shunts
+again ...". core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every
+corner). vicringmix: SIGNOFF PASS: every row is met at every corner it names, and the four planted
+faults are caught (enable_phase: pd_current 35.8 mA; clamp_count: seq_bench_failures 429;
+replica_source: model_conv_gain −42.5 to −45.6 dB over the five corners; neutralisation_dropped:
+stab_q 1e6, a mode that does not decay, at tt and both ff corners, 224 at ss_2v375_m40C, 29.3 at
+ss_2v375_125C). The whole CI took 30.2 minutes; `make times`: 97 runs, 204.3 thread-minutes (budget
+200): over, so `make test` failed on its own gate there, and the row `ci_thread_minutes` was added
+to `signoff/pending` after that run, which is the only change since it apart from documents. What
+stays open in `signoff/pending`: the CI budget, targets of the plan that are not rows
+(`bench_time_77ghz`, `lo_gate_amplitude`, `route_spread_soa_ff_m40`, `rf_pins_one_edge`), and the
+crossing cases (`crossing_*`) that the locked corners do not hold. `make signoff` runs
+vicringmix with nine workers on the eight cores and core beside its planted faults
 (`doc/failures.md`, "CI over 30 minutes with the model bench").
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
 bench simulated the core's C-only extraction (`make layout`, then signoff's extraction) in the
-whole chain, the other blocks being schematics that carry the floor plan's route loads; "model"
-where the figure is the real-number model's, fitted in the same run from block simulations of
-those netlists; "RTL" and "routed" for the sequencer's bench and flow. Offset is the mean minus and plus three sigma of 20
-fixed-seed mismatch samples at typical. The drawn core is 1359.7 um² (core.area_um2, signoff's
-lvs).
+whole chain, the other blocks being schematics that carry the drawn floor plan's route loads;
+"model" where the figure is the real-number model's, fitted in the same run from block
+simulations of those netlists; "RTL" and "routed" for the sequencer's bench and flow. Offset is
+the mean minus and plus three sigma of 20 fixed-seed mismatch samples at typical. The drawn core
+is 1359.7 um² (core.area_um2, signoff's lvs); the macro's floor plan is 431.42 × 594.48 um
+(`make floorplan`).
 
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
 |---|---|---|---|---|---|---|---|---|---|
-| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
-| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 4.96 | 5.08 | 7.77 | 3.32 | 5.26 | met, extracted core |
-| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -1 | — | — | — | — | met, extracted core |
-| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.91 / 11.9 | — | — | — | — | met, extracted core |
-| vicringmix | supply_power | power.supply_mw | <= 140 mW | 82.9 | — | — | — | — | met, extracted core |
+| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.1 | 22.4 | 17.4 | 28.3 | 24.6 | met, extracted core |
+| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.03 | 5.04 | 8.14 | 3.28 | 5.43 | met, extracted core |
+| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -0.924 | — | — | — | — | met, extracted core |
+| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -12.1 / 14.4 | — | — | — | — | met, extracted core |
+| vicringmix | supply_power | power.supply_mw | <= 140 mW | 83 | — | — | — | — | met, extracted core |
 | vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met, extracted core |
 | vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met, extracted core |
-| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000167 | 0.00046 | 0.00538 | 0 | 0.000835 | met, extracted core |
-| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.93 | 0.002 | 0.424 | met, extracted core |
-| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.29 | 1.3 | 1.3 | 1.32 | 1.23 | met, extracted core |
-| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | 1.34 | 1.22 | 1.35 | 1.16 | met, extracted core |
-| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.04 | 1.04 | 0.951 | 1.07 | 0.992 | met, extracted core |
-| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.0674 | 0.0953 | 0.219 | 0.058 | 0.0443 | met, model (fitted from the blocks, extracted core) |
+| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000166 | 0.000368 | 0.00543 | 0 | 0.000835 | met, extracted core |
+| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.92 | 0.001 | 0.426 | met, extracted core |
+| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.24 | 1.3 | 1.28 | 1.32 | 1.22 | met, extracted core |
+| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.27 | 1.35 | 1.22 | 1.37 | 1.16 | met, extracted core |
+| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.07 | 1.06 | 0.955 | 1.13 | 1.02 | met, extracted core |
+| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.09 | 0.116 | 0.319 | 0.0684 | 0.0722 | met, model (fitted from the blocks, extracted core) |
 | vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 15 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.253 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | 0 | — | — | — | — | met, routed (OpenROAD flow) |
-| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.8 | — | — | — | — | met, extracted core (stretch) |
-| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 9.4 | 9.13 | 8.52 | 9.3 | 9.37 | met, model (fitted from the blocks, extracted core) (stretch) |
-| vicringmix | stab_decay | stab.decay_ratio | <= 0.1 | 1.33e-06 | 3.48e-06 | 3.59e-06 | 4.31e-06 | 7.16e-06 | met, extracted core |
-| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.667 | 0.73 | 0.616 | 0.717 | 0.676 | met, extracted core |
-| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.8 | 23.2 | 18.1 | 28.8 | 25 | met, model (fitted from the blocks, extracted core) |
-| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.8 | 23.2 | 17.8 | 28.9 | 25 | met, extracted core |
+| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.1 | — | — | — | — | met, extracted core (stretch) |
+| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 8.98 | 8.61 | 7.07 | 9.22 | 8.98 | met, model (fitted from the blocks, extracted core) (stretch) |
+| vicringmix | stab_q | stab.q_max | <= 40 | 9.82 | 10.3 | 12.4 | 11.3 | 11.9 | met, extracted core |
+| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.665 | 0.73 | 0.614 | 0.713 | 0.674 | met, extracted core |
+| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.2 | 22.5 | 17.6 | 28.2 | 24.6 | met, model (fitted from the blocks, extracted core) |
+| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.1 | 22.4 | 17.4 | 28.3 | 24.6 | met, extracted core |
 
 More from the same run (information, no row):
-- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.423 V at tt, 0.36–0.48 V
-  over the corners.
-- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.00–2.16 V over the
-  corners, against the card's VGB_MAX of 1.6 V; the oxide over the channel sees Vgs and Vgd (row
-  vgs_peak), since source and drain sit at VCM. For the datasheet's safe-operating note.
-- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.5 GHz at tt, 76.0–79.0 GHz
-  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 416 ohm ∥
-  32.9 fF differential at tt (391–444 ohm, 32.3–33.2 fF over the corners).
-- Noise terms at tt: F1 4.34 dB, G1 9.18 dB, L 8.23 dB, F3 1.29 dB (available-power quantities).
-- OP1dB at tt: −1.00 dBm, from four transients (small-signal gain at the 500 MHz IF of that
-  bench 21.8 dB).
-- The model at each corner (model bench): NF 5.08, 5.29, 8.02, 3.38, 5.30 dB (tt, ss_2v375_m40C,
-  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 4.96, 5.08, 7.77,
-  3.32, 5.26 dB); offset sigma of ifamp's 20 mismatch copies 2.1–2.9 mV; IF pole 0.46–0.60 GHz
-  (from it, the gain at 200 MHz is 0.34–0.55 dB under 100 MHz; the datasheet has each corner).
-- The slowest runs: p1db (680 s), the model bench (290–354 s a corner, 231–306 s under replica_source), the
-  gain bench (246–307 s a corner in vicringmix, 202–285 s in core), noise (up to 217 s), with
-  nine simulations at once on eight cores; a 77 GHz transient still takes more than the plan's 2 minutes
-  (`bench_time_77ghz` in `signoff/pending`). How the CI came down from about 38 minutes and
-  214.5 thread-minutes (CI run of 2026-12-21 00:59–01:37 UTC) is in `doc/failures.md`, "CI time".
+- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.452 V at tt, 0.385–0.504 V
+  over the corners (−14.8 % to +11.4 %).
+- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.01–2.23 V over the
+  corners, against the card's VGB_MAX of 1.6 V; its RF and IF terminals to bulk (review W6):
+  1.33–1.71 V and 1.26–1.55 V against VDB_MAX and VSB_MAX of 1.6 V, over them at both ff corners.
+  The oxide over the channel sees Vgs and Vgd (row vgs_peak), since source and drain sit at VCM.
+  For the datasheet's safe-operating note.
+- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.0 GHz at tt, 76.0–79.0 GHz
+  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 403 ohm ∥
+  33.3 fF differential at tt (378–433 ohm, 32.8–33.6 fF over the corners).
+- Noise terms at tt: F1 4.34 dB, G1 9.17 dB, L 8.59 dB, F3 1.20 dB (available-power quantities);
+  the ring counted at the corner's temperature (review W4): NF 8.14 dB at ss_2v375_125C.
+- OP1dB at tt: −0.92 dBm, from four transients.
+- The damping figure (stab bench, q_max): 9.8–12.4 over the corners, the least-damped mode at
+  157–161 GHz (tt and the cold corners) or 77–78 GHz (the hot ones); the three reference
+  resonators read Q 30.09, 30.29 and 302.9 (30 and 300 set) in every run.
+- The model at each corner (model bench): NF 5.11, 5.20, 8.40, 3.28, 5.43 dB (tt, ss_2v375_m40C,
+  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 5.03, 5.04, 8.14,
+  3.28, 5.43 dB); offset sigma of ifamp's 20 mismatch copies 3.0–4.1 mV; IF pole 0.49–0.67 GHz.
+- Power-down nodes (review W5; wake bench, 160 ns after the enable fall): the lowest of them
+  −0.11 to −0.26 V (rfbuf's cascode nodes), none conducting; ifamp's TAIL and lobuf's LOE pulled
+  down.
+- The slowest runs: p1db (847 s), the gain bench (314–383 s a corner in vicringmix, 237–323 s in
+  core), the model bench (237–302 s a corner, 211–310 s under replica_source), wake at
+  ss_2v375_m40C (306 s), noise and soa (164–207 s); the offset bench's 20 samples took 101–112 s
+  each, 35.7 thread-minutes in all; the stab bench 1.1 ns, 30–44 s a run. Nine simulations at
+  once on eight cores. A 77 GHz transient still takes more than the plan's 2 minutes
+  (`bench_time_77ghz`).
 
 ## Signal interface
 
@@ -305,11 +318,11 @@ model_conv_gain through the refit.
     make model CORNER=ss_2v375_m40C   # the fit: build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
     make twotone                      # record: two-tone and 1 dB runs of the model with the tt fit -> doc/twotone.md, doc/twotone.png
 
-The chain loses about 7 dB from 100 MHz to 1 GHz of IF (24.8 to 17.8 dB at tt): the ring's IF
+The chain loses about 6 dB from 100 MHz to 1 GHz of IF (24.1 to 17.9 dB at tt): the ring's IF
 impedance (about 0.9 kohm) into ifamp's input capacitance makes a pole near 0.5 GHz, and the
 datasheet gives the gain at 200 MHz against 100 MHz at each corner.
 
 What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (its sigma is
-ifamp's alone: 2.1–2.9 mV over the corners in the CI run above, against 3.6 mV for the whole
+ifamp's alone: 3.0–4.1 mV over the corners in the CI run above, against 4.4 mV for the whole
 chain in the offset bench at tt), LO leakage and the LO's amplitude, even-order products, and
 memory in the compression.
