@@ -28,8 +28,9 @@ least-damped mode) with a planted fault that drops the LO buffer's neutralisatio
 real-number model is fitted at every corner from block simulations; the sequencer has its
 self-checking bench and its routed flow. The specification's crossings are recorded
 (`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
-are not rows (the 77 GHz bench time, the LO gate amplitude's spread under the route record, the
-RF pins' placement) and the crossing cases that the locked corners do not hold yet.
+are not rows (the CI's thread-minutes, the 77 GHz bench time, the LO gate amplitude's spread
+under the route record, the neutralisation at +30 % at ff_2v625_m40C, the RF pins' placement)
+and the crossing cases that the locked corners do not hold yet.
 
 ```
   floor plan as drawn (macro 431 x 594 um): LO from the north, RF from west and east, IF to the east
@@ -63,8 +64,8 @@ ss_2v375_125C). The whole CI took 30.2 minutes; `make times`: 97 runs, 204.3 thr
 200): over, so `make test` failed on its own gate there, and the row `ci_thread_minutes` was added
 to `signoff/pending` after that run, which is the only change since it apart from documents. What
 stays open in `signoff/pending`: the CI budget, targets of the plan that are not rows
-(`bench_time_77ghz`, `lo_gate_amplitude`, `route_spread_soa_ff_m40`, `rf_pins_one_edge`), and the
-crossing cases (`crossing_*`) that the locked corners do not hold. `make signoff` runs
+(`bench_time_77ghz`, `lo_gate_amplitude`, `route_spread_soa_ff_m40`, `stab_neutralisation_plus30`,
+`rf_pins_one_edge`), and the crossing cases (`crossing_*`) that the locked corners do not hold. `make signoff` runs
 vicringmix with nine workers on the eight cores and core beside its planted faults
 (`doc/failures.md`, "CI over 30 minutes with the model bench").
 

@@ -7,7 +7,7 @@ row names them, so each figure is held against the limit of the rows that read i
 finding. Each bench runs the macro as the sign-off does (every block transistors, the
 core's C-only extraction, the floor plan's route loads).
 
-Design recorded: branch `crossings`, commit 1dcb439; `make crossings`
+Design recorded: branch `main`, commit 714423b with local changes; `make crossings`
 on another design writes this file anew.
 
 ## What runs, and what does not
@@ -45,130 +45,133 @@ res, cap or hbt written typ: the kit's typical library (the key is left out).
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | conv_gain_db = 23.6133 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:00–14:04, 257 s |
-| xing_ff_2v375_125C_bcs | conv_gain_db = 24.6414 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:00–14:03, 219 s |
-| xing_ff_2v625_m40C_rcwcs | conv_gain_db = 28.8854 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:03–14:08, 268 s |
-| xing_ss_2v375_125C_rcbcs | conv_gain_db = 18.6063 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:04–14:07, 206 s |
-| xing_ssmos_bcshbt_2v625_m40C | conv_gain_db = 28.6709 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:07–14:12, 269 s |
-| xing_ffmos_wcshbt_2v375_125C | conv_gain_db = 18.7501 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:08–14:11, 188 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | conv_gain_db = 18.1715 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 14:11–14:14, 201 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | no figure: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. | — | 2026-12-21 14:12–14:12, 9 s |
+| xing_ss_2v625_m40C_wcs | conv_gain_db = 22.89 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 356 s |
+| xing_ff_2v375_125C_bcs | conv_gain_db = 24.198 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 278 s |
+| xing_ff_2v625_m40C_rcwcs | conv_gain_db = 27.56 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 331 s |
+| xing_ss_2v375_125C_rcbcs | conv_gain_db = 18.3144 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 298 s |
+| xing_ssmos_bcshbt_2v625_m40C | conv_gain_db = 27.8108 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 331 s |
+| xing_ffmos_wcshbt_2v375_125C | conv_gain_db = 18.4451 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 283 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | conv_gain_db = 17.7543 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 299 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | conv_gain_db = 18.69 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 273 s |
 
 ## soa
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | vce_max_v = 1.33941; vgs_peak_v = 1.06246; vgb_peak_v = 2.24392; gate_amp_v = 0.368674 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:26–14:28, 137 s |
-| xing_ff_2v375_125C_bcs | vce_max_v = 1.18819; vgs_peak_v = 0.96638; vgb_peak_v = 1.94856; gate_amp_v = 0.472432 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:26–14:28, 113 s |
-| xing_ff_2v625_m40C_rcwcs | vce_max_v = 1.27042; vgs_peak_v = 1.03263; vgb_peak_v = 2.15645; gate_amp_v = 0.377308 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:28–14:30, 145 s |
-| xing_ss_2v375_125C_rcbcs | vce_max_v = 1.29028; vgs_peak_v = 0.983364; vgb_peak_v = 2.02141; gate_amp_v = 0.436159 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:28–14:30, 111 s |
-| xing_ssmos_bcshbt_2v625_m40C | no figure: doAnalyses: TRAN:  Timestep too small; time = 6.91461e-10, timestep = 6.25e-25: trouble with xdut.xcore.xq1:npn13g2_nx_vbic-instance q.xdut.xcore.xq1.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid | — | 2026-12-21 14:30–14:31, 40 s |
-| xing_ffmos_wcshbt_2v375_125C | vce_max_v = 1.31441; vgs_peak_v = 0.834934; vgb_peak_v = 1.86937; gate_amp_v = 0.400116 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:30–14:32, 112 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | vce_max_v = 1.31568; vgs_peak_v = 0.81493; vgb_peak_v = 1.85596; gate_amp_v = 0.385705 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 14:31–14:33, 112 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | no figure: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. | — | 2026-12-21 14:32–14:32, 8 s |
+| xing_ss_2v625_m40C_wcs | vce_max_v = 1.31107; vgs_peak_v = 1.08817; vgb_peak_v = 2.27935; ring_vjb_rf_peak_v = 1.55947; ring_vjb_if_peak_v = 1.48816; gate_amp_v = 0.397154 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:34–16:37, 204 s |
+| xing_ff_2v375_125C_bcs | vce_max_v = 1.14099; vgs_peak_v = 0.994263; vgb_peak_v = 1.98872; ring_vjb_rf_peak_v = 1.4765; ring_vjb_if_peak_v = 1.36081; gate_amp_v = 0.492151 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:34–16:37, 164 s |
+| xing_ff_2v625_m40C_rcwcs | vce_max_v = 1.23767; vgs_peak_v = 1.08156; vgb_peak_v = 2.2143; ring_vjb_rf_peak_v = 1.67966; ring_vjb_if_peak_v = 1.54584; gate_amp_v = 0.436681 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 203 s |
+| xing_ss_2v375_125C_rcbcs | vce_max_v = 1.26235; vgs_peak_v = 0.984481; vgb_peak_v = 2.034; ring_vjb_rf_peak_v = 1.34549; ring_vjb_if_peak_v = 1.27009; gate_amp_v = 0.433365 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 174 s |
+| xing_ssmos_bcshbt_2v625_m40C | no figure: doAnalyses: TRAN:  Timestep too small; time = 9.42443e-10, timestep = 6.25e-25: trouble with xdut.xif.xqa0:npn13g2_nx_vbic-instance q.xdut.xif.xqa0.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid | — | 2026-12-21 16:35–16:36, 62 s |
+| xing_ffmos_wcshbt_2v375_125C | vce_max_v = 1.29033; vgs_peak_v = 0.851748; vgb_peak_v = 1.896; ring_vjb_rf_peak_v = 1.34806; ring_vjb_if_peak_v = 1.26409; gate_amp_v = 0.414968 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 170 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | vce_max_v = 1.29369; vgs_peak_v = 0.832052; vgb_peak_v = 1.88206; ring_vjb_rf_peak_v = 1.33756; ring_vjb_if_peak_v = 1.25666; gate_amp_v = 0.403925 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:36–16:38, 155 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | vce_max_v = 1.2856; vgs_peak_v = 0.865614; vgb_peak_v = 1.90705; ring_vjb_rf_peak_v = 1.35542; ring_vjb_if_peak_v = 1.26875; gate_amp_v = 0.424335 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:37–16:39, 144 s |
 
 From the logs (information):
 
-- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: LO pair + 1.339 V; every device: rfbuf CE+ 0.991, rfbuf CE- 0.991, rfbuf CB+ 1.311, rfbuf CB- 1.312, rfbuf reference 0.855, LO pair + 1.339, LO pair - 1.333, IF pair A 1.139, IF pair B 1.136
-- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: LO pair + 1.188 V; every device: rfbuf CE+ 0.977, rfbuf CE- 0.978, rfbuf CB+ 1.095, rfbuf CB- 1.096, rfbuf reference 0.668, LO pair + 1.188, LO pair - 1.181, IF pair A 0.982, IF pair B 0.979
-- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.270 V; every device: rfbuf CE+ 0.979, rfbuf CE- 0.979, rfbuf CB+ 1.188, rfbuf CB- 1.189, rfbuf reference 0.845, LO pair + 1.270, LO pair - 1.260, IF pair A 1.106, IF pair B 1.099
-- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.290 V; every device: rfbuf CE+ 1.012, rfbuf CE- 1.012, rfbuf CB+ 1.196, rfbuf CB- 1.197, rfbuf reference 0.680, LO pair + 1.290, LO pair - 1.286, IF pair A 1.040, IF pair B 1.038
-- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: LO pair + 1.314 V; every device: rfbuf CE+ 0.935, rfbuf CE- 0.935, rfbuf CB+ 1.246, rfbuf CB- 1.246, rfbuf reference 0.678, LO pair + 1.314, LO pair - 1.310, IF pair A 0.916, IF pair B 0.916
-- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.316 V; every device: rfbuf CE+ 0.857, rfbuf CE- 0.857, rfbuf CB+ 1.281, rfbuf CB- 1.282, rfbuf reference 0.676, LO pair + 1.316, LO pair - 1.313, IF pair A 0.804, IF pair B 0.803
+- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: rfbuf CB- 1.311 V; every device: rfbuf CE+ 0.990, rfbuf CE- 0.990, rfbuf CB+ 1.310, rfbuf CB- 1.311, rfbuf reference 0.855, LO pair + 1.301, LO pair - 1.299, IF pair A 1.145, IF pair B 1.142
+- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: LO pair + 1.141 V; every device: rfbuf CE+ 0.977, rfbuf CE- 0.977, rfbuf CB+ 1.098, rfbuf CB- 1.098, rfbuf reference 0.668, LO pair + 1.141, LO pair - 1.139, IF pair A 0.984, IF pair B 0.982
+- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.238 V; every device: rfbuf CE+ 0.977, rfbuf CE- 0.977, rfbuf CB+ 1.180, rfbuf CB- 1.181, rfbuf reference 0.845, LO pair + 1.238, LO pair - 1.235, IF pair A 1.109, IF pair B 1.101
+- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.262 V; every device: rfbuf CE+ 1.012, rfbuf CE- 1.012, rfbuf CB+ 1.198, rfbuf CB- 1.199, rfbuf reference 0.680, LO pair + 1.262, LO pair - 1.261, IF pair A 1.043, IF pair B 1.042
+- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: LO pair + 1.290 V; every device: rfbuf CE+ 0.935, rfbuf CE- 0.935, rfbuf CB+ 1.247, rfbuf CB- 1.248, rfbuf reference 0.678, LO pair + 1.290, LO pair - 1.288, IF pair A 0.920, IF pair B 0.920
+- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.294 V; every device: rfbuf CE+ 0.857, rfbuf CE- 0.857, rfbuf CB+ 1.283, rfbuf CB- 1.284, rfbuf reference 0.676, LO pair + 1.294, LO pair - 1.292, IF pair A 0.809, IF pair B 0.809
+- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.286 V; every device: rfbuf CE+ 1.014, rfbuf CE- 1.014, rfbuf CB+ 1.207, rfbuf CB- 1.208, rfbuf reference 0.680, LO pair + 1.286, LO pair - 1.283, IF pair A 1.025, IF pair B 1.024
 
 ## noise
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | ring_rin_ohm = 392.8; ring_cin_ff = 32.92; tank_f0_ghz = 76; f1_db = 4.172; g1_db = 8.527; l_db = 8.947; f3_db = 1.002; nf_dsb_db = 5.006 | nf_dsb <= 14: met | 2026-12-21 14:12–14:15, 167 s |
-| xing_ff_2v375_125C_bcs | ring_rin_ohm = 441.7; ring_cin_ff = 32.77; tank_f0_ghz = 79; f1_db = 4.691; g1_db = 9.612; l_db = 8.372; f3_db = 1.648; nf_dsb_db = 5.296 | nf_dsb <= 14: met | 2026-12-21 14:35–14:37, 133 s |
-| xing_ff_2v625_m40C_rcwcs | ring_rin_ohm = 429.3; ring_cin_ff = 33.23; tank_f0_ghz = 76; f1_db = 2.947; g1_db = 11.583; l_db = 8.064; f3_db = 0.865; nf_dsb_db = 3.37 | nf_dsb <= 14: met | 2026-12-21 14:15–14:17, 173 s |
-| xing_ss_2v375_125C_rcbcs | ring_rin_ohm = 409.6; ring_cin_ff = 32.42; tank_f0_ghz = 79; f1_db = 6.304; g1_db = 5.609; l_db = 8.869; f3_db = 2.165; nf_dsb_db = 7.588 | nf_dsb <= 14: met | 2026-12-21 14:15–14:17, 127 s |
-| xing_ssmos_bcshbt_2v625_m40C | ring_rin_ohm = 384.7; ring_cin_ff = 33.47; tank_f0_ghz = 77.5; f1_db = 2.911; g1_db = 11.688; l_db = 8.062; f3_db = 0.855; nf_dsb_db = 3.327 | nf_dsb <= 14: met | 2026-12-21 14:17–14:19, 145 s |
-| xing_ffmos_wcshbt_2v375_125C | ring_rin_ohm = 467.9; ring_cin_ff = 32.08; tank_f0_ghz = 78; f1_db = 6.324; g1_db = 5.598; l_db = 8.774; f3_db = 2.205; nf_dsb_db = 7.589 | nf_dsb <= 14: met | 2026-12-21 14:17–14:19, 121 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | ring_rin_ohm = 465.1; ring_cin_ff = 32; tank_f0_ghz = 76.5; f1_db = 6.365; g1_db = 5.495; l_db = 9.152; f3_db = 2.13; nf_dsb_db = 7.74 | nf_dsb <= 14: met | 2026-12-21 14:19–14:21, 118 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | no figure: noise: deck a_rfbuf failed (exit 1): ['Error: Transient op failed, timestep too small', 'Error: The operating point could not be simulated successfully.', 'doAnalyses: AC:  Timestep too small; frequency = 0: trouble with xrf.xqref:npn13g2_nx_vbic-instance q.xrf.xqref.qnpn13g2'] | — | 2026-12-21 14:19–14:22, 136 s |
+| xing_ss_2v625_m40C_wcs | ring_rin_ohm = 378.8; ring_cin_ff = 33.34; tank_f0_ghz = 76; f1_db = 4.181; g1_db = 8.524; l_db = 9.343; f3_db = 0.931; nf_dsb_db = 4.964 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 156 s |
+| xing_ff_2v375_125C_bcs | ring_rin_ohm = 431.1; ring_cin_ff = 33.13; tank_f0_ghz = 79; f1_db = 4.697; g1_db = 9.611; l_db = 8.656; f3_db = 1.584; nf_dsb_db = 5.474 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 126 s |
+| xing_ff_2v625_m40C_rcwcs | ring_rin_ohm = 418.8; ring_cin_ff = 33.58; tank_f0_ghz = 76; f1_db = 2.957; g1_db = 11.576; l_db = 8.591; f3_db = 0.755; nf_dsb_db = 3.364 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 147 s |
+| xing_ss_2v375_125C_rcbcs | ring_rin_ohm = 390.5; ring_cin_ff = 32.74; tank_f0_ghz = 79; f1_db = 6.306; g1_db = 5.609; l_db = 9.237; f3_db = 2.115; nf_dsb_db = 7.924 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 129 s |
+| xing_ssmos_bcshbt_2v625_m40C | ring_rin_ohm = 381.3; ring_cin_ff = 33.78; tank_f0_ghz = 77; f1_db = 2.919; g1_db = 11.685; l_db = 8.256; f3_db = 0.768; nf_dsb_db = 3.284 | nf_dsb <= 14: met | 2026-12-21 16:31–16:34, 168 s |
+| xing_ffmos_wcshbt_2v375_125C | ring_rin_ohm = 433.7; ring_cin_ff = 32.47; tank_f0_ghz = 77.5; f1_db = 6.329; g1_db = 5.597; l_db = 9.097; f3_db = 2.109; nf_dsb_db = 7.891 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 138 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | ring_rin_ohm = 431.7; ring_cin_ff = 32.43; tank_f0_ghz = 76.5; f1_db = 6.372; g1_db = 5.495; l_db = 9.531; f3_db = 2.029; nf_dsb_db = 8.091 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 141 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | ring_rin_ohm = 433.7; ring_cin_ff = 32.47; tank_f0_ghz = 79; f1_db = 6.307; g1_db = 5.627; l_db = 9.068; f3_db = 2.17; nf_dsb_db = 7.874 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 143 s |
 
 ## wake
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | wake_ns = 431.263; bias_error_pct = 0.000342013; ifcm_error_mv = 0.01; vce_max_v = 1.43995; vgs_max_v = 0.75079 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:21–14:24, 144 s |
-| xing_ff_2v375_125C_bcs | wake_ns = 431.073; bias_error_pct = 0.00185544; ifcm_error_mv = 0.822; vce_max_v = 1.07741; vgs_max_v = 0.658711 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:22–14:22, 36 s |
-| xing_ff_2v625_m40C_rcwcs | wake_ns = 431.169; bias_error_pct = 0.000160291; ifcm_error_mv = 0.004; vce_max_v = 1.44673; vgs_max_v = 0.750263 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:22–14:24, 78 s |
-| xing_ss_2v375_125C_rcbcs | wake_ns = 431.223; bias_error_pct = 0.00328603; ifcm_error_mv = 1.338; vce_max_v = 1.1675; vgs_max_v = 0.579385 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:24–14:24, 33 s |
-| xing_ssmos_bcshbt_2v625_m40C | wake_ns = 431.507; bias_error_pct = 8.44503e-05; ifcm_error_mv = 0.004; vce_max_v = 1.35401; vgs_max_v = 0.733272 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:24–14:26, 128 s |
-| xing_ffmos_wcshbt_2v375_125C | wake_ns = 431.249; bias_error_pct = 0.00229517; ifcm_error_mv = 0.949; vce_max_v = 1.19963; vgs_max_v = 0.676336 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:24–14:25, 35 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | wake_ns = 431.308; bias_error_pct = 0.00324738; ifcm_error_mv = 1.152; vce_max_v = 1.22489; vgs_max_v = 0.695593 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:25–14:25, 41 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | wake_ns = 431.135; bias_error_pct = 0.00191277; ifcm_error_mv = 0.801; vce_max_v = 1.17619; vgs_max_v = 0.651196 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 14:25–14:26, 38 s |
+| xing_ss_2v625_m40C_wcs | wake_ns = 431.21; bias_error_pct = 0.000427501; ifcm_error_mv = 0.01; vce_max_v = 1.45398; vgs_max_v = 0.75006; pd_node_min_v = -0.24394; pd_node_max_v = 0.000121012 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:37, 220 s |
+| xing_ff_2v375_125C_bcs | wake_ns = 431.426; bias_error_pct = 0.00184275; ifcm_error_mv = 0.818; vce_max_v = 1.07919; vgs_max_v = 0.656696; pd_node_min_v = -0.113126; pd_node_max_v = -7.5794e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:34, 38 s |
+| xing_ff_2v625_m40C_rcwcs | wake_ns = 431.064; bias_error_pct = 0.000160289; ifcm_error_mv = 0.003; vce_max_v = 1.4605; vgs_max_v = 0.746964; pd_node_min_v = -0.251547; pd_node_max_v = 5.78616e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:35, 113 s |
+| xing_ss_2v375_125C_rcbcs | wake_ns = 431.029; bias_error_pct = 0.00331339; ifcm_error_mv = 1.341; vce_max_v = 1.17303; vgs_max_v = 0.576982; pd_node_min_v = -0.120585; pd_node_max_v = -5.75271e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:34, 40 s |
+| xing_ssmos_bcshbt_2v625_m40C | wake_ns = 431.188; bias_error_pct = 8.44495e-05; ifcm_error_mv = 0.005; vce_max_v = 1.3686; vgs_max_v = 0.732506; pd_node_min_v = -0.252674; pd_node_max_v = 8.79943e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:37, 165 s |
+| xing_ffmos_wcshbt_2v375_125C | wake_ns = 431.114; bias_error_pct = 0.00229555; ifcm_error_mv = 0.951; vce_max_v = 1.20796; vgs_max_v = 0.674415; pd_node_min_v = -0.120336; pd_node_max_v = -6.06305e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 40 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | wake_ns = 431.413; bias_error_pct = 0.00326191; ifcm_error_mv = 1.149; vce_max_v = 1.23972; vgs_max_v = 0.694242; pd_node_min_v = -0.120488; pd_node_max_v = -6.51931e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 52 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | wake_ns = 431.219; bias_error_pct = 0.0019131; ifcm_error_mv = 0.799; vce_max_v = 1.18172; vgs_max_v = 0.649194; pd_node_min_v = -0.120389; pd_node_max_v = -5.65046e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 45 s |
 
 From the logs (information):
 
-- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: LO pair + 1.440 V at 195.4 ns (155 ns after EN rises); every device: rfbuf CE+ 0.928, rfbuf CE- 0.928, rfbuf CB+ 1.279, rfbuf CB- 1.279, rfbuf reference 0.855, LO pair + 1.440, LO pair - 1.440, IF pair A 0.910, IF pair B 0.910
-- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: rfbuf CB+ 1.077 V at 183.0 ns (143 ns after EN rises); every device: rfbuf CE+ 0.917, rfbuf CE- 0.917, rfbuf CB+ 1.077, rfbuf CB- 1.077, rfbuf reference 0.670, LO pair + 1.059, LO pair - 1.059, IF pair A 0.754, IF pair B 0.754
-- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.447 V at 182.7 ns (143 ns after EN rises); every device: rfbuf CE+ 0.911, rfbuf CE- 0.911, rfbuf CB+ 1.188, rfbuf CB- 1.188, rfbuf reference 0.846, LO pair + 1.447, LO pair - 1.447, IF pair A 0.816, IF pair B 0.816
-- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.167 V at 225.0 ns (185 ns after EN rises); every device: rfbuf CE+ 0.957, rfbuf CE- 0.957, rfbuf CB+ 1.167, rfbuf CB- 1.167, rfbuf reference 0.681, LO pair + 1.140, LO pair - 1.140, IF pair A 0.872, IF pair B 0.872
-- xing_ssmos_bcshbt_2v625_m40C: largest npn13G2 Vce: LO pair + 1.354 V at 183.5 ns (143 ns after EN rises); every device: rfbuf CE+ 0.992, rfbuf CE- 0.992, rfbuf CB+ 1.210, rfbuf CB- 1.210, rfbuf reference 0.846, LO pair + 1.354, LO pair - 1.354, IF pair A 0.971, IF pair B 0.971
-- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: rfbuf CB+ 1.200 V at 216.3 ns (176 ns after EN rises); every device: rfbuf CE+ 0.881, rfbuf CE- 0.881, rfbuf CB+ 1.200, rfbuf CB- 1.200, rfbuf reference 0.679, LO pair + 1.192, LO pair - 1.192, IF pair A 0.737, IF pair B 0.737
-- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.225 V at 217.2 ns (177 ns after EN rises); every device: rfbuf CE+ 0.804, rfbuf CE- 0.804, rfbuf CB+ 1.220, rfbuf CB- 1.220, rfbuf reference 0.677, LO pair + 1.225, LO pair - 1.225, IF pair A 0.633, IF pair B 0.633
-- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.176 V at 203.2 ns (163 ns after EN rises); every device: rfbuf CE+ 0.959, rfbuf CE- 0.959, rfbuf CB+ 1.176, rfbuf CB- 1.176, rfbuf reference 0.682, LO pair + 1.161, LO pair - 1.161, IF pair A 0.841, IF pair B 0.841
+- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: LO pair + 1.454 V at 195.3 ns (155 ns after EN rises); every device: rfbuf CE+ 0.928, rfbuf CE- 0.928, rfbuf CB+ 1.284, rfbuf CB- 1.284, rfbuf reference 0.855, LO pair + 1.454, LO pair - 1.454, IF pair A 0.914, IF pair B 0.914
+- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: rfbuf CB+ 1.079 V at 183.5 ns (144 ns after EN rises); every device: rfbuf CE+ 0.918, rfbuf CE- 0.918, rfbuf CB+ 1.079, rfbuf CB- 1.079, rfbuf reference 0.669, LO pair + 1.074, LO pair - 1.074, IF pair A 0.759, IF pair B 0.759
+- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.460 V at 182.9 ns (143 ns after EN rises); every device: rfbuf CE+ 0.911, rfbuf CE- 0.911, rfbuf CB+ 1.189, rfbuf CB- 1.189, rfbuf reference 0.846, LO pair + 1.460, LO pair - 1.460, IF pair A 0.821, IF pair B 0.821
+- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.173 V at 224.9 ns (185 ns after EN rises); every device: rfbuf CE+ 0.958, rfbuf CE- 0.958, rfbuf CB+ 1.173, rfbuf CB- 1.173, rfbuf reference 0.681, LO pair + 1.156, LO pair - 1.156, IF pair A 0.876, IF pair B 0.876
+- xing_ssmos_bcshbt_2v625_m40C: largest npn13G2 Vce: LO pair + 1.369 V at 183.5 ns (144 ns after EN rises); every device: rfbuf CE+ 0.992, rfbuf CE- 0.992, rfbuf CB+ 1.211, rfbuf CB- 1.211, rfbuf reference 0.846, LO pair + 1.369, LO pair - 1.369, IF pair A 0.976, IF pair B 0.976
+- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: LO pair + 1.208 V at 204.8 ns (165 ns after EN rises); every device: rfbuf CE+ 0.882, rfbuf CE- 0.882, rfbuf CB+ 1.205, rfbuf CB- 1.205, rfbuf reference 0.679, LO pair + 1.208, LO pair - 1.208, IF pair A 0.741, IF pair B 0.741
+- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.240 V at 217.0 ns (177 ns after EN rises); every device: rfbuf CE+ 0.804, rfbuf CE- 0.804, rfbuf CB+ 1.226, rfbuf CB- 1.226, rfbuf reference 0.677, LO pair + 1.240, LO pair - 1.240, IF pair A 0.638, IF pair B 0.638
+- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.182 V at 203.2 ns (163 ns after EN rises); every device: rfbuf CE+ 0.960, rfbuf CE- 0.960, rfbuf CB+ 1.182, rfbuf CB- 1.182, rfbuf reference 0.681, LO pair + 1.177, LO pair - 1.177, IF pair A 0.846, IF pair B 0.846
 
 ## pd
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ff_2v375_125C_bcs | pd_current_ua = 1.55552 | pd_current <= 50: met | 2026-12-21 14:33–14:33, 11 s |
-| xing_ss_2v375_125C_rcbcs | pd_current_ua = 0.729403 | pd_current <= 50: met | 2026-12-21 14:33–14:33, 13 s |
-| xing_ffmos_wcshbt_2v375_125C | pd_current_ua = 1.55552 | pd_current <= 50: met | 2026-12-21 14:33–14:33, 11 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | pd_current_ua = 1.55552 | pd_current <= 50: met | 2026-12-21 14:33–14:33, 14 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | pd_current_ua = 1.55552 | pd_current <= 50: met | 2026-12-21 14:33–14:33, 12 s |
+| xing_ff_2v375_125C_bcs | pd_current_ua = 1.55552; pd_node_min_v = 1.08837e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 13 s |
+| xing_ss_2v375_125C_rcbcs | pd_current_ua = 0.729403; pd_node_min_v = 1.1195e-15; pd_node_max_v = 8.35296e-07 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
+| xing_ffmos_wcshbt_2v375_125C | pd_current_ua = 1.55552; pd_node_min_v = 1.141e-14; pd_node_max_v = 3.75287e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | pd_current_ua = 1.55552; pd_node_min_v = 1.21731e-14; pd_node_max_v = 3.75285e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | pd_current_ua = 1.55552; pd_node_min_v = 1.06466e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
 
 ## stab
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ff_2v375_125C_bcs | no figure: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. | — | 2026-12-21 14:33–14:33, 13 s |
-| xing_ff_2v625_m40C_rcwcs | decay_ratio = 1.15234e-06 | stab_decay <= 0.1: met | 2026-12-21 14:33–14:34, 74 s |
-| xing_ssmos_bcshbt_2v625_m40C | decay_ratio = 1.09334e-06 | stab_decay <= 0.1: met | 2026-12-21 14:33–14:35, 80 s |
+| xing_ff_2v375_125C_bcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 15.59; q_max_f_ghz = 198.48 | stab_q <= 40: met | 2026-12-21 16:39–16:40, 34 s |
+| xing_ff_2v625_m40C_rcwcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 166.9; q_max_f_ghz = 81.99 | stab_q <= 40: MISSED | 2026-12-21 16:39–16:40, 38 s |
+| xing_ssmos_bcshbt_2v625_m40C | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 16.5; q_max_f_ghz = 193.63 | stab_q <= 40: met | 2026-12-21 16:39–16:40, 33 s |
 
-## Findings (written with the record; each names the runs it rests on)
+## Findings (written with the record of 2026-12-21 16:26-16:40 UTC; each names the runs it rests on)
 
-- The chain benches stopped at their operating point at ff, 2.375 V, 125 C (gain bench at
-  xing_ff_2v375_125C_bcs, 2026-12-21 12:40 UTC, before the fix). Cause: ngspice's
-  operating-point search, not the circuit: the first Newton run meets NaN from the npn13G2's
-  self-heating at ngspice's initial junction guess at every corner, and the dynamic gmin
-  stepping that follows met NaN again at this corner. Fix: gminfactor=3 in
-  benches/chain.sp; the chain benches now run there (tables above). `doc/failures.md`,
-  "Crossings", has the evidence, the options tried and the combinations that still fail.
-- The wake bench's largest Vce at the two cold, high-supply crossings is the LO pair's,
-  during the wake-up, while RAIL_LO comes up through its header's soft start: 1.447 V at
-  182.7 ns, 143 ns after EN rises (xing_ff_2v625_m40C_rcwcs), and 1.440 V at 195.4 ns
-  (xing_ss_2v625_m40C_wcs; make crossings, 2026-12-21 14:00-14:35 UTC; each run's device and
-  time are in the wake table's notes). At the five sign-off corners it is at most 1.35 V
-  (ff_2v625_m40C, CI run of 2026-12-21 09:43-10:09 UTC). It meets the 1.5 V row by 53 mV
-  (the card's vce_max is 1.6 V). The mechanism is that of doc/failures.md, "LO pair Vce of
-  1.72 V at wake": the pair's base divider lags the rail while the tail holds the emitters;
-  a slower RAIL_LO ramp or a faster base bias would widen the margin. A finding, not a
-  break: the row is met at every crossing where the wake bench ran.
-- The soa bench stops at ss MOS, bcs HBT, 2.625 V, -40 C (timestep too small at 0.69 ns at the
-  LO pair's Q1), where gain, noise, wake and stab run. With reltol 1e-4 in place of the bench's
-  1e-3 (by hand, not committed; 2026-12-21 14:39-14:45 UTC) it ran: Vce 1.278 V, Vgs 1.258 V
-  against the 1.3 V row, LO gate amplitude 0.478 V, the largest of the record. Row
+- Every bench ran at every crossing but two runs (below). The chain's operating point had failed
+  at ff, 2.375 V, 125 C (gain bench at xing_ff_2v375_125C_bcs, 2026-12-21 12:40 UTC, on the
+  design before this issue's merge). Cause: ngspice's operating-point search, not the circuit:
+  the first Newton run meets NaN from the npn13G2's self-heating at ngspice's initial junction
+  guess at every corner, and the dynamic gmin stepping that follows met NaN again there. Fix:
+  gminfactor=3 in benches/chain.sp, noise deck B and benches/stab.sp. In this record the
+  passive variant ff MOS, wcs HBT, res and cap bcs, which still stopped on the crossings'
+  branch (14:00-14:35 UTC), ran too. `doc/failures.md`, "Crossings", has the evidence and the
+  options tried.
+- stab_q is missed at xing_ff_2v625_m40C_rcwcs: q_max 166.9 at 82.0 GHz, from the first window
+  (0.1-0.6 ns) at the LO pair's minus collector; the second window at that node and both windows
+  at the plus collector read Q 33.2-33.3 at 81.7 GHz (the run's post.log, 2026-12-21 16:39-16:40
+  UTC). Either way the LO pair's collector network has a mode near the LO with a Q close to the
+  row's 40 at ff transistors, -40 C, high supply and wcs passives; at the five sign-off corners
+  q_max is 9.8-12.4 (CI run of 2026-12-21 15:54-16:25 UTC). Not mended in this issue: row
+  crossing_ff_2v625_m40C_rcwcs.
+- The soa bench stops at ss MOS, bcs HBT, 2.625 V, -40 C (timestep too small at 0.94 ns, at an
+  IF-pair device, under -15 dBm RF overdrive), where gain, noise, wake and stab run. On the
+  crossings' branch it stopped at 0.69 ns at the LO pair's Q1 and ran with reltol 1e-4 (by hand,
+  not committed; 14:39-14:45 UTC): Vce 1.278 V, Vgs 1.258 V against the 1.3 V row. Row
   crossing_ssmos_bcshbt_2v625_m40C.
+- The wake bench's largest Vce at the two cold, high-supply crossings is the LO pair's, during the
+  wake-up, while RAIL_LO comes up through its header's soft start: 1.460 V at 182.9 ns
+  (xing_ff_2v625_m40C_rcwcs) and 1.454 V at 195.3 ns (xing_ss_2v625_m40C_wcs), against at most
+  1.37 V at the five sign-off corners (CI run of 15:54-16:25 UTC). It meets the 1.5 V row by
+  40 mV (the card's vce_max is 1.6 V). The mechanism is that of doc/failures.md, "LO pair Vce of
+  1.72 V at wake": the pair's base divider lags the rail while the tail holds the emitters; a
+  slower RAIL_LO ramp or a faster base bias would widen the margin.
 
 ## Summary
 
-Runs taken from a rerun after `make crossings` (folder under the run root): noise at xing_ff_2v375_125C_bcs (noise_rerun).
+Runs from 2026-12-21 16:26 to 16:40 UTC, 96.0 thread-minutes in all, 13.8 minutes of wall time with at most 8 runs at a time.
 
-Runs from 2026-12-21 14:00 to 14:37 UTC, 71.3 thread-minutes in all, 37.7 minutes of wall time with at most 2 runs at a time.
+Rows missed at a crossing (each stands in `signoff/pending` as crossing_NAME):
 
-No row's limit was missed at a crossing.
+- xing_ff_2v625_m40C_rcwcs: stab_q (stab) 166.9, limit <= 40
 
 Runs that printed no figure (each stands in `signoff/pending` as crossing_NAME):
 
-- gain at xing_ffmos_wcshbt_2v375_125C_rcbcs: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.
-- soa at xing_ssmos_bcshbt_2v625_m40C: doAnalyses: TRAN:  Timestep too small; time = 6.91461e-10, timestep = 6.25e-25: trouble with xdut.xcore.xq1:npn13g2_nx_vbic-instance q.xdut.xcore.xq1.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid
-- soa at xing_ffmos_wcshbt_2v375_125C_rcbcs: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.
-- noise at xing_ffmos_wcshbt_2v375_125C_rcbcs: noise: deck a_rfbuf failed (exit 1): ['Error: Transient op failed, timestep too small', 'Error: The operating point could not be simulated successfully.', 'doAnalyses: AC:  Timestep too small; frequency = 0: trouble with xrf.xqref:npn13g2_nx_vbic-instance q.xrf.xqref.qnpn13g2']
-- stab at xing_ff_2v375_125C_bcs: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.
+- soa at xing_ssmos_bcshbt_2v625_m40C: doAnalyses: TRAN:  Timestep too small; time = 9.42443e-10, timestep = 6.25e-25: trouble with xdut.xif.xqa0:npn13g2_nx_vbic-instance q.xdut.xif.xqa0.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid
 

@@ -194,13 +194,14 @@ Every row of the pending list, with its reason:
 
 | item | reason |
 |---|---|
-| bench_time_77ghz | not met: a 77 GHz transient of the whole chain with the extracted core takes 3.4-5.1 minutes on one thread (gain bench, 7 ns with KLU: 246-307 s a corner in the CI run of 2026-12-21 09:43-10:09 UTC, nine simulations at once on eight cores; 206-273 s with eight in the CI run of 04:46-05:03 UTC; plan: at most 2). The netlist's ~170 PSP (the extracted ring finger by finger, its dummies) and 71 VBIC devices at 0.5 ps steps set it: 3.8 Newton iterations a step, two thirds of the time in the devices' load (rusage of the gain bench at tt); make times lists every run in CI |
+| bench_time_77ghz | not met: a 77 GHz transient of the whole chain with the extracted core takes 4-6.4 minutes on one thread (gain bench, 7 ns on the sparse solver: 314-383 s a corner in the CI run of 2026-12-21 15:54-16:25 UTC, nine simulations at once on eight cores; 246-307 s with KLU in the CI run of 09:43-10:09 UTC, before the coils' ladder made KLU's operating point fail at ff_2v625_125C; plan: at most 2). The netlist's ~170 PSP (the extracted ring finger by finger, its dummies) and 71 VBIC devices at 0.5 ps steps set it: 3.8 Newton iterations a step, two thirds of the time in the devices' load (rusage of the gain bench at tt, before this issue); make times lists every run in CI |
 | route_spread_soa_ff_m40 | not met (plan target, not a locked row): make route-spread, every route's series L at 0.7x, 1x, 1.3x at tt, ss_2v375_125C and ff_2v625_m40C: every run gave every row within its limit except soa at ff_2v625_m40C with lscale = 0.7, which stopped with "Timestep too small" at 0.85 ns (node xdut.rfa; at lscale = 0.75 at 0.72 ns at rfbuf's reference HBT; with reltol 1e-4 its operating point failed), so its Vce, Vgs and gate amplitude have no value (doc/route_spread.md, runs of 2026-12-21 14:29-15:05 UTC). The chain there is stable without drive (stab deck with lscale = 0.7, ff_2v625_m40C: decay ratio 8.6e-7, scratch run 15:00 UTC); gain there 26.4 dB; the same soa run with RF at -25 dBm in place of -15 dBm ran: Vce 1.226 V, Vgs 0.988 V, gate amplitude 0.470 V (15:07-15:09 UTC). Open: what stops the transient under RF overdrive |
 | lo_gate_amplitude | plan target: LO gate amplitude within +-20 % of tt (0.452 V) over make route-spread's runs: -16.0 % to +1.2 % where the soa bench gave a value, ff_2v625_m40C at lscale = 0.7 missing (row above); over the five corners at lscale = 1 -14.8 % to +11.4 % (soa bench, 2026-12-21 13:16-13:20 UTC). Not closed while one run of the record has no value |
-| crossing_ff_2v375_125C_bcs | mended, stands until the locked limits gain this corner (ff MOS, bcs HBT, res and cap bcs, 2.375 V, 125 C): the chain benches stopped at their operating point (ngspice's gmin stepping, doc/failures.md "Crossings"); with gminfactor 3 in benches/chain.sp and noise deck B: gain 24.64 dB, soa Vce 1.188 V and Vgs 0.966 V, wake 431 ns and Vce 1.077 V, pd 1.56 uA (make crossings, 2026-12-21 14:00-14:35 UTC), NF 5.30 dB (noise rerun 14:36-14:39 UTC). Not met: the stab bench still stops at its operating point there (its own .options, no gminfactor; with gminfactor 3 added by hand it gave decay_ratio 2.9e-6, 14:38-14:40 UTC, not committed: benches/stab.sp is changed on another branch) |
-| crossing_ffmos_wcshbt_2v375_125C | mended for typical and wcs passives, stands until the locked limits gain this corner (ff MOS, wcs HBT, 2.375 V, 125 C; the review's rerun stopped at its operating point): typical passives gain 18.75 dB, soa Vce 1.314 V, wake Vce 1.200 V; res and cap wcs gain 18.17 dB, soa Vce 1.316 V, wake Vce 1.225 V (make crossings, 2026-12-21 14:00-14:35 UTC); bcs passives: row crossing_ffmos_wcshbt_2v375_125C_rcbcs |
-| crossing_ffmos_wcshbt_2v375_125C_rcbcs | not met (ff MOS, wcs HBT, res and cap bcs, 2.375 V, 125 C): the gain and soa benches and noise deck A stop at their operating point even with gminfactor 3 (ngspice's gmin stepping meets NaN from the npn13G2's self-heating; doc/failures.md "Crossings"); the wake bench runs (431 ns, Vce 1.176 V) and pd gives 1.56 uA (make crossings, 2026-12-21 14:00-14:35 UTC) |
-| crossing_ssmos_bcshbt_2v625_m40C | not met (ss MOS, bcs HBT, typical passives, 2.625 V, -40 C): the soa bench (RF -15 dBm) stops at 0.69 ns, "timestep too small" at the LO pair's Q1 (make crossings, 2026-12-21 14:30-14:31 UTC); with reltol 1e-4 in place of the bench's 1e-3 (by hand, not committed) it runs: Vce 1.278 V, Vgs 1.258 V against 1.3 V, LO gate amplitude 0.478 V, the largest of the record (14:39-14:45 UTC, 382 s); gain 28.67 dB, NF 3.33 dB, wake Vce 1.354 V, stab 1.1e-6 there |
+| crossing_ff_2v375_125C_bcs | mended, stands until the locked limits gain this corner (ff MOS, bcs HBT, res and cap bcs, 2.375 V, 125 C): the chain benches had stopped at their operating point (ngspice's gmin stepping after a NaN from the npn13G2's self-heating, doc/failures.md "Crossings"); with gminfactor 3 in the chain fixture, noise deck B and the stab bench every bench runs there: gain 24.20 dB, soa Vce 1.141 V and Vgs 0.994 V, wake 431 ns and Vce 1.079 V, pd 1.56 uA, stab_q 15.6, every row met (make crossings on the merged design, 2026-12-21 16:26-16:40 UTC; doc/crossings.md) |
+| crossing_ffmos_wcshbt_2v375_125C | mended, stands until the locked limits gain this corner (ff MOS, wcs HBT, 2.375 V, 125 C, with typical, wcs and bcs passives; the review's rerun had stopped at its operating point): gain 18.45, 17.75 and 18.69 dB, soa Vce at most 1.294 V, wake Vce at most 1.240 V, pd 1.56 uA, every row met (make crossings on the merged design, 2026-12-21 16:26-16:40 UTC; doc/crossings.md) |
+| crossing_ssmos_bcshbt_2v625_m40C | not met (ss MOS, bcs HBT, typical passives, 2.625 V, -40 C): the soa bench (RF -15 dBm) stops at 0.94 ns, "timestep too small" at an IF-pair npn13G2, so its Vce and Vgs have no value; gain 27.81 dB, wake Vce 1.369 V, stab_q 16.5 there (make crossings on the merged design, 2026-12-21 16:26-16:40 UTC; doc/crossings.md). On the crossings' branch the same run stopped at the LO pair's Q1 and ran with reltol 1e-4 by hand (Vce 1.278 V, Vgs 1.258 V against 1.3 V, 14:39-14:45 UTC). Open: what stops the transient under RF overdrive at cold, fast-HBT corners (also route_spread_soa_ff_m40) |
+| crossing_ff_2v625_m40C_rcwcs | not met (ff MOS, bcs HBT, res and cap wcs, 2.625 V, -40 C): stab_q 166.9 against 40, a mode at 82.0 GHz at the LO pair's minus collector in the first window (0.1-0.6 ns); the second window there and both windows at the plus collector read Q 33.2-33.3 at 81.7 GHz, so the collector network's mode near the LO has a Q near the limit at this crossing even if the first reading is the fit's; the wake bench's Vce 1.460 V (LO pair, at the rail's soft start) is the largest of the record; gain 27.56 dB, soa Vce 1.238 V, Vgs 1.082 V (make crossings on the merged design, 2026-12-21 16:26-16:40 UTC; doc/crossings.md) |
+| stab_neutralisation_plus30 | not met (record, not a locked row; review V3 asks the neutralisation's +-30 % to be recorded): with lobuf's neutralisation capacitors at 1.3x, ff_2v625_m40C reads q_max 225 against the stab row's 40, a mode at 163.5 GHz at rfbuf's collectors (Q 207-225 in both windows at both sides) and one at 81.8 GHz (Q 209); every other corner and kneut 0.7 meet it, kneut 1 reads 9.8-12.4 (make stab-neutralisation on the merged design, 2026-12-21 16:44-16:46 UTC, doc/stab_neutralisation.md). On the stab branch, before the floor plan's retune, the worst at +-30 % was 36.0. Open: what couples the over-neutralised LO pair to rfbuf's tank at the cold fast corner |
 | rf_pins_one_edge | open (plan target, not a locked row): the drawn floor plan puts RFP on the macro's west edge and RFN on its east edge, 431 um apart, each feeding its own half of rfbuf (doc/floorplan.md, "Why this arrangement"), so a 100 ohm differential feed from one pad pair must reach both sides, and a second receive channel (the specification's later work) cannot sit beside this one with its RF pins free. Wanted: RFP and RFN side by side on one edge, with two equal 49 ohm lines (about 350 um each) to the two halves, modelled in sections, and rfbuf's input match rechecked; not done in this issue (the floor plan of 2026-12-21) |
 | ci_thread_minutes | over (plan budget, not a locked row): make times summed 204.3 thread-minutes of bench runs against the budget of 200 in the CI run of 2026-12-21 15:54-16:25 UTC (clean clone, 8 cores, 30.2 minutes of wall time against the target of 30). What grew in this issue: the gain, soa and stab benches on the sparse solver (KLU's operating point failed at ff_2v625_125C once the coils had their skin-effect ladder; about 16 % a run: gain 28.9 thread-minutes over five corners, soa 16.1), the fault neutralisation_dropped (3.5), the offset bench's 20 samples (35.7, the largest share) and p1db (14.1, the longest single run, which sets the spec phase's 18 minutes); the stab bench itself fell from 3 ns to 1.1 ns (2.8 for five corners). Cheaper gain and offset windows, or KLU where every corner's operating point converges, are the ways left |
 

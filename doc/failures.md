@@ -658,3 +658,14 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   minutes and was stopped. Fix: the offset bench takes the fixture's 1 Tohm shunts again, the one
   change that touches no other bench (the 1 Gohm had served the route record at ss_2v375_125C,
   which is not a sign-off corner of this row).
+- **The stab bench stopped at its operating point at the crossing ff, 2.375 V, 125 C.** Cause: its
+  own .options had no gminfactor (the crossings' fix went into the chain fixture and noise deck B
+  on another branch). Fix: gminfactor 3 in benches/stab.sp: q_max 15.6 there (make crossings,
+  2026-12-21 16:26-16:40 UTC).
+- **Open: a mode near the LO and its second harmonic at cold, fast corners.** Symptom: stab_q 166.9
+  at 82 GHz (the LO pair's collector, one window; 33 in the others) at the crossing ff
+  transistors, wcs passives, 2.625 V, -40 C (make crossings, 16:26-16:40 UTC), and 225 at
+  163.5 GHz (rfbuf's collectors) with the neutralisation at +30 % at ff_2v625_m40C (make
+  stab-neutralisation, 16:44-16:46 UTC); at the five sign-off corners with the drawn
+  neutralisation q_max is 9.8-12.4. Cause not found in this issue; listed in signoff/pending
+  (crossing_ff_2v625_m40C_rcwcs, stab_neutralisation_plus30).

@@ -114,6 +114,14 @@ too small" at 0.85 ns) and is open in `signoff/pending`. `signoff run signoff/co
 `layout/core.tcl` learned to write its routes (its GDS unchanged): SIGNOFF PASS, DRC, LVS, the fault
 vg_feed_open, conv_gain_core 24.13, 22.39, 17.41, 28.30, 24.61 dB (13:35–13:52 UTC).
 
+The runs above are of this part's own branch, before the coils' skin-effect ladder, the
+power-down pull-downs and the solver settings of the same issue were merged with it. The merged
+design's figures are those of the CI run of 2026-12-21 15:54–16:25 UTC (the README's table): the
+same gain at every corner to the digits above (24.13, 22.40, 17.41, 28.29, 24.60 dB), gate amplitude
+0.452 V at tt and 0.385–0.504 V over the corners, Vce at most 1.32 V, Vgs at most 1.13 V, NF
+3.28–8.14 dB (the ring now at the corner's temperature), IF offset −12.1 / +14.4 mV. The route
+record (`doc/route_spread.md`) is of this branch's design and was not run again on the merged one.
+
 ## How each load is estimated
 
 - Capacitance: C = (ca·w + 2·cf)·len, with ca and cf the area and fringe capacitance of the

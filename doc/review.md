@@ -48,7 +48,7 @@ work that are not part of the project.
 |---|---|---|---|
 | W1 | the top's 77 GHz routes belonged to a floor plan that the drawn core does not fit | `make floorplan`: `layout/macro.tcl` draws the macro (the drawn core placed, the blocks' outlines and ports, every route between blocks), `layout/floorplan_check.py` holds every XW_* of the top (and the core's own XLK_*, from the core's drawing) to it, in `make test`, with its own tests (`tests/floorplan_check_test.py`); every row at every corner; `make route-spread` | blocks placed round the ports the core has (its drawing, DRC, LVS and symmetry unchanged): lobuf north with an arm each side (every LO route 5 um), rfbuf's halves west and east (RFA and RFB 40 um each, alike); 58 routes checked, 0 off; the check's tests 18 passed (CI run of 15:54–16:25 UTC). Every row met at every corner with the drawn routes: gain 17.4–28.3 dB, Vce at most 1.32 V, Vgs at most 1.13 V (CI run of 15:54–16:25 UTC). Lg 74 pH, the top of the gate resonance with the drawn routes. Route record (branch run, 2026-12-21 14:28–15:05 UTC, `doc/route_spread.md`): gain 13.7–28.3 dB, Vce at most 1.31 V, Vgs at most 1.13 V, offset samples within ±10.4 mV at 0.7× and 1.3× of every route's L; the soa run at ff_2v625_m40C with 0.7× stopped (timestep too small; pending: route_spread_soa_ff_m40); gate amplitude −16.0 % to +1.2 % of tt where read (pending: lo_gate_amplitude). RF pins on opposite edges (pending: rf_pins_one_edge) |
 | W2 | the extracted ring had about two thirds of the drawn devices' gate resistance | `make gate-z` (`doc/gate_z.md`): .ac at 77 GHz of the core alone, the extraction with 0.73 ohm at each gate port against the extraction with its fingers put back as the drawn instances | within 2 % (GA −1.9 % / −0.5 %, GB −1.6 % / −0.5 %, real / imaginary; record of 2026-12-21 13:03 UTC). 0.73 ohm, not 2.5: the 20 ohm an instance over 8 instances sits behind about 27 fF of gate wiring, which scales it by (31.6/58.4)² at the port. LO tail rechecked: 7.6 mA gives 0.45 V at the gates at tt (soa, CI run of 15:54–16:25 UTC) |
-| W3 | the stab row told a neutralised LO buffer from an unneutralised one at two corners of five | coils with √f loss (`cells/coil.sp`, `doc/coil_ladder.md`); row `stab_q` (q_max at most 40: the Q of the least-damped mode within 10–200 GHz, fitted in two early windows; three reference resonators read in every run); fault `neutralisation_dropped`; `make stab-neutralisation` | met: q_max 9.8–12.4 over the five corners (CI run of 15:54–16:25 UTC); the fault caught (CI run of 15:54–16:25 UTC: stab_q 1e6 at tt, ff_2v625_m40C and ff_2v625_125C, 224 at ss_2v375_m40C, 29.3 at ss_2v375_125C, against 9.8–12.4 with it). Record (branch run, 2026-12-21 14:41–14:51 UTC): without neutralisation 1e6 (a mode that does not decay, 34–39 GHz) at every corner; at −30 % at most 36.0 (ss_2v375_m40C, 154 GHz), at +30 % at most 29.9 |
+| W3 | the stab row told a neutralised LO buffer from an unneutralised one at two corners of five | coils with √f loss (`cells/coil.sp`, `doc/coil_ladder.md`); row `stab_q` (q_max at most 40: the Q of the least-damped mode within 10–200 GHz, fitted in two early windows; three reference resonators read in every run); fault `neutralisation_dropped`; `make stab-neutralisation` | met: q_max 9.8–12.4 over the five corners (CI run of 15:54–16:25 UTC); the fault caught (CI run of 15:54–16:25 UTC: stab_q 1e6 at tt, ff_2v625_m40C and ff_2v625_125C, 224 at ss_2v375_m40C, 29.3 at ss_2v375_125C, against 9.8–12.4 with it). Record (`make stab-neutralisation` on the merged design, 2026-12-21 16:44–16:46 UTC): without neutralisation 1e6 (a mode that does not decay, 36–37 GHz) at tt and both ff corners, 241 at ss_2v375_m40C and 32.2 at ss_2v375_125C; at −30 % at most 23.7; at +30 % 225 at ff_2v625_m40C (a 163.5 GHz mode at rfbuf's collectors; pending: stab_neutralisation_plus30), at most 24.5 at the other corners |
 | W4 | the noise estimate counted the ring at 290 K | `benches/noise.py` and the model bench count the ring's term as (L/2 − 1)·T/T0 at the corner's temperature | NF 3.28–8.14 dB over the corners, 8.14 dB at ss_2v375_125C (CI run of 15:54–16:25 UTC; 7.77 dB before) |
 | W5 | nodes floated in power-down | pull-downs (rhigh, about 200 kohm) at ifamp's TAIL (which defines EA, EB) and lobuf's LOE; the pd and wake benches print the nodes | defined: TAIL and LOE decay to VSS through the pull-downs; rfbuf's cascode nodes sit at −0.11 to −0.26 V 160 ns after the enable fall, at most 0.26 V of forward bias on any junction, none conducting (wake bench at every corner, branch runs 2026-12-21 13:32–13:36 UTC); pd_current 1.66 uA at ff_2v625_125C (CI run of 15:54–16:25 UTC) |
 | W6 | smaller points | ifamp's RB comment; the soa bench prints the ring's junction-to-bulk peaks; `make times` fails over the budget unless `signoff/pending` has the row `ci_thread_minutes` | RB's comment gives the ring's IF impedance (844 − j257 ohm differential) and its cost (about 1.7 dB, estimate; size unchanged). Junction-to-bulk peaks 1.33–1.71 V (RF terminals) and 1.26–1.55 V (IF terminals) against the card's VDB_MAX and VSB_MAX of 1.6 V, over it at the ff corners (CI run of 15:54–16:25 UTC; information, the datasheet's safe-operating note). make times: 204.3 thread-minutes, over the budget: its row ci_thread_minutes stands in `signoff/pending` (CI run of 15:54–16:25 UTC) |
@@ -60,4 +60,8 @@ specification's six crossings and two more passive variants, pd at the hot ones 
 the HBTs are fast. The chain's operating point failed at ff, 2.375 V, 125 C: the cause is
 ngspice's operating-point search (a NaN from the npn13G2's self-heating at the first iteration,
 then gmin stepping), not the circuit; gminfactor 3 in the chain fixture, noise deck B and the stab
-bench mends it there. What still fails stands in `signoff/pending` under crossing_* keys.
+bench mends it there. In the record of 2026-12-21 16:26–16:40 UTC (the merged design) every
+bench ran at every crossing but soa at ss MOS, bcs HBT, 2.625 V, −40 C, and stab_q was missed at ff
+transistors, res and cap wcs, 2.625 V, −40 C (166.9 in one window, 33 in the others, at 82 GHz).
+What still fails, and each case that broke the design, stands in `signoff/pending` under
+crossing_* keys.

@@ -10,27 +10,27 @@ gates and rfbuf's collectors (benches/stab_fit.py); 1e6 marks a mode that does n
 oscillator). The limit's reason is in benches/stab.sp: no passive mode of a coil with its
 routes exceeds about 36 below 200 GHz.
 
-Run: finished 2026-12-21 14:51 UTC, commit 299ebae, runs in `build/stab_neutralisation`.
+Run: finished 2026-12-21 16:46 UTC, commit 714423b with local changes, runs in `build/stab_neutralisation`.
 
 | corner | kneut | q_max | mode (GHz) | meets 40 |
 |---|---|---|---|---|
-| tt_2v5_27C | 0.01 | 1e6 (does not decay) | 35.2 | no |
-| tt_2v5_27C | 0.7 | 14.2 | 79.4 | yes |
-| tt_2v5_27C | 1.0 | 10.5 | 158.6 | yes |
-| tt_2v5_27C | 1.3 | 29.9 | 78.2 | yes |
-| ss_2v375_m40C | 0.01 | 1e6 (does not decay) | 33.9 | no |
-| ss_2v375_m40C | 0.7 | 36 | 154.4 | yes |
-| ss_2v375_m40C | 1.0 | 10.5 | 144.7 | yes |
-| ss_2v375_m40C | 1.3 | 16.2 | 154.7 | yes |
-| ss_2v375_125C | 0.01 | 1e6 (does not decay) | 34.7 | no |
-| ss_2v375_125C | 0.7 | 16.6 | 85.4 | yes |
-| ss_2v375_125C | 1.0 | 10.2 | 154.6 | yes |
-| ss_2v375_125C | 1.3 | 12.4 | 155.1 | yes |
-| ff_2v625_m40C | 0.01 | 1e6 (does not decay) | 38.6 | no |
-| ff_2v625_m40C | 0.7 | 21.5 | 149.8 | yes |
-| ff_2v625_m40C | 1.0 | 14.1 | 77.7 | yes |
-| ff_2v625_m40C | 1.3 | 25.4 | 78.8 | yes |
-| ff_2v625_125C | 0.01 | 1e6 (does not decay) | 36.9 | no |
-| ff_2v625_125C | 0.7 | 27.9 | 172.8 | yes |
-| ff_2v625_125C | 1.0 | 15.3 | 81.3 | yes |
-| ff_2v625_125C | 1.3 | 13.6 | 78.5 | yes |
+| tt_2v5_27C | 0.01 | 1e6 (does not decay) | 35.6 | no |
+| tt_2v5_27C | 0.7 | 17.1 | 81.4 | yes |
+| tt_2v5_27C | 1.0 | 9.82 | 156.9 | yes |
+| tt_2v5_27C | 1.3 | 21.6 | 161.0 | yes |
+| ss_2v375_m40C | 0.01 | 241 | 68.4 | no |
+| ss_2v375_m40C | 0.7 | 13.7 | 151.9 | yes |
+| ss_2v375_m40C | 1.0 | 10.3 | 161.5 | yes |
+| ss_2v375_m40C | 1.3 | 24.5 | 159.6 | yes |
+| ss_2v375_125C | 0.01 | 32.2 | 68.8 | yes |
+| ss_2v375_125C | 0.7 | 23.5 | 161.7 | yes |
+| ss_2v375_125C | 1.0 | 12.4 | 76.8 | yes |
+| ss_2v375_125C | 1.3 | 14.4 | 156.8 | yes |
+| ff_2v625_m40C | 0.01 | 1e6 (does not decay) | 36.8 | no |
+| ff_2v625_m40C | 0.7 | 15.5 | 83.5 | yes |
+| ff_2v625_m40C | 1.0 | 11.3 | 160.8 | yes |
+| ff_2v625_m40C | 1.3 | 225 | 163.6 | no |
+| ff_2v625_125C | 0.01 | 1e6 (does not decay) | 37.3 | no |
+| ff_2v625_125C | 0.7 | 23.7 | 126.8 | yes |
+| ff_2v625_125C | 1.0 | 11.9 | 78.1 | yes |
+| ff_2v625_125C | 1.3 | 18 | 162.8 | yes |
