@@ -80,7 +80,7 @@ def main():
             ("a wire with no route line", known, "no_route_line.sp", False, "no route line"),
             ("a missing drawing", Path(tmp) / "none.gds", "known.sp", False, "no such file"),
             ("a missing top", known, "none.sp", False, "no such file"),
-            ("a garbled drawing", CASES / "garbled.gds", "known.sp", False, "not a readable GDS"),
+            ("a garbled drawing", CASES / "garbled_drawing.txt", "known.sp", False, "not a readable GDS"),
             ("a garbled top", known, "garbled.sp", False, "without a number"),
             # the core's own routes (XLK_*) against the core's drawn routes
             ("a core route as drawn, through it to the port", known, "known_core.sp", True, "ok   XLK_Q", "core_routes.txt"),
