@@ -3,7 +3,6 @@
 #   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
 #   make signoff                           signoff run on both configurations in signoff/
 #   make test                              what CI runs: the make tests, then make signoff, then the pending list
-#   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, +30 %, none (record)
 #   make floorplan                         the macro's floor plan drawn (layout/macro.tcl), the top's routes checked against it
 #   make route-spread                      gain, soa, offset at three corners, every route's series L at 0.7x, 1x, 1.3x (record)
 #   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
