@@ -62,7 +62,10 @@ replica_source: model_conv_gain −42.5 to −45.6 dB over the five corners; neu
 stab_q 1e6, a mode that does not decay, at tt and both ff corners, 224 at ss_2v375_m40C, 29.3 at
 ss_2v375_125C). The whole CI took 30.2 minutes; `make times`: 97 runs, 204.3 thread-minutes (budget
 200): over, so `make test` failed on its own gate there, and the row `ci_thread_minutes` was added
-to `signoff/pending` after that run, which is the only change since it apart from documents. What
+to `signoff/pending` after that run. `.ci/run` on the later commit "Records on the merged design
+..." (the same circuits and benches; documents, records and the pending list changed), 2026-12-21
+16:47–17:15 UTC, clean clone, empty HOME: exit 0, both configurations SIGNOFF PASS with the same
+figures, 27.7 minutes, 187.6 thread-minutes (within the budget). What
 stays open in `signoff/pending`: the CI budget, targets of the plan that are not rows
 (`bench_time_77ghz`, `lo_gate_amplitude`, `route_spread_soa_ff_m40`, `stab_neutralisation_plus30`,
 `rf_pins_one_edge`), and the crossing cases (`crossing_*`) that the locked corners do not hold. `make signoff` runs
