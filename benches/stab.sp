@@ -8,7 +8,12 @@ vicringmix stab: damping of the least-damped mode of the biased chain after shor
 * not count. The post script benches/stab_fit.py fits each node's ring-down in two early windows
 * (0.1-0.6 and 0.6-1.1 ns) as damped sinusoids and prints q_max, the quality factor
 * Q = pi f / sigma of the least-damped mode within 10-200 GHz (amplitude ~ exp(-sigma t)), and
-* its frequency; a mode that does not decay prints 1e6.
+* its frequency; a mode that does not decay prints 1e6. A reading counts only where two nodes or
+* two windows show its frequency (within 2 %), and a Q over the limit only once a later window
+* reads it over the limit too (review X2: a pole at one node in the first window had set the
+* figure at a crossing), so the run goes on to 1.4 ns for a third window (1.1-1.4 ns) that
+* confirms what the second reads: 0.3 ns more, about 6 s a run (24.7 s against 31.0 s at tt, the
+* two decks side by side, 2026-12-21 21:42 UTC).
 * The limit (row stab_q, at most 40): a mode of a passive network stores as much electric as
 * magnetic energy, so Q = sum(w L_i |I_i|^2) / sum(R_i |I_i|^2) over its inductive elements (a
 * lossy capacitor only adds to the sum below): a weighted mean of those elements' own Q, never
@@ -106,7 +111,8 @@ XHR3 r77h HR77H hp2
 * fixture: the operating point at ff, 2.375 V, 125 C (a crossing) failed without it.
 .options method=trap reltol=1e-3 trtol=50 rshunt=1e12 gminfactor=3
 .save v(H1) v(H2) v(H3) v(H4) v(H5) v(H6) v(HR44) v(HR77) v(HR77H)
-.tran 0.5p 1.1n 0 0.5p
+* 1.4 ns: W1, W2 and the confirming W3 of benches/stab_fit.py
+.tran 0.5p 1.4n 0 0.5p
 .control
 alterparam lobuf kneut=$&kneut_v
 reset
