@@ -8,7 +8,9 @@ cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
   routes()   the analog top's own route instances on the nets a deck simulates
   simulate() writes, runs and reads one deck; stops the bench when ngspice fails
   need()     the named values of a deck's output, or a stop
-  fit()      least-squares amplitudes of given tones over a window of samples
+  window()   the rows of a wrdata file (read_window()), or a stop
+  fit()      least-squares amplitudes of given tones over a window of samples (the function
+             fit() below, tested by tests/tone_fit_test.py)
   rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
              injector at its output (the core's RF pins RFA/RFB) for Zout
   ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
@@ -137,50 +139,95 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
 
     def window(self, name, columns, least):
         """Rows of a wrdata file NAME of COLUMNS real vectors (each written as a time, value
-        pair): [(t, v1, v2, ...)]; stops if it holds fewer than LEAST rows."""
-        rows = []
-        for line in (self.run_dir / name).read_text().split("\n"):
-            cols = line.split()
-            if len(cols) == 2 * columns:
-                rows.append((float(cols[0]),) + tuple(float(cols[2 * i + 1]) for i in range(columns)))
+        pair): [(t, v1, v2, ...)]; stops if the file is missing, a line does not hold 2 COLUMNS
+        numbers, a value is not finite, or it holds fewer than LEAST rows."""
+        try:
+            rows = read_window(self.run_dir / name, columns)
+        except ValueError as e:
+            self.stop(str(e))
         if len(rows) < least:
             self.stop(f"{name} holds {len(rows)} samples, fewer than {least}")
         return rows
 
     def fit(self, t, v, freqs):
-        """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f (f = 0: a
-        constant; f = "ramp": a straight line through the window's middle), by the normal
-        equations; returns {f: (a, b)}. Exact for a sum of these terms."""
-        basis = []
-        mid = (t[0] + t[-1]) / 2
-        for f in freqs:
-            if f == "ramp":
-                basis.append([(x - mid) * 1e9 for x in t])
-            elif f == 0:
-                basis.append([1.0] * len(t))
-            else:
-                w = 2 * math.pi * f
-                basis.append([math.cos(w * x) for x in t])
-                basis.append([math.sin(w * x) for x in t])
-        n = len(basis)
-        a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
-             + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
-        for c in range(n):  # Gauss-Jordan with partial pivoting
-            r = max(range(c, n), key=lambda k: abs(a[k][c]))
-            a[c], a[r] = a[r], a[c]
-            if a[c][c] == 0:
-                self.stop("the tones of a fit are not independent over its window")
-            for k in range(n):
-                if k != c:
-                    m = a[k][c] / a[c][c]
-                    a[k] = [x - m * y for x, y in zip(a[k], a[c])]
-        x = [a[i][n] / a[i][i] for i in range(n)]
-        out, i = {}, 0
-        for f in freqs:
-            if f == 0 or f == "ramp":
-                out[f] = (x[i], 0.0)
-                i += 1
-            else:
-                out[f] = (x[i], x[i + 1])
-                i += 2
-        return out
+        """fit() below; stops the bench where it cannot answer."""
+        try:
+            return fit(t, v, freqs)
+        except ValueError as e:
+            self.stop(str(e))
+
+
+def read_window(path, columns):
+    """Rows [(t, v1, v2, ...)] of a wrdata file of COLUMNS real vectors (a time, value pair
+    each, as ngspice writes them); ValueError when it is missing or garbled."""
+    if not path.exists():
+        raise ValueError(f"{path.name} is missing: the deck wrote no window")
+    rows = []
+    for i, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        cols = line.split()
+        if not cols:
+            continue
+        if len(cols) != 2 * columns:
+            raise ValueError(f"{path.name} line {i} holds {len(cols)} values, not {2 * columns}")
+        try:
+            row = (float(cols[0]),) + tuple(float(cols[2 * k + 1]) for k in range(columns))
+        except ValueError:
+            raise ValueError(f"{path.name} line {i} does not parse: {line.strip()[:60]}")
+        if not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path.name} line {i} holds a value that is not finite")
+        rows.append(row)
+    return rows
+
+
+def fit(t, v, freqs):
+    """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f of FREQS (f = 0:
+    a constant; f = "ramp": a straight line through the window's middle, its slope per ns), by
+    the normal equations; returns {f: (a, b)} ((value, 0) for 0 and "ramp"). Exact for a sum of
+    these terms, whatever the window (half an IF period in the noise bench's deck B: the tones
+    are not orthogonal there, and no projection on one tone at a time would read them).
+    ValueError when t and v differ in length, hold a value that is not finite, hold fewer
+    samples than unknowns, a frequency is negative or named twice, or the tones are not
+    independent over the window."""
+    if len(t) != len(v):
+        raise ValueError(f"a fit got {len(t)} times and {len(v)} values")
+    if not all(math.isfinite(x) for x in list(t) + list(v)):
+        raise ValueError("a fit's window holds a value that is not finite")
+    if len(set(freqs)) != len(freqs) or any(f != "ramp" and not f >= 0 for f in freqs):
+        raise ValueError(f"a fit's tones are not distinct non-negative frequencies: {freqs}")
+    basis = []
+    mid = (t[0] + t[-1]) / 2 if len(t) else 0.0
+    for f in freqs:
+        if f == "ramp":
+            basis.append([(x - mid) * 1e9 for x in t])
+        elif f == 0:
+            basis.append([1.0] * len(t))
+        else:
+            w = 2 * math.pi * f
+            basis.append([math.cos(w * x) for x in t])
+            basis.append([math.sin(w * x) for x in t])
+    n = len(basis)
+    if len(t) < n:
+        raise ValueError(f"a fit of {n} unknowns got {len(t)} samples")
+    a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
+         + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
+    scale = max(a[i][i] for i in range(n))
+    for c in range(n):  # Gauss-Jordan with partial pivoting
+        r = max(range(c, n), key=lambda k: abs(a[k][c]))
+        a[c], a[r] = a[r], a[c]
+        # a pivot at rounding level of the largest diagonal: the tones are not independent
+        if abs(a[c][c]) <= 1e-12 * scale:
+            raise ValueError("the tones of a fit are not independent over its window")
+        for k in range(n):
+            if k != c:
+                m = a[k][c] / a[c][c]
+                a[k] = [x - m * y for x, y in zip(a[k], a[c])]
+    x = [a[i][n] / a[i][i] for i in range(n)]
+    out, i = {}, 0
+    for f in freqs:
+        if f == 0 or f == "ramp":
+            out[f] = (x[i], 0.0)
+            i += 1
+        else:
+            out[f] = (x[i], x[i + 1])
+            i += 2
+    return out
