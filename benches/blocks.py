@@ -11,6 +11,8 @@ cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
   window()   the rows of a wrdata file (read_window()), or a stop
   fit()      least-squares amplitudes of given tones over a window of samples (the function
              fit() below, tested by tests/tone_fit_test.py)
+  term()     a term of the noise cascade (noise_factor(), available_gain(), available_power(),
+             dsb_cascade() below, tested by tests/noise_cascade_test.py), or a stop
   rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
              injector at its output (the core's RF pins RFA/RFB) for Zout
   ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
@@ -128,8 +130,10 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
                                  header, bias)
         if done.returncode != 0 or bad:
             self.stop(f"deck {name} failed (exit {done.returncode}): {bad[:3]}")
-        values = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))
-        return {k: float(v) for k, v in values.items()}
+        try:
+            return read_values(log)
+        except ValueError as e:
+            self.stop(f"deck {name}: {e}")
 
     def need(self, values, *names):
         missing = [n for n in names if n not in values]
@@ -148,6 +152,14 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
         if len(rows) < least:
             self.stop(f"{name} holds {len(rows)} samples, fewer than {least}")
         return rows
+
+    def term(self, fn, *args):
+        """fn(*args), one of the functions below (a cascade's term); stops the bench where it
+        cannot answer."""
+        try:
+            return fn(*args)
+        except ValueError as e:
+            self.stop(str(e))
 
     def fit(self, t, v, freqs):
         """fit() below; stops the bench where it cannot answer."""
@@ -231,3 +243,114 @@ def fit(t, v, freqs):
             out[f] = (x[i], x[i + 1])
             i += 2
     return out
+
+
+# ---- the noise cascade (the noise bench; the model bench's noise figure), tested by
+# tests/noise_cascade_test.py
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def _finite(**values):
+    bad = [k for k, v in values.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
+    if bad:
+        raise ValueError(f"a value is not a finite number: {bad}")
+
+
+def noise_factor(in2, r_src, t_sim):
+    """Noise factor (IEEE: source at T0 = 290 K) of a stage whose input-referred noise of the
+    source EMF, from a source of resistance r_src at the simulation's temperature t_sim (K), is
+    in2 (V^2/Hz): the source's own 4 k t_sim r_src taken out, the rest over 4 k T0 r_src."""
+    _finite(in2=in2, r_src=r_src, t_sim=t_sim)
+    if r_src <= 0 or t_sim <= 0:
+        raise ValueError(f"a noise factor needs a positive source resistance and temperature ({r_src}, {t_sim})")
+    f = 1 + (in2 - 4 * K_BOLTZMANN * t_sim * r_src) / (4 * K_BOLTZMANN * T0 * r_src)
+    if f < 1 - 1e-9:               # (1e-9: rounding of a noiseless stage)
+        raise ValueError(f"a noise factor under 1 ({f:.6g}): the input noise is less than the source's own")
+    return f
+
+
+def available_gain(voc, zout, r_src):
+    """Available gain of a stage driven from r_src: |Voc|^2 / (4 Re Zout) at its output over
+    1 / (4 r_src) from the source, Voc per volt of source EMF."""
+    _finite(voc=abs(voc), zout_re=complex(zout).real, r_src=r_src)
+    if complex(zout).real <= 0 or r_src <= 0:
+        raise ValueError(f"an available gain needs a positive output and source resistance ({zout}, {r_src})")
+    return (abs(voc) ** 2 / (4 * complex(zout).real)) / (1 / (4 * r_src))
+
+
+def available_power(v_pk, r):
+    """Available power of a source of open-circuit peak voltage v_pk and resistance r: v_pk^2 / (8 r)."""
+    _finite(v_pk=abs(v_pk), r=r)
+    if r <= 0:
+        raise ValueError(f"an available power needs a positive resistance ({r})")
+    return abs(v_pk) ** 2 / (8 * r)
+
+
+def dsb_cascade(f1, g1, loss, f3, t_sim):
+    """DSB noise factor of rfbuf (F1, available gain G1), the pumped ring (SSB loss L = P_av,RF /
+    P_av,IF, a passive at the corner's temperature t_sim) and ifamp (F3), by Friis:
+        F = F1 + (L/2 - 1) (T/T0) / G1 + (F3 - 1) L / (2 G1)
+    (DSB: both sidebands fold onto the IF, so the ring's loss is L/2; a matched passive of loss
+    L/2 at T adds (L/2 - 1) T/T0 to a noise factor, review W4)."""
+    _finite(f1=f1, g1=g1, loss=loss, f3=f3, t_sim=t_sim)
+    if g1 <= 0 or loss <= 0 or t_sim <= 0 or min(f1, f3) < 1 - 1e-9:
+        raise ValueError(f"a cascade needs F1, F3 >= 1 and a positive G1, L and T "
+                         f"(F1 {f1}, G1 {g1}, L {loss}, F3 {f3}, T {t_sim})")
+    return f1 + (loss / 2 - 1) * (t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
+
+
+# ---- the model bench's figures (the rows model_conv_gain, model_gain_error and oip3 read them),
+# tested by tests/model_figures_test.py
+def read_values(text):
+    """Every 'name = number' line of a run's output as {name: float} (ngspice's and Icarus's
+    output alike); ValueError for a value that does not parse or is not finite. A value written
+    as nan is no number and stays out, so need() stops on it as missing."""
+    out = {}
+    for name, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            x = float(v)
+        except ValueError:
+            raise ValueError(f"the value of {name} does not parse: {v}")
+        if not math.isfinite(x):
+            raise ValueError(f"the value of {name} is not finite: {v}")
+        out[name] = x
+    return out
+
+
+def emf(p_dbm, r_src=100.0):
+    """Peak EMF of a source of resistance r_src (differential) whose available power is p_dbm."""
+    _finite(p_dbm=p_dbm, r_src=r_src)
+    return math.sqrt(8 * r_src * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def dbm(v_pk, r):
+    """dBm of a sine of peak v_pk across r."""
+    _finite(v_pk=v_pk, r=r)
+    if v_pk <= 0 or r <= 0:
+        raise ValueError(f"a power in dBm needs a positive amplitude and resistance ({v_pk}, {r})")
+    return 10 * math.log10(v_pk ** 2 / (2 * r) / 1e-3)
+
+
+def tone_gain_db(v_if, p_dbm, r_src=100.0):
+    """Conversion gain in dB of an IF tone of peak v_if (differential) from an RF source of
+    p_dbm available: the IF over the source's voltage into a matched input, half its EMF."""
+    _finite(v_if=v_if)
+    if v_if <= 0:
+        raise ValueError(f"a gain needs a positive IF amplitude ({v_if})")
+    return 20 * math.log10(2 * v_if / emf(p_dbm, r_src))
+
+
+def oip3_dbm(a1, a2, a_im3lo, a_im3hi, r_load):
+    """Output IP3 (dBm) of a two-tone record: the tones' mean power P1 and the third-order
+    products' mean power P3 across r_load, OIP3 = P1 + (P1 - P3) / 2."""
+    p1 = dbm((a1 + a2) / 2, r_load)
+    p3 = dbm((a_im3lo + a_im3hi) / 2, r_load)
+    return p1 + (p1 - p3) / 2
+
+
+def gain_error_db(model_db, chain_db):
+    """The model's gain minus the transistors' (dB), signed; the row model_gain_error holds its
+    magnitude."""
+    _finite(model_db=model_db, chain_db=chain_db)
+    return model_db - chain_db

@@ -65,10 +65,9 @@ import subprocess
 import time
 from pathlib import Path
 
-from blocks import Bench, BIAS
+from blocks import (Bench, BIAS, available_gain, available_power, dbm, dsb_cascade, emf, gain_error_db,
+                    noise_factor, oip3_dbm, read_values, tone_gain_db)
 
-K = 1.380649e-23
-T0 = 290.0
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
 F_IF = F_RF - F_LO
@@ -86,16 +85,6 @@ ROOT = Path.cwd()
 run_dir = bench.run_dir
 simulate, routes, need, fit, stop = bench.simulate, bench.routes, bench.need, bench.fit, bench.stop
 t_start = time.time()
-
-
-def dbm(v_pk, r):
-    """dBm of a sine of peak v_pk across r."""
-    return 10 * math.log10(v_pk ** 2 / (2 * r) / 1e-3)
-
-
-def emf(p_dbm):
-    """Differential source EMF, peak, of P available from 100 ohm."""
-    return math.sqrt(8 * R_SRC * 1e-3 * 10 ** (p_dbm / 10))
 
 
 def read_complex(name, columns):
@@ -191,8 +180,8 @@ voc_c, zo_c = at(sw_voc, F_CMP, 1), at(sw_zo, F_CMP, 1)
 zo_i = at(sw_zo, F_IMG, 1)
 if min(zo_rf.real, zo_c.real, zo_i.real) <= 0:
     stop(f"rfbuf's output resistance is not positive ({zo_rf}, {zo_c}, {zo_i})")
-f1 = 1 + (in2_a - 4 * K * bench.t_sim * R_SRC) / (4 * K * T0 * R_SRC)
-g1 = (abs(voc_rf) ** 2 / (4 * zo_rf.real)) / (1.0 / (4 * R_SRC))
+f1 = bench.term(noise_factor, in2_a, R_SRC, bench.t_sim)
+g1 = bench.term(available_gain, voc_rf, zo_rf, R_SRC)
 
 # ---- C: ifamp, .op and .ac (its input admittance, its gain, one input cap alone)
 IFAMP = f"""
@@ -443,7 +432,7 @@ wrdata c2_window.txt vout
 .endc
 """)
 (in2_c,) = need(c2, "inoise2")
-f3 = 1 + (in2_c - 4 * K * bench.t_sim * r_src_if) / (4 * K * T0 * r_src_if)
+f3 = bench.term(noise_factor, in2_c, r_src_if, bench.t_sim)
 wc2 = bench.window("c2_window.txt", 1, 1700)
 if_out = []
 for k, v in enumerate(C2_LEVELS):
@@ -523,10 +512,10 @@ if_ip3, if_p1 = compression(if_lin, [o / x for o, x in zip(if_out, if_lin)])
 
 # noise: Friis as the noise bench; the ring at its available loss at 77.5 GHz / 500 MHz, a
 # passive at the corner's temperature (review W4)
-p_av_rf = abs(at(sw_voc, F_BRF, 1)) ** 2 / (8 * at(sw_zo, F_BRF, 1).real)
-p_av_if = (abs(v0) / emf(P_SMALL)) ** 2 / (8 * z0.real)
+p_av_rf = bench.term(available_power, abs(at(sw_voc, F_BRF, 1)), at(sw_zo, F_BRF, 1).real)
+p_av_if = bench.term(available_power, abs(v0) / emf(P_SMALL), z0.real)
 loss = p_av_rf / p_av_if
-f_dsb = f1 + (loss / 2 - 1) * (bench.t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
+f_dsb = bench.term(dsb_cascade, f1, g1, loss, f3, bench.t_sim)
 nf_db = 10 * math.log10(f_dsb)
 
 # offset at the IF pins: the nominal ifamp (deck C) and the ring's DC at ifamp's input (deck B:
@@ -613,7 +602,7 @@ def model_run(name, *args):
     (run_dir / f"icarus_{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"FATAL|ERROR", log):
         stop(f"the model run {name} failed: {log.strip()[-400:]}")
-    return {k: float(v) for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+    return bench.term(read_values, log)
 
 
 m1 = model_run("tone", f"+f1={F_IF:.6g}", "+p1=-40", "+window=200")
@@ -624,11 +613,10 @@ m3 = model_run("twotone", f"+f1={F_IF:.6g}", "+p1=-36", f"+f2={F_IF + 20e6:.6g}"
 t_a1, t_a2, t_im_lo, t_im_hi, t_quiet = need(m3, "a_f1", "a_f2", "a_im3lo", "a_im3hi", "a_quiet")
 if (t_im_lo + t_im_hi) / 2 < 10 * t_quiet:
     print(f"note: the two-tone products stand less than 20 dB over the noise in their bin")
-model_gain = 20 * math.log10(2 * a1 / emf(-40))
-model_cmp = 20 * math.log10(2 * a_cmp / emf(-40))
-p_fund = dbm((t_a1 + t_a2) / 2, R_LOAD)
-p_im3 = dbm((t_im_lo + t_im_hi) / 2, R_LOAD)
-oip3 = p_fund + (p_fund - p_im3) / 2
+# the rows' figures (blocks.py: tone_gain_db, oip3_dbm, gain_error_db)
+model_gain = bench.term(tone_gain_db, a1, -40)
+model_cmp = bench.term(tone_gain_db, a_cmp, -40)
+oip3 = bench.term(oip3_dbm, t_a1, t_a2, t_im_lo, t_im_hi, R_LOAD)
 
 # ---- E: the whole chain at the comparison point (78 GHz, -40 dBm)
 chain = (ROOT / "benches/chain.sp").read_text()
@@ -655,7 +643,8 @@ wrdata e_window.txt vd
 """, bias="", sparse_retry=True)
 we = bench.window("e_window.txt", 1, 1800)
 ce = fit([r[0] for r in we], [r[1] for r in we], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
-chain_gain = 20 * math.log10(2 * abs(complex(*ce[F_CIF])) / emf(-40))
+chain_gain = bench.term(tone_gain_db, abs(complex(*ce[F_CIF])), -40)
+gain_error = bench.term(gain_error_db, model_cmp, chain_gain)     # signed: model - transistors
 
 # ---- figures
 print(f"blocks: rfbuf Zout {zo_c.real:.1f}{zo_c.imag:+.1f}j ohm at 78 GHz; ring R_in {r_ring:.0f} ohm || "
@@ -672,7 +661,7 @@ for k, v in params.items():
     print(f"param {k} = {v:.6g}")
 print(f"chain_gain_db = {chain_gain:.4f}")
 print(f"model_cmp_gain_db = {model_cmp:.4f}")
-print(f"gain_error_db = {abs(model_cmp - chain_gain):.4f}")
+print(f"gain_error_db = {abs(gain_error):.4f}")
 print(f"model_gain_db = {model_gain:.4f}")
 print(f"oip3_dbm = {oip3:.3f}")
 print(f"nf_dsb_db = {nf_db:.3f}")

@@ -45,10 +45,8 @@ missing; nothing is estimated when a simulation does not answer.
 import math
 import sys
 
-from blocks import Bench
+from blocks import Bench, available_gain, available_power, dsb_cascade, noise_factor
 
-K = 1.380649e-23
-T0 = 290.0
 F_RF, F_LO, F_IF = 77.1e9, 77.0e9, 100e6
 
 bench = Bench("noise")
@@ -86,8 +84,8 @@ zout = complex(zo_re, zo_im)
 if zout.real <= 0:
     sys.exit(f"noise: rfbuf output resistance is not positive ({zout})")
 r_src = 100.0
-f1 = 1 + (in2_a - 4 * K * t_sim * r_src) / (4 * K * T0 * r_src)
-g1 = (abs(voc) ** 2 / (4 * zout.real)) / (1.0 / (4 * r_src))
+f1 = bench.term(noise_factor, in2_a, r_src, t_sim)
+g1 = bench.term(available_gain, voc, zout, r_src)
 isc = voc / zout                          # Norton current per volt of source EMF
 
 # ---- B: the pumped ring driven by the Norton equivalent; Voc_IF and Z_IF
@@ -146,8 +144,8 @@ voc_if = abs(complex(vr, vi))
 z_if = complex(zb, za)
 if z_if.real <= 0 or voc_if <= 0:
     sys.exit(f"noise: ring IF port gave Z_IF = {z_if}, Voc_IF = {voc_if}")
-p_av_rf = (abs(voc) * vs_emf) ** 2 / (8 * zout.real)
-p_av_if = voc_if ** 2 / (8 * z_if.real)
+p_av_rf = bench.term(available_power, abs(voc) * vs_emf, zout.real)
+p_av_if = bench.term(available_power, voc_if, z_if.real)
 loss = p_av_rf / p_av_if
 
 # ---- C: ifamp from a source of Re(Z_IF), into its 100 ohm || 0.3 pF load
@@ -172,9 +170,9 @@ echo "inoise2 = $&inoise2"
 .endc
 """)
 (in2_c,) = need(c, "inoise2")
-f3 = 1 + (in2_c - 4 * K * t_sim * r_if) / (4 * K * T0 * r_if)
+f3 = bench.term(noise_factor, in2_c, r_if, t_sim)
 
-f = f1 + (loss / 2 - 1) * (t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
+f = bench.term(dsb_cascade, f1, g1, loss, f3, t_sim)
 
 # ---- the tank: peak of |Zout || Z_ring| over 50-110 GHz, Z_ring as R || C from deck B
 rows = [l.split() for l in (run_dir / "a_zout.txt").read_text().splitlines() if l.strip()]
