@@ -2,7 +2,10 @@
 #   make tb BENCH=gain CORNER=tt_2v5_27C   one bench at one corner (signoff sim)
 #   make wake                              the enable-to-ready bench with seq.sv in d_cosim, typical
 #   make signoff                           signoff run on both configurations in signoff/
-#   make test                              what CI runs: the make tests, then make signoff, then the pending list
+#   make test                              what CI runs: the make tests and the measurements' tests, then make signoff,
+#                                          then make times and the pending list
+#   make times                             every bench run of the last sign-off and their sum against the budget of
+#                                          120 thread-minutes (benches/times.py)
 #   make floorplan                         the macro's floor plan drawn (layout/macro.tcl), the top's routes checked against it
 #   make route-spread                      gain, soa, offset at three corners, every route's series L at 0.7x, 1x, 1.3x (record)
 #   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
@@ -61,9 +64,13 @@ signoff: rtl $(CORE_GDS)
 	wait $$pid || rc=1; \
 	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
 
+# The measurements' own tests (review X3), each on inputs of known answer in tests/cases/: the
+# damping fit, the tone fit, the noise cascade, the model bench's figures and make times' sum.
+MEASUREMENT_TESTS := stab_fit tone_fit noise_cascade model_figures times
 test: rtl layout floorplan
 	bash tests/make_tb_args.sh
 	$(LAYOUT_PY) tests/floorplan_check_test.py
+	@for t in $(MEASUREMENT_TESTS); do echo "== tests/$${t}_test.py"; $(PYTHON) tests/$${t}_test.py || exit 1; done
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
 	$(MAKE) --no-print-directory times || rc=1; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
@@ -77,20 +84,13 @@ record-windows: rtl
 	signoff sim signoff/records/windows.toml gain_window --out build/records/gain_window
 
 # Wall time of every bench run of the last sign-off (both configurations, faults included),
-# slowest first, then their sum in thread-minutes (each run is one ngspice thread; the budget
-# is 200 thread-minutes). A run's time is its log's last write less its command file's. A sum over
-# the budget fails unless signoff/pending has its row ci_thread_minutes (review W6).
+# slowest first, then their sum in thread-minutes (each run is one ngspice thread; the budget is
+# 120 thread-minutes, issue 15). A run's time is its log's last write less its command file's; a
+# fault's own run and patch logs and signoff sim's folders are left out. A sum over the budget
+# fails unless signoff/pending has its row ci_thread_minutes (review W6); no run, or a run whose
+# log is missing or unreadable, fails (benches/times.py, tested by tests/times_test.py).
 times:
-	@echo "== bench run times of the last sign-off, seconds, slowest first"
-	@find build/signoff -name '*.log.cmd' 2>/dev/null | grep -v '\.sim\.' | grep -Ev '/faults/[^/]+/(run|patch)\.log\.cmd$$' | while read -r cmd; do \
-	  log=$${cmd%.cmd}; [ -f "$$log" ] || continue; d=$$(dirname "$$cmd"); \
-	  echo "$$(( $$(stat -c %Y "$$log") - $$(stat -c %Y "$$cmd") )) $${d#build/signoff/}"; \
-	done | sort -rn | awk -v row="$$(grep -c '^ci_thread_minutes ' signoff/pending)" '{print; s += $$1; n++} \
-	  END {if (n == 0) {print "times: no bench run found under build/signoff"; exit 1} \
-	  over = s/60 > 200; \
-	  printf "times: %d runs, %.1f thread-minutes in all (budget 200): %s\n", n, s/60, (over ? "OVER THE BUDGET" : "within the budget"); \
-	  if (over && row == 0) {print "times: over the budget and signoff/pending has no row ci_thread_minutes"; exit 1} \
-	  if (over) print "times: over the budget, listed in signoff/pending (ci_thread_minutes)"}'
+	@$(PYTHON) benches/times.py build/signoff signoff/pending
 
 # The ring geometry sweep (the specification's "Commands"): ring nMOS length, finger width and
 # finger count on the kit's RF card, at most GEOMETRY_JOBS one-thread ngspice runs at a time.

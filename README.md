@@ -199,7 +199,7 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make seq-tb`, `make seq-flow` | the sequencer's self-checking bench (Icarus), and its OpenROAD flow (a few minutes on 2 cores) |
 | `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none (and the sign-off's), its damping figure at every corner: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
-| `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 200); a sum over the budget fails unless `signoff/pending` has its row `ci_thread_minutes` |
+| `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 120, issue 15; `benches/times.py`); a sum over the budget fails unless `signoff/pending` has its row `ci_thread_minutes`, and so do no run and a run whose log is missing or unreadable |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`SIGNOFF_BUILD=folder` for another); no simulation |
 | `make band` | record, not CI: the gain bench at tt with LO and RF moved together across 76–81 GHz (six points, IF 100 MHz), `doc/band.md` and `doc/band.png` |
 
