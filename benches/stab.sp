@@ -32,11 +32,13 @@ vicringmix stab: damping of the least-damped mode of the biased chain after shor
 * stops the bench unless it reads each within 2 %, so the trapezoidal integration at 0.5 ps and
 * the fit are checked in every run: 30.09, 30.29 and 302.9 against 29.99, 29.99 and 300.0 at every
 * corner (2026-12-21 13:57-13:59 UTC).
-* Figures (make stab-neutralisation, 2026-12-21 14:41-14:51 UTC, doc/stab_neutralisation.md):
-* q_max 10.5 (tt), 10.5 (ss_2v375_m40C), 10.2 (ss_2v375_125C), 14.1 (ff_2v625_m40C), 15.3
-* (ff_2v625_125C); at kneut 0.7 and 1.3 at most 36.0 (0.7, ss_2v375_m40C, 154 GHz); without
-* neutralisation 1e6 at 34-39 GHz at every corner (the planted fault neutralisation_dropped,
-* 13:59-14:03 UTC: 1e6 at four corners, 109 at ss_2v375_125C).
+* Figures (signoff sim of this deck, 1.4 ns, with the counting rule, 2026-12-21 21:44-21:48 UTC):
+* q_max 9.82 (tt), 10.33 (ss_2v375_m40C), 12.41 (ss_2v375_125C), 11.26 (ff_2v625_m40C), 11.83
+* (ff_2v625_125C); 33.4 at the crossing ff MOS, bcs HBT, res and cap wcs, 2.625 V, -40 C
+* (163.46 GHz, the product of the 81.74 GHz mode of Q 33.2-33.4; 166.9 from one pole at one node
+* before the rule); at kneut 1.3 at ff_2v625_m40C 223.6 (81.79 GHz, 21:40 UTC); the planted fault
+* neutralisation_dropped 1e6 at tt, ff_2v625_m40C and ff_2v625_125C, 225 at ss_2v375_m40C, 29.3 at
+* ss_2v375_125C (21:46-21:48 UTC).
 .include cells/vicringmix.sp
 * kneut scales lobuf's neutralisation capacitors (1 in the sign-off; 0.7 and 1.3 for the record of
 * make stab-neutralisation, through signoff sim --at kneut=...)

@@ -669,3 +669,60 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   stab-neutralisation, 16:44-16:46 UTC); at the five sign-off corners with the drawn
   neutralisation q_max is 9.8-12.4. Cause not found in this issue; listed in signoff/pending
   (crossing_ff_2v625_m40C_rcwcs, stab_neutralisation_plus30).
+
+## The measurements' own tests (issue 15, part 2; reviews X2, X3)
+Failures met while giving the damping fit, the tone fit, the noise cascade, the model bench's
+figures and `make times` tests of known answer (tests/*_test.py, tests/cases/). Runs are
+`signoff sim` runs of the stab bench of 2026-12-21, UTC; "synthetic" names a test case.
+- **A pole at one node in one window set the damping figure (X2).** Symptom: q_max 166.9 at
+  82.0 GHz at the crossing ff MOS, bcs HBT, res and cap wcs, 2.625 V, -40 C, from the LO minus
+  collector in W1 alone, while every node and window read the 81.74 GHz mode at Q 33.2-33.4 (make
+  crossings, 16:26-16:40; the same with the 1.4 ns deck, 21:45:44-21:46:23). Cause: the pencil
+  adds poles beside a strong mode to model what its ring-down does beyond one exponential; this
+  one carried 1.2e-4 of the node's peak, over the 1e-4 that made a reading significant, and the
+  figure took the largest Q of any reading. A 1.6 ns run of the same deck (21:17), fitted over
+  500 samples in W1 in place of 501, gave two such poles at two nodes (Q 116.8 and 182,
+  81.8-82.0 GHz): two nodes alone do not tell them apart. Fix: a reading counts where two nodes or two windows show its frequency
+  (2 %), and a Q over the limit only once a later window reads it over the limit too; the deck
+  runs to 1.4 ns for a third window. The crossing then reads 33.4 (163.46 GHz, the 81.74 GHz
+  mode's product, of the same Q); the five corners 9.82-12.41 as before, but ff_2v625_125C 11.83
+  in place of 11.95 (a lone reading at gate B, 78.06 GHz, W1, left out) (21:44:04-21:45:42). The
+  Q of 33 at that crossing is the circuit's (part 4 of the issue).
+- **The later window fitted the simulation's floor.** Symptom: at tt W2 of rfbuf's collectors was
+  fitted at full order (167 singular values of 167), poles of amplitudes 1e7 times the node's
+  peak cancelling one another; in a synthetic case the old fit lost a real mode of Q 60 that
+  starts at 0.6 ns (it read 9). Cause: the singular values were kept down to 1e-6 of the
+  window's own largest, so once the ring-down had decayed the floor lay above the threshold.
+  Fix: the threshold is 1e-6 of the node's largest in W1 for every window.
+- **An oscillator in its limit cycle gave no reading in the later windows.** Symptom: under the
+  planted fault neutralisation_dropped at ff_2v625_m40C the first version of the new fit read
+  q_max 20.63 (21:28:48-21:29:32): W1's growing readings (36.8 GHz) found no confirmation, as W2
+  and W3 gave none. Cause: a clipped, settling oscillation is no sum of a few exponentials to
+  1e-6, so every singular value stayed and the fit's poles cancelled one another (1e11 times the
+  peak); a guard that dropped full-order fits as noise left nothing. Fix: a fit in which a pole's
+  contribution exceeds 10 times the window's peak is made again with the order cut by a quarter
+  until none does; W2 and W3 then read the limit cycle at 38.24 GHz (3.9 % above the growing
+  36.8 GHz) and its products, and q_max is 1e6 there again (21:46:59-21:47:36).
+- **A ring-down of noise alone gave a figure.** Symptom: on a synthetic wave of 1 nV of noise and
+  no mode the old fit read q_max 3.04, the refitting one 1e6. Cause: poles fitted to noise pass a
+  threshold relative to the noise's own peak. Fix: a node whose W1 peak is under 1 uV (the kicks
+  give 3-60 mV) is not fitted, and no counted reading gives no figure.
+- **Garbled wave files gave a figure or a traceback.** Symptom (synthetic): the old fit read
+  q_max 9 from a file whose time stepped back, and stopped with a traceback on a garbled value, a
+  short row, a header alone and a NaN ("SVD did not converge"). Fix: the reader checks every row's
+  count and value, finite values, increasing time and the span, and stops with a message.
+- **The damping fit ran on every core.** Symptom: 34.7 s of wall time and 136 s of CPU for the
+  crossing's wave at a load of 12 (21:25), against 0.8 s on one thread. Cause: numpy's OpenBLAS
+  starts a thread a core and spins them on small SVDs; in CI that slowed the fit and every run
+  beside it. Fix: one BLAS thread, set before numpy is imported.
+- **The tone fit cut a window short without a word.** Symptom (read while writing its tests):
+  fit() paired times and values with zip, so a shorter list of times cut the window; the
+  wrdata reader skipped a line that had lost a value; a value like 1.2.3 ended the bench with a
+  traceback, and a zero IF amplitude with "math domain error" in the model bench. Fix: fit()
+  and read_window() in benches/blocks.py refuse lengths that differ, a garbled or non-finite
+  value, tones named twice or not independent; the cascade's and the model figures' functions
+  refuse non-positive gains, resistances and amplitudes; the benches stop with the message.
+- **make times skipped a run with no log.** Symptom (read while writing its tests): a command
+  file without its log was passed over (`[ -f "$log" ] || continue`), so a run that never wrote
+  its log counted as no run. Fix: benches/times.py fails on a missing or unreadable log, and on a
+  log older than its command file.
