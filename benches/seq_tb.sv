@@ -23,6 +23,10 @@
 //             (shorter than the synchroniser): BIAS_EN for as many edges, never READY
 //   rst_mid   RST_N low in the synchroniser, in the clamp and with READY: every output low at
 //             once, with no clock edge; EN still high at the release: a whole wake again
+//   vdd_ok    VDD_OK (VDD present) low with EN high: before EN rises (VDDD up first, EN high,
+//             VDD absent for 40 edges), in the clamp and with READY: every output low at once,
+//             with no clock edge, and at every edge while it is low, never READY; released
+//             with EN still high: a whole wake again
 //   signal    one wake with the LO on and an RF envelope applied: IFP = IFN while CLAMP
 // Besides the tests, every edge compares the three outputs with the sequence that the
 // specification gives for the run of synchronised EN samples (the cycle check).
@@ -44,15 +48,16 @@ module seq_tb;
                                              // bench reads them 280 ns after READY)
     localparam int  PD_EDGES     = 10;       // 200 ns after BIAS_EN falls: power-down current
     localparam int  MAX_PRINTED  = 40;       // failure lines printed
-    localparam int  TESTS        = 33;       // directed tests that must run to their end
+    localparam int  TESTS        = 36;       // directed tests that must run to their end
 
     logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, lo_on = 1'b0;
+    logic vdd_ok = 1'b1;                     // VDD present (seq's VDD_OK)
     real  rf_re = 0.0, rf_im = 0.0;
     real  ifp, ifn, idd;
     logic bias_en, clamp, ready;
 
     vicringmix_model #(.PARAMS("")) dut (
-        .clk(clk), .rst_n(rst_n), .en(en),
+        .clk(clk), .rst_n(rst_n), .en(en), .vdd_ok(vdd_ok),
         .rf_re(rf_re), .rf_im(rf_im), .lo_on(lo_on),
         .ifp(ifp), .ifn(ifn), .idd(idd),
         .bias_en(bias_en), .clamp(clamp), .ready(ready)
@@ -103,8 +108,9 @@ module seq_tb;
     // CLAMP for h = 1 .. CLAMP_CYCLES, READY from h = CLAMP_CYCLES + 2 (one edge after CLAMP drops).
     bit e1 = 1'b0, e2 = 1'b0;
     int h = 0;
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    wire rst_all_n = rst_n & vdd_ok;         // VDD_OK low resets as RST_N does
+    always @(posedge clk or negedge rst_all_n) begin
+        if (!rst_all_n) begin
             e1 = 1'b0; e2 = 1'b0; h = 0;
         end else begin
             h = e2 ? h + 1 : 0;
@@ -319,6 +325,44 @@ module seq_tb;
             power_down_current({tag, ", in reset"});
             after_edge(6.0);
             rst_n = 1'b1; t0 = $realtime;
+            run_sequence(t0, {tag, ": released with EN high"});
+            sleep({tag, ", sleep"}, 12.0);
+            tests_done++;
+        end
+
+        // vdd_ok: VDD_OK low with EN high, before EN rises (VDDD up first with EN high: held
+        // 40 edges), in the clamp (after edge 10) and with READY (after edge 30); released with
+        // EN still high.
+        for (int i = 0; i < 3; i++) begin
+            int at;
+            real t0;
+            at = (i == 0) ? 0 : (i == 1) ? 10 : 30;
+            if (i == 0) tag = "VDD_OK low before EN rises";
+            else tag = $sformatf("VDD_OK low %0d edges after EN", at);
+            if (i == 0) begin
+                after_edge(6.0);
+                vdd_ok = 1'b0;
+                #1 all_low({tag, ": 1 ns after VDD_OK falls"});
+                after_edge(7.0);
+                en = 1'b1;
+            end else begin
+                after_edge(7.0);
+                en = 1'b1;
+                for (int e = 0; e < at; e++) after_edge(1.0);
+                #4 vdd_ok = 1'b0;                   // 5 ns after the edge
+                #1 all_low({tag, ": 1 ns after VDD_OK falls"});
+            end
+            ready_seen = 1'b0;
+            for (int e = 0; e < 40; e++) begin
+                after_edge(1.0);
+                if (ready === 1'b1) ready_seen = 1'b1;
+                all_low($sformatf("%s: edge %0d with VDD_OK low, EN high", tag, e + 1));
+            end
+            check(!ready_seen, {tag, ": READY rose while VDD_OK was low"});
+            check(idd <= IDD_PD_MAX, $sformatf("%s: supply current %g A with VDD_OK low, at most %g A",
+                                               tag, idd, IDD_PD_MAX));
+            after_edge(6.0);
+            vdd_ok = 1'b1; t0 = $realtime;
             run_sequence(t0, {tag, ": released with EN high"});
             sleep({tag, ", sleep"}, 12.0);
             tests_done++;

@@ -8,6 +8,7 @@ vicringmix wake: enable edge to READY with seq.sv in d_cosim, and the enable fal
 * power-down (the last turn-off edge, the tails', comes about 8 ns after the rails'), and every
 * npn13G2 Vce and the ring's Vgs and Vgd are watched over the whole run, both edges included.
 .include cells/vicringmix.sp
+.include cells/vddok.sp
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -29,9 +30,11 @@ CLN IFN 0 0.3p
 VCLK CLK 0 sin({vddd/2} {vddd/2} 50meg 0 0 180)
 VRST RST_N 0 pwl(0 0 15n 0 15.1n {vddd})
 VEN EN 0 pwl(0 0 40n 0 40.1n {vddd} 720n {vddd} 720.1n 0)
-AIN [CLK RST_N EN] [DCLK DRST DEN] adc_in
+* VDD_OK from the VDD-present cell beside the sequencer (VDD is up from the start: VDD_OK high)
+XOK VDD VDD_OK VDDD 0 vddok
+AIN [CLK RST_N EN VDD_OK] [DCLK DRST DEN DOK] adc_in
 .model adc_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-ASEQ [DCLK DRST DEN] [DBIAS DCLAMP DREADY] seqm
+ASEQ [DCLK DRST DEN DOK] [DBIAS DCLAMP DREADY] seqm
 .model seqm d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]
 AOUT [DBIAS DCLAMP DREADY] [BIAS_EN CLAMP READY] dac_out
 .model dac_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p

@@ -24,6 +24,7 @@ module vicringmix_model #(
     parameter string PARAMS = ""   // fitted parameter file ("name = value" lines); "" keeps the defaults
 ) (
     input  logic clk, rst_n, en,    // the macro's logic pins; rtl/seq.sv runs inside
+    input  logic vdd_ok = 1'b1,     // VDD present (seq's VDD_OK: low holds it in reset); unconnected: VDD up
     input  real  rf_re, rf_im,      // RF: complex envelope about the LO of the differential source EMF, V peak (100 ohm source)
     input  logic lo_on,             // LO applied at 0 dBm (1) or held off (0)
     output real  ifp, ifn,          // IF pins, V, into 100 ohm diff || 0.3 pF a side
@@ -59,7 +60,7 @@ module vicringmix_model #(
     localparam real KB = 1.380649e-23, T0 = 290.0, PI = 3.141592653589793;
     localparam real R_LOAD = 100.0; // IF load, differential
 
-    seq u_seq (.clk(clk), .rst_n(rst_n), .en(en), .bias_en(bias_en), .clamp(clamp), .ready(ready));
+    seq u_seq (.clk(clk), .rst_n(rst_n), .en(en), .vdd_ok(vdd_ok), .bias_en(bias_en), .clamp(clamp), .ready(ready));
 
     // ---- derived coefficients ----
     real g_lin;                     // IF diff peak per V of EMF at LO + 100 MHz, before the pole norms
