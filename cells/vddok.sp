@@ -7,8 +7,10 @@
 * It sits beside the sequencer (the floor plan's seq outline), so VDD_OK crosses no block.
 * An inverter on VDDD whose input is VDD: VDD above VDDD turns its PMOS fully off and its nMOS
 * on, VDD at 0 V the reverse, so neither state draws current (leakage only), from VDD or VDDD.
-* It resolves VDD at about one sg13_hv nMOS threshold (0.5-0.8 V over the corners); between
-* VDDD - |Vtp| and that threshold both devices are off and VDDLO keeps its level.
+* It resolves VDD at about one sg13_hv nMOS threshold: VDD_OK rises at VDD = 0.63-0.67 V and
+* falls again at 0.45-0.66 V (ss_2v375_m40C, ff_2v625_125C; scratch run, slow VDD ramps,
+* 2026-12-21 22:48 UTC); between VDDD - |Vtp| and that threshold both devices are off and VDDLO
+* keeps its level.
 * A second inverter (sg13_lv) restores the polarity and a full VDDD swing for the logic.
 
 .subckt vddok VDD OK VDDD VSS

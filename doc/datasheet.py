@@ -738,6 +738,14 @@ def main(build):
     w("The analog top has the analog pins plus BIAS_EN and CLAMP, which the sequencer drives through two level "
       "shifters.")
     w("")
+    w("Supply order: VDD and VDDD may come up and go down in either order. While VDDD is below the level "
+      "shifters' detector threshold (it lets go at 0.64-0.83 V of VDDD and holds again under 0.34-0.35 V, "
+      "ff_2v625_125C to ss_2v375_m40C) BIASENH and CLAMPH are held low and the macro is off; while VDD is absent "
+      "the VDD-present cell beside the sequencer (VDD_OK, on VDDD) holds the sequencer in reset, so READY stays "
+      "low and a whole wake-up runs once VDD is up (bench pd_nologic: READY 371 ns after VDD's 90 % point). "
+      "VDD_OK sees VDD at about one sg13_hv threshold (it rises at 0.63-0.67 V), not at its range: where VDD "
+      "takes longer than about 50 ns from there to 2.375 V, hold EN or RST_N low until VDD is in range.")
+    w("")
     w("## Area")
     w("")
     lvs = core["report"]["checks"].get("lvs", {})

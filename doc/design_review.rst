@@ -96,3 +96,57 @@ stepping that follows did not recover. gminfactor 3 in the chain's fixture, nois
 stab bench mends it; the circuit has its operating point there (the wake bench powers the same
 netlist up by a transient). What still fails at a crossing stands in ``signoff/pending`` under
 a ``crossing_`` key with its corner and figures until the locked limits gain that corner.
+
+Case 5 — off without the logic supply
+-------------------------------------
+
+Held for issue 15, part 3 (reviews X4 and Y1). With VDD up and VDDD absent both inputs of each
+level shifter are low, so both pull-downs are off and the cross-coupled latch keeps whatever it
+holds, a half-way state included; the sequencer, on VDDD alone, would run and raise READY with
+VDD absent. Supplies may come up and go down in either order. The bench ``pd_nologic`` runs three
+copies of the macro from every node at 0 V (``uic``) in one transient: A, VDD first with VDDD
+at 0 V, then VDDD with EN low; B, VDDD first with EN high, then VDD, the sequencer in d_cosim;
+C, the macro woken with its clamp held (both latches on), then VDDD removed. On the state before
+this issue A drew 29.9 mA (ss_2v375_m40C) and 35.9 mA (ff_2v625_125C) with BIASENH and CLAMPH
+at VDD, C kept 35.9 mA after VDDD had gone (ff_2v625_125C), and B raised READY to VDDD with VDD
+at 0 V (runs of 2026-12-21 21:20-21:23 UTC, bench as it then stood: longer phases, C with the
+clamp released).
+
+What was done:
+
+- A VDDD-present detector in each level shifter (``cells/lvlshift.sp``), in the VDD domain: a
+  node DET pulled up from VDD through a diode-connected PMOS and a PMOS whose gate is VDDD, and
+  held low by an nMOS whose gate is VDDD; two inverters (DETB, DETS) and a weak feedback PMOS
+  give it a full, fast edge, and an nMOS on DETS pulls the latch's output node low. The
+  detector lets go at VDDD = 0.64-0.83 V and holds again under 0.34-0.35 V (ff_2v625_125C,
+  ss_2v375_m40C; scratch runs of the shifter alone, 21:45 UTC). With VDDD up the pull-up pair
+  shares only VDD - VDDD and passes a few nA: one shifter draws 6.4 nA from VDD at DC against
+  1.7 nA before (ff_2v625_125C, 1 Tohm shunts, 22:08 UTC). It cannot be zero: with VDDD up and
+  no current every node sits at a rail, and removing VDDD then only turns devices off or
+  further on, so a detector needs one node between the rails (design failures, "Off without the
+  logic supply").
+- A VDD-present cell on VDDD (``cells/vddok.sp``: an sg13_hv inverter whose input is VDD, then
+  an sg13_lv inverter) gives the sequencer a new input VDD_OK, ANDed into its asynchronous reset
+  (``rtl/seq.sv``), so READY stays low while VDD is absent and a whole wake-up runs from VDD's
+  arrival. Neither state draws current. It sees VDD at about one sg13_hv threshold (VDD_OK
+  rises at VDD = 0.63-0.67 V; scratch run, 22:48 UTC), not at its range, so the datasheet asks
+  for EN or RST_N low until VDD is in range where VDD ramps slowly.
+- seq_tb gained three tests (VDD_OK low before EN rises, in the clamp, with READY; released with
+  EN high) and the stock flow still routes clean (seq_flow, 22:02-22:05 UTC: setup slack
+  14.989 ns, hold slack 0.256 ns, no violation).
+
+Outcome (pd_nologic, two mismatch samples a corner, three copies a run, 2026-12-21 22:25-22:32 UTC):
+at ff_2v625_125C the VDD current in the phases with VDDD absent or EN low was 0.98-1.02 uA and
+BIASENH and CLAMPH at most 0.67 uV; at ss_2v375_m40C 3.2-6.3 nA and at most 1.6 nV; READY 0 V
+before VDD at both, then high 371 ns after VDD's 90 % point, the whole wake-up from VDD_OK's
+release. The wake-up is unchanged: 431.25 ns against 431.16 ns at tt_2v5_27C and 431.41 ns
+against 431.17 ns at ss_2v375_m40C (wake bench, 21:57-22:06 UTC, against the same bench on the
+state before); power-down current 1.81 uA against 1.66 uA at ff_2v625_125C (pd bench, 22:07
+UTC), most of the difference the pd bench's 1 Gohm shunts on the detectors' nodes at VDD (one
+shifter alone: 145 nA against 75 nA with them, 6.4 nA against 1.7 nA with 1 Tohm).
+
+The rows that keep it: the project's ``pd_nologic_current`` (at most 50 uA), ``pd_nologic_biasenh``
+and ``pd_nologic_clamph`` (under 0.2 V) over the phases where VDDD is absent or EN low, and
+``pd_nologic_ready`` (READY under 0.2 V before VDD), at ff_2v625_125C and ss_2v375_m40C with
+mismatch samples; the planted fault ``vddd_detect_dropped`` removes the detector's hold on the
+latch and fails ``pd_nologic_current``.

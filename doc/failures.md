@@ -669,3 +669,55 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   stab-neutralisation, 16:44-16:46 UTC); at the five sign-off corners with the drawn
   neutralisation q_max is 9.8-12.4. Cause not found in this issue; listed in signoff/pending
   (crossing_ff_2v625_m40C_rcwcs, stab_neutralisation_plus30).
+
+## Off without the logic supply (issue 15, part 3; reviews X4, Y1)
+- **The macro came up on without VDDD, and stayed on when VDDD went away.** Symptom: the
+  pd_nologic bench on the state before this fix (three copies of the macro from every node at
+  0 V): with VDD up and VDDD at 0 V, BIASENH and CLAMPH at VDD and the macro drawing 29.9 mA
+  (ss_2v375_m40C) and 35.9 mA (ff_2v625_125C) with the IF clamp on; with the macro awake and
+  VDDD then removed, BIASENH stayed at VDD and the macro kept drawing 35.9 mA (ff_2v625_125C);
+  at ss_2v375_m40C the transient stopped when VDDD came up under EN low ("timestep too small"
+  at an IF-pair npn13G2); with VDDD up first and EN high, READY at VDDD (1.08 V, 1.32 V) while
+  VDD was at 0 V (runs of 2026-12-21 21:20-21:23 UTC). Cause: with VDDD at 0 V both inputs of
+  each level shifter are low, both pull-downs are off, and the cross-coupled latch keeps any
+  state, a metastable one included (with no mismatch a lone shifter's latch sat half way and
+  its buffers drew 18-34 uA: scratch runs of the shifter, 21:21 UTC); no bias inside the latch
+  can tell "VDDD absent" from "hold". And the sequencer runs on VDDD alone. Fix: a VDDD-present
+  detector in each level shifter, in the VDD domain, that pulls the latch's output node low
+  while VDDD is below its threshold (cells/lvlshift.sp), and a VDD-present cell on VDDD
+  (cells/vddok.sp) whose output VDD_OK holds the sequencer in reset while VDD is absent. With
+  them (pd_nologic, two mismatch samples a corner, 22:25-22:32 UTC): at most 1.02 uA and 0.67 uV
+  at ff_2v625_125C, 6.3 nA and 1.6 nV at ss_2v375_m40C, READY 0 V before VDD.
+- **A detector with no current once VDDD is up cannot be wholly static.** With VDDD up and no
+  current, every node sits at VSS, VDDD or VDD, and removing VDDD only turns devices off (the
+  nMOS gated by VDDD) or further on (PMOS gated by VDDD, already on with no drop): nothing
+  drives the detector's node. A node between the rails is needed: the diode XPD1 puts XPD2's
+  source about one threshold under VDD, so with VDDD up the pair shares only VDD - VDDD
+  (1.3 V) and passes a few nA (the shifter draws 6.4 nA from VDD with VDDD up against 2.0 nA
+  with VDDD at 0 V at ff_2v625_125C, 0.13 nA either way at ss_2v375_m40C: scratch run of the
+  shifter alone, slow VDDD ramps, 21:45 UTC), and with VDDD at 0 V it pulls DET up in 150-300
+  ns. Two diodes cut that to about 1 nA but left DET at 0.3 V after 2 us at ss_2v375_m40C; a
+  PMOS stack cannot serve both the fast hot corner with VDDD up and the slow cold one without
+  it (the hv PMOS passes 1 uA at 0.72 V at ff_2v625_125C, at 0.98 V at ss_2v375_m40C).
+- **The bench stopped at the detector's snap.** Symptom: pd_nologic with a 10 ns or 2 ns step
+  limit stopped with "timestep too small" at an npn13G2 of ifamp's IF pair at ss_2v375_m40C, at
+  the instant the detector snapped after VDDD was removed (and, before that, at a step inside a
+  B source's expression, which gives the solver no breakpoint); with 1 ns both mismatch samples
+  there stopped the same way at rfbuf's CE transistor (runs of 2026-12-21 21:40-22:25 UTC).
+  Cause: a fast edge inside the circuit met from a long step makes the step collapse, and the
+  cold npn13G2s, their current falling to zero, do not recover at those steps (the trap the
+  wake bench's 0.5 ns limit already avoids). Fix: the bench's steps in PWL sources, and the
+  wake bench's 0.5 ns step limit.
+- **pd_nologic's run time.** Three copies of the macro with the sequencer in d_cosim: ngspice
+  cuts the truncation-error tolerance to 1 once XSPICE devices are in a deck, and with it a
+  0.5 ns run had not ended after 7 minutes; xtrtol = 7 keeps the usual tolerance (every figure
+  is a level read 400 ns after its ramp; READY's time is information). The phases are 500 ns,
+  400 ns of them settling: the detector takes 150-300 ns from the start of VDDD's fall.
+- **Open: the planted fault enable_phase now stops the pd bench at its operating point.** Symptom:
+  with the fault (the output buffer fed from LATQB) the pd bench at ff_2v625_125C gave no value
+  ("Transient op failed, timestep too small"), where the state before this issue read 35.8 mA
+  (runs of 2026-12-21 22:41-22:44 UTC); the row then fails as not measured, so the fault is
+  still caught, but by the solver. Cause not found: the run converges (35.8 mA) with the
+  detector's XNR removed, and does not with an output NOR gated by the detector in place of it;
+  the bench's own note says its operating point under this fault was already marginal (1 Gohm
+  shunts needed). Not mended in this issue.
