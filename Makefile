@@ -43,18 +43,17 @@ tb: check-args rtl $(CORE_GDS)
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
-# Both configurations. vicringmix, the longer, runs first, with one worker more than the cores:
-# signoff gives each of its three planted faults a third of the workers, and replica_source
-# reruns the model bench (about five minutes) at five corners, so three workers for it make two
-# rounds where two make three (about five minutes of CI). Once vicringmix plants its faults,
-# which leave most cores idle, core runs beside it on half the cores. Each run's output goes to
-# build/signoff-logs/NAME.log and is printed whole when both have ended; either failing fails
-# the target.
+# Both configurations. vicringmix, the longer, runs first with one worker a core: make times
+# counts each run's wall time, and a ninth simulation on eight cores made every run of the spec
+# phase slower. Its planted faults rerun few runs (replica_source one model run, at the one corner
+# of model_conv_gain), so once vicringmix plants them, which leaves most cores idle, core runs
+# beside it on half the cores. Each run's output goes to build/signoff-logs/NAME.log and is
+# printed whole when both have ended; either failing fails the target.
 SIGNOFF_LOGS := build/signoff-logs
 signoff: rtl $(CORE_GDS)
 	@mkdir -p $(SIGNOFF_LOGS); rm -rf build/signoff/vicringmix/faults
 	@echo "== signoff run signoff/vicringmix.toml (log $(SIGNOFF_LOGS)/vicringmix.log), then signoff/core.toml beside its faults"
-	@signoff run -j $$(( $$(nproc) + 1 )) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
+	@signoff run -j $$(nproc) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -d build/signoff/vicringmix/faults ]; do sleep 5; done; \
 	half=$$(( $$(nproc) / 2 )); [ $$half -ge 1 ] || half=1; \
 	rc=0; signoff run -j $$half signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
