@@ -63,6 +63,7 @@ signoff: rtl $(CORE_GDS)
 test: rtl layout floorplan
 	bash tests/make_tb_args.sh
 	$(LAYOUT_PY) tests/floorplan_check_test.py
+	$(PYTHON) tests/if_measure_test.py
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
 	$(MAKE) --no-print-directory times || rc=1; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc

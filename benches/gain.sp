@@ -1,12 +1,13 @@
 vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz at 0 dBm
 * Full chain at one corner (fixture: benches/chain.sp). RF from a 100 ohm differential source.
-* 2 ns settle, then half an IF period (5 ns, 385 LO periods) of v(IFP,IFN). Over a window
+* 1.5 ns settle, then half an IF period (5 ns, 385 LO periods) of v(IFP,IFN). Over a window
 * t0 .. t0 + T/2, a signal D + a cos(wt') + b sin(wt') (t' = t - t0) has mean(s cos) = a/2,
 * mean(s) = D + (2/pi) b and mean(s sin) = (2/pi) D + b/2, which give the 100 MHz amplitude
-* exactly, the IF offset D apart. Against a whole period after 10 ns of settling it reads
-* -0.019 dB at tt, -0.003 dB at ss_2v375_125C and -0.037 dB at ff_2v625_m40C (record bench
-* gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); with the
-* 3 ns settle of the previous bench the difference was at most 0.012 dB.
+* exactly, the IF offset D apart. With 2 ns of settling it read -0.019 dB at tt, -0.003 dB at
+* ss_2v375_125C and -0.037 dB at ff_2v625_m40C against a whole period after 10 ns (record bench
+* gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); the 1.5 ns
+* settle (issue 15, CI time) is checked against the 2 ns bench at three corners in doc/records.md,
+* "CI at half its cost".
 .include benches/chain.sp
 * lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
 * record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
@@ -25,13 +26,13 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 7n 2n 0.5p
+.tran 0.5p 6.5n 1.5n 0.5p
 .control
 run
 echo "route series L scale lscale = $&route_lscale"
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
-let ph = 2*pi*100e6*(time - 2n)
+let ph = 2*pi*100e6*(time - 1.5n)
 let sc = mean(vd*cos(ph))
 let ss = mean(vd*sin(ph))
 let s0 = mean(vd)
