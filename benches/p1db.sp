@@ -1,7 +1,8 @@
 vicringmix p1db: output 1 dB compression point into the 100 ohm differential IF load
 * Full chain at typical, LO 77 GHz at 0 dBm, RF 77.5 GHz (IF 500 MHz, so that 2 ns hold whole
-* IF cycles: 154/155 LO/RF periods) from 100 ohm. Each point: 3 ns settle, then Fourier of
-* v(IFP,IFN) at 500 MHz over 2 ns (a whole IF period: the IF harmonics of compression drop out).
+* IF cycles: 154/155 LO/RF periods) from 100 ohm. Each point: 2 ns settle (3 ns until issue 15;
+* checked against it in doc/records.md, "CI at half its cost"), then Fourier of v(IFP,IFN) at
+* 500 MHz over 2 ns (a whole IF period: the IF harmonics of compression drop out).
 * First the small-signal gain G0 at -40 dBm; then a probe at the input that would give -6 dBm out
 * if linear. Below 1 dB of compression the drop x = 1 - 10^(-drop/20) of the voltage gain grows
 * in proportion to the input power (third-order limiting), so each next input is the power that
@@ -36,7 +37,7 @@ while n < 7
   let amp = 0.5*sqrt(800*1e-3*10^($pin/10))
   alter @VRFP[sin] = [ 0 $&amp 77.5G 0 0 0 ]
   alter @VRFN[sin] = [ 0 $&amp 77.5G 0 0 180 ]
-  tran 0.5p 5n 3n 0.5p
+  tran 0.5p 4n 2n 0.5p
   linearize v(IFP) v(IFN)
   let vd = v(IFP) - v(IFN)
   let w = 2*pi*500e6
