@@ -306,7 +306,9 @@ RSP SP RFP 50
 RSN SN RFN 50
 XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 {routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
+* gminfactor 3 as in the chain fixture: with the default, KLU's operating point failed at tt and
+* the deck ran again on the sparse solver (130 s against 101 s on KLU; doc/failures.md)
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu gminfactor=3
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
 tran 0.5p 5.25n 2n 0.5p
