@@ -1,10 +1,10 @@
 vicringmix offset: IF differential DC offset, LO applied, RF terminated, untrimmed
 * One mismatch sample a run (signoff draws 20 fixed-seed samples at typical). The chain
-* settles 1.25 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 20 LO periods
+* settles 1.0 ns with LO 0 dBm; the offset is the mean of v(IFP,IFN) over 20 LO periods
 * (259.7 ps), a whole number of them, so the LO and its harmonics average out. With 2 ns of
 * settling this window read within 0.18 mV (4 %) of the window 9-10 ns on three samples (record
 * bench offset_window, make record-windows; doc/records.md, "Settling of the chain benches"); the
-* 1.25 ns settle (issue 15, CI time) is checked sample by sample against the 2 ns bench in
+* 1.0 ns settle (issue 15, CI time) is checked sample by sample against the 2 ns bench in
 * doc/records.md, "CI at half its cost".
 .include benches/chain.sp
 * lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
@@ -21,12 +21,12 @@ RRFP RFP 0 50
 RRFN RFN 0 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 1.5097n 1.25n 0.5p
+.tran 0.5p 1.2597n 1.0n 0.5p
 .control
 run
 echo "route series L scale lscale = $&route_lscale"
-meas tran vp avg v(IFP) from=1.25n to=1.5097n
-meas tran vn avg v(IFN) from=1.25n to=1.5097n
+meas tran vp avg v(IFP) from=1.0n to=1.2597n
+meas tran vn avg v(IFN) from=1.0n to=1.2597n
 let vmv = (vp - vn)*1e3
 echo "if_offset_mv = $&vmv"
 .endc
