@@ -47,17 +47,17 @@ wake:
 # counts each run's wall time, and a ninth simulation on eight cores made every run of the spec
 # phase slower. Its planted faults rerun few runs (replica_source one model run, at the one corner
 # of model_conv_gain; neutralisation_dropped five short stab runs), so once vicringmix plants
-# them, which leaves most cores idle, core runs beside it with the cores less three (five on
-# eight: its five gain runs in one round; one on two). Each run's output goes to
-# build/signoff-logs/NAME.log and is printed whole when both have ended; either failing fails
-# the target.
+# them, which leaves most cores idle, core runs beside it with the cores less three, at least
+# two (five on eight: its five gain runs in one round; two on two, so that neither core idles
+# while core's gain runs). Each run's output goes to build/signoff-logs/NAME.log and is printed
+# whole when both have ended; either failing fails the target.
 SIGNOFF_LOGS := build/signoff-logs
 signoff: rtl $(CORE_GDS)
 	@mkdir -p $(SIGNOFF_LOGS); rm -rf build/signoff/vicringmix/faults
 	@echo "== signoff run signoff/vicringmix.toml (log $(SIGNOFF_LOGS)/vicringmix.log), then signoff/core.toml beside its faults"
 	@signoff run -j $$(nproc) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -d build/signoff/vicringmix/faults ]; do sleep 5; done; \
-	cj=$$(( $$(nproc) - 3 )); [ $$cj -ge 1 ] || cj=1; \
+	cj=$$(( $$(nproc) - 3 )); [ $$cj -ge 2 ] || cj=2; \
 	rc=0; signoff run -j $$cj signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
 	wait $$pid || rc=1; \
 	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
