@@ -7,10 +7,12 @@ vicringmix p1db: output 1 dB compression point into the 100 ohm differential IF 
 * if linear. Below 1 dB of compression the drop x = 1 - 10^(-drop/20) of the voltage gain grows
 * in proportion to the input power (third-order limiting), so each next input is the power that
 * this law, fitted to the point nearest 1 dB, gives x = 1 - 10^(-1/20), set 0.3 dB past it so
-* that the points close in from both sides. Once two points at most 1 dB apart bracket a 1 dB
+* that the points close in from both sides. Once two points at most 1.5 dB apart bracket a 1 dB
 * drop, Pin(1 dB) is interpolated between them (the nearest point on either side) and
 * OP1dB = Pin(1 dB) + G0 - 1. At most 7 transients; 4 when the law holds (the first cut stepped
-* up 4 dB at a time: 7).
+* up 4 dB at a time: 7). With at most 1 dB apart (until issue 15) the bench at tt took a fifth
+* transient, its third and fourth points lying 1.01 dB apart, and read 0.015 dB higher
+* (doc/records.md, "CI at half its cost").
 .include benches/chain.sp
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
@@ -65,7 +67,7 @@ while n < 7
         let dhi = drop
       end
     end
-    if phi - plo <= 1
+    if phi - plo <= 1.5
       let done = 1
     end
     * the law x = k * P (P in mW) through this point, solved for x1, 0.3 dB past it
