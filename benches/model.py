@@ -51,8 +51,9 @@ figure by Friis as the noise bench; offset, supply and bias timing as above. The
 the model with seq.sv inside (model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm
 (model_gain_db), one at LO + 1 GHz (the comparison point), and two tones at LO + 100 and
 LO + 120 MHz, -36 dBm each (oip3_dbm). Deck E is the whole chain (benches/chain.sp, as the
-gain bench includes it, the leaf cells from $SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.5 ns
-settle (0.04 dB from 2 ns at tt) and one 1 GHz period, read by a least-squares fit.
+gain bench includes it, the leaf cells from $SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.0 ns
+settle (within 0.02 dB of 1.5 ns at tt, ss_2v375_125C and ff_2v625_m40C; doc/records.md, "CI at
+half its cost") and one 1 GHz period, read by a least-squares fit.
 
 Prints gain_error_db = |model - transistors| at LO + 1 GHz (the row holds its magnitude),
 model_gain_db, oip3_dbm, and as information the fitted figures. Exits non-zero when any
@@ -649,7 +650,7 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
 .control
-tran 0.5p 2.5n 1.5n 0.5p
+tran 0.5p 2n 1n 0.5p
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
 wrdata e_window.txt vd
