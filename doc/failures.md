@@ -669,3 +669,45 @@ benches/stab_fit.py) and mending W4-W6. Runs are `signoff sim` runs of 2026-12-2
   stab-neutralisation, 16:44-16:46 UTC); at the five sign-off corners with the drawn
   neutralisation q_max is 9.8-12.4. Cause not found in this issue; listed in signoff/pending
   (crossing_ff_2v625_m40C_rcwcs, stab_neutralisation_plus30).
+
+## CI at half its cost (issue 15, part 1; review X5, Y3)
+Runs of 2026-12-21 (UTC) on the branch's starting point (commit "README and pending: the CI run of
+16:47-17:15 UTC ...") unless named; hand runs are copies of the decks that `signoff sim` wrote,
+run in their folders. Up to four of these runs at once, beside other sessions' simulations (load
+average 1-15 on the eight cores).
+- **KLU's operating point failed at ss_2v375_125C.** Symptom: an operating-point copy of the chain
+  fixture (RF terminated, `.options klu`, gminfactor 3, gmin 1e-10) at the five corners and the
+  eight crossings of signoff/records/crossings.toml (scratch configuration, 21:25-21:27): twelve
+  converged after the first iteration's NaN and dynamic gmin stepping; at ss_2v375_125C dynamic
+  and true gmin stepping and source stepping failed, then the transient operating point. With
+  a `.nodeset` of 0 at each of the 71 npn13G2 thermal nodes it failed the same way (hand run,
+  21:28). The power bench, which takes KLU (tt alone in the sign-off), failed its operating
+  point at ss_2v375_125C too (reference run, 21:24-21:25). Cause: the operating point's search, as in
+  "Crossings". A deck cannot fall back to the sparse solver inside one run, since signoff voids
+  a run that printed an error. Fix: none; gain, soa and offset stay on the sparse solver, which
+  converged at every corner and sample.
+- **The gain figure moves with the time step (not changed, open).** The gain bench at tt, 7 ns,
+  KLU (hand runs, 21:22-21:30): gear at 0.75 ps 22.18 dB (4.3 iterations a step), 0.5 ps
+  24.13 dB (the bench's step), 0.4 ps 24.57 dB; trapezoidal at 0.5 ps 25.00 dB; trapezoidal at
+  0.75 ps stopped at 53 ps ("timestep too small" at xdut.rfa); gear with maxord 3 at 0.75 ps as
+  gear 2 (22.18 dB). Cause: gear's numerical damping and frequency warp at 77 GHz: at 0.5 ps (26
+  points an LO period) a lossless 77 GHz resonance integrates as one of Q 162 at 75.6 GHz (the
+  second-order gear root; Q 56 at 74.1 GHz at 0.75 ps, Q 302 at 76.1 GHz at 0.4 ps), which adds
+  loss to the tanks (Q about 15) and detunes them. Extrapolated in h^3 the gain at tt is about
+  25 dB, near what trapezoidal at 0.5 ps reads: the benches read about 0.9 dB low. A larger step or
+  another method moves the gain by more than the 0.1 dB that this issue allows against today's
+  bench, so neither is taken; the step and method of the 77 GHz benches are left for a decision
+  that reruns every figure.
+- **The soa bench's earlier window read Vgs 5.5 mV higher (not taken).** Symptom: with 1.5 ns of
+  settling (window 1.5-3.5 ns, 3.5 ns in all, against 2-4 ns) the soa bench at tt read Vgs
+  1.0714 V against 1.0659 V and Vce 1.2447 V against 1.2440 V (22:03-22:06 against the reference
+  run of 21:20-21:22). Cause: the peaks fall as the chain settles (doc/records.md, "Settling of
+  the chain benches"); the earlier window is on the safe side of the row but 0.5 mV past the
+  5 mV that this issue allows against today's bench. Fix: the soa bench keeps its 2 ns settle.
+- **The model bench's ring deck ran twice at tt.** Symptom: deck B (rfbuf and the pumped ring,
+  KLU) failed its operating point at tt and ran again on the sparse solver: 6 s lost, then 119 s
+  (reference run, 21:44-21:48); at the other four corners it converged on KLU. Cause: as above;
+  the deck had no gminfactor, the chain fixture and noise deck B have 3. Fix: gminfactor 3 in
+  deck B: KLU converged at tt (hand run, 21:56-21:59: 101 s of CPU against 130 s for the sparse copy, the same
+  40,905 iterations and the same lobuf current), and the model bench at tt gave every figure as
+  before (gain_error_db 0.09, model_gain_db 24.157, oip3_dbm 8.98; 22:03-22:07).

@@ -136,3 +136,151 @@ new window, 2–2.26 ns, against 9–10 ns, three fixed-seed samples at tt_2v5_2
 Within 0.18 mV, inside the review's 0.5 mV. The early window reads two of the three offsets
 about 4 % smaller than the late one and the third 2 % larger: on the 3-sigma figure of run A
 (about 11 mV) that is about 0.4 mV, against the 20 mV limit.
+
+## CI at half its cost (issue 15, part 1; reviews X5, Y3)
+
+What the sign-off runs was counted, profiled and cut on branch `speed`, from the commit "README
+and pending: the CI run of 16:47-17:15 UTC ..." (today's benches, the reference). Every figure
+below is from `signoff sim` runs of 2026-12-21 (UTC) with one ngspice thread a run, at most four
+of these runs at once, beside other sessions' simulations (load average 5-15 on the eight cores;
+each run's seconds are its log's last write less its command file's, as `make times` counts
+them). The reference ran from an export of that commit (build/refsrc), the new benches from the
+branch. Not run here: `make test`, `make signoff`, `.ci/run` (the lead's final run).
+
+**Where a run's time goes.** The gain bench at tt (7 ns, sparse solver, with `rusage all`; hand
+run of its deck, 21:16-21:19): 3,675 equations, 14,011 time points at the 0.5 ps step (one
+rejected), 54,464 Newton iterations (3.9 a step); of 159 s the devices' load took 106 s, the
+factor 36 s, the solve 8 s, truncation 3 s, the operating point about 1 s. abstol 1e-9 or vntol
+1e-4 left the iterations within 1 % (1.5 ns copies, 21:21-21:22); the extraction's 16 dummy nMOS
+(every terminal on VSS) took 2.6 % of the load time (side by side with a copy without them,
+21:24-21:25). KLU took the factor from 13.8 s to 5.4 s and a 1.5 ns copy from 62 s to 47 s (side
+by side, 21:20-21:21), but its operating point fails at ss_2v375_125C (doc/failures.md, "CI at
+half its cost"). The step is no way either: the gain at tt reads 22.18 dB at 0.75 ps, 24.13 dB
+at 0.5 ps and 24.57 dB at 0.4 ps (gear), 25.00 dB trapezoidal at 0.5 ps (same section). So a run
+costs its simulated time at 0.5 ps, and what was left to cut was runs and windows.
+
+**What changed.**
+- Runs: the project's row model_conv_gain at tt alone, with its reason (the locked
+  model_gain_error still runs the model bench at every corner), so the fault replica_source
+  reruns one model run in place of five. At tt the fault reads model_conv_gain -43.2 dB
+  (caught; the fault's patch on an export of the reference, model bench at tt, 21:59-22:03).
+- Windows, each checked against today's bench below: the gain bench settles 1.5 ns (6.5 ns
+  run, against 2 ns and 7 ns); the offset bench 1.0 ns (1.26 ns run, against 2 ns and 2.26 ns);
+  each p1db point 2 ns (4 ns, against 3 ns and 5 ns), and a bracket of at most 1.5 dB (against
+  1 dB) ends its search: four transients at tt, against five; the model bench's chain run
+  (deck E) settles 1.0 ns (2 ns run, against 1.5 ns and 2.5 ns).
+- Solver: the model bench's ring deck (B) takes gminfactor 3, so that KLU's operating point
+  converges at tt, where the deck had run twice (KLU, then sparse).
+- Scheduling (`make signoff`): vicringmix with one worker a core (nine on eight cores before);
+  core beside vicringmix's faults with the cores less three, at least two (five on eight, so
+  its five gain runs go in one round; half the cores before); in signoff/vicringmix.toml the
+  model and p1db benches come right after gain, so that the longest runs start first.
+- Tried and not taken: KLU in gain, soa and offset (operating point at ss_2v375_125C); a larger
+  step or the trapezoidal method (the gain moves by 0.4-2 dB); the gain bench with 1.0 ns of
+  settling (-0.111, -0.134, -0.081 dB at tt, ss_2v375_125C, ff_2v625_m40C: over 0.1 dB;
+  22:18-22:21); the soa bench with 1.5 ns (Vgs +5.5 mV at tt, over 5 mV; 22:03-22:06); a netlist
+  without the core's dummies (2.6 % of the load).
+
+**Today's bench against the new one.** Reference runs 21:15-22:03 UTC, new runs 21:30-22:29 UTC
+(each row names its runs' times and seconds).
+
+| figure | corner | reference | new | new - reference | allowed |
+|---|---|---|---|---|---|
+| conv_gain_db | tt_2v5_27C | 24.1296 (21:15-21:18, 156 s) | 24.0934 (21:40-21:45, 296 s) | -0.036 dB | 0.1 dB |
+| conv_gain_db | ss_2v375_125C | 17.4090 (21:15-21:18, 150 s) | 17.3674 (21:40-21:46, 310 s) | -0.042 dB | 0.1 dB |
+| conv_gain_db | ff_2v625_m40C | 28.2913 (21:15-21:18, 176 s) | 28.2633 (21:45-21:49, 217 s) | -0.028 dB | 0.1 dB |
+| if_offset_mv, 20 samples | tt_2v5_27C | mean 1.168, 3 sigma -12.055 / +14.390 (21:28-21:44, 62-144 s a sample) | mean 1.094, 3 sigma -12.110 / +14.297 (22:07-22:13, 29-47 s a sample) | every sample -0.009 to -0.140 mV (table below) | 0.3 mV a sample |
+| op1db_dbm (G0 at 500 MHz) | tt_2v5_27C | -0.924 (21.652 dB; five points; 21:50-22:03, 754 s) | -0.909 (21.667 dB; four points; 22:23-22:29, 325 s) | +0.015 dB | (no tolerance named) |
+| model bench, gain_error_db / model_gain_db (deck B's gminfactor) | tt_2v5_27C | 0.09 / 24.157 (21:44-21:48, 223 s) | 0.09 / 24.157 (22:03-22:07, 239 s) | 0 | — |
+| model bench deck E, chain_gain_db at LO + 1 GHz (the fit of one run over 1.5-2.5 ns and 1.0-2.0 ns; hand runs of the model runs' decks, 22:31-22:33) | tt_2v5_27C | 17.914 | 17.918 | +0.004 dB | — |
+| same | ss_2v375_125C | 10.465 | 10.457 | -0.008 dB | — |
+| same | ff_2v625_m40C | 23.093 | 23.110 | +0.018 dB | — |
+| model bench with deck E's change, gain_error_db / model_gain_db | tt_2v5_27C, ss_2v375_125C | 0.09 / 24.157; 0.3192 / 17.647 (21:50-21:54, 286 s) | 0.0942 / 24.157; 0.3115 / 17.647 (22:36-22:39, 136 s and 162 s) | | row: at most 0.5 dB |
+
+The gain and offset decks' own lines (Fourier, averaging) are tested on known waveforms in
+`make test` (tests/if_measure_test.py: a 72 mV and a 36 mV IF tone with DC offset and LO ripple
+read within 0.001 dB, offsets of +3.7 and -5.2 mV within 0.003 mV, a missing and a garbled input
+give no figure; a swapped sign or a factor of 2 in either deck fails it).
+
+Unchanged decks, not rerun for the check (the same deck gives the same figure): soa, noise,
+power and wake. Their reference figures at tt, ss_2v375_125C, ff_2v625_m40C: Vce 1.2440, 1.2753,
+1.3186 V and Vgs 1.0659, 0.9551, 1.1283 V (soa, 21:20-21:24, 116-133 s); NF 5.031, 8.144, 3.280 dB
+(noise, 21:25-21:28, 91-99 s); supply 83.01 mW at tt and 91.31 mW at ff_2v625_m40C, none at
+ss_2v375_125C, where the power deck's KLU operating point failed (power, 21:24-21:25; the row
+names tt alone); wake 431.16, 431.25, 431.29 ns (wake, 21:48-21:50, 38-86 s).
+
+Offset samples at tt, if_offset_mv: reference (2 ns settle, 21:28-21:44) and new (1.0 ns,
+22:07-22:13):
+
+| sample | reference | new | new - reference |
+|---|---|---|---|
+| 1 | +5.444 | +5.336 | -0.108 |
+| 2 | +4.402 | +4.335 | -0.067 |
+| 3 | +5.344 | +5.248 | -0.096 |
+| 4 | -0.183 | -0.235 | -0.052 |
+| 5 | +3.001 | +2.956 | -0.045 |
+| 6 | +6.267 | +6.152 | -0.115 |
+| 7 | +2.093 | +1.990 | -0.103 |
+| 8 | +6.142 | +6.039 | -0.103 |
+| 9 | -1.443 | -1.583 | -0.140 |
+| 10 | -5.539 | -5.548 | -0.009 |
+| 11 | +4.351 | +4.306 | -0.045 |
+| 12 | -8.131 | -8.211 | -0.080 |
+| 13 | +6.419 | +6.367 | -0.052 |
+| 14 | -1.940 | -2.018 | -0.078 |
+| 15 | -0.959 | -1.037 | -0.078 |
+| 16 | +2.104 | +2.048 | -0.056 |
+| 17 | -0.763 | -0.795 | -0.032 |
+| 18 | -5.093 | -5.163 | -0.070 |
+| 19 | +4.919 | +4.859 | -0.060 |
+| 20 | -3.084 | -3.173 | -0.089 |
+
+A first cut at 1.25 ns (21:30-21:41) read every sample within 0.108 mV of the reference.
+
+**Runs of a CI and their seconds after the changes.** Every run that `.ci/run` makes (both
+configurations, the faults' reruns included), with the seconds that `make times` would count for
+it, measured on this branch's benches (or, for a deck that did not change, on the reference's):
+one ngspice thread a run, load average 7-10 unless named (the machine shared with other
+sessions, as a CI's eight runs share it). core's gain bench is the same deck on the same netlist
+as vicringmix's, so its runs take those runs' times; vg_feed_open runs no bench (LVS).
+
+| configuration | bench | corners x samples | runs | seconds a run (corner: s; run, UTC) | sum, s |
+|---|---|---|---|---|---|
+| vicringmix | gain (6.5 ns) | 5 | 5 | tt 196 (22:11-22:14, load 7), ss_2v375_m40C 241 (21:59-22:03), ss_2v375_125C 310 (21:40-21:46), ff_2v625_m40C 217 (21:45-21:49), ff_2v625_125C 204 (21:59-22:03) | 1168 |
+| vicringmix | model | 5 | 5 | tt 136 (22:36-22:39, load 2), ss_2v375_125C 162 (22:36-22:39, load 2); before deck E's change: ss_2v375_m40C 211 (21:47-21:51), ff_2v625_m40C 340 (21:51-21:56), ff_2v625_125C 295 (21:54-21:59) | 1144 |
+| vicringmix | p1db (four points) | tt | 1 | 325 (22:23-22:29, load 5) | 325 |
+| vicringmix | soa (unchanged) | 5 | 5 | tt 132, ss_2v375_125C 133, ff_2v625_m40C 116 (21:20-21:24, load 5-7); ss_2v375_m40C 175, ff_2v625_125C 153 (22:03-22:06) | 709 |
+| vicringmix | noise (unchanged) | 5 | 5 | tt 93, ss_2v375_125C 91, ff_2v625_m40C 99 (21:25-21:28); ss_2v375_m40C 122, ff_2v625_125C 97 (22:05-22:08) | 502 |
+| vicringmix | offset (1.26 ns) | tt x 20 | 20 | 29-47 (22:07-22:13) | 713 |
+| vicringmix | power (unchanged) | tt | 1 | 47 (21:24-21:25) | 47 |
+| vicringmix | pd (unchanged) | ff_2v625_125C | 1 | 11 (22:08) | 11 |
+| vicringmix | wake (unchanged) | 5 | 5 | tt 86, ss_2v375_125C 38, ff_2v625_m40C 82 (21:48-21:50); ss_2v375_m40C 167, ff_2v625_125C 39 (22:13-22:16) | 412 |
+| vicringmix | stab (unchanged; run and post logs) | 5 | 5 | 22-27 (22:07-22:08) | 125 |
+| vicringmix | seq_tb, seq_flow | once each | 2 | 71, 76 (22:09-22:11) | 147 |
+| fault replica_source | model | tt | 1 | 222 (21:59-22:03, deck E before its change) | 222 |
+| fault neutralisation_dropped | stab | 5 | 5 | 23-27 (22:08-22:10) | 127 |
+| fault enable_phase | pd | ff_2v625_125C | 1 | 12 (22:08) | 12 |
+| fault clamp_count | seq_tb | once | 1 | as seq_tb | 71 |
+| core | gain | 5 | 5 | as vicringmix's gain | 1168 |
+| all | | | 68 | | 6903 s = 115.1 thread-minutes |
+
+Against the reference: 97 runs a CI before (the CI of 2026-12-21 15:54-16:25 UTC), 68 now; the
+four model runs under replica_source gone; the gain runs 8 % shorter (side by side at tt: 212 s
+for today's 7 ns bench, 196 s for the 6.5 ns one, 22:11-22:14); the offset samples about half
+(CPU 27-39 s a sample against 53-69 s: the reference's samples 21:28-21:44, the new 22:07-22:13);
+p1db 325 s against 754 s (CPU 323 s against 589 s; the reference at load 10). The sum is this branch's estimate, not
+a CI's: the CI of 16:47-17:15 UTC counted 187.6 thread-minutes for runs that took about half
+as long here (the gain bench 314-383 s a corner there, 150-176 s for the same deck here,
+21:15-21:18), so how loaded the CI's machine is decides the figure that `make times` prints. The same runs
+also vary here: the 6.5 ns gain deck at tt took 196 s (22:11-22:14, load 7), 227 s alone on the
+machine (22:40-22:44, load 1) and 296 s (21:40-21:45, load 10), so the sum holds to about a
+quarter.
+
+**Wall time, estimated.** On eight cores: vicringmix's spec phase holds about 88 of these
+thread-minutes (eleven minutes on eight workers; its longest runs, model and p1db, start first);
+then its faults (replica_source's one model run, about four minutes) beside core (DRC, LVS and
+five gain runs in one round, about six minutes); with the layout, the floor plan and the tests
+before, about 20 minutes against the target of 25. On two cores (`taskset -c 0,1`): about 120
+thread-minutes of work with the layout, extraction, DRC and LVS, so about 60 minutes, or 51
+minutes scaled from the 83.8 minutes of today's main by the thread-minutes (115 against 188),
+against the target of 70. Neither was run here.
