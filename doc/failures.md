@@ -704,10 +704,10 @@ average 1-15 on the eight cores).
   run of 21:20-21:22). Cause: the peaks fall as the chain settles (doc/records.md, "Settling of
   the chain benches"); the earlier window is on the safe side of the row but 0.5 mV past the
   5 mV that this issue allows against today's bench. Fix: the soa bench keeps its 2 ns settle.
-- **The model bench's ring deck ran twice at tt.** Symptom: deck B (rfbuf and the pumped ring,
-  KLU) failed its operating point at tt and ran again on the sparse solver: 6 s lost, then 119 s
-  (reference run, 21:44-21:48); at the other four corners it converged on KLU. Cause: as above;
-  the deck had no gminfactor, the chain fixture and noise deck B have 3. Fix: gminfactor 3 in
-  deck B: KLU converged at tt (hand run, 21:56-21:59: 101 s of CPU against 130 s for the sparse copy, the same
-  40,905 iterations and the same lobuf current), and the model bench at tt gave every figure as
+- **The model bench's ring deck ran twice at tt.** Symptom: deck B (rfbuf and the pumped ring, KLU)
+  failed its operating point at tt and ran again on the sparse solver: 6 s lost, then 119 s
+  (reference run, 21:44-21:48); at the other four corners it converged on KLU. Cause: as above; the
+  deck had no gminfactor, the chain fixture and noise deck B have 3. Fix: gminfactor 3 in deck B:
+  KLU converged at tt (hand run, 21:56-21:59: 101 s of CPU against 130 s for the sparse copy, the
+  same 40,905 iterations and the same lobuf current), and the model bench at tt gave every figure as
   before (gain_error_db 0.09, model_gain_db 24.157, oip3_dbm 8.98; 22:03-22:07).
