@@ -141,7 +141,8 @@ about 4 % smaller than the late one and the third 2 % larger: on the 3-sigma fig
 
 What the sign-off runs was counted, profiled and cut on branch `speed`, from the commit "README
 and pending: the CI run of 16:47-17:15 UTC ..." (today's benches, the reference). Every figure
-below is from `signoff sim` runs of 2026-12-21 (UTC) with one ngspice thread a run, at most four
+below is from `signoff sim` runs of 2026-12-21 (UTC), or hand runs of the decks they wrote where
+named, with one ngspice thread a run, at most four
 of these runs at once, beside other sessions' simulations (load average 5-15 on the eight cores;
 each run's seconds are its log's last write less its command file's, as `make times` counts
 them). The reference ran from an export of that commit (build/refsrc), the new benches from the
@@ -163,7 +164,8 @@ costs its simulated time at 0.5 ps, and what was left to cut was runs and window
 - Runs: the project's row model_conv_gain at tt alone, with its reason (the locked
   model_gain_error still runs the model bench at every corner), so the fault replica_source
   reruns one model run in place of five. At tt the fault reads model_conv_gain -43.2 dB
-  (caught; the fault's patch on an export of the reference, model bench at tt, 21:59-22:03).
+  (caught; the fault's patch applied to an export of this branch at its first commit, model
+  bench at tt, 21:59-22:03).
 - Windows, each checked against today's bench below: the gain bench settles 1.5 ns (6.5 ns
   run, against 2 ns and 7 ns); the offset bench 1.0 ns (1.26 ns run, against 2 ns and 2.26 ns);
   each p1db point 2 ns (4 ns, against 3 ns and 5 ns), and a bracket of at most 1.5 dB (against
