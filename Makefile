@@ -46,27 +46,29 @@ tb: check-args rtl $(CORE_GDS)
 wake:
 	$(MAKE) tb BENCH=wake CORNER=$(CORNER)
 
-# Both configurations. vicringmix, the longer, runs first, with one worker more than the cores:
-# signoff gives each of its three planted faults a third of the workers, and replica_source
-# reruns the model bench (about five minutes) at five corners, so three workers for it make two
-# rounds where two make three (about five minutes of CI). Once vicringmix plants its faults,
-# which leave most cores idle, core runs beside it on half the cores. Each run's output goes to
-# build/signoff-logs/NAME.log and is printed whole when both have ended; either failing fails
-# the target.
+# Both configurations. vicringmix, the longer, runs first with one worker a core: make times
+# counts each run's wall time, and a ninth simulation on eight cores made every run of the spec
+# phase slower. Its planted faults rerun few runs (replica_source one model run, at the one corner
+# of model_conv_gain; neutralisation_dropped five short stab runs), so once vicringmix plants
+# them, which leaves most cores idle, core runs beside it with the cores less three, at least
+# two (five on eight: its five gain runs in one round; two on two, so that neither core idles
+# while core's gain runs). Each run's output goes to build/signoff-logs/NAME.log and is printed
+# whole when both have ended; either failing fails the target.
 SIGNOFF_LOGS := build/signoff-logs
 signoff: rtl $(CORE_GDS)
 	@mkdir -p $(SIGNOFF_LOGS); rm -rf build/signoff/vicringmix/faults
 	@echo "== signoff run signoff/vicringmix.toml (log $(SIGNOFF_LOGS)/vicringmix.log), then signoff/core.toml beside its faults"
-	@signoff run -j $$(( $$(nproc) + 1 )) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
+	@signoff run -j $$(nproc) signoff/vicringmix.toml > $(SIGNOFF_LOGS)/vicringmix.log 2>&1 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -d build/signoff/vicringmix/faults ]; do sleep 5; done; \
-	half=$$(( $$(nproc) / 2 )); [ $$half -ge 1 ] || half=1; \
-	rc=0; signoff run -j $$half signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
+	cj=$$(( $$(nproc) - 3 )); [ $$cj -ge 2 ] || cj=2; \
+	rc=0; signoff run -j $$cj signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 || rc=1; \
 	wait $$pid || rc=1; \
 	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
 
 # The measurements' own tests (review X3), each on inputs of known answer in tests/cases/: the
-# damping fit, the tone fit, the noise cascade, the model bench's figures and make times' sum.
-MEASUREMENT_TESTS := stab_fit tone_fit noise_cascade model_figures times
+# damping fit, the tone fit, the noise cascade, the model bench's figures, make times' sum, and the
+# gain and offset decks' own Fourier and averaging lines (if_measure).
+MEASUREMENT_TESTS := stab_fit tone_fit noise_cascade model_figures times if_measure
 test: rtl layout floorplan
 	bash tests/make_tb_args.sh
 	$(LAYOUT_PY) tests/floorplan_check_test.py

@@ -51,8 +51,9 @@ figure by Friis as the noise bench; offset, supply and bias timing as above. The
 the model with seq.sv inside (model/model_tb.sv): one tone at LO + 100 MHz, -40 dBm
 (model_gain_db), one at LO + 1 GHz (the comparison point), and two tones at LO + 100 and
 LO + 120 MHz, -36 dBm each (oip3_dbm). Deck E is the whole chain (benches/chain.sp, as the
-gain bench includes it, the leaf cells from $SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.5 ns
-settle (0.04 dB from 2 ns at tt) and one 1 GHz period, read by a least-squares fit.
+gain bench includes it, the leaf cells from $SIGNOFF_NETLIST) with RF at 78 GHz, -40 dBm: 1.0 ns
+settle (within 0.02 dB of 1.5 ns at tt, ss_2v375_125C and ff_2v625_m40C; doc/records.md, "CI at
+half its cost") and one 1 GHz period, read by a least-squares fit.
 
 Prints gain_error_db = |model - transistors| at LO + 1 GHz (the row holds its magnitude),
 model_gain_db, oip3_dbm, and as information the fitted figures. Exits non-zero when any
@@ -295,7 +296,9 @@ RSP SP RFP 50
 RSN SN RFN 50
 XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 {routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu
+* gminfactor 3 as in the chain fixture: with the default, KLU's operating point failed at tt and
+* the deck ran again on the sparse solver (130 s against 101 s on KLU; doc/failures.md)
+.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu gminfactor=3
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
 tran 0.5p 5.25n 2n 0.5p
@@ -635,7 +638,7 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
 .control
-tran 0.5p 2.5n 1.5n 0.5p
+tran 0.5p 2n 1n 0.5p
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
 wrdata e_window.txt vd

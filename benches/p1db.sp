@@ -1,15 +1,18 @@
 vicringmix p1db: output 1 dB compression point into the 100 ohm differential IF load
 * Full chain at typical, LO 77 GHz at 0 dBm, RF 77.5 GHz (IF 500 MHz, so that 2 ns hold whole
-* IF cycles: 154/155 LO/RF periods) from 100 ohm. Each point: 3 ns settle, then Fourier of
-* v(IFP,IFN) at 500 MHz over 2 ns (a whole IF period: the IF harmonics of compression drop out).
+* IF cycles: 154/155 LO/RF periods) from 100 ohm. Each point: 2 ns settle (3 ns until issue 15;
+* checked against it in doc/records.md, "CI at half its cost"), then Fourier of v(IFP,IFN) at
+* 500 MHz over 2 ns (a whole IF period: the IF harmonics of compression drop out).
 * First the small-signal gain G0 at -40 dBm; then a probe at the input that would give -6 dBm out
 * if linear. Below 1 dB of compression the drop x = 1 - 10^(-drop/20) of the voltage gain grows
 * in proportion to the input power (third-order limiting), so each next input is the power that
 * this law, fitted to the point nearest 1 dB, gives x = 1 - 10^(-1/20), set 0.3 dB past it so
-* that the points close in from both sides. Once two points at most 1 dB apart bracket a 1 dB
+* that the points close in from both sides. Once two points at most 1.5 dB apart bracket a 1 dB
 * drop, Pin(1 dB) is interpolated between them (the nearest point on either side) and
 * OP1dB = Pin(1 dB) + G0 - 1. At most 7 transients; 4 when the law holds (the first cut stepped
-* up 4 dB at a time: 7).
+* up 4 dB at a time: 7). With at most 1 dB apart (until issue 15) the bench at tt took a fifth
+* transient, its third and fourth points lying 1.01 dB apart, and read 0.015 dB higher
+* (doc/records.md, "CI at half its cost").
 .include benches/chain.sp
 * KLU: about 16 % less time a run than the sparse solver (benches/chain.sp)
 .options klu
@@ -36,7 +39,7 @@ while n < 7
   let amp = 0.5*sqrt(800*1e-3*10^($pin/10))
   alter @VRFP[sin] = [ 0 $&amp 77.5G 0 0 0 ]
   alter @VRFN[sin] = [ 0 $&amp 77.5G 0 0 180 ]
-  tran 0.5p 5n 3n 0.5p
+  tran 0.5p 4n 2n 0.5p
   linearize v(IFP) v(IFN)
   let vd = v(IFP) - v(IFN)
   let w = 2*pi*500e6
@@ -64,7 +67,7 @@ while n < 7
         let dhi = drop
       end
     end
-    if phi - plo <= 1
+    if phi - plo <= 1.5
       let done = 1
     end
     * the law x = k * P (P in mW) through this point, solved for x1, 0.3 dB past it
