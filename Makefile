@@ -177,17 +177,20 @@ gate-z: $(CORE_GDS)
 	$(PYTHON) benches/gate_z_record.py report build/gate_z $(GATE_RX) > doc/gate_z.md.new
 	mv doc/gate_z.md.new doc/gate_z.md
 
-# Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 % and
-# Record, not CI: the stab bench at every corner with lobuf's neutralisation capacitors at -30 %, 1 and
-# +30 % (review V3), and with none (must fail), written to doc/stab_neutralisation.md. A failing run is recorded too; a run
-# that gives no value makes the target fail.
+# Record, not CI: the stab bench at every corner and at the crossing of fast HBTs with MIM at +10 %
+# (xing_ff_2v625_m40C_rcwcs of the crossings' records configuration, review X2) with lobuf's
+# neutralisation capacitors at -30 %, 1 and +30 % (review V3), and with none (must fail), written to
+# doc/stab_neutralisation.md. The margin asked of the collector network: q_max at most 25 at -30 %
+# and +30 % and at that crossing (review X2). A failing run is recorded too; a run that gives no
+# value makes the target fail.
 STAB_OUT := build/stab_neutralisation
 STAB_JOBS ?= 2
+STAB_CORNERS = $(CORNER_LIST),xing_ff_2v625_m40C_rcwcs
 comma := ,
 CORNER_LIST = $(subst $(eval) ,$(comma),$(CORNERS))
 stab-neutralisation: rtl $(CORE_GDS)
-	-signoff sim $(CONFIG) stab --corner $(CORNER_LIST) --at kneut=0.01,0.7,1,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
-	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(CORNER_LIST) > doc/stab_neutralisation.md.new
+	-signoff sim signoff/records/crossings.toml stab --corner $(STAB_CORNERS) --at kneut=0.01,0.7,1,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
+	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(STAB_CORNERS) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
 
 # Record, not CI: the specification's crossings (slow and cold at high supply, fast and hot at low

@@ -17,7 +17,7 @@
 *   GA GB      ring gate nodes in core (DC at VG through core's rppd feeds; AC only from here)
 *   ITL        100 uA sourced by biasgen (tracks IREF); 0 and pulled to VSS in power-down
 *   RAIL       RAIL_LO from biasgen's header, VDD - 0.06 V when on, VSS in power-down; lobuf
-*              draws ~7.7 mA from it (tail plus ~0.1 mA base divider)
+*              draws ~6.1 mA from it (tail plus ~0.1 mA base divider)
 *   VDD        not used by this cut (kept for the interface)
 *   VSS        ground
 * Parameter kneut (default 1) scales the neutralisation capacitance, for the record of the stab
@@ -82,9 +82,27 @@ XLg GA GB coil l=74p
 * the pair's Cbc closed a loop that oscillated at 44 GHz, differentially, with no LO applied (seen
 * in the wake bench once the rails came up). Cross-coupled caps of about the pair's Cbc cancel it:
 * 3.65 x 3.65 um (20 fF) each, under the cap_rfcmim range; stab bench at every corner.
-XCnp LOCP LOBN cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
-XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
-* --- tail: sg13_hv (LOE ~1.3-1.8 V over corners), mirror of ITL, ratio 380/5 = 76 (~7.6 mA).
+* Each in series with 100 ohm (rsil 0.5 x 6.1 um, at the base end; 89-112 ohm over the res
+* corners). With a bare capacitance the collector-gate mode near 78-82 GHz kept a Q set by how far
+* Cn overshoots the pair's Cbc: 33 at the crossing of fast HBTs with MIM at +10 % (ff MOS, bcs HBT,
+* res and cap wcs, 2.625 V, -40 C) and 221 with Cn at 1.3x at ff_2v625_m40C (review X2; stab bench,
+* 2026-12-21 21:15 UTC). The resistor makes the cross path lossy above 1/(2 pi R Cn) = 80 GHz, so
+* an overshoot turns into damping, while at 44 GHz (the Cbc loop that Cn is there for) it still
+* cancels: q_max 14.0-21.1 with Cn at 1x and 1.3x at ff_2v625_m40C and at the crossing, with the
+* 6.0 mA tail (stab bench, 21:56-21:58 UTC; doc/stab_neutralisation.md has every corner). 61 ohm left
+* Q 47 at the crossing with Cn at 1.3x and a 6.8 mA tail (21:48-21:49 UTC); 30 ohm left Q 27 at
+* ff_2v625_m40C with Cn at 1.3x and the 7.6 mA tail (21:16-21:17 UTC).
+* It also raises the gate amplitude by about 5 % (less of Cn's current in phase with the
+* collector), which the tail below takes back.
+XCnp LOCP ncp cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
+XCnn LOCN ncn cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
+XRnp ncp LOBN VSS rsil w=0.5u l=6.1u b=0 ; 100 ohm: damps an overshoot of Cn, still cancels Cbc at 44 GHz
+XRnn ncn LOBP VSS rsil w=0.5u l=6.1u b=0 ; 100 ohm, the mirror of XRnp
+* --- tail: sg13_hv (LOE ~1.3-1.8 V over corners), mirror of ITL, ratio 300/5 = 60 (~6.0 mA).
+* 6.0 mA, not 7.6: the soa bench at 0.25 ps (review X2's crossings) read the ring's Vgs peak at
+* 1.305 V with 7.6 mA at ss MOS, bcs HBT, 2.625 V, -40 C (against the 1.3 V row), 1.256 V with
+* 6.0 mA and the damped neutralisation; the lowest amplitude, ss_2v375_m40C, is then 0.385 V, what
+* the 7.6 mA tail gave in the last CI (soa bench at 0.25 ps, 2026-12-21 21:56-22:01 UTC).
 * It sets the gate amplitude: the gate network sits at the top of its resonance (Lg above), where
 * the amplitude is least sensitive to the gate's capacitance, so the amplitude is set by the
 * current that the pair steers, not by detuning (soa bench at the five corners: doc/floorplan.md).
@@ -95,10 +113,10 @@ XCnn LOCN LOBP cap_cmim w={3.65u*sqrt(kneut)} l={3.65u*sqrt(kneut)}
 XWt LOE lt VSS wire len=10 w=10 lay=6
 XCle LOE VSS VSS cap_rfcmim w=7u l=7u wfeed=5u
 XMr ITL ITL VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
-XMt lt ITL VSS VSS sg13_hv_nmos w=380u l=0.5u ng=38
+XMt lt ITL VSS VSS sg13_hv_nmos w=300u l=0.5u ng=30 ; x60 of XMr: 6.0 mA
 * LOE pull-down (review W5): with ITL and RAIL at VSS in power-down nothing else holds LOE (the
 * wake bench read -0.23 V held by charge 160 ns after the enable fall, tt); rhigh 0.5 x 68 um,
-* about 200 kohm: about 7 uA beside the 7.6 mA tail when on (0.1 %), none in power-down; behind
+* about 200 kohm: about 7 uA beside the 6.0 mA tail when on (0.1 %), none in power-down; behind
 * Cle (75 fF) its few fF are nothing at 2fLO.
 XRpd LOE VSS VSS rhigh w=0.5u l=68u b=0
 * Operating-point hint, no circuit: ITL, the tail's reference diode, sits at 0.97-1.07 V over the
