@@ -8,7 +8,11 @@ cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
   routes()   the analog top's own route instances on the nets a deck simulates
   simulate() writes, runs and reads one deck; stops the bench when ngspice fails
   need()     the named values of a deck's output, or a stop
-  fit()      least-squares amplitudes of given tones over a window of samples
+  window()   the rows of a wrdata file (read_window()), or a stop
+  fit()      least-squares amplitudes of given tones over a window of samples (the function
+             fit() below, tested by tests/tone_fit_test.py)
+  term()     a term of the noise cascade (noise_factor(), available_gain(), available_power(),
+             dsb_cascade() below, tested by tests/noise_cascade_test.py), or a stop
   rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
              injector at its output (the core's RF pins RFA/RFB) for Zout
   ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
@@ -126,8 +130,10 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
                                  header, bias)
         if done.returncode != 0 or bad:
             self.stop(f"deck {name} failed (exit {done.returncode}): {bad[:3]}")
-        values = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))
-        return {k: float(v) for k, v in values.items()}
+        try:
+            return read_values(log)
+        except ValueError as e:
+            self.stop(f"deck {name}: {e}")
 
     def need(self, values, *names):
         missing = [n for n in names if n not in values]
@@ -137,50 +143,214 @@ XCIB IFB_I 0 cap_cmim w=17.5u l=17.5u"""
 
     def window(self, name, columns, least):
         """Rows of a wrdata file NAME of COLUMNS real vectors (each written as a time, value
-        pair): [(t, v1, v2, ...)]; stops if it holds fewer than LEAST rows."""
-        rows = []
-        for line in (self.run_dir / name).read_text().split("\n"):
-            cols = line.split()
-            if len(cols) == 2 * columns:
-                rows.append((float(cols[0]),) + tuple(float(cols[2 * i + 1]) for i in range(columns)))
+        pair): [(t, v1, v2, ...)]; stops if the file is missing, a line does not hold 2 COLUMNS
+        numbers, a value is not finite, or it holds fewer than LEAST rows."""
+        try:
+            rows = read_window(self.run_dir / name, columns)
+        except ValueError as e:
+            self.stop(str(e))
         if len(rows) < least:
             self.stop(f"{name} holds {len(rows)} samples, fewer than {least}")
         return rows
 
+    def term(self, fn, *args):
+        """fn(*args), one of the functions below (a cascade's term); stops the bench where it
+        cannot answer."""
+        try:
+            return fn(*args)
+        except ValueError as e:
+            self.stop(str(e))
+
     def fit(self, t, v, freqs):
-        """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f (f = 0: a
-        constant; f = "ramp": a straight line through the window's middle), by the normal
-        equations; returns {f: (a, b)}. Exact for a sum of these terms."""
-        basis = []
-        mid = (t[0] + t[-1]) / 2
-        for f in freqs:
-            if f == "ramp":
-                basis.append([(x - mid) * 1e9 for x in t])
-            elif f == 0:
-                basis.append([1.0] * len(t))
-            else:
-                w = 2 * math.pi * f
-                basis.append([math.cos(w * x) for x in t])
-                basis.append([math.sin(w * x) for x in t])
-        n = len(basis)
-        a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
-             + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
-        for c in range(n):  # Gauss-Jordan with partial pivoting
-            r = max(range(c, n), key=lambda k: abs(a[k][c]))
-            a[c], a[r] = a[r], a[c]
-            if a[c][c] == 0:
-                self.stop("the tones of a fit are not independent over its window")
-            for k in range(n):
-                if k != c:
-                    m = a[k][c] / a[c][c]
-                    a[k] = [x - m * y for x, y in zip(a[k], a[c])]
-        x = [a[i][n] / a[i][i] for i in range(n)]
-        out, i = {}, 0
-        for f in freqs:
-            if f == 0 or f == "ramp":
-                out[f] = (x[i], 0.0)
-                i += 1
-            else:
-                out[f] = (x[i], x[i + 1])
-                i += 2
-        return out
+        """fit() below; stops the bench where it cannot answer."""
+        try:
+            return fit(t, v, freqs)
+        except ValueError as e:
+            self.stop(str(e))
+
+
+def read_window(path, columns):
+    """Rows [(t, v1, v2, ...)] of a wrdata file of COLUMNS real vectors (a time, value pair
+    each, as ngspice writes them); ValueError when it is missing or garbled."""
+    if not path.exists():
+        raise ValueError(f"{path.name} is missing: the deck wrote no window")
+    rows = []
+    for i, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        cols = line.split()
+        if not cols:
+            continue
+        if len(cols) != 2 * columns:
+            raise ValueError(f"{path.name} line {i} holds {len(cols)} values, not {2 * columns}")
+        try:
+            row = (float(cols[0]),) + tuple(float(cols[2 * k + 1]) for k in range(columns))
+        except ValueError:
+            raise ValueError(f"{path.name} line {i} does not parse: {line.strip()[:60]}")
+        if not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path.name} line {i} holds a value that is not finite")
+        rows.append(row)
+    return rows
+
+
+def fit(t, v, freqs):
+    """Least-squares fit of v(t) to a cos(2 pi f t) + b sin(2 pi f t) for each f of FREQS (f = 0:
+    a constant; f = "ramp": a straight line through the window's middle, its slope per ns), by
+    the normal equations; returns {f: (a, b)} ((value, 0) for 0 and "ramp"). Exact for a sum of
+    these terms, whatever the window (half an IF period in the noise bench's deck B: the tones
+    are not orthogonal there, and no projection on one tone at a time would read them).
+    ValueError when t and v differ in length, hold a value that is not finite, hold fewer
+    samples than unknowns, a frequency is negative or named twice, or the tones are not
+    independent over the window."""
+    if len(t) != len(v):
+        raise ValueError(f"a fit got {len(t)} times and {len(v)} values")
+    if not all(math.isfinite(x) for x in list(t) + list(v)):
+        raise ValueError("a fit's window holds a value that is not finite")
+    if len(set(freqs)) != len(freqs) or any(f != "ramp" and not f >= 0 for f in freqs):
+        raise ValueError(f"a fit's tones are not distinct non-negative frequencies: {freqs}")
+    basis = []
+    mid = (t[0] + t[-1]) / 2 if len(t) else 0.0
+    for f in freqs:
+        if f == "ramp":
+            basis.append([(x - mid) * 1e9 for x in t])
+        elif f == 0:
+            basis.append([1.0] * len(t))
+        else:
+            w = 2 * math.pi * f
+            basis.append([math.cos(w * x) for x in t])
+            basis.append([math.sin(w * x) for x in t])
+    n = len(basis)
+    if len(t) < n:
+        raise ValueError(f"a fit of {n} unknowns got {len(t)} samples")
+    a = [[sum(p * q for p, q in zip(basis[i], basis[j])) for j in range(n)]
+         + [sum(p * q for p, q in zip(basis[i], v))] for i in range(n)]
+    scale = max(a[i][i] for i in range(n))
+    for c in range(n):  # Gauss-Jordan with partial pivoting
+        r = max(range(c, n), key=lambda k: abs(a[k][c]))
+        a[c], a[r] = a[r], a[c]
+        # a pivot at rounding level of the largest diagonal: the tones are not independent
+        if abs(a[c][c]) <= 1e-12 * scale:
+            raise ValueError("the tones of a fit are not independent over its window")
+        for k in range(n):
+            if k != c:
+                m = a[k][c] / a[c][c]
+                a[k] = [x - m * y for x, y in zip(a[k], a[c])]
+    x = [a[i][n] / a[i][i] for i in range(n)]
+    out, i = {}, 0
+    for f in freqs:
+        if f == 0 or f == "ramp":
+            out[f] = (x[i], 0.0)
+            i += 1
+        else:
+            out[f] = (x[i], x[i + 1])
+            i += 2
+    return out
+
+
+# ---- the noise cascade (the noise bench; the model bench's noise figure), tested by
+# tests/noise_cascade_test.py
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def _finite(**values):
+    bad = [k for k, v in values.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
+    if bad:
+        raise ValueError(f"a value is not a finite number: {bad}")
+
+
+def noise_factor(in2, r_src, t_sim):
+    """Noise factor (IEEE: source at T0 = 290 K) of a stage whose input-referred noise of the
+    source EMF, from a source of resistance r_src at the simulation's temperature t_sim (K), is
+    in2 (V^2/Hz): the source's own 4 k t_sim r_src taken out, the rest over 4 k T0 r_src."""
+    _finite(in2=in2, r_src=r_src, t_sim=t_sim)
+    if r_src <= 0 or t_sim <= 0:
+        raise ValueError(f"a noise factor needs a positive source resistance and temperature ({r_src}, {t_sim})")
+    f = 1 + (in2 - 4 * K_BOLTZMANN * t_sim * r_src) / (4 * K_BOLTZMANN * T0 * r_src)
+    if f < 1 - 1e-9:               # (1e-9: rounding of a noiseless stage)
+        raise ValueError(f"a noise factor under 1 ({f:.6g}): the input noise is less than the source's own")
+    return f
+
+
+def available_gain(voc, zout, r_src):
+    """Available gain of a stage driven from r_src: |Voc|^2 / (4 Re Zout) at its output over
+    1 / (4 r_src) from the source, Voc per volt of source EMF."""
+    _finite(voc=abs(voc), zout_re=complex(zout).real, r_src=r_src)
+    if complex(zout).real <= 0 or r_src <= 0:
+        raise ValueError(f"an available gain needs a positive output and source resistance ({zout}, {r_src})")
+    return (abs(voc) ** 2 / (4 * complex(zout).real)) / (1 / (4 * r_src))
+
+
+def available_power(v_pk, r):
+    """Available power of a source of open-circuit peak voltage v_pk and resistance r: v_pk^2 / (8 r)."""
+    _finite(v_pk=abs(v_pk), r=r)
+    if r <= 0:
+        raise ValueError(f"an available power needs a positive resistance ({r})")
+    return abs(v_pk) ** 2 / (8 * r)
+
+
+def dsb_cascade(f1, g1, loss, f3, t_sim):
+    """DSB noise factor of rfbuf (F1, available gain G1), the pumped ring (SSB loss L = P_av,RF /
+    P_av,IF, a passive at the corner's temperature t_sim) and ifamp (F3), by Friis:
+        F = F1 + (L/2 - 1) (T/T0) / G1 + (F3 - 1) L / (2 G1)
+    (DSB: both sidebands fold onto the IF, so the ring's loss is L/2; a matched passive of loss
+    L/2 at T adds (L/2 - 1) T/T0 to a noise factor, review W4)."""
+    _finite(f1=f1, g1=g1, loss=loss, f3=f3, t_sim=t_sim)
+    if g1 <= 0 or loss <= 0 or t_sim <= 0 or min(f1, f3) < 1 - 1e-9:
+        raise ValueError(f"a cascade needs F1, F3 >= 1 and a positive G1, L and T "
+                         f"(F1 {f1}, G1 {g1}, L {loss}, F3 {f3}, T {t_sim})")
+    return f1 + (loss / 2 - 1) * (t_sim / T0) / g1 + (f3 - 1) * loss / (2 * g1)
+
+
+# ---- the model bench's figures (the rows model_conv_gain, model_gain_error and oip3 read them),
+# tested by tests/model_figures_test.py
+def read_values(text):
+    """Every 'name = number' line of a run's output as {name: float} (ngspice's and Icarus's
+    output alike); ValueError for a value that does not parse or is not finite. A value written
+    as nan is no number and stays out, so need() stops on it as missing."""
+    out = {}
+    for name, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            x = float(v)
+        except ValueError:
+            raise ValueError(f"the value of {name} does not parse: {v}")
+        if not math.isfinite(x):
+            raise ValueError(f"the value of {name} is not finite: {v}")
+        out[name] = x
+    return out
+
+
+def emf(p_dbm, r_src=100.0):
+    """Peak EMF of a source of resistance r_src (differential) whose available power is p_dbm."""
+    _finite(p_dbm=p_dbm, r_src=r_src)
+    return math.sqrt(8 * r_src * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def dbm(v_pk, r):
+    """dBm of a sine of peak v_pk across r."""
+    _finite(v_pk=v_pk, r=r)
+    if v_pk <= 0 or r <= 0:
+        raise ValueError(f"a power in dBm needs a positive amplitude and resistance ({v_pk}, {r})")
+    return 10 * math.log10(v_pk ** 2 / (2 * r) / 1e-3)
+
+
+def tone_gain_db(v_if, p_dbm, r_src=100.0):
+    """Conversion gain in dB of an IF tone of peak v_if (differential) from an RF source of
+    p_dbm available: the IF over the source's voltage into a matched input, half its EMF."""
+    _finite(v_if=v_if)
+    if v_if <= 0:
+        raise ValueError(f"a gain needs a positive IF amplitude ({v_if})")
+    return 20 * math.log10(2 * v_if / emf(p_dbm, r_src))
+
+
+def oip3_dbm(a1, a2, a_im3lo, a_im3hi, r_load):
+    """Output IP3 (dBm) of a two-tone record: the tones' mean power P1 and the third-order
+    products' mean power P3 across r_load, OIP3 = P1 + (P1 - P3) / 2."""
+    p1 = dbm((a1 + a2) / 2, r_load)
+    p3 = dbm((a_im3lo + a_im3hi) / 2, r_load)
+    return p1 + (p1 - p3) / 2
+
+
+def gain_error_db(model_db, chain_db):
+    """The model's gain minus the transistors' (dB), signed; the row model_gain_error holds its
+    magnitude."""
+    _finite(model_db=model_db, chain_db=chain_db)
+    return model_db - chain_db
