@@ -726,3 +726,47 @@ figures and `make times` tests of known answer (tests/*_test.py, tests/cases/). 
   file without its log was passed over (`[ -f "$log" ] || continue`), so a run that never wrote
   its log counted as no run. Fix: benches/times.py fails on a missing or unreadable log, and on a
   log older than its command file.
+## The crossings' margins (issue 15, part 4; review X2)
+Runs of `signoff sim` (the stab bench, the soa bench, and copies of the soa deck that stop at
+0.8 ns and save every node), 2026-12-21, UTC; ff_2v625_m40C unless named.
+- **The collector-gate mode near the LO had a Q set by the neutralisation's overshoot.**
+  Symptom: the stab bench's mode at 81.7-82.0 GHz read Q 33.2-33.4 at every watched node at the
+  crossing ff MOS, bcs HBT, res and cap wcs, 2.625 V, -40 C, and Q 214-221 with lobuf's
+  neutralisation capacitors at 1.3x (21:15). Cause: the cross-coupled Cn (20 fF) exceeds the LO
+  pair's Cbc, and the excess makes the biased pair a negative resistance across its collector and
+  gate network; MIM at +10 % or Cn at 1.3x adds to it, and the cold fast HBTs have the most gm.
+  Fix: 100 ohm (rsil 0.5 x 6.1 um) in series with each Cn, at the base end, so that the cross path
+  turns lossy above about 80 GHz and an overshoot damps instead of feeds; 44 GHz, where Cn cancels
+  the Cbc loop, is left as it was. Tried on the way (ideal resistors, then rsil; 21:16-21:59):
+  30 ohm gave Q 27.3 with Cn at 1.3x; 60-61 ohm gave 15.9-19.4, but with the tail at 6.8 mA the
+  crossing with Cn at 1.3x read 47; 100 ohm gave 12.4-21.1 at every case tried. `make
+  stab-neutralisation` on the final design (22:05-22:11): q_max 9.8-14.8 at kneut 0.7, 1 and 1.3
+  at the five corners and 13.3-21.1 at the crossing, against the margin of 25
+  (doc/stab_neutralisation.md). The series resistor raised the LO gate amplitude by about 5 %
+  (0.452 to 0.472 V at tt with 61 ohm, soa bench 21:21-21:23).
+- **The soa bench stopped under RF overdrive at cold corners: the simulator, not the circuit.**
+  Symptom: "Timestep too small ... trouble with" an npn13G2 within the first nanosecond: the IF
+  pair's xqa0 at 0.773 ns at ff_2v625_m40C once the neutralisation had its resistors (21:23-21:25;
+  the locked corner itself), the same at the crossing ss MOS, bcs HBT, 2.625 V, -40 C, and before
+  this issue the LO pair's Q1 or rfbuf's reference HBT (doc/crossings.md, doc/route_spread.md).
+  Cause: the named HBT is only the device whose convergence test failed last. A copy of the deck
+  that saves every node to the stop shows the extracted ring's finger X12 (RFA, GB, IFB) with its
+  RF card's non-quasi-static collocation nodes running away within one step (INT3 0.23 to 8.07,
+  implicit_equation_2 2.26 to 80.7), while X11, on the same nets at the same size, stayed put, and
+  every circuit node moved smoothly (the steepest, the gates, at 0.37 V/ps against a 77 GHz swing
+  of about 0.45 V). At 0.25 ps the same deck runs on; so does reltol 1e-4, at 2.2 times the time;
+  itl4 = 40, trapezoidal integration and every npn13G2's self-heating off (selft = 0) stopped at
+  the same point (21:26-21:31). At that moment the IF pair's side A is in quasi-saturation (Vbc
+  +0.47 V, Vce 0.41 V), the compression that -15 dBm of RF should give; no junction is near a limit.
+  Fix: the soa bench steps at 0.25 ps (the other chain benches keep theirs).
+- **At 0.5 ps the soa bench read the ring's Vgs peak about 50 mV low.** Symptom: at
+  ff_2v625_m40C, on the design before this issue, Vgs 1.13 V in CI (0.5 ps) against 1.186 V at
+  0.25 ps (21:39-21:42); on the final design 1.132 V at 0.25 ps and 1.138 V at 0.125 ps
+  (21:56-22:01 and 22:02-22:09), so 0.25 ps is within 6 mV of a step twice as fine; Vce moved by
+  under 1 mV. Cause: gear at 26 points an LO period smooths the peaks of the gate's harmonics.
+  With 0.25 ps the design before this issue read Vgs 1.305 V at the crossing ss MOS, bcs HBT,
+  2.625 V, -40 C, over the 1.3 V row (21:39-21:42; it had read 1.258 V with reltol 1e-4 at 0.5 ps),
+  and 1.303 V with the damped neutralisation at 6.8 mA. Fix: lobuf's tail from 7.6 to 6.0 mA
+  (ratio 300/5): Vgs 1.256 V at that crossing, 1.132 V at ff_2v625_m40C, and the lowest gate
+  amplitude (ss_2v375_m40C) 0.385 V, what the 7.6 mA tail gave in the last CI (21:56-22:01); gain
+  24.35 dB at tt and 17.50 dB at ss_2v375_125C (gain bench, 22:02-22:07; CI before: 24.1, 17.4).

@@ -136,3 +136,39 @@ new window, 2–2.26 ns, against 9–10 ns, three fixed-seed samples at tt_2v5_2
 Within 0.18 mV, inside the review's 0.5 mV. The early window reads two of the three offsets
 about 4 % smaller than the late one and the third 2 % larger: on the 3-sigma figure of run A
 (about 11 mV) that is about 0.4 mV, against the 20 mV limit.
+
+## The soa bench at 0.25 ps over the routes' spread (issue 15, part 4; reviews W1, X2)
+
+The soa bench at 0.25 ps (its step from this issue on; doc/failures.md, "The crossings' margins")
+on the design of this issue's lobuf (100 ohm in series with each neutralisation capacitor, tail
+6.0 mA), with every route's series L at 0.7x, 1x and 1.3x (`--at lscale=...`), run as the bench
+`soa25` of a scratch configuration that includes the crossings' records configuration and holds
+a copy of benches/soa.sp with the 0.25 ps step (the deck that the bench now is, before the merge
+with this issue's speed work), 2026-12-21, UTC. Not the whole of `make route-spread`: its gain and
+offset runs were not repeated here, and doc/route_spread.md still records the runs of 14:28-15:05
+UTC on the design before this issue.
+
+| corner | lscale | Vce max (V) | Vgs peak (V) | gate amplitude (V) | vs tt at 1x | run |
+|---|---|---|---|---|---|---|
+| tt_2v5_27C | 0.7 | 1.2510 | 1.0378 | 0.3997 | −8.1 % | 22:12-22:15 |
+| tt_2v5_27C | 1 | 1.2333 | 1.0854 | 0.4348 | 0 | 22:12-22:15 |
+| tt_2v5_27C | 1.3 | 1.2631 | 1.0112 | 0.4260 | −2.0 % | 22:12-22:15 |
+| ss_2v375_125C | 0.7 | 1.2794 | 0.9453 | 0.3683 | −15.3 % | 22:15-22:18 |
+| ss_2v375_125C | 1 | 1.2733 | 0.9766 | 0.4065 | −6.5 % | 22:15-22:18 |
+| ss_2v375_125C | 1.3 | 1.2553 | 0.9369 | 0.4088 | −6.0 % | 22:15-22:18 |
+| ff_2v625_m40C | 0.7 | 1.2931 | 1.0712 | 0.4113 | −5.4 % | 22:18-22:21 |
+| ff_2v625_m40C | 1 | 1.3234 | 1.1320 | 0.4257 | −2.1 % | 21:55-22:00 and 22:18-22:21 (the same figures) |
+| ff_2v625_m40C | 1.3 | 1.3068 | 1.0522 | 0.4063 | −6.6 % | 22:18-22:21 |
+| ff_2v625_125C | 0.7 | 1.2227 | 0.9249 | 0.4197 | −3.5 % | 22:24-22:27 |
+| ff_2v625_125C | 1 | 1.2265 | 1.0177 | 0.4719 | +8.5 % | 22:24-22:27 |
+| ff_2v625_125C | 1.3 | 1.2265 | 0.9682 | 0.4719 | +8.5 % | 22:24-22:27 |
+| ss_2v375_m40C | 1 | 1.3093 | 1.0984 | 0.3850 | −11.5 % | 21:55-22:00 |
+| xing_ssmos_bcshbt_2v625_m40C | 0.7 | 1.2556 | 1.2036 | 0.4053 | −6.8 % | 22:24-22:27 |
+| xing_ssmos_bcshbt_2v625_m40C | 1 | 1.2443 | 1.2563 | 0.4421 | +1.7 % | 21:55-22:00 |
+| xing_ssmos_bcshbt_2v625_m40C | 1.3 | 1.2562 | 1.1631 | 0.4336 | −0.3 % | 22:27-22:30 |
+
+Every run gave every figure: the run at ff_2v625_m40C with 0.7x L, which had stopped at 0.5 ps
+(row route_spread_soa_ff_m40, 2026-12-21 14:29-15:05 UTC), runs through. The gate amplitude stays
+within −15.3 % and +8.5 % of tt's 0.435 V over these runs and over the five corners at 1x (−11.5 %
+to +8.5 %), inside the plan's ±20 % (row lo_gate_amplitude). Vce at most 1.323 V and Vgs at most
+1.256 V (the crossing at 1x) against the 1.5 V and 1.3 V rows.
