@@ -150,3 +150,37 @@ and ``pd_nologic_clamph`` (under 0.2 V) over the phases where VDDD is absent or 
 ``pd_nologic_ready`` (READY under 0.2 V before VDD), at ff_2v625_125C and ss_2v375_m40C with
 mismatch samples; the planted fault ``vddd_detect_dropped`` removes the detector's hold on the
 latch and fails ``pd_nologic_current``.
+
+Case 6 — the crossings' margins: a mode near the LO and a step too coarse for the ring
+--------------------------------------------------------------------------------------
+
+Held for the layout-true macro (review X2, X6). At the crossing of fast HBTs with MIM at +10 %
+(ff MOS, bcs HBT, res and cap wcs, 2.625 V, −40 C) the stab bench's collector-gate mode near
+82 GHz decayed as Q 33, and with lobuf's neutralisation capacitors at 1.3× it read Q 221 at
+ff_2v625_m40C: the neutralisation capacitors' overshoot of the LO pair's Cbc made the biased pair
+a negative resistance across the collector and gate network. Half the loss of a passive loop was
+cancelled, so a process or MIM shift could take it to an oscillator. And the soa bench stopped
+under −15 dBm of RF at the cold fast-HBT corners, where no one could say whether the circuit or
+the simulator did it.
+
+What was done:
+
+- Each neutralisation capacitor has 100 ohm (rsil) in series at its base end: the cross path
+  turns lossy above about 80 GHz, so an overshoot damps the mode instead of feeding it, while at
+  44 GHz (the Cbc loop that the capacitors are there for) it still cancels. ``make
+  stab-neutralisation`` now runs at the five corners and that crossing with the capacitors at
+  0.7×, 1× and 1.3×, and marks the margin of 25 asked of the collector network.
+- The soa bench's stop was traced to the simulator: a copy of the deck that saved every node to
+  the stop showed one extracted ring finger's non-quasi-static collocation nodes running away
+  within one 0.5 ps step while its twin on the same nets stayed put and every circuit node moved
+  smoothly; at 0.25 ps the run goes on. The same step had read the ring's Vgs peak about 50 mV
+  low at the cold fast corner, so the soa bench now steps at 0.25 ps (within 6 mV of 0.125 ps).
+- At 0.25 ps the design before this issue read Vgs 1.305 V at ss MOS, bcs HBT, 2.625 V, −40 C,
+  over the 1.3 V row: lobuf's tail went from 7.6 to 6.0 mA, which the series resistors' 5 % more
+  gate amplitude allowed without losing the lowest corner's amplitude.
+- Mended crossings left ``signoff/pending`` and stay in the record ``doc/crossings.md``, which
+  ``make crossings`` writes again after each change of the chain; only cases that still break
+  the design stay listed.
+
+The rows that keep it: stab_q and vgs_peak at every corner in CI, the record of ``make
+stab-neutralisation`` and ``make crossings`` on each change of the chain.
