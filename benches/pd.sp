@@ -27,8 +27,8 @@ XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 * gminfactor 3, as in the chain's fixture (benches/chain.sp): with the level shifters' VDDD
 * detector the operating point under enable_phase failed again at ff_2v625_125C (the macro on: the
 * npn13G2's self-heating NaN at ngspice's first junction guess, then gmin steps of 10); with
-* smaller gmin steps it converges and the fault reads 35.8 mA, as before the detector (pd bench on
-* a patched copy, 2026-12-21 22:47 UTC).
+* smaller gmin steps it converges and the fault reads 35.8 mA, as before the detector, and 34.2 mA
+* with the detector's final cut (pd bench on patched copies, 2026-12-21 22:47 and 23:31 UTC).
 .options method=gear rshunt=1e9 gminfactor=3
 .save i(VDD) i(VDDD) v(xdut.xif.tail) v(xdut.xif.ea) v(xdut.xif.eb) v(xdut.xrf.e1p) v(xdut.xrf.e1n)
 + v(xdut.xrf.c1p) v(xdut.xrf.c1n) v(xdut.loe) v(xdut.locp) v(xdut.lobp) v(xdut.ifa) v(xdut.ifp_i)

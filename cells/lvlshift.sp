@@ -12,13 +12,16 @@
 * load. No static current in either state (leakage only).
 * VDDD-present detector (VDD domain): with VDDD below its threshold both IN and INB are
 * low, so the latch alone would keep any state, a metastable one included (review findings
-* X4, Y1). DET is high then, and through two inverters (DETB, DETS) XNR holds LATQ low, so
-* OUT is low at DC whatever the latch held; once VDDD is up DET is low and XNR is off. DET is pulled up from VDD through the
+* X4, Y1). DET is high then and XNR, its gate on DET, holds LATQ low, so OUT is low at DC
+* whatever the latch held; once VDDD is up DET is low and XNR is off. (DET through two
+* inverters and a latch of its own, the first cut, made the chain's operating point fail at three
+* corners of five: in ngspice's gmin stepping the inverters' nodes start low, the hold came on and
+* the chain was off half way through the search; design failures.) DET is pulled up from VDD through the
 * diode XPD1 and XPD2, whose gate is VDDD: with VDDD up the pair shares only VDD - VDDD
 * (1.3 V), so both sit near or under threshold and pass a few nA (ff_2v625_125C) while XNDT
-* holds DET low; with VDDD at 0 V XPD2's gate is 1.9-2.1 V under DR and it pulls DET up,
-* and XNDI/XPDI with XPF latch DET at VDD. So no divider and no ratioed fight once VDDD is
-* up; with VDDD absent the current is leakage once DET is at VDD. Figures: the design
+* holds DET low; with VDDD at 0 V XPD2's gate is 1.9-2.1 V under DR and it pulls DET up to
+* about DR, a threshold under VDD, where it drives only XNR's gate. So no divider and no ratioed
+* fight once VDDD is up; with VDDD absent the current is leakage once DET has risen. Figures: the design
 * review's case and the design failures' note "Off without the logic supply".
 * Sizing: the pull-downs get only VDDD (1.08 V at ss, -40 C) of gate drive on an
 * sg13_hv nMOS (Vth ~ 0.75 V there), so they are 8u wide and the latch PMOS are
@@ -41,27 +44,16 @@ XNB2 OUT OBN VSS VSS sg13_hv_nmos w=1.2u l=0.45u
 XPB2 OUT OBN VDD VDD sg13_hv_pmos w=2.4u l=0.4u
 XNBD DUMN LATQB VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XPBD DUMN LATQB VDD VDD sg13_hv_pmos w=1.2u l=0.4u
-* VDDD-present detector, every device sg13_hv (DET, DETB and DR swing to VDD)
+* VDDD-present detector, every device sg13_hv (DET and DR swing to VDD)
 * XPD1: diode from VDD, drops DR about one PMOS threshold so XPD2 is subthreshold with VDDD up
 *   (min width, max length of the kit's cell: the least current where XPD2 still conducts)
 XPD1 DR DR VDD VDD sg13_hv_pmos w=0.3u l=10u
 * XPD2: gate on VDDD; pulls DET up (tens of nA into a few fF) only when VDDD is low
 XPD2 DET VDDD DR VDD sg13_hv_pmos w=0.3u l=10u
-* XNDT: gate on VDDD; holds DET low once VDDD is up, against XPF (over 10x stronger at ss -40 C)
+* XNDT: gate on VDDD; holds DET low once VDDD is up (it has nothing to fight there)
 XNDT DET VDDD VSS VSS sg13_hv_nmos w=1u l=0.45u
-* XNDI, XPDI: DETB = not DET, its threshold low (weak PMOS) so the slow pull-up trips it early
-* XPF: latches DET at VDD once DETB falls, so the pull-up ends at a full level with no current;
-*   weak (l=4u) so XNDT wins when VDDD returns
-XNDI DETB DET VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPDI DETB DET VDD VDD sg13_hv_pmos w=0.3u l=4u
-XPF DET DETB VDD VDD sg13_hv_pmos w=0.3u l=4u
-* XNDS, XPDS: DETS = not DETB, the detector's output with a full, fast edge (DET itself creeps
-*   up for 100-300 ns before the loop snaps; a latch pulled by a creeping gate would hold OUT
-*   half way for that long); sized as the output buffer's first stage
-XNDS DETS DETB VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XPDS DETS DETB VDD VDD sg13_hv_pmos w=1.2u l=0.4u
-* XNR: the detector's hold on the output: with DETS high, LATQ low (OUT low), LATQB high;
-*   twice the latch PMOS XPL2's width at about half its length, so it flips the latch within
-*   a nanosecond or so, as the pull-downs do; off with VDDD up
-XNR LATQ DETS VSS VSS sg13_hv_nmos w=2u l=0.45u
+* XNR: the detector's hold on the output: with DET high, LATQ low (OUT low), LATQB high;
+*   twice the latch PMOS XPL2's width at about half its length, so once DET passes its
+*   threshold it flips the latch, which then regenerates; off with VDDD up
+XNR LATQ DET VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends lvlshift

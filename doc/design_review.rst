@@ -116,10 +116,13 @@ What was done:
 
 - A VDDD-present detector in each level shifter (``cells/lvlshift.sp``), in the VDD domain: a
   node DET pulled up from VDD through a diode-connected PMOS and a PMOS whose gate is VDDD, and
-  held low by an nMOS whose gate is VDDD; two inverters (DETB, DETS) and a weak feedback PMOS
-  give it a full, fast edge, and an nMOS on DETS pulls the latch's output node low. The
-  detector lets go at VDDD = 0.64-0.83 V and holds again under 0.34-0.35 V (ff_2v625_125C,
-  ss_2v375_m40C; scratch runs of the shifter alone, 21:45 UTC). With VDDD up the pull-up pair
+  held low by an nMOS whose gate is VDDD; an nMOS whose gate is DET pulls the latch's output
+  node low, and the latch regenerates once it wins. (A first cut sharpened DET through two
+  inverters and a feedback PMOS: it made the chain's operating point fail at three corners, since
+  ngspice's search started it with the hold on; design failures, "Off without the logic
+  supply".) The first cut let go at VDDD = 0.64-0.83 V and held again under 0.34-0.35 V
+  (ff_2v625_125C, ss_2v375_m40C; scratch runs of the shifter alone, 21:45 UTC); the final one is
+  judged by pd_nologic. With VDDD up the pull-up pair
   shares only VDD - VDDD and passes a few nA: one shifter draws 6.4 nA from VDD at DC against
   1.7 nA before (ff_2v625_125C, 1 Tohm shunts, 22:08 UTC). It cannot be zero: with VDDD up and
   no current every node sits at a rail, and removing VDDD then only turns devices off or

@@ -24,13 +24,20 @@ extraction drops carried at its gate ports (`doc/gate_z.md`). The macro's floor 
 with their ports, every route between blocks on its metal; the analog top takes every route from
 that drawing, and `make test` checks it. The other blocks are schematics carrying those routes'
 loads. Coils lose as √f (Q = 15 at 77 GHz); the stab row is a damping figure (the Q of the
-least-damped mode) with a planted fault that drops the LO buffer's neutralisation. The
-real-number model is fitted at every corner from block simulations; the sequencer has its
+least-damped mode) with a planted fault that drops the LO buffer's neutralisation; the
+neutralisation carries a series resistor, so that neither its ±30 % nor the crossings take the
+collector network past a Q of 25. The macro stays off without its logic supply: a VDDD detector
+in each level shifter holds BIAS_EN and CLAMP low at 2.5 V while VDDD is absent, and the
+sequencer is held in reset while VDD is absent (bench pd_nologic, planted fault
+vddd_detect_dropped). Every measurement that the project writes (the damping fit, the tone fit,
+the gain and offset decks' Fourier and averaging, the noise cascade, the model's figures and
+`make times`' sum) has short tests with known answers, run by `make test` before the sign-off.
+The real-number model is fitted at every corner from block simulations; the sequencer has its
 self-checking bench and its routed flow. The specification's crossings are recorded
 (`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
-are not rows (the CI's thread-minutes, the 77 GHz bench time, the LO gate amplitude's spread
-under the route record, the neutralisation at +30 % at ff_2v625_m40C, the RF pins' placement)
-and the crossing cases that the locked corners do not hold yet.
+are not rows (the CI's thread-minutes, the 77 GHz bench time, the RF pins' placement, rfbuf's two
+halves joined in its netlist where the floor plan draws them apart) and the crossing cases that
+still break the design.
 
 ```
   floor plan as drawn (macro 431 x 594 um): LO from the north, RF from west and east, IF to the east
@@ -42,7 +49,8 @@ and the crossing cases that the locked corners do not hold yet.
                                         IFA IFB (S)
                               [ ifamp: degen pair, RL, clamp TG ]--> IFP/IFN 100R||0.3p/side
   IREF 50 uA -->[ biasgen: mirrors, VCM, VG replica, headers, PD ] (south)
-  EN, CLK, RST_N -->[ seq.sv, 1.2 V ]--BIAS_EN, CLAMP-->[ lvlshift x2, 2.5 V ]--> READY
+  EN, CLK, RST_N -->[ seq.sv, 1.2 V ]--BIAS_EN, CLAMP-->[ lvlshift x2 with VDDD detector, 2.5 V ]--> READY
+  VDD -->[ vddok, on VDDD ]--VDD_OK--> seq.sv's reset (held while VDD is absent)
   every route between blocks as drawn (cell wire: C, series L and R); the core's own routes
   keep their series L, and its gate ports 0.73 ohm, outside the extracted core
 ```
@@ -143,7 +151,7 @@ More from the same run (information, no row):
 | port | dir | level | notes |
 |---|---|---|---|
 | VDD, VSS | supply | 2.5 V ±5 % | every analog block; local rails RAIL_RF/LO/IF come from biasgen's headers |
-| VDDD | supply | 1.2 V ±10 % | sequencer logic and the level shifters' input stage |
+| VDDD | supply | 1.2 V ±10 % | sequencer logic and the level shifters' input stage. Supplies may come up and go down in either order: while VDDD is absent the level shifters hold BIAS_EN and CLAMP low at 2.5 V (the macro stays powered down), and while VDD is absent the sequencer is held in reset, so READY rises only after a whole wake-up with both up (the datasheet's supply-order note has the thresholds) |
 | RFP, RFN | in | 76–81 GHz | 100 ohm differential, AC-coupled inside; RFP on the macro's west edge and RFN on its east edge (each feeds its own half of rfbuf; see `signoff/pending`, rf_pins_one_edge) |
 | LOP, LON | in | 0 dBm | 100 ohm differential, AC-coupled inside; north edge, 40 um apart |
 | IFP, IFN | out | DC–200 MHz | DC-coupled; load 100 ohm differential plus 0.3 pF a side; common mode about 1.2–1.5 V over corners (RAIL_IF − 6 mA × 190 ohm); east edge |
@@ -160,14 +168,14 @@ seq.sv drives through two level shifters.
 | block | what sets it |
 |---|---|
 | ring (`cells/core.sp`, drawn by `layout/core.tcl`) | 4 × sg13_lv nMOS, L = 0.13 um, each 4 instances of 5 um × 2 fingers (8 fingers of 2.5 um), RF card: the choice of `make geometry` (`doc/geometry.md`), which is the reference's device; gates biased just under threshold from a replica (VG = VCM + Vth − 0.1 V), terminals at VCM = 0.52 × VDD. Drawn common-centroid and point-symmetric (gate-to-RF coupling balanced to 0.02 fF); core 1359.7 um²; the drawn instances' gate resistance that the C-only extraction drops (20 ohm an instance, 8 a gate node) is carried at each gate port as 0.73 ohm, its value seen through the gate wiring's capacitance (`doc/gate_z.md`) |
-| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, 7.6 mA tail from IREF (sets the gate amplitude, about 0.45 V), 150 pH collector coils, 6.5 um series caps and a 74 pH coil across the gates (step-up, the top of the gate resonance with the drawn 5 um gate routes), neutralised (20 fF), 150 um 49 ohm input line; lobuf sits north of the core with an arm down each side, so every LO route to the core is 5 um |
+| LO path (`cells/lobuf.sp`, LO pair in core) | npn13G2 Nx = 8 pair, 6.0 mA tail from IREF (sets the gate amplitude, about 0.43 V at tt), 150 pH collector coils, 6.5 um series caps and a 74 pH coil across the gates (step-up, the top of the gate resonance with the drawn 5 um gate routes), neutralised (20 fF, each in series with 100 ohm of rsil, so that an overshoot of the pair's Cbc damps the collector network instead of feeding it), 150 um 49 ohm input line; lobuf sits north of the core with an arm down each side, so every LO route to the core is 5 um |
 | RF buffer (`cells/rfbuf.sp`) | npn13G2 Nx = 3 CE + CB a side, 6 mA a side, inductive-degeneration match (Lb 140 pH, Le 14 pH), 39 pH tank with the extracted ring's input, cap_rfcmim coupling (9.5 um) and bypasses |
 | IF amplifier (`cells/ifamp.sp`) | 32 npn13G2 instances a side, 6 mA a side, RE 5.0 ohm (rppd 40 × 0.5 um), RL 190 ohm, transmission-gate clamp |
-| bias (`cells/biasgen.sp`, `cells/lvlshift.sp`) | mirrors of IREF, sg13_hv headers with soft start, ordered power-down edges |
+| bias (`cells/biasgen.sp`, `cells/lvlshift.sp`, `cells/vddok.sp`) | mirrors of IREF, sg13_hv headers with soft start, ordered power-down edges; each level shifter's VDDD detector (sg13_hv, a diode's worth of current only while VDDD is absent) pulls the latch low while VDDD is absent; vddok, an sg13_hv inverter on VDDD whose input is VDD, resets the sequencer while VDD is absent |
 | routes (`cells/wire.sp`, `doc/floorplan.md`) | every route between blocks as drawn in the floor plan (`layout/macro.tcl`), as a pi section: C from the kit's extraction rules, microstrip L over the Metal1 plane, skin-effect R; one parameter (`lscale`) scales every route's L for the route record |
 | coils (`cells/coil.sp`, `doc/coil_ladder.md`) | lumped, outside the drawn core; an R-L ladder whose loss grows as √f (within 0.7 % over 5–200 GHz), L and Q = 15 at 77 GHz |
 | floor plan (`layout/macro.tcl`, `doc/floorplan.md`) | 431.42 × 594.48 um: lobuf north of the core, rfbuf's halves west and east (RFA, RFB fed alike by 40 um each), ifamp south, biasgen along the south edge, the sequencer in the north-west corner |
-| sequencer (`rtl/seq.sv`) | 2-flop EN synchroniser, CLAMP held 18 cycles, READY one cycle later |
+| sequencer (`rtl/seq.sv`) | 2-flop EN synchroniser, CLAMP held 18 cycles, READY one cycle later; input vdd_ok ANDed into the asynchronous reset |
 | model (`model/vicringmix_model.sv`) | fitted at each corner by the model bench from block simulations; its defaults are the typical figures (its header names their runs) |
 
 ## Use
@@ -197,7 +205,7 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make model CORNER=...` | the model bench at one corner: the fit (in its run folder), the model in Icarus, the chain to compare |
 | `make twotone` | record, not CI: the model's two-tone and 1 dB runs with the tt fit (`FIT=` another), `doc/twotone.md` and `doc/twotone.png` |
 | `make seq-tb`, `make seq-flow` | the sequencer's self-checking bench (Icarus), and its OpenROAD flow (a few minutes on 2 cores) |
-| `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none (and the sign-off's), its damping figure at every corner: `doc/stab_neutralisation.md` |
+| `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none (and the sign-off's), its damping figure at every corner and at the crossing of fast HBTs with MIM at +10 %, against the row's 40 and the collector network's margin of 25: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
 | `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 120, issue 15; `benches/times.py`); a sum over the budget fails unless `signoff/pending` has its row `ci_thread_minutes`, and so do no run and a run whose log is missing or unreadable |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`SIGNOFF_BUILD=folder` for another); no simulation |
@@ -214,15 +222,18 @@ conv_gain_core, and the layout fault vg_feed_open). Each includes an equal copy 
 limits. The vicringmix configuration adds the project's own rows `stab_q` (the damping figure:
 the Q of the least-damped mode above 10 GHz after kicks into the biased chain, at most 40, a Q
 that no passive network of these coils and routes reaches; `benches/stab.sp` states why),
-`vgs_peak_wake` and `model_conv_gain`, and four planted faults: enable_phase, clamp_count,
-replica_source and neutralisation_dropped (lobuf's neutralisation capacitors left out, caught by
-`stab_q`). The last line of a run is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
+`vgs_peak_wake`, `model_conv_gain` (at tt) and the four rows of `pd_nologic` (VDD current at most
+50 uA, BIAS_EN and CLAMP at 2.5 V under 0.2 V wherever VDDD is absent or EN low, READY low while
+VDD is absent; ff_2v625_125C and ss_2v375_m40C with mismatch samples), and five planted faults:
+enable_phase, clamp_count, replica_source, neutralisation_dropped (lobuf's neutralisation
+capacitors left out, caught by `stab_q`) and vddd_detect_dropped (the level shifters' VDDD
+detector removed from their outputs, caught by `pd_nologic_current`). The last line of a run is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Files
 
 - `cells/`: one subcircuit a file (`core`, `lobuf`, `rfbuf`, `ifamp`, `biasgen`, `lvlshift`,
-  `coil`, `wire`), and the analog top `vicringmix.sp` (instances and routes).
+  `vddok`, `coil`, `wire`), and the analog top `vicringmix.sp` (instances and routes).
 - `layout/`: `core.tcl` (Magic: the drawn core; it also writes the core's own routes as drawn),
   `macro.tcl` (Magic: the macro's floor plan), `floorplan_check.py` (the top's routes against the
   floor plan), `kit.py` (the kit's npn13G2 PCell and the rppd marker layer), `png.py` and
@@ -241,7 +252,10 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
   records' configurations (`records/`: windows, crossings, route spread, gate impedance) and the
   pending list.
 - `tests/`: `make_tb_args.sh` (make tb's refusals), `floorplan_check_test.py` (the floor plan
-  check's own cases, inputs in `cases/floorplan/`), `faults/` (planted faults).
+  check's own cases, inputs in `cases/floorplan/`), the measurements' own tests
+  (`stab_fit_test.py`, `tone_fit_test.py`, `if_measure_test.py`, `noise_cascade_test.py`,
+  `model_figures_test.py`, `times_test.py`, inputs in `cases/`), `faults/` (planted faults).
+  `benches/times.py` is `make times`' sum.
 - `doc/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the review findings
   R1–R14, V1–V9 and W1–W6 and what shows each), `design_review.rst` (the plan's second review),
   `floorplan.md`, `coil_ladder.md`, `gate_z.md`, `route_spread.md`, `crossings.md`, `geometry.md`,

@@ -769,14 +769,32 @@ figures and `make times` tests of known answer (tests/*_test.py, tests/cases/). 
   0.5 ns run had not ended after 7 minutes; xtrtol = 7 keeps the usual tolerance (every figure
   is a level read 400 ns after its ramp; READY's time is information). The phases are 500 ns,
   400 ns of them settling: the detector takes 150-300 ns from the start of VDDD's fall.
-- **Open: the planted fault enable_phase now stops the pd bench at its operating point.** Symptom:
+- **The planted fault enable_phase stopped the pd bench at its operating point.** Symptom:
   with the fault (the output buffer fed from LATQB) the pd bench at ff_2v625_125C gave no value
   ("Transient op failed, timestep too small"), where the state before this issue read 35.8 mA
-  (runs of 2026-12-21 22:41-22:44 UTC); the row then fails as not measured, so the fault is
-  still caught, but by the solver. Cause not found: the run converges (35.8 mA) with the
-  detector's XNR removed, and does not with an output NOR gated by the detector in place of it;
-  the bench's own note says its operating point under this fault was already marginal (1 Gohm
-  shunts needed). Not mended in this issue.
+  (runs of 2026-12-21 22:41-22:44 UTC); the row then failed as not measured, so the fault was
+  caught by the solver, not by its figure. Cause: with the fault the macro is on in the pd bench,
+  and its operating point meets the npn13G2's self-heating NaN at ngspice's first junction guess
+  (section "Crossings"); the pd bench kept gmin steps of 10. Fix: gminfactor 3 in the pd bench, as
+  in the chain's fixture: the fault reads 35.8 mA again (22:47 UTC; 34.2 mA with the final
+  detector below, 23:31-23:32 UTC), the clean bench 1.81 uA.
+- **The detector made the chain's operating point fail.** Symptom: the first CI runs of the merged
+  design (2026-12-21 22:49-23:06 UTC, stopped) gave no gain at tt, ss_2v375_125C and
+  ff_2v625_125C: dynamic and true gmin stepping, source stepping and the transient operating point
+  all failed, every node NaN; an op-only copy of the chain's fixture failed at the same three
+  corners (23:10 UTC) and converged with the detector's hold XNR removed, or with XNR's gate on
+  VSS. Cause: the detector's first cut drove XNR from DETS, two inverters and a feedback latch
+  after DET. In ngspice's gmin stepping the nodes start near 0 V, so DETB sat low, DETS high and
+  the hold on: the chain was off half way through the search, and the search did not find its
+  way back. Gated by DET itself, which the VDDD-gated XNDT holds low from the start, the hold stays
+  off. Tried and not taken (op-only decks at the five corners, 23:15-23:30 UTC): nodesets on DET,
+  DETS, DETB and DR; gminfactor 2 and 5; noopiter; an output NOR gated by DETS in place of XNR (3
+  of 5 failed); XNR in series with an nMOS on DET (1 of 5 failed). Fix: XNR's gate on DET, and the
+  inverters and the feedback PMOS left out; DET then settles about a threshold under VDD with
+  VDDD absent, where it drives only XNR's gate, and the latch regenerates once XNR passes XPL2.
+  The operating point converges at the five corners and six crossings (op-only decks, 23:30 UTC);
+  pd_nologic meets every row with two samples a corner: at most 1.03 uA (ff_2v625_125C) and 16 nA
+  (ss_2v375_m40C), BIASENH and CLAMPH under 1 uV, READY 0 V before VDD (23:30-23:33 UTC).
 ## CI at half its cost (issue 15, part 1; review X5, Y3)
 Runs of 2026-12-21 (UTC) on the branch's starting point (commit "README and pending: the CI run of
 16:47-17:15 UTC ...") unless named; hand runs are copies of the decks that `signoff sim` wrote,
@@ -862,3 +880,13 @@ Runs of `signoff sim` (the stab bench, the soa bench, and copies of the soa deck
   (ratio 300/5): Vgs 1.256 V at that crossing, 1.132 V at ff_2v625_m40C, and the lowest gate
   amplitude (ss_2v375_m40C) 0.385 V, what the 7.6 mA tail gave in the last CI (21:56-22:01); gain
   24.35 dB at tt and 17.50 dB at ss_2v375_125C (gain bench, 22:02-22:07; CI before: 24.1, 17.4).
+## The CI records of issue 15
+- **Two layouts started together broke the kit's PCell library.** Symptom: `.ci/run` on two clean
+  clones started in the same second (one on cores 0-1, one on cores 2-7; 2026-12-21 22:49 UTC) stopped
+  in one of them at `make layout`: "the npn13G2 PCell failed: FileNotFoundError ...
+  sg13g2_pycell_lib/ihp/ptap1_code.py". Cause: the kit's PCell library preprocesses each of its
+  modules into a file beside it in the kit's folder and deletes it after loading, so two loads at
+  once delete each other's files. Within one CI run the core is drawn once at the start and again
+  only by the layout fault's build, never two at a time. Fix: none in the project; the 2-core run
+  was started again at 22:56 UTC, once the other run had drawn its core (a new clone of the same
+  commit).
