@@ -3,8 +3,9 @@
 *   (XQ1/XQ2 in core). The pair, driven hard, steers a tail mirrored from ITL; its collectors drive
 *   the ring gates through series caps and a coil Lg across GA-GB that resonates the ring's gate
 *   capacitance (step-up, review R1). The gate amplitude follows the tail current (IREF), not the
-*   LO level: tail 380/5 x 100 uA -> ~7.6 mA gives 0.45 V peak at each gate at tt with the
-*   extracted core and the drawn floor plan's routes (soa bench, gate_amp_v, 2026-12-21 12:51 UTC).
+*   LO level: tail 300/5 x 100 uA -> ~6.0 mA gives 0.435 V peak at each gate at tt with the
+*   extracted core and the drawn floor plan's routes (soa bench at 0.25 ps, gate_amp_v, 2026-12-21
+*   22:12-22:15 UTC; doc/records.md, "The soa bench at 0.25 ps over the routes' spread").
 *   The network is tuned with the routes of the drawn floor plan (layout/macro.tcl, review W1):
 *   the top carries the routes between lobuf and the core (5 um: lobuf's north part above the
 *   core, its arms beside it) and the core's own routes to its ports; the routes inside lobuf are
