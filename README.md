@@ -36,8 +36,8 @@ The real-number model is fitted at every corner from block simulations; the sequ
 self-checking bench and its routed flow. The specification's crossings are recorded
 (`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
 are not rows (the CI's thread-minutes, the 77 GHz bench time, the RF pins' placement, rfbuf's two
-halves joined in its netlist where the floor plan draws them apart) and the crossing cases that
-still break the design.
+halves joined in its netlist where the floor plan draws them apart); every crossing of the last
+record met every row (`doc/crossings.md`, 2026-12-22 00:25–00:45 UTC).
 
 ```
   floor plan as drawn (macro 431 x 594 um): LO from the north, RF from west and east, IF to the east
@@ -61,24 +61,23 @@ still break the design.
 sign-off run of both configurations, with its plots (gain over corners and across the band,
 compression, noise terms, wake-up, the core's layout).
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME,
-on 8 cores: 2026-12-21 15:54–16:25 UTC, commit "Offset bench: the chain fixture's 1 Tohm shunts
-again ...". core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every
-corner). vicringmix: SIGNOFF PASS: every row is met at every corner it names, and the four planted
-faults are caught (enable_phase: pd_current 35.8 mA; clamp_count: seq_bench_failures 429;
-replica_source: model_conv_gain −42.5 to −45.6 dB over the five corners; neutralisation_dropped:
-stab_q 1e6, a mode that does not decay, at tt and both ff corners, 224 at ss_2v375_m40C, 29.3 at
-ss_2v375_125C). The whole CI took 30.2 minutes; `make times`: 97 runs, 204.3 thread-minutes (budget
-200): over, so `make test` failed on its own gate there, and the row `ci_thread_minutes` was added
-to `signoff/pending` after that run. `.ci/run` on the later commit "Records on the merged design
-..." (the same circuits and benches; documents, records and the pending list changed), 2026-12-21
-16:47–17:15 UTC, clean clone, empty HOME: exit 0, both configurations SIGNOFF PASS with the same
-figures, 27.7 minutes, 187.6 thread-minutes (within the budget). What
-stays open in `signoff/pending`: the CI budget, targets of the plan that are not rows
-(`bench_time_77ghz`, `lo_gate_amplitude`, `route_spread_soa_ff_m40`, `stab_neutralisation_plus30`,
-`rf_pins_one_edge`), and the crossing cases (`crossing_*`) that the locked corners do not hold. `make signoff` runs
-vicringmix with nine workers on the eight cores and core beside its planted faults
-(`doc/failures.md`, "CI over 30 minutes with the model bench").
+Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME:
+2026-12-21 23:39 to 2026-12-22 00:23 UTC, commit "lvlshift: the VDDD detector's hold gated by DET
+itself ...", on cores 2–7 (six cores; a second clone ran the same commit on cores 0–1 beside it,
+for the 2-core record). Since that commit only comments, documents, records and the pending list
+changed. core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every corner).
+vicringmix: SIGNOFF PASS: every row is met at every corner it names, and the five planted faults
+are caught (enable_phase: pd_current 34.2 mA; clamp_count: seq_bench_failures 481;
+replica_source: model_conv_gain −43.0 dB at tt; neutralisation_dropped: stab_q 1e6, a mode that
+does not decay, at tt and both ff corners, 141 at ss_2v375_m40C, 25.0 at ss_2v375_125C;
+vddd_detect_dropped: pd_nologic_current 28.5–34.8 mA in all four runs). `make test` took 43.6
+minutes; `make times`: 103 runs, 240.7 thread-minutes against the budget of 120, over and listed
+(`ci_thread_minutes`); the 2-core run is in `doc/records.md`, "CI of issue 15". What stays open in
+`signoff/pending`: the CI budget and the 77 GHz bench time, the RF pins' placement, rfbuf's halves
+as drawn (its netlist joins the two halves at the tank's centre tap and the cascode bases, which
+the floor plan draws 101 um apart: the gain row's figures rest on it, about 3 dB at tt in the
+review's run); no crossing case stays open (`doc/crossings.md`). `make signoff` runs
+vicringmix with one worker a core and core beside its planted faults.
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
 bench simulated the core's C-only extraction (`make layout`, then signoff's extraction) in the
@@ -91,59 +90,63 @@ is 1359.7 um² (core.area_um2, signoff's lvs); the macro's floor plan is 431.42 
 
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
 |---|---|---|---|---|---|---|---|---|---|
-| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.1 | 22.4 | 17.4 | 28.3 | 24.6 | met, extracted core |
-| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.03 | 5.04 | 8.14 | 3.28 | 5.43 | met, extracted core |
-| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -0.924 | — | — | — | — | met, extracted core |
-| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -12.1 / 14.4 | — | — | — | — | met, extracted core |
-| vicringmix | supply_power | power.supply_mw | <= 140 mW | 83 | — | — | — | — | met, extracted core |
-| vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.66 | met, extracted core |
+| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.3 | 22.6 | 17.5 | 28.6 | 24.7 | met, extracted core; rfbuf's halves joined in its netlist (pending: rfbuf_halves_as_drawn) |
+| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.04 | 5.03 | 8.19 | 3.29 | 5.46 | met, extracted core |
+| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -1.01 | — | — | — | — | met, extracted core |
+| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.83 / 16.3 | — | — | — | — | met, extracted core |
+| vicringmix | supply_power | power.supply_mw | <= 140 mW | 78.7 | — | — | — | — | met, extracted core |
+| vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.72 | met, extracted core |
 | vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met, extracted core |
-| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000166 | 0.000368 | 0.00543 | 0 | 0.000835 | met, extracted core |
-| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.92 | 0.001 | 0.426 | met, extracted core |
-| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.24 | 1.3 | 1.28 | 1.32 | 1.22 | met, extracted core |
-| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.27 | 1.35 | 1.22 | 1.37 | 1.16 | met, extracted core |
-| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.07 | 1.06 | 0.955 | 1.13 | 1.02 | met, extracted core |
-| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.09 | 0.116 | 0.319 | 0.0684 | 0.0722 | met, model (fitted from the blocks, extracted core) |
+| vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000166 | 0.000368 | 0.00543 | 0 | 0.000688 | met, extracted core |
+| vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.93 | 0.001 | 0.426 | met, extracted core |
+| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.23 | 1.31 | 1.27 | 1.32 | 1.23 | met, extracted core |
+| vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | 1.35 | 1.22 | 1.37 | 1.16 | met, extracted core |
+| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.09 | 1.1 | 0.977 | 1.13 | 1.02 | met, extracted core |
+| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.0984 | 0.116 | 0.423 | 0.0823 | 0.0826 | met, model (fitted from the blocks, extracted core) |
 | vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 15 | — | — | — | — | met, routed (OpenROAD flow) |
-| vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.253 | — | — | — | — | met, routed (OpenROAD flow) |
+| vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.256 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | 0 | — | — | — | — | met, routed (OpenROAD flow) |
-| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.1 | — | — | — | — | met, extracted core (stretch) |
-| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 8.98 | 8.61 | 7.07 | 9.22 | 8.98 | met, model (fitted from the blocks, extracted core) (stretch) |
-| vicringmix | stab_q | stab.q_max | <= 40 | 9.82 | 10.3 | 12.4 | 11.3 | 11.9 | met, extracted core |
-| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.665 | 0.73 | 0.614 | 0.713 | 0.674 | met, extracted core |
-| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.2 | 22.5 | 17.6 | 28.2 | 24.6 | met, model (fitted from the blocks, extracted core) |
-| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.1 | 22.4 | 17.4 | 28.3 | 24.6 | met, extracted core |
+| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.3 | — | — | — | — | met, extracted core (stretch) |
+| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 8.93 | 8.58 | 6.89 | 9.13 | 8.82 | met, model (fitted from the blocks, extracted core) (stretch) |
+| vicringmix | stab_q | stab.q_max | <= 40 | 11.6 | 10.2 | 9.84 | 13.9 | 10.7 | met, extracted core |
+| vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.665 | 0.73 | 0.614 | 0.712 | 0.674 | met, extracted core |
+| vicringmix | pd_nologic_current | pd_nologic.nologic_idd_ua | <= 50 uA | — | sample 1: 0.0155, sample 2: 0.0157 | — | — | sample 1: 1.03, sample 2: 1.01 | met, extracted core |
+| vicringmix | pd_nologic_biasenh | pd_nologic.nologic_biasenh_v | <= 0.2 V | — | sample 1: 3.91e-12, sample 2: 4.04e-12 | — | — | sample 1: 7.33e-07, sample 2: 7.03e-07 | met, extracted core |
+| vicringmix | pd_nologic_clamph | pd_nologic.nologic_clamph_v | <= 0.2 V | — | sample 1: 2.45e-09, sample 2: 2.07e-09 | — | — | sample 1: 6.25e-07, sample 2: 6.31e-07 | met, extracted core |
+| vicringmix | pd_nologic_ready | pd_nologic.ready_before_vdd_v | <= 0.2 V | — | sample 1: 0, sample 2: 0 | — | — | sample 1: 0, sample 2: 0 | met, extracted core |
+| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.3 | — | — | — | — | met, model (fitted from the blocks, extracted core) |
+| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.3 | 22.6 | 17.5 | 28.6 | 24.7 | met, extracted core |
 
 More from the same run (information, no row):
-- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.452 V at tt, 0.385–0.504 V
-  over the corners (−14.8 % to +11.4 %).
-- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.01–2.23 V over the
+- LO gate amplitude (soa bench at 0.25 ps, half the peak-to-peak of v(GA) − VG): 0.435 V at tt,
+  0.385–0.472 V over the corners (−11.5 % to +8.5 %), with the 6.0 mA tail.
+- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.03–2.23 V over the
   corners, against the card's VGB_MAX of 1.6 V; its RF and IF terminals to bulk (review W6):
-  1.33–1.71 V and 1.26–1.55 V against VDB_MAX and VSB_MAX of 1.6 V, over them at both ff corners.
+  1.34–1.74 V and 1.27–1.53 V against VDB_MAX and VSB_MAX of 1.6 V, the RF terminals over them at
+  both ff corners.
   The oxide over the channel sees Vgs and Vgd (row vgs_peak), since source and drain sit at VCM.
   For the datasheet's safe-operating note.
-- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.0 GHz at tt, 76.0–79.0 GHz
-  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 403 ohm ∥
-  33.3 fF differential at tt (378–433 ohm, 32.8–33.6 fF over the corners).
-- Noise terms at tt: F1 4.34 dB, G1 9.17 dB, L 8.59 dB, F3 1.20 dB (available-power quantities);
-  the ring counted at the corner's temperature (review W4): NF 8.14 dB at ss_2v375_125C.
-- OP1dB at tt: −0.92 dBm, from four transients.
-- The damping figure (stab bench, q_max): 9.8–12.4 over the corners, the least-damped mode at
-  157–161 GHz (tt and the cold corners) or 77–78 GHz (the hot ones); the three reference
-  resonators read Q 30.09, 30.29 and 302.9 (30 and 300 set) in every run.
-- The model at each corner (model bench): NF 5.11, 5.20, 8.40, 3.28, 5.43 dB (tt, ss_2v375_m40C,
-  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 5.03, 5.04, 8.14,
-  3.28, 5.43 dB); offset sigma of ifamp's 20 mismatch copies 3.0–4.1 mV; IF pole 0.49–0.67 GHz.
+- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.0 GHz at tt, 75.5–79.0 GHz
+  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 418 ohm ∥
+  33.4 fF differential at tt (385–452 ohm, 32.9–33.6 fF over the corners).
+- Noise terms at tt: F1 4.34 dB, G1 9.17 dB, L 8.59 dB, F3 1.27 dB (available-power quantities);
+  the ring counted at the corner's temperature (review W4): NF 8.19 dB at ss_2v375_125C.
+- OP1dB at tt: −1.01 dBm, from four transients.
+- The damping figure (stab bench, q_max): 9.8–13.9 over the corners, the least-damped mode at
+  78–82 GHz (157 GHz at ff_2v625_m40C); the three reference resonators read Q 30.09, 30.29 and
+  302.9 (30 and 300 set) in every run.
+- The model at each corner (model bench): NF 5.10, 5.13, 8.47, 3.28, 5.45 dB (tt, ss_2v375_m40C,
+  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 5.04, 5.03, 8.19,
+  3.29, 5.46 dB); offset sigma of ifamp's 20 mismatch copies 3.0–4.1 mV; IF pole 0.46–0.61 GHz.
 - Power-down nodes (review W5; wake bench, 160 ns after the enable fall): the lowest of them
-  −0.11 to −0.26 V (rfbuf's cascode nodes), none conducting; ifamp's TAIL and lobuf's LOE pulled
-  down.
-- The slowest runs: p1db (847 s), the gain bench (314–383 s a corner in vicringmix, 237–323 s in
-  core), the model bench (237–302 s a corner, 211–310 s under replica_source), wake at
-  ss_2v375_m40C (306 s), noise and soa (164–207 s); the offset bench's 20 samples took 101–112 s
-  each, 35.7 thread-minutes in all; the stab bench 1.1 ns, 30–44 s a run. Nine simulations at
-  once on eight cores. A 77 GHz transient still takes more than the plan's 2 minutes
+  −0.11 to −0.26 V, none conducting.
+- The slowest runs (six workers on six cores beside the 2-core run, so about twice a quiet
+  machine's seconds): p1db (668 s), soa at 0.25 ps (357–473 s a corner), the gain bench (364–454
+  s in vicringmix, 205–313 s in core), wake at ss_2v375_m40C (403 s), pd_nologic under its fault
+  (205–382 s), the model bench (189–275 s), noise (205–269 s); the offset bench's 20 samples took
+  70–88 s each. A 77 GHz transient still takes more than the plan's 2 minutes
   (`bench_time_77ghz`).
 
 ## Signal interface

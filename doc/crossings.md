@@ -7,7 +7,7 @@ row names them, so each figure is held against the limit of the rows that read i
 finding. Each bench runs the macro as the sign-off does (every block transistors, the
 core's C-only extraction, the floor plan's route loads).
 
-Design recorded: branch `main`, commit 714423b with local changes; `make crossings`
+Design recorded: branch `main`, commit db7e32e with local changes; `make crossings`
 on another design writes this file anew.
 
 ## What runs, and what does not
@@ -45,133 +45,124 @@ res, cap or hbt written typ: the kit's typical library (the key is left out).
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | conv_gain_db = 22.89 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 356 s |
-| xing_ff_2v375_125C_bcs | conv_gain_db = 24.198 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 278 s |
-| xing_ff_2v625_m40C_rcwcs | conv_gain_db = 27.56 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 331 s |
-| xing_ss_2v375_125C_rcbcs | conv_gain_db = 18.3144 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 298 s |
-| xing_ssmos_bcshbt_2v625_m40C | conv_gain_db = 27.8108 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:32, 331 s |
-| xing_ffmos_wcshbt_2v375_125C | conv_gain_db = 18.4451 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 283 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | conv_gain_db = 17.7543 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 299 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | conv_gain_db = 18.69 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-21 16:26–16:31, 273 s |
+| xing_ss_2v625_m40C_wcs | conv_gain_db = 23.128 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:30, 304 s |
+| xing_ff_2v375_125C_bcs | conv_gain_db = 24.2931 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:31, 392 s |
+| xing_ff_2v625_m40C_rcwcs | conv_gain_db = 27.5949 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:30, 309 s |
+| xing_ss_2v375_125C_rcbcs | conv_gain_db = 18.2202 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:30, 328 s |
+| xing_ssmos_bcshbt_2v625_m40C | conv_gain_db = 27.9155 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:30, 302 s |
+| xing_ffmos_wcshbt_2v375_125C | conv_gain_db = 18.5775 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:25–00:31, 359 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | conv_gain_db = 17.9288 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:30–00:34, 238 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | conv_gain_db = 18.7021 | conv_gain >= 4: met; conv_gain_stretch >= 10: met (stretch) | 2026-12-22 00:30–00:34, 277 s |
 
 ## soa
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | vce_max_v = 1.31107; vgs_peak_v = 1.08817; vgb_peak_v = 2.27935; ring_vjb_rf_peak_v = 1.55947; ring_vjb_if_peak_v = 1.48816; gate_amp_v = 0.397154 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:34–16:37, 204 s |
-| xing_ff_2v375_125C_bcs | vce_max_v = 1.14099; vgs_peak_v = 0.994263; vgb_peak_v = 1.98872; ring_vjb_rf_peak_v = 1.4765; ring_vjb_if_peak_v = 1.36081; gate_amp_v = 0.492151 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:34–16:37, 164 s |
-| xing_ff_2v625_m40C_rcwcs | vce_max_v = 1.23767; vgs_peak_v = 1.08156; vgb_peak_v = 2.2143; ring_vjb_rf_peak_v = 1.67966; ring_vjb_if_peak_v = 1.54584; gate_amp_v = 0.436681 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 203 s |
-| xing_ss_2v375_125C_rcbcs | vce_max_v = 1.26235; vgs_peak_v = 0.984481; vgb_peak_v = 2.034; ring_vjb_rf_peak_v = 1.34549; ring_vjb_if_peak_v = 1.27009; gate_amp_v = 0.433365 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 174 s |
-| xing_ssmos_bcshbt_2v625_m40C | no figure: doAnalyses: TRAN:  Timestep too small; time = 9.42443e-10, timestep = 6.25e-25: trouble with xdut.xif.xqa0:npn13g2_nx_vbic-instance q.xdut.xif.xqa0.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid | — | 2026-12-21 16:35–16:36, 62 s |
-| xing_ffmos_wcshbt_2v375_125C | vce_max_v = 1.29033; vgs_peak_v = 0.851748; vgb_peak_v = 1.896; ring_vjb_rf_peak_v = 1.34806; ring_vjb_if_peak_v = 1.26409; gate_amp_v = 0.414968 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:35–16:38, 170 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | vce_max_v = 1.29369; vgs_peak_v = 0.832052; vgb_peak_v = 1.88206; ring_vjb_rf_peak_v = 1.33756; ring_vjb_if_peak_v = 1.25666; gate_amp_v = 0.403925 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:36–16:38, 155 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | vce_max_v = 1.2856; vgs_peak_v = 0.865614; vgb_peak_v = 1.90705; ring_vjb_rf_peak_v = 1.35542; ring_vjb_if_peak_v = 1.26875; gate_amp_v = 0.424335 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-21 16:37–16:39, 144 s |
+| xing_ss_2v625_m40C_wcs | vce_max_v = 1.31818; vgs_peak_v = 1.12292; vgb_peak_v = 2.30552; ring_vjb_rf_peak_v = 1.58135; ring_vjb_if_peak_v = 1.49238; gate_amp_v = 0.394177 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:36–00:41, 275 s |
+| xing_ff_2v375_125C_bcs | vce_max_v = 1.11498; vgs_peak_v = 0.993515; vgb_peak_v = 1.9902; ring_vjb_rf_peak_v = 1.49328; ring_vjb_if_peak_v = 1.35694; gate_amp_v = 0.462622 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:37–00:40, 219 s |
+| xing_ff_2v625_m40C_rcwcs | vce_max_v = 1.24174; vgs_peak_v = 1.13628; vgb_peak_v = 2.24599; ring_vjb_rf_peak_v = 1.73584; ring_vjb_if_peak_v = 1.5457; gate_amp_v = 0.443752 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:37–00:41, 241 s |
+| xing_ss_2v375_125C_rcbcs | vce_max_v = 1.1996; vgs_peak_v = 0.968079; vgb_peak_v = 2.02072; ring_vjb_rf_peak_v = 1.35537; ring_vjb_if_peak_v = 1.27217; gate_amp_v = 0.392263 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:37–00:41, 255 s |
+| xing_ssmos_bcshbt_2v625_m40C | vce_max_v = 1.24426; vgs_peak_v = 1.25629; vgb_peak_v = 2.36037; ring_vjb_rf_peak_v = 1.72928; ring_vjb_if_peak_v = 1.5547; gate_amp_v = 0.442055 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:38–00:41, 231 s |
+| xing_ffmos_wcshbt_2v375_125C | vce_max_v = 1.24836; vgs_peak_v = 0.867356; vgb_peak_v = 1.91066; ring_vjb_rf_peak_v = 1.3574; ring_vjb_if_peak_v = 1.26831; gate_amp_v = 0.399115 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:38–00:41, 236 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | vce_max_v = 1.28316; vgs_peak_v = 0.866936; vgb_peak_v = 1.91589; ring_vjb_rf_peak_v = 1.34313; ring_vjb_if_peak_v = 1.26439; gate_amp_v = 0.404798 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:40–00:43, 183 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | vce_max_v = 1.21405; vgs_peak_v = 0.858731; vgb_peak_v = 1.90413; ring_vjb_rf_peak_v = 1.36209; ring_vjb_if_peak_v = 1.26884; gate_amp_v = 0.391537 | vce_max <= 1.5: met; vgs_peak <= 1.3: met | 2026-12-22 00:41–00:44, 180 s |
 
 From the logs (information):
 
-- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: rfbuf CB- 1.311 V; every device: rfbuf CE+ 0.990, rfbuf CE- 0.990, rfbuf CB+ 1.310, rfbuf CB- 1.311, rfbuf reference 0.855, LO pair + 1.301, LO pair - 1.299, IF pair A 1.145, IF pair B 1.142
-- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: LO pair + 1.141 V; every device: rfbuf CE+ 0.977, rfbuf CE- 0.977, rfbuf CB+ 1.098, rfbuf CB- 1.098, rfbuf reference 0.668, LO pair + 1.141, LO pair - 1.139, IF pair A 0.984, IF pair B 0.982
-- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.238 V; every device: rfbuf CE+ 0.977, rfbuf CE- 0.977, rfbuf CB+ 1.180, rfbuf CB- 1.181, rfbuf reference 0.845, LO pair + 1.238, LO pair - 1.235, IF pair A 1.109, IF pair B 1.101
-- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.262 V; every device: rfbuf CE+ 1.012, rfbuf CE- 1.012, rfbuf CB+ 1.198, rfbuf CB- 1.199, rfbuf reference 0.680, LO pair + 1.262, LO pair - 1.261, IF pair A 1.043, IF pair B 1.042
-- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: LO pair + 1.290 V; every device: rfbuf CE+ 0.935, rfbuf CE- 0.935, rfbuf CB+ 1.247, rfbuf CB- 1.248, rfbuf reference 0.678, LO pair + 1.290, LO pair - 1.288, IF pair A 0.920, IF pair B 0.920
-- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.294 V; every device: rfbuf CE+ 0.857, rfbuf CE- 0.857, rfbuf CB+ 1.283, rfbuf CB- 1.284, rfbuf reference 0.676, LO pair + 1.294, LO pair - 1.292, IF pair A 0.809, IF pair B 0.809
-- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.286 V; every device: rfbuf CE+ 1.014, rfbuf CE- 1.014, rfbuf CB+ 1.207, rfbuf CB- 1.208, rfbuf reference 0.680, LO pair + 1.286, LO pair - 1.283, IF pair A 1.025, IF pair B 1.024
+- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: rfbuf CB- 1.318 V; every device: rfbuf CE+ 0.991, rfbuf CE- 0.991, rfbuf CB+ 1.318, rfbuf CB- 1.318, rfbuf reference 0.855, LO pair + 1.285, LO pair - 1.284, IF pair A 1.147, IF pair B 1.143
+- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: rfbuf CB+ 1.115 V; every device: rfbuf CE+ 0.979, rfbuf CE- 0.979, rfbuf CB+ 1.115, rfbuf CB- 1.115, rfbuf reference 0.668, LO pair + 1.108, LO pair - 1.106, IF pair A 0.986, IF pair B 0.984
+- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.242 V; every device: rfbuf CE+ 0.978, rfbuf CE- 0.978, rfbuf CB+ 1.205, rfbuf CB- 1.205, rfbuf reference 0.845, LO pair + 1.242, LO pair - 1.240, IF pair A 1.112, IF pair B 1.104
+- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.200 V; every device: rfbuf CE+ 1.013, rfbuf CE- 1.013, rfbuf CB+ 1.200, rfbuf CB- 1.199, rfbuf reference 0.680, LO pair + 1.188, LO pair - 1.186, IF pair A 1.043, IF pair B 1.042
+- xing_ssmos_bcshbt_2v625_m40C: largest npn13G2 Vce: IF pair A 1.244 V; every device: rfbuf CE+ 1.059, rfbuf CE- 1.059, rfbuf CB+ 1.221, rfbuf CB- 1.221, rfbuf reference 0.846, LO pair + 1.217, LO pair - 1.216, IF pair A 1.244, IF pair B 1.237
+- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: rfbuf CB- 1.248 V; every device: rfbuf CE+ 0.936, rfbuf CE- 0.936, rfbuf CB+ 1.248, rfbuf CB- 1.248, rfbuf reference 0.678, LO pair + 1.232, LO pair - 1.230, IF pair A 0.923, IF pair B 0.923
+- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: rfbuf CB- 1.283 V; every device: rfbuf CE+ 0.857, rfbuf CE- 0.857, rfbuf CB+ 1.282, rfbuf CB- 1.283, rfbuf reference 0.676, LO pair + 1.247, LO pair - 1.245, IF pair A 0.816, IF pair B 0.815
+- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: LO pair + 1.214 V; every device: rfbuf CE+ 1.015, rfbuf CE- 1.015, rfbuf CB+ 1.209, rfbuf CB- 1.209, rfbuf reference 0.680, LO pair + 1.214, LO pair - 1.212, IF pair A 1.024, IF pair B 1.023
 
 ## noise
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | ring_rin_ohm = 378.8; ring_cin_ff = 33.34; tank_f0_ghz = 76; f1_db = 4.181; g1_db = 8.524; l_db = 9.343; f3_db = 0.931; nf_dsb_db = 4.964 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 156 s |
-| xing_ff_2v375_125C_bcs | ring_rin_ohm = 431.1; ring_cin_ff = 33.13; tank_f0_ghz = 79; f1_db = 4.697; g1_db = 9.611; l_db = 8.656; f3_db = 1.584; nf_dsb_db = 5.474 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 126 s |
-| xing_ff_2v625_m40C_rcwcs | ring_rin_ohm = 418.8; ring_cin_ff = 33.58; tank_f0_ghz = 76; f1_db = 2.957; g1_db = 11.576; l_db = 8.591; f3_db = 0.755; nf_dsb_db = 3.364 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 147 s |
-| xing_ss_2v375_125C_rcbcs | ring_rin_ohm = 390.5; ring_cin_ff = 32.74; tank_f0_ghz = 79; f1_db = 6.306; g1_db = 5.609; l_db = 9.237; f3_db = 2.115; nf_dsb_db = 7.924 | nf_dsb <= 14: met | 2026-12-21 16:31–16:33, 129 s |
-| xing_ssmos_bcshbt_2v625_m40C | ring_rin_ohm = 381.3; ring_cin_ff = 33.78; tank_f0_ghz = 77; f1_db = 2.919; g1_db = 11.685; l_db = 8.256; f3_db = 0.768; nf_dsb_db = 3.284 | nf_dsb <= 14: met | 2026-12-21 16:31–16:34, 168 s |
-| xing_ffmos_wcshbt_2v375_125C | ring_rin_ohm = 433.7; ring_cin_ff = 32.47; tank_f0_ghz = 77.5; f1_db = 6.329; g1_db = 5.597; l_db = 9.097; f3_db = 2.109; nf_dsb_db = 7.891 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 138 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | ring_rin_ohm = 431.7; ring_cin_ff = 32.43; tank_f0_ghz = 76.5; f1_db = 6.372; g1_db = 5.495; l_db = 9.531; f3_db = 2.029; nf_dsb_db = 8.091 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 141 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | ring_rin_ohm = 433.7; ring_cin_ff = 32.47; tank_f0_ghz = 79; f1_db = 6.307; g1_db = 5.627; l_db = 9.068; f3_db = 2.17; nf_dsb_db = 7.874 | nf_dsb <= 14: met | 2026-12-21 16:32–16:34, 143 s |
+| xing_ss_2v625_m40C_wcs | ring_rin_ohm = 388.3; ring_cin_ff = 33.52; tank_f0_ghz = 75.5; f1_db = 4.181; g1_db = 8.524; l_db = 9.249; f3_db = 0.961; nf_dsb_db = 4.952 | nf_dsb <= 14: met | 2026-12-22 00:30–00:33, 183 s |
+| xing_ff_2v375_125C_bcs | ring_rin_ohm = 448.7; ring_cin_ff = 33.1; tank_f0_ghz = 79; f1_db = 4.697; g1_db = 9.611; l_db = 8.764; f3_db = 1.678; nf_dsb_db = 5.512 | nf_dsb <= 14: met | 2026-12-22 00:30–00:34, 203 s |
+| xing_ff_2v625_m40C_rcwcs | ring_rin_ohm = 422.8; ring_cin_ff = 33.76; tank_f0_ghz = 75.5; f1_db = 2.957; g1_db = 11.576; l_db = 8.549; f3_db = 0.762; nf_dsb_db = 3.36 | nf_dsb <= 14: met | 2026-12-22 00:31–00:33, 169 s |
+| xing_ss_2v375_125C_rcbcs | ring_rin_ohm = 409.7; ring_cin_ff = 32.63; tank_f0_ghz = 79; f1_db = 6.306; g1_db = 5.609; l_db = 9.566; f3_db = 2.302; nf_dsb_db = 8.11 | nf_dsb <= 14: met | 2026-12-22 00:31–00:34, 157 s |
+| xing_ssmos_bcshbt_2v625_m40C | ring_rin_ohm = 394.6; ring_cin_ff = 33.85; tank_f0_ghz = 77; f1_db = 2.919; g1_db = 11.685; l_db = 8.347; f3_db = 0.804; nf_dsb_db = 3.298 | nf_dsb <= 14: met | 2026-12-22 00:33–00:36, 180 s |
+| xing_ffmos_wcshbt_2v375_125C | ring_rin_ohm = 446.2; ring_cin_ff = 32.51; tank_f0_ghz = 77.5; f1_db = 6.329; g1_db = 5.597; l_db = 9.138; f3_db = 2.233; nf_dsb_db = 7.943 | nf_dsb <= 14: met | 2026-12-22 00:33–00:35, 110 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | ring_rin_ohm = 433.4; ring_cin_ff = 32.64; tank_f0_ghz = 76; f1_db = 6.372; g1_db = 5.495; l_db = 9.464; f3_db = 2.085; nf_dsb_db = 8.082 | nf_dsb <= 14: met | 2026-12-22 00:34–00:37, 198 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | ring_rin_ohm = 455.4; ring_cin_ff = 32.38; tank_f0_ghz = 79; f1_db = 6.307; g1_db = 5.627; l_db = 9.302; f3_db = 2.358; nf_dsb_db = 8.019 | nf_dsb <= 14: met | 2026-12-22 00:34–00:36, 121 s |
 
 ## wake
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ss_2v625_m40C_wcs | wake_ns = 431.21; bias_error_pct = 0.000427501; ifcm_error_mv = 0.01; vce_max_v = 1.45398; vgs_max_v = 0.75006; pd_node_min_v = -0.24394; pd_node_max_v = 0.000121012 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:37, 220 s |
-| xing_ff_2v375_125C_bcs | wake_ns = 431.426; bias_error_pct = 0.00184275; ifcm_error_mv = 0.818; vce_max_v = 1.07919; vgs_max_v = 0.656696; pd_node_min_v = -0.113126; pd_node_max_v = -7.5794e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:34, 38 s |
-| xing_ff_2v625_m40C_rcwcs | wake_ns = 431.064; bias_error_pct = 0.000160289; ifcm_error_mv = 0.003; vce_max_v = 1.4605; vgs_max_v = 0.746964; pd_node_min_v = -0.251547; pd_node_max_v = 5.78616e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:35, 113 s |
-| xing_ss_2v375_125C_rcbcs | wake_ns = 431.029; bias_error_pct = 0.00331339; ifcm_error_mv = 1.341; vce_max_v = 1.17303; vgs_max_v = 0.576982; pd_node_min_v = -0.120585; pd_node_max_v = -5.75271e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:33–16:34, 40 s |
-| xing_ssmos_bcshbt_2v625_m40C | wake_ns = 431.188; bias_error_pct = 8.44495e-05; ifcm_error_mv = 0.005; vce_max_v = 1.3686; vgs_max_v = 0.732506; pd_node_min_v = -0.252674; pd_node_max_v = 8.79943e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:37, 165 s |
-| xing_ffmos_wcshbt_2v375_125C | wake_ns = 431.114; bias_error_pct = 0.00229555; ifcm_error_mv = 0.951; vce_max_v = 1.20796; vgs_max_v = 0.674415; pd_node_min_v = -0.120336; pd_node_max_v = -6.06305e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 40 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | wake_ns = 431.413; bias_error_pct = 0.00326191; ifcm_error_mv = 1.149; vce_max_v = 1.23972; vgs_max_v = 0.694242; pd_node_min_v = -0.120488; pd_node_max_v = -6.51931e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 52 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | wake_ns = 431.219; bias_error_pct = 0.0019131; ifcm_error_mv = 0.799; vce_max_v = 1.18172; vgs_max_v = 0.649194; pd_node_min_v = -0.120389; pd_node_max_v = -5.65046e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-21 16:34–16:35, 45 s |
+| xing_ss_2v625_m40C_wcs | wake_ns = 431.503; bias_error_pct = 0.000427501; ifcm_error_mv = 0.009; vce_max_v = 1.45127; vgs_max_v = 0.750053; pd_node_min_v = -0.243669; pd_node_max_v = 0.000121236 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:34–00:38, 221 s |
+| xing_ff_2v375_125C_bcs | wake_ns = 431.244; bias_error_pct = 0.00152538; ifcm_error_mv = 0.821; vce_max_v = 1.0792; vgs_max_v = 0.656655; pd_node_min_v = -0.113128; pd_node_max_v = -7.57991e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:34–00:35, 33 s |
+| xing_ff_2v625_m40C_rcwcs | wake_ns = 431.281; bias_error_pct = 0.000160289; ifcm_error_mv = 0.003; vce_max_v = 1.46797; vgs_max_v = 0.748282; pd_node_min_v = -0.251615; pd_node_max_v = 5.7869e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:35–00:36, 89 s |
+| xing_ss_2v375_125C_rcbcs | wake_ns = 431.143; bias_error_pct = 0.00267402; ifcm_error_mv = 1.339; vce_max_v = 1.17303; vgs_max_v = 0.577027; pd_node_min_v = -0.120589; pd_node_max_v = -5.7535e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:35–00:36, 34 s |
+| xing_ssmos_bcshbt_2v625_m40C | wake_ns = 431.165; bias_error_pct = 8.44495e-05; ifcm_error_mv = 0.005; vce_max_v = 1.3725; vgs_max_v = 0.732493; pd_node_min_v = -0.252571; pd_node_max_v = 8.77482e-05 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:36–00:38, 112 s |
+| xing_ffmos_wcshbt_2v375_125C | wake_ns = 431.245; bias_error_pct = 0.00196935; ifcm_error_mv = 0.949; vce_max_v = 1.20549; vgs_max_v = 0.674503; pd_node_min_v = -0.120344; pd_node_max_v = -6.06434e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:36–00:36, 33 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | wake_ns = 431.2; bias_error_pct = 0.00328504; ifcm_error_mv = 1.154; vce_max_v = 1.22593; vgs_max_v = 0.694168; pd_node_min_v = -0.120492; pd_node_max_v = -6.52008e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:36–00:37, 43 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | wake_ns = 431.068; bias_error_pct = 0.00155381; ifcm_error_mv = 0.802; vce_max_v = 1.18169; vgs_max_v = 0.649188; pd_node_min_v = -0.120392; pd_node_max_v = -5.651e-10 | wake_time <= 500: met; wake_bias_error <= 2: met; wake_ifcm_error <= 10: met; vce_max_wake <= 1.5: met; vgs_peak_wake <= 1.3: met | 2026-12-22 00:36–00:37, 37 s |
 
 From the logs (information):
 
-- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: LO pair + 1.454 V at 195.3 ns (155 ns after EN rises); every device: rfbuf CE+ 0.928, rfbuf CE- 0.928, rfbuf CB+ 1.284, rfbuf CB- 1.284, rfbuf reference 0.855, LO pair + 1.454, LO pair - 1.454, IF pair A 0.914, IF pair B 0.914
-- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: rfbuf CB+ 1.079 V at 183.5 ns (144 ns after EN rises); every device: rfbuf CE+ 0.918, rfbuf CE- 0.918, rfbuf CB+ 1.079, rfbuf CB- 1.079, rfbuf reference 0.669, LO pair + 1.074, LO pair - 1.074, IF pair A 0.759, IF pair B 0.759
-- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.460 V at 182.9 ns (143 ns after EN rises); every device: rfbuf CE+ 0.911, rfbuf CE- 0.911, rfbuf CB+ 1.189, rfbuf CB- 1.189, rfbuf reference 0.846, LO pair + 1.460, LO pair - 1.460, IF pair A 0.821, IF pair B 0.821
-- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.173 V at 224.9 ns (185 ns after EN rises); every device: rfbuf CE+ 0.958, rfbuf CE- 0.958, rfbuf CB+ 1.173, rfbuf CB- 1.173, rfbuf reference 0.681, LO pair + 1.156, LO pair - 1.156, IF pair A 0.876, IF pair B 0.876
-- xing_ssmos_bcshbt_2v625_m40C: largest npn13G2 Vce: LO pair + 1.369 V at 183.5 ns (144 ns after EN rises); every device: rfbuf CE+ 0.992, rfbuf CE- 0.992, rfbuf CB+ 1.211, rfbuf CB- 1.211, rfbuf reference 0.846, LO pair + 1.369, LO pair - 1.369, IF pair A 0.976, IF pair B 0.976
-- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: LO pair + 1.208 V at 204.8 ns (165 ns after EN rises); every device: rfbuf CE+ 0.882, rfbuf CE- 0.882, rfbuf CB+ 1.205, rfbuf CB- 1.205, rfbuf reference 0.679, LO pair + 1.208, LO pair - 1.208, IF pair A 0.741, IF pair B 0.741
-- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: LO pair + 1.240 V at 217.0 ns (177 ns after EN rises); every device: rfbuf CE+ 0.804, rfbuf CE- 0.804, rfbuf CB+ 1.226, rfbuf CB- 1.226, rfbuf reference 0.677, LO pair + 1.240, LO pair - 1.240, IF pair A 0.638, IF pair B 0.638
-- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.182 V at 203.2 ns (163 ns after EN rises); every device: rfbuf CE+ 0.960, rfbuf CE- 0.960, rfbuf CB+ 1.182, rfbuf CB- 1.182, rfbuf reference 0.681, LO pair + 1.177, LO pair - 1.177, IF pair A 0.846, IF pair B 0.846
+- xing_ss_2v625_m40C_wcs: largest npn13G2 Vce: LO pair + 1.451 V at 194.4 ns (154 ns after EN rises); every device: rfbuf CE+ 0.928, rfbuf CE- 0.928, rfbuf CB+ 1.284, rfbuf CB- 1.284, rfbuf reference 0.855, LO pair + 1.451, LO pair - 1.451, IF pair A 0.914, IF pair B 0.914
+- xing_ff_2v375_125C_bcs: largest npn13G2 Vce: rfbuf CB+ 1.079 V at 183.3 ns (143 ns after EN rises); every device: rfbuf CE+ 0.918, rfbuf CE- 0.918, rfbuf CB+ 1.079, rfbuf CB- 1.079, rfbuf reference 0.669, LO pair + 1.064, LO pair - 1.064, IF pair A 0.759, IF pair B 0.759
+- xing_ff_2v625_m40C_rcwcs: largest npn13G2 Vce: LO pair + 1.468 V at 182.1 ns (142 ns after EN rises); every device: rfbuf CE+ 0.911, rfbuf CE- 0.911, rfbuf CB+ 1.190, rfbuf CB- 1.190, rfbuf reference 0.846, LO pair + 1.468, LO pair - 1.468, IF pair A 0.821, IF pair B 0.821
+- xing_ss_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.173 V at 225.0 ns (185 ns after EN rises); every device: rfbuf CE+ 0.958, rfbuf CE- 0.958, rfbuf CB+ 1.173, rfbuf CB- 1.173, rfbuf reference 0.681, LO pair + 1.125, LO pair - 1.125, IF pair A 0.876, IF pair B 0.876
+- xing_ssmos_bcshbt_2v625_m40C: largest npn13G2 Vce: LO pair + 1.373 V at 182.7 ns (143 ns after EN rises); every device: rfbuf CE+ 0.992, rfbuf CE- 0.992, rfbuf CB+ 1.212, rfbuf CB- 1.212, rfbuf reference 0.846, LO pair + 1.373, LO pair - 1.373, IF pair A 0.976, IF pair B 0.976
+- xing_ffmos_wcshbt_2v375_125C: largest npn13G2 Vce: rfbuf CB+ 1.205 V at 216.5 ns (176 ns after EN rises); every device: rfbuf CE+ 0.882, rfbuf CE- 0.882, rfbuf CB+ 1.205, rfbuf CB- 1.205, rfbuf reference 0.679, LO pair + 1.176, LO pair - 1.176, IF pair A 0.741, IF pair B 0.741
+- xing_ffmos_wcshbt_2v375_125C_rcwcs: largest npn13G2 Vce: rfbuf CB+ 1.226 V at 232.5 ns (192 ns after EN rises); every device: rfbuf CE+ 0.804, rfbuf CE- 0.804, rfbuf CB+ 1.226, rfbuf CB- 1.226, rfbuf reference 0.677, LO pair + 1.208, LO pair - 1.208, IF pair A 0.638, IF pair B 0.638
+- xing_ffmos_wcshbt_2v375_125C_rcbcs: largest npn13G2 Vce: rfbuf CB+ 1.182 V at 203.1 ns (163 ns after EN rises); every device: rfbuf CE+ 0.960, rfbuf CE- 0.960, rfbuf CB+ 1.182, rfbuf CB- 1.182, rfbuf reference 0.681, LO pair + 1.146, LO pair - 1.146, IF pair A 0.846, IF pair B 0.846
 
 ## pd
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ff_2v375_125C_bcs | pd_current_ua = 1.55552; pd_node_min_v = 1.08837e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 13 s |
-| xing_ss_2v375_125C_rcbcs | pd_current_ua = 0.729403; pd_node_min_v = 1.1195e-15; pd_node_max_v = 8.35296e-07 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
-| xing_ffmos_wcshbt_2v375_125C | pd_current_ua = 1.55552; pd_node_min_v = 1.141e-14; pd_node_max_v = 3.75287e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
-| xing_ffmos_wcshbt_2v375_125C_rcwcs | pd_current_ua = 1.55552; pd_node_min_v = 1.21731e-14; pd_node_max_v = 3.75285e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
-| xing_ffmos_wcshbt_2v375_125C_rcbcs | pd_current_ua = 1.55552; pd_node_min_v = 1.06466e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-21 16:39–16:39, 14 s |
+| xing_ff_2v375_125C_bcs | pd_current_ua = 1.60959; pd_node_min_v = 1.08837e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-22 00:44–00:44, 13 s |
+| xing_ss_2v375_125C_rcbcs | pd_current_ua = 0.778943; pd_node_min_v = 1.11953e-15; pd_node_max_v = 8.35296e-07 | pd_current <= 50: met | 2026-12-22 00:44–00:44, 17 s |
+| xing_ffmos_wcshbt_2v375_125C | pd_current_ua = 1.60959; pd_node_min_v = 1.14099e-14; pd_node_max_v = 3.75287e-06 | pd_current <= 50: met | 2026-12-22 00:44–00:44, 10 s |
+| xing_ffmos_wcshbt_2v375_125C_rcwcs | pd_current_ua = 1.60959; pd_node_min_v = 1.21731e-14; pd_node_max_v = 3.75285e-06 | pd_current <= 50: met | 2026-12-22 00:44–00:44, 17 s |
+| xing_ffmos_wcshbt_2v375_125C_rcbcs | pd_current_ua = 1.60959; pd_node_min_v = 1.06467e-14; pd_node_max_v = 3.75289e-06 | pd_current <= 50: met | 2026-12-22 00:44–00:44, 17 s |
 
 ## stab
 
 | corner | figures (name = value) | rows | run (UTC) |
 |---|---|---|---|
-| xing_ff_2v375_125C_bcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 15.59; q_max_f_ghz = 198.48 | stab_q <= 40: met | 2026-12-21 16:39–16:40, 34 s |
-| xing_ff_2v625_m40C_rcwcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 166.9; q_max_f_ghz = 81.99 | stab_q <= 40: MISSED | 2026-12-21 16:39–16:40, 38 s |
-| xing_ssmos_bcshbt_2v625_m40C | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 16.5; q_max_f_ghz = 193.63 | stab_q <= 40: met | 2026-12-21 16:39–16:40, 33 s |
+| xing_ff_2v375_125C_bcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 10.34; q_max_f_ghz = 80.82 | stab_q <= 40: met | 2026-12-22 00:44–00:45, 27 s |
+| xing_ff_2v625_m40C_rcwcs | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 14.71; q_max_f_ghz = 148.44 | stab_q <= 40: met | 2026-12-22 00:44–00:45, 32 s |
+| xing_ssmos_bcshbt_2v625_m40C | rlc_hr44_q = 30.09; rlc_hr77_q = 30.29; rlc_hr77h_q = 302.9; q_max = 12.8; q_max_f_ghz = 151.5 | stab_q <= 40: met | 2026-12-22 00:44–00:45, 33 s |
 
-## Findings (written with the record of 2026-12-21 16:26-16:40 UTC; each names the runs it rests on)
+## Findings (written with the record of 2026-12-22 00:25-00:45 UTC; each names the runs it rests on)
 
-- Every bench ran at every crossing but two runs (below). The chain's operating point had failed
-  at ff, 2.375 V, 125 C (gain bench at xing_ff_2v375_125C_bcs, 2026-12-21 12:40 UTC, on the
-  design before this issue's merge). Cause: ngspice's operating-point search, not the circuit:
-  the first Newton run meets NaN from the npn13G2's self-heating at ngspice's initial junction
-  guess at every corner, and the dynamic gmin stepping that follows met NaN again there. Fix:
-  gminfactor=3 in benches/chain.sp, noise deck B and benches/stab.sp. In this record the
-  passive variant ff MOS, wcs HBT, res and cap bcs, which still stopped on the crossings'
-  branch (14:00-14:35 UTC), ran too. `doc/failures.md`, "Crossings", has the evidence and the
-  options tried.
-- stab_q is missed at xing_ff_2v625_m40C_rcwcs: q_max 166.9 at 82.0 GHz, from the first window
-  (0.1-0.6 ns) at the LO pair's minus collector; the second window at that node and both windows
-  at the plus collector read Q 33.2-33.3 at 81.7 GHz (the run's post.log, 2026-12-21 16:39-16:40
-  UTC). Either way the LO pair's collector network has a mode near the LO with a Q close to the
-  row's 40 at ff transistors, -40 C, high supply and wcs passives; at the five sign-off corners
-  q_max is 9.8-12.4 (CI run of 2026-12-21 15:54-16:25 UTC). Not mended in this issue: row
-  crossing_ff_2v625_m40C_rcwcs.
-- The soa bench stops at ss MOS, bcs HBT, 2.625 V, -40 C (timestep too small at 0.94 ns, at an
-  IF-pair device, under -15 dBm RF overdrive), where gain, noise, wake and stab run. On the
-  crossings' branch it stopped at 0.69 ns at the LO pair's Q1 and ran with reltol 1e-4 (by hand,
-  not committed; 14:39-14:45 UTC): Vce 1.278 V, Vgs 1.258 V against the 1.3 V row. Row
-  crossing_ssmos_bcshbt_2v625_m40C.
-- The wake bench's largest Vce at the two cold, high-supply crossings is the LO pair's, during the
-  wake-up, while RAIL_LO comes up through its header's soft start: 1.460 V at 182.9 ns
-  (xing_ff_2v625_m40C_rcwcs) and 1.454 V at 195.3 ns (xing_ss_2v625_m40C_wcs), against at most
-  1.37 V at the five sign-off corners (CI run of 15:54-16:25 UTC). It meets the 1.5 V row by
-  40 mV (the card's vce_max is 1.6 V). The mechanism is that of doc/failures.md, "LO pair Vce of
-  1.72 V at wake": the pair's base divider lags the rail while the tail holds the emitters; a
-  slower RAIL_LO ramp or a faster base bias would widen the margin.
+- Every bench ran at every crossing and met every row there. The chain's operating point had
+  failed at ff, 2.375 V, 125 C before gminfactor 3 (doc/failures.md, "Crossings"), and the first
+  cut of the level shifters' VDDD detector had made it fail at three sign-off corners
+  (doc/failures.md, "Off without the logic supply"); op-only decks of the final design
+  converged at the five corners and six crossings (2026-12-21 23:30 UTC), and so did every run here.
+- stab at xing_ff_2v625_m40C_rcwcs (fast HBTs with MIM at +10 %): q_max 14.7, where the record of
+  2026-12-21 16:26-16:40 UTC read 166.9 from one window of one node and Q 33 at 81.7 GHz at every
+  node (review X2). Two changes: the damping fit counts a reading only where two nodes or two
+  windows show it and confirms a Q over the limit from a later window; lobuf's neutralisation
+  capacitors carry 100 ohm each in series, so their overshoot of the LO pair's Cbc damps the
+  collector network (doc/stab_neutralisation.md: at most 21.1 there with the capacitors at 1.3x).
+- soa at xing_ssmos_bcshbt_2v625_m40C (ss MOS, bcs HBT, 2.625 V, -40 C) runs: the soa bench steps
+  at 0.25 ps (at 0.5 ps one ring finger's non-quasi-static nodes ran away and stopped the run,
+  doc/failures.md, "The crossings' margins"). Its Vgs peak, 1.256 V, is the largest of the record,
+  44 mV under the 1.3 V row, with lobuf's tail at 6.0 mA (1.305 V with the 7.6 mA tail at 0.25 ps).
+- The wake bench's largest Vce is the LO pair's during the wake-up, while RAIL_LO comes up through
+  its header's soft start: 1.468 V at 182.1 ns (xing_ff_2v625_m40C_rcwcs) and 1.451 V at 194.4 ns
+  (xing_ss_2v625_m40C_wcs), 32 mV and 49 mV under the 1.5 V row (the card's vce_max is 1.6 V);
+  at the five sign-off corners at most 1.37 V (CI run of 2026-12-21 23:39-00:23 UTC). The
+  mechanism is that of doc/failures.md, "LO pair Vce of 1.72 V at wake": the pair's base divider
+  lags the rail while the tail holds the emitters; a slower RAIL_LO ramp or a faster base bias
+  would widen the margin.
 
 ## Summary
 
-Runs from 2026-12-21 16:26 to 16:40 UTC, 96.0 thread-minutes in all, 13.8 minutes of wall time with at most 8 runs at a time.
+Runs from 2026-12-22 00:25 to 00:45 UTC, 107.0 thread-minutes in all, 20.1 minutes of wall time with at most 8 runs at a time.
 
-Rows missed at a crossing (each stands in `signoff/pending` as crossing_NAME):
+No row's limit was missed at a crossing.
 
-- xing_ff_2v625_m40C_rcwcs: stab_q (stab) 166.9, limit <= 40
-
-Runs that printed no figure (each stands in `signoff/pending` as crossing_NAME):
-
-- soa at xing_ssmos_bcshbt_2v625_m40C: doAnalyses: TRAN:  Timestep too small; time = 9.42443e-10, timestep = 6.25e-25: trouble with xdut.xif.xqa0:npn13g2_nx_vbic-instance q.xdut.xif.xqa0.qnpn13g2; Error: RHS "vecmax(v(xdut.xrf.c1p) - v(xdut.xrf.e1p))" invalid
+Every planned run printed its figures.
 

@@ -321,3 +321,15 @@ Every run gave every figure: the run at ff_2v625_m40C with 0.7x L, which had sto
 within −15.3 % and +8.5 % of tt's 0.435 V over these runs and over the five corners at 1x (−11.5 %
 to +8.5 %), inside the plan's ±20 % (row lo_gate_amplitude). Vce at most 1.323 V and Vgs at most
 1.256 V (the crossing at 1x) against the 1.5 V and 1.3 V rows.
+
+## CI of issue 15 (review X5)
+
+Two clean clones of main at commit "lvlshift: the VDDD detector's hold gated by DET itself ...",
+each with a copy of shared/ beside it and an empty HOME, ran `.ci/run` at the same time under
+`taskset`: one on cores 2-7 (six cores, so nproc gave six workers), one on cores 0-1 (two cores).
+(A first pair, started at 22:49 UTC on the commit before, was stopped: its chain's operating point
+failed at three corners, doc/failures.md, "Off without the logic supply".)
+
+| run | cores | started | ended | `make test` | verdicts | `make times` |
+|---|---|---|---|---|---|---|
+| six cores | 2-7 | 2026-12-21 23:39:08 | 2026-12-22 00:22:45 | 2616 s (43.6 min) | exit 0; core and vicringmix SIGNOFF PASS | 103 runs, 240.7 thread-minutes: over the budget of 120, listed |

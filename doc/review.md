@@ -1,7 +1,8 @@
 # vicringmix — review table
 
 One line for each finding of the plan's design review (R1–R14), of the review of the first cut
-(V1–V9) and of the review of the signed-off macro (W1–W6): the bench or run that shows it, and the
+(V1–V9), of the review of the signed-off macro (W1–W6) and of the review of the layout-true macro
+(X1–X6): the bench or run that shows it, and the
 result today. The R and V lines are as they stood after the CI run of 2026-12-21 09:43–10:09 UTC;
 the W lines name the CI run of this issue, "CI run of 2026-12-21 15:54–16:25 UTC" (`.ci/run` on a clean clone of main with an empty HOME; both configurations SIGNOFF PASS), which is the README's. Figures name their run: the "CI
 run of 2026-12-21 04:46–05:03 UTC" is `.ci/run` on a clean clone of main with an empty HOME, which
@@ -53,15 +54,28 @@ work that are not part of the project.
 | W5 | nodes floated in power-down | pull-downs (rhigh, about 200 kohm) at ifamp's TAIL (which defines EA, EB) and lobuf's LOE; the pd and wake benches print the nodes | defined: TAIL and LOE decay to VSS through the pull-downs; rfbuf's cascode nodes sit at −0.11 to −0.26 V 160 ns after the enable fall, at most 0.26 V of forward bias on any junction, none conducting (wake bench at every corner, branch runs 2026-12-21 13:32–13:36 UTC); pd_current 1.66 uA at ff_2v625_125C (CI run of 15:54–16:25 UTC) |
 | W6 | smaller points | ifamp's RB comment; the soa bench prints the ring's junction-to-bulk peaks; `make times` fails over the budget unless `signoff/pending` has the row `ci_thread_minutes` | RB's comment gives the ring's IF impedance (844 − j257 ohm differential) and its cost (about 1.7 dB, estimate; size unchanged). Junction-to-bulk peaks 1.33–1.71 V (RF terminals) and 1.26–1.55 V (IF terminals) against the card's VDB_MAX and VSB_MAX of 1.6 V, over it at the ff corners (CI run of 15:54–16:25 UTC; information, the datasheet's safe-operating note). make times: 204.3 thread-minutes, over the budget: its row ci_thread_minutes stands in `signoff/pending` (CI run of 15:54–16:25 UTC) |
 
+## Review of the layout-true macro (X1–X6)
+
+Figures name their run: "CI run of 2026-12-21 23:39–00:23 UTC" is `.ci/run` on a clean clone of
+main (commit "lvlshift: the VDDD detector's hold gated by DET itself ..."), empty HOME, on cores
+2–7 (six cores) beside the 2-core run, both configurations SIGNOFF PASS; "the 2-core run" is the
+same commit under `taskset -c 0,1` (doc/records.md, "CI of issue 15").
+
+| id | finding | bench or run that shows it | result today |
+|---|---|---|---|
+| X1 | rfbuf's netlist joins its two halves at nodes that the floor plan cannot have | `signoff/pending` row rfbuf_halves_as_drawn; the README beside the gain row | listed, not mended: the next issue draws rfbuf as one block with RF on one edge. The review's run gave 21.41 dB against 24.13 dB at tt and 14.40 against 17.41 dB at ss_2v375_125C with the halves apart; not rerun here |
+| X2 | the damping fit could report a mode that the ring-down does not have; the collector network's Q near the LO had no margin at the crossing of fast HBTs with MIM at +10 % | `tests/stab_fit_test.py` (26 cases, the crossing's case among them); the stab bench at that crossing; `make stab-neutralisation` at the five corners and that crossing (doc/stab_neutralisation.md) | a reading counts where two nodes or two windows show it and a Q over 40 only once a later window confirms it: 166.9 became 33.4 at the crossing on the design before the fix (stab bench, 21:45 UTC). lobuf's neutralisation capacitors each have 100 ohm (rsil) in series: q_max 13.3–21.1 at the crossing and 9.8–14.8 at the five corners over 0.7×, 1× and 1.3× (record of 22:05–22:11 UTC), against the margin of 25. The soa bench's stop at the cold fast-HBT corners was the simulator (one ring finger's non-quasi-static nodes ran away in a 0.5 ps step): the bench steps at 0.25 ps, and every soa run of the route spread gives its figures (doc/records.md). stab_q 9.84–13.9 in CI |
+| X3 | the project's own measurements had no tests | `make test` runs the measurements' tests before the sign-off | stab_fit 26, tone_fit 12, if_measure 6, noise_cascade 24, model_figures 19, times 14: every case passed in the CI run of 23:39–00:23 UTC; each catches a factor of 2 or a swapped sign (checked by planting them) and fails on missing or garbled input |
+| X4 | the macro powered up on without its logic supply | bench pd_nologic (three supply sequences from every node at 0 V) at ff_2v625_125C and ss_2v375_m40C with two mismatch samples; fault vddd_detect_dropped | met: VDD current at most 1.03 uA, BIASENH and CLAMPH at most 0.73 uV, READY 0 V before VDD (CI run of 23:39–00:23 UTC); the fault reads 28.5–34.8 mA in all four runs. Before: 29.8–35.9 mA with both levels at VDD |
+| X5 | CI had no room left | `make times`; `.ci/run` on six and on two cores | not met: 240.7 thread-minutes over 103 runs (CI run of 23:39–00:23 UTC, 43.6 minutes on six cores beside the 2-core run) against 120; the 2-core run in doc/records.md. The runs were cut (model_conv_gain at tt, shorter gain, offset, p1db and model windows, four p1db points) and measured at 115 thread-minutes at low load; under a full machine each run took about twice its quiet time, and this issue added pd_nologic (32 thread-minutes with its fault) and the soa bench's 0.25 ps step. Listed: ci_thread_minutes, bench_time_77ghz |
+| X6 | mended crossings stood in the pending list for good | `make crossings` on the final design (doc/crossings.md) | the crossing rows that the record shows mended left `signoff/pending`; in the record of 2026-12-22 00:25–00:45 UTC every bench ran at every crossing and met every row (the largest margins used: Vgs 1.256 V at ss MOS, bcs HBT, 2.625 V, −40 C; wake Vce 1.468 V at ff MOS, bcs HBT, wcs passives, 2.625 V, −40 C), so no crossing row stays listed |
+
 ## The crossings
 
 `make crossings` (`doc/crossings.md`, not CI) runs gain, soa, noise and wake at the
 specification's six crossings and two more passive variants, pd at the hot ones and stab where
-the HBTs are fast. The chain's operating point failed at ff, 2.375 V, 125 C: the cause is
-ngspice's operating-point search (a NaN from the npn13G2's self-heating at the first iteration,
-then gmin stepping), not the circuit; gminfactor 3 in the chain fixture, noise deck B and the stab
-bench mends it there. In the record of 2026-12-21 16:26–16:40 UTC (the merged design) every
-bench ran at every crossing but soa at ss MOS, bcs HBT, 2.625 V, −40 C, and stab_q was missed at ff
-transistors, res and cap wcs, 2.625 V, −40 C (166.9 in one window, 33 in the others, at 82 GHz).
-What still fails, and each case that broke the design, stands in `signoff/pending` under
-crossing_* keys.
+the HBTs are fast. In the record of 2026-12-22 00:25–00:45 UTC (the design of issue 15) every
+bench ran at every crossing and met every row; the cases that the record of 2026-12-21
+16:26–16:40 UTC had left open (soa stopped at ss MOS, bcs HBT, 2.625 V, −40 C; stab_q 166.9 at ff
+transistors, res and cap wcs, 2.625 V, −40 C) are mended (review X2, X6), and no crossing row
+stays in `signoff/pending`.
