@@ -333,3 +333,13 @@ failed at three corners, doc/failures.md, "Off without the logic supply".)
 | run | cores | started | ended | `make test` | verdicts | `make times` |
 |---|---|---|---|---|---|---|
 | six cores | 2-7 | 2026-12-21 23:39:08 | 2026-12-22 00:22:45 | 2616 s (43.6 min) | exit 0; core and vicringmix SIGNOFF PASS | 103 runs, 240.7 thread-minutes: over the budget of 120, listed |
+| two cores | 0-1 | 2026-12-21 23:39:33 | 2026-12-22 01:01:07 | 4893 s (81.6 min) | exit 0; core and vicringmix SIGNOFF PASS | 103 runs, 199.9 thread-minutes: over the budget of 120, listed |
+
+Against the targets of issue 15, part 1 (at most 120 thread-minutes; at most 25 minutes on eight
+cores and 70 on two): neither run meets them. The six-core run, the machine's cores all busy (six
+workers beside the other run's two), read each run's wall time at about twice what the same deck
+took on a quiet machine (gain 364-454 s against 196-310 s in the speed work's runs; offset 70-88 s
+a sample against about 36 s); on two cores, two workers, the sum was 199.9 thread-minutes
+(largest shares: vicringmix's gain 31.8, core's gain 24.6, soa at 0.25 ps 21.4, model 19.9,
+offset 17.7, noise 16.8, pd_nologic 7.3 and its fault's four runs 22.9, run beside core's gain
+bench on the same two cores). Row ci_thread_minutes.

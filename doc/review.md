@@ -67,7 +67,7 @@ same commit under `taskset -c 0,1` (doc/records.md, "CI of issue 15").
 | X2 | the damping fit could report a mode that the ring-down does not have; the collector network's Q near the LO had no margin at the crossing of fast HBTs with MIM at +10 % | `tests/stab_fit_test.py` (26 cases, the crossing's case among them); the stab bench at that crossing; `make stab-neutralisation` at the five corners and that crossing (doc/stab_neutralisation.md) | a reading counts where two nodes or two windows show it and a Q over 40 only once a later window confirms it: 166.9 became 33.4 at the crossing on the design before the fix (stab bench, 21:45 UTC). lobuf's neutralisation capacitors each have 100 ohm (rsil) in series: q_max 13.3–21.1 at the crossing and 9.8–14.8 at the five corners over 0.7×, 1× and 1.3× (record of 22:05–22:11 UTC), against the margin of 25. The soa bench's stop at the cold fast-HBT corners was the simulator (one ring finger's non-quasi-static nodes ran away in a 0.5 ps step): the bench steps at 0.25 ps, and every soa run of the route spread gives its figures (doc/records.md). stab_q 9.84–13.9 in CI |
 | X3 | the project's own measurements had no tests | `make test` runs the measurements' tests before the sign-off | stab_fit 26, tone_fit 12, if_measure 6, noise_cascade 24, model_figures 19, times 14: every case passed in the CI run of 23:39–00:23 UTC; each catches a factor of 2 or a swapped sign (checked by planting them) and fails on missing or garbled input |
 | X4 | the macro powered up on without its logic supply | bench pd_nologic (three supply sequences from every node at 0 V) at ff_2v625_125C and ss_2v375_m40C with two mismatch samples; fault vddd_detect_dropped | met: VDD current at most 1.03 uA, BIASENH and CLAMPH at most 0.73 uV, READY 0 V before VDD (CI run of 23:39–00:23 UTC); the fault reads 28.5–34.8 mA in all four runs. Before: 29.8–35.9 mA with both levels at VDD |
-| X5 | CI had no room left | `make times`; `.ci/run` on six and on two cores | not met: 240.7 thread-minutes over 103 runs (CI run of 23:39–00:23 UTC, 43.6 minutes on six cores beside the 2-core run) against 120; the 2-core run in doc/records.md. The runs were cut (model_conv_gain at tt, shorter gain, offset, p1db and model windows, four p1db points) and measured at 115 thread-minutes at low load; under a full machine each run took about twice its quiet time, and this issue added pd_nologic (32 thread-minutes with its fault) and the soa bench's 0.25 ps step. Listed: ci_thread_minutes, bench_time_77ghz |
+| X5 | CI had no room left | `make times`; `.ci/run` on six and on two cores | not met: 240.7 thread-minutes over 103 runs (CI run of 23:39–00:23 UTC, 43.6 minutes on six cores beside the 2-core run) against 120; the 2-core run 199.9 thread-minutes and 81.6 minutes against 70 (23:39–01:01 UTC, SIGNOFF PASS; doc/records.md, "CI of issue 15"). The runs were cut (model_conv_gain at tt, shorter gain, offset, p1db and model windows, four p1db points) and measured at 115 thread-minutes at low load; under a full machine each run took about twice its quiet time, and this issue added pd_nologic (32 thread-minutes with its fault) and the soa bench's 0.25 ps step. Listed: ci_thread_minutes, bench_time_77ghz |
 | X6 | mended crossings stood in the pending list for good | `make crossings` on the final design (doc/crossings.md) | the crossing rows that the record shows mended left `signoff/pending`; in the record of 2026-12-22 00:25–00:45 UTC every bench ran at every crossing and met every row (the largest margins used: Vgs 1.256 V at ss MOS, bcs HBT, 2.625 V, −40 C; wake Vce 1.468 V at ff MOS, bcs HBT, wcs passives, 2.625 V, −40 C), so no crossing row stays listed |
 
 ## The crossings
