@@ -73,7 +73,7 @@ does not decay, at tt and both ff corners, 141 at ss_2v375_m40C, 25.0 at ss_2v37
 vddd_detect_dropped: pd_nologic_current 28.5–34.8 mA in all four runs). `make test` took 43.6
 minutes; `make times`: 103 runs, 240.7 thread-minutes against the budget of 120, over and listed
 (`ci_thread_minutes`). The 2-core run of the same commit (`taskset -c 0,1`, 23:39–01:01 UTC): exit
-0, both configurations SIGNOFF PASS with the same verdicts, 81.6 minutes against the target of 70
+0, both configurations SIGNOFF PASS with the same figures (values.csv equal), 81.6 minutes against the target of 70
 and 199.9 thread-minutes (`doc/records.md`, "CI of issue 15"). What stays open in
 `signoff/pending`: the CI budget and the 77 GHz bench time, the RF pins' placement, rfbuf's halves
 as drawn (its netlist joins the two halves at the tank's centre tap and the cascode bases, which
