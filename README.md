@@ -36,7 +36,8 @@ The real-number model is fitted at every corner from block simulations; the sequ
 self-checking bench and its routed flow. The specification's crossings are recorded
 (`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
 are not rows (the CI's thread-minutes, the 77 GHz bench time, the RF pins' placement, rfbuf's two
-halves joined in its netlist where the floor plan draws them apart); every crossing of the last
+halves joined in its netlist where the floor plan draws them apart, the VDD-present cell's place
+in the top and the floor plan); every crossing of the last
 record met every row (`doc/crossings.md`, 2026-12-22 00:25–00:45 UTC).
 
 ```
@@ -78,7 +79,7 @@ and 199.9 thread-minutes (`doc/records.md`, "CI of issue 15"). What stays open i
 `signoff/pending`: the CI budget and the 77 GHz bench time, the RF pins' placement, rfbuf's halves
 as drawn (its netlist joins the two halves at the tank's centre tap and the cascode bases, which
 the floor plan draws 101 um apart: the gain row's figures rest on it, about 3 dB at tt in the
-review's run); no crossing case stays open (`doc/crossings.md`). `make signoff` runs
+review's run), the VDD-present cell's place in the top and the floor plan (`vddok_in_floorplan`); no crossing case stays open (`doc/crossings.md`). `make signoff` runs
 vicringmix with one worker a core and core beside its planted faults.
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
