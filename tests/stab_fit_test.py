@@ -13,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 os.environ["OPENBLAS_NUM_THREADS"] = "1"
@@ -22,6 +21,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stab"
 FIT = ROOT / "benches" / "stab_fit.py"
+sys.path.insert(0, str(ROOT / "tests"))
+from case_loop import run_cases, title  # noqa: E402
 COLUMNS = ["H1", "H2", "H3", "H4", "H5", "H6", "HR44", "HR77", "HR77H"]
 REF = {"HR44": (44e9, 30.0), "HR77": (77e9, 30.0), "HR77H": (77e9, 300.0)}
 STEP, END = 0.5e-12, 1.4e-9
@@ -130,30 +131,21 @@ def check(expect, rc, out):
     return "; ".join(misses)
 
 
+def one(case, tmp):
+    expect = build(case, Path(tmp) / "stab_wave.txt")
+    if not expect:
+        raise SystemExit(f"{case.name}: no expectation")
+    r = subprocess.run([sys.executable, str(FIT)], cwd=ROOT, capture_output=True, text=True,
+                       env=dict(os.environ, SIGNOFF_DIR=tmp))
+    out = r.stdout + r.stderr
+    miss = check(expect, r.returncode, out)
+    got = re.search(r"^q_max = (.*)$", out, re.M)
+    tail = f"q_max {got.group(1)}" if got else f"exit {r.returncode}: {out.strip().splitlines()[-1] if out.strip() else ''}"
+    return miss, f"stab fit, {case.stem} ({title(case)}): {tail}" + (f"\n      {miss}\n{out}" if miss else "")
+
+
 def main():
-    passed = failed = 0
-    cases = sorted(CASES.glob("*.txt"))
-    if not cases:
-        print(f"no cases in {CASES}")
-        return 1
-    for case in cases:
-        with tempfile.TemporaryDirectory() as tmp:
-            expect = build(case, Path(tmp) / "stab_wave.txt")
-            if not expect:
-                raise SystemExit(f"{case.name}: no expectation")
-            r = subprocess.run([sys.executable, str(FIT)], cwd=ROOT, capture_output=True, text=True,
-                               env=dict(os.environ, SIGNOFF_DIR=tmp))
-            out = r.stdout + r.stderr
-            miss = check(expect, r.returncode, out)
-            passed += not miss
-            failed += bool(miss)
-            what = case.read_text().splitlines()[0].lstrip("# ")
-            got = re.search(r"^q_max = (.*)$", out, re.M)
-            tail = f"q_max {got.group(1)}" if got else f"exit {r.returncode}: {out.strip().splitlines()[-1] if out.strip() else ''}"
-            print(f"{'pass' if not miss else 'FAIL'}  stab fit, {case.stem} ({what}): {tail}"
-                  + (f"\n      {miss}\n{out}" if miss else ""))
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases(CASES, one)
 
 
 if __name__ == "__main__":

@@ -13,12 +13,13 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "times"
 TIMES = ROOT / "benches" / "times.py"
+sys.path.insert(0, str(ROOT / "tests"))
+from case_loop import run_cases, title  # noqa: E402
 T_START = 1.8e9                      # the fake runs' start, seconds since 1970
 
 
@@ -78,26 +79,18 @@ def check(expect, rc, out):
     return "; ".join(misses)
 
 
+def one(case, tmp):
+    root, pending, expect = build(case, Path(tmp))
+    r = subprocess.run([sys.executable, str(TIMES), str(root), str(pending)], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    miss = check(expect, r.returncode, out)
+    last = out.strip().splitlines()[-1] if out.strip() else ""
+    return miss, (f"times, {case.stem} ({title(case)}): exit {r.returncode}, {last}"
+                  + (f"\n      {miss}\n{out}" if miss else ""))
+
+
 def main():
-    passed = failed = 0
-    cases = sorted(CASES.glob("*.txt"))
-    if not cases:
-        print(f"no cases in {CASES}")
-        return 1
-    for case in cases:
-        with tempfile.TemporaryDirectory() as tmp:
-            root, pending, expect = build(case, Path(tmp))
-            r = subprocess.run([sys.executable, str(TIMES), str(root), str(pending)], capture_output=True, text=True)
-        out = r.stdout + r.stderr
-        miss = check(expect, r.returncode, out)
-        passed += not miss
-        failed += bool(miss)
-        what = case.read_text().splitlines()[0].lstrip("# ")
-        last = out.strip().splitlines()[-1] if out.strip() else ""
-        print(f"{'pass' if not miss else 'FAIL'}  times, {case.stem} ({what}): exit {r.returncode}, {last}"
-              + (f"\n      {miss}\n{out}" if miss else ""))
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases(CASES, one)
 
 
 if __name__ == "__main__":

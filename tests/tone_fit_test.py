@@ -13,7 +13,6 @@ import math
 import os
 import random
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +20,8 @@ CASES = ROOT / "tests" / "cases" / "tone_fit"
 os.chdir(ROOT)                       # blocks.py reads cells/vicringmix.sp at import, as the benches do
 sys.path.insert(0, str(ROOT / "benches"))
 from blocks import fit, read_window  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+from case_loop import run_cases, title  # noqa: E402
 
 
 def number(text):
@@ -114,21 +115,13 @@ def run(case, tmp):
     return "; ".join(misses), f"{len(got)} terms read"
 
 
+def one(case, tmp):
+    miss, note = run(case, tmp)
+    return miss, f"tone fit, {case.stem} ({title(case)}): {miss or note}"
+
+
 def main():
-    passed = failed = 0
-    cases = sorted(CASES.glob("*.txt"))
-    if not cases:
-        print(f"no cases in {CASES}")
-        return 1
-    for case in cases:
-        with tempfile.TemporaryDirectory() as tmp:
-            miss, note = run(case, tmp)
-        passed += not miss
-        failed += bool(miss)
-        what = case.read_text().splitlines()[0].lstrip("# ")
-        print(f"{'pass' if not miss else 'FAIL'}  tone fit, {case.stem} ({what}): {miss or note}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases(CASES, one)
 
 
 if __name__ == "__main__":
