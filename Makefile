@@ -66,9 +66,10 @@ signoff: rtl $(CORE_GDS)
 	for n in core vicringmix; do echo "== signoff run signoff/$$n.toml"; cat $(SIGNOFF_LOGS)/$$n.log; done; exit $$rc
 
 # The measurements' own tests (review X3), each on inputs of known answer in tests/cases/: the
-# damping fit, the tone fit, the noise cascade, the model bench's figures, make times' sum, and the
-# gain and offset decks' own Fourier and averaging lines (if_measure).
-MEASUREMENT_TESTS := stab_fit tone_fit noise_cascade model_figures times if_measure
+# damping fit, the tone fit, the noise cascade, the model bench's figures, make times' sum, the
+# gain and offset decks' own Fourier and averaging lines (if_measure), and the half-step bench's
+# halving of a deck's step and its difference (halfstep).
+MEASUREMENT_TESTS := stab_fit tone_fit noise_cascade model_figures times if_measure halfstep
 test: rtl layout floorplan
 	bash tests/make_tb_args.sh
 	$(LAYOUT_PY) tests/floorplan_check_test.py

@@ -16,6 +16,9 @@ cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
   rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
              injector at its output (the core's RF pins RFA/RFB) for Zout
   ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
+  chain_fixture(), deck_body()
+             the chain fixture (benches/chain.sp) and a chain bench's deck, the analog top inlined,
+             for a command bench's deck (the model bench's deck E, benches/halfstep.py)
 """
 import math
 import os
@@ -34,6 +37,32 @@ XBG IREF VDD ITL ITI VBCE VBCB VCM VG_B RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
 """
 
 TOP = Path("cells/vicringmix.sp").read_text().splitlines()
+
+# The chain fixture that the chain benches include, and its own include of the analog top.
+FIXTURE = ".include benches/chain.sp"
+TOP_INCLUDE = ".include cells/vicringmix.sp"
+
+
+def chain_fixture():
+    """benches/chain.sp as a command bench's deck takes it: the analog top in place of its
+    include, the top's own includes left out ($SIGNOFF_NETLIST holds the cells). ValueError when
+    the fixture does not include the top once."""
+    chain = Path("benches/chain.sp").read_text()
+    if chain.count(TOP_INCLUDE) != 1:
+        raise ValueError(f"benches/chain.sp does not hold '{TOP_INCLUDE}' once")
+    top = "\n".join(l for l in TOP if not l.lower().startswith(".include"))
+    return chain.replace(TOP_INCLUDE, top)
+
+
+def deck_body(text):
+    """A chain bench's deck (benches/gain.sp, ...) as the body of a command bench's deck: its
+    title line and .end dropped, the fixture inlined (chain_fixture()). ValueError when the deck
+    does not include the fixture once."""
+    lines = text.splitlines()[1:]
+    body = "\n".join(l for l in lines if not re.match(r"\s*\.end\s*$", l, re.I))
+    if body.count(FIXTURE) != 1:
+        raise ValueError(f"the deck does not hold '{FIXTURE}' once")
+    return body.replace(FIXTURE, chain_fixture())
 
 
 class Bench:

@@ -64,10 +64,9 @@ import os
 import re
 import subprocess
 import time
-from pathlib import Path
 
-from blocks import (Bench, BIAS, available_gain, available_power, dbm, dsb_cascade, emf, gain_error_db,
-                    noise_factor, oip3_dbm, read_values, tone_gain_db)
+from blocks import (Bench, BIAS, available_gain, available_power, chain_fixture, dbm, dsb_cascade, emf,
+                    gain_error_db, noise_factor, oip3_dbm, read_values, tone_gain_db)
 
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
@@ -82,7 +81,6 @@ R_LOAD = 100.0                # IF load, differential
 IF_BW = 200e6                 # the IF band of the specification (DC-200 MHz)
 
 bench = Bench("model")
-ROOT = Path.cwd()
 run_dir = bench.run_dir
 simulate, routes, need, fit, stop = bench.simulate, bench.routes, bench.need, bench.fit, bench.stop
 t_start = time.time()
@@ -622,12 +620,7 @@ model_cmp = bench.term(tone_gain_db, a_cmp, -40)
 oip3 = bench.term(oip3_dbm, t_a1, t_a2, t_im_lo, t_im_hi, R_LOAD)
 
 # ---- E: the whole chain at the comparison point (78 GHz, -40 dBm)
-chain = (ROOT / "benches/chain.sp").read_text()
-top = "\n".join(l for l in (ROOT / "cells/vicringmix.sp").read_text().splitlines()
-                if not l.lower().startswith(".include"))
-if ".include cells/vicringmix.sp" not in chain:
-    stop("benches/chain.sp no longer includes cells/vicringmix.sp")
-chain = chain.replace(".include cells/vicringmix.sp", top)
+chain = bench.term(chain_fixture)
 vrf = emf(-40) / 2
 e = simulate("e_chain", f"""
 {chain}
