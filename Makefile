@@ -11,6 +11,7 @@
 #   make gate-z                            the ring's gate impedance at 77 GHz, extracted against the drawn instances (record)
 #   make crossings                         the blocks' benches at the specification's crossings (record)
 #   make stab-neutralisation               stab bench at every corner, neutralisation -30 %, 1, +30 %, none (record)
+#   make halfstep                          soa and p1db at their own step and at half of it (record)
 CONFIG  := signoff/vicringmix.toml
 BENCH   ?= gain
 CORNER  ?= tt_2v5_27C
@@ -195,6 +196,14 @@ stab-neutralisation: rtl $(CORE_GDS)
 	-signoff sim signoff/records/crossings.toml stab --corner $(STAB_CORNERS) --at kneut=0.01,0.7,1,1.3 -j $(STAB_JOBS) --out $(STAB_OUT)
 	$(PYTHON) benches/stab_record.py $(STAB_OUT) $(STAB_CORNERS) > doc/stab_neutralisation.md.new
 	mv doc/stab_neutralisation.md.new doc/stab_neutralisation.md
+
+# Record, not CI: the soa bench at tt and ss_2v375_125C and the p1db bench at tt, each at its own
+# step and at half of it (benches/halfstep.py, signoff/records/halfstep.toml), as the sign-off's row
+# gain_step_error checks the gain bench. Figures land in build/halfstep/; doc/records.md keeps them.
+HALFSTEP_JOBS ?= 3
+.PHONY: halfstep
+halfstep: rtl $(CORE_GDS)
+	signoff sim signoff/records/halfstep.toml soa_halfstep p1db_halfstep -j $(HALFSTEP_JOBS) --out build/halfstep
 
 # Record, not CI: the specification's crossings (slow and cold at high supply, fast and hot at low
 # supply, passives against transistors, MOS against HBT), the corners of

@@ -16,6 +16,8 @@ cells, the core extracted), and runs them in its own folder $SIGNOFF_DIR.
   rfbuf_ac() rfbuf from a 100 ohm differential source of 1 V EMF (ac), with a current
              injector at its output (the core's RF pins RFA/RFB) for Zout
   ring_lo()  the pumped ring: LO 0 dBm into lobuf, the core, their routes and ifamp's input caps
+  STEP_77G, OPTIONS_77G
+             the step and options of a 77 GHz transient, as the chain fixture's
   chain_fixture(), deck_body()
              the chain fixture (benches/chain.sp) and a chain bench's deck, the analog top inlined,
              for a command bench's deck (the model bench's deck E, benches/halfstep.py)
@@ -37,6 +39,13 @@ XBG IREF VDD ITL ITI VBCE VBCB VCM VG_B RAIL_RF RAIL_LO RAIL_IF VDD 0 biasgen
 """
 
 TOP = Path("cells/vicringmix.sp").read_text().splitlines()
+
+# The 77 GHz transients of the command benches' decks, as the chain fixture (benches/chain.sp)
+# runs them: the trapezoidal rule at a step held at 0.25 ps (52 points an LO period), a loose
+# trtol, 1 Tohm from every node to ground (doc/failures.md, "The 77 GHz transients had not
+# converged in the time step").
+STEP_77G = 0.25e-12
+OPTIONS_77G = "method=trap reltol=1e-3 trtol=50 rshunt=1e12"
 
 # The chain fixture that the chain benches include, and its own include of the analog top.
 FIXTURE = ".include benches/chain.sp"

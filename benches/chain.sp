@@ -25,18 +25,20 @@ CLN IFN 0 0.3p
 
 XDUT VDD 0 VDDD RFP RFN LOP LON IFP IFN IREF BIAS_EN CLAMP vicringmix
 
-* 77 GHz transient: gear, and a time step held at 0.5 ps (26 points an LO period) by each deck's
-* tmax; a loose trtol stops local truncation error from cutting the step further (each run costs
-* about a third less). rshunt: 1 Tohm from every node to ground; without it one mismatch
+* 77 GHz transient: the trapezoidal rule, and a time step held at 0.25 ps (52 points an LO period)
+* by each deck's tmax. At 0.5 ps gear's damping took about 1 dB out of the 77 GHz tanks, and the
+* trapezoidal rule's phase error still detuned them by 0.15 dB at ss_2v375_125C; at 0.25 ps the gain
+* lies within 0.04 dB of half that step (row gain_step_error; doc/failures.md, "The 77 GHz
+* transients had not converged in the time step"). A loose trtol stops local truncation error
+* from cutting the step further. rshunt: 1 Tohm from every node to ground; without it one mismatch
 * sample's operating point failed (offset bench, sample 5 at tt). The solver is the sparse one
-* here; power and p1db (tt only) add KLU (.options klu), which took 247 s against 295 s for the
-* gain bench at tt with the same gain (24.7589 dB); gain and soa, at the five corners, stay on the
-* sparse solver since KLU's operating point failed at ff_2v625_125C with the coils' skin-effect
-* ladder (doc/failures.md). The offset bench keeps the sparse
-* solver: with KLU, mismatch sample 12's operating point failed (singular matrix; CI of
+* here; power and p1db (tt only) add KLU (.options klu), about 16 % less time a run; gain and soa,
+* at the five corners, stay on the sparse solver since KLU's operating point failed at
+* ff_2v625_125C with the coils' skin-effect ladder (doc/failures.md). The offset bench keeps the
+* sparse solver: with KLU, mismatch sample 12's operating point failed (singular matrix; CI of
 * 2026-12-21 04:22-04:38 UTC), as the first cut's did at ss_2v375_125C.
 * gminfactor: the operating point comes out of ngspice's dynamic gmin stepping at every corner
 * (its first Newton run meets NaN from the npn13G2's self-heating at ngspice's initial junction
 * guess); with the default factor of 10 the stepping failed at ff, 2.375 V, 125 C, and every later
 * method started from NaN. A factor of 3 takes smaller gmin steps (doc/failures.md, "Crossings").
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 gminfactor=3
+.options method=trap reltol=1e-3 trtol=50 rshunt=1e12 gminfactor=3

@@ -7,7 +7,8 @@ vicringmix gain: transducer conversion gain, RF 77.1 GHz at -40 dBm, LO 77 GHz a
 * ss_2v375_125C and -0.037 dB at ff_2v625_m40C against a whole period after 10 ns (record bench
 * gain_window, make record-windows; doc/records.md, "Settling of the chain benches"); the 1.5 ns
 * settle (issue 15, CI time) is checked against the 2 ns bench at three corners in doc/records.md,
-* "CI at half its cost".
+* "CI at half its cost". The step is the chain fixture's (trapezoidal, 0.25 ps): the sign-off's
+* row gain_step_error reruns this deck at that step and at half of it (benches/halfstep.py).
 .include benches/chain.sp
 * lscale (cells/wire.sp) scales every route's series L: 1 in the sign-off; 0.7 and 1.3 for the
 * record of make route-spread (signoff sim --at lscale=...); printed so that the record shows it
@@ -26,7 +27,7 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 6.5n 1.5n 0.5p
+.tran 0.25p 6.5n 1.5n 0.25p
 .control
 run
 echo "route series L scale lscale = $&route_lscale"

@@ -65,8 +65,8 @@ import re
 import subprocess
 import time
 
-from blocks import (Bench, BIAS, available_gain, available_power, chain_fixture, dbm, dsb_cascade, emf,
-                    gain_error_db, noise_factor, oip3_dbm, read_values, tone_gain_db)
+from blocks import (Bench, BIAS, OPTIONS_77G, STEP_77G, available_gain, available_power, chain_fixture, dbm,
+                    dsb_cascade, emf, gain_error_db, noise_factor, oip3_dbm, read_values, tone_gain_db)
 
 F_LO = 77.0e9
 F_RF = 77.1e9                 # the specification's gain condition: LO + 100 MHz
@@ -296,10 +296,10 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 {routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
 * gminfactor 3 as in the chain fixture: with the default, KLU's operating point failed at tt and
 * the deck ran again on the sparse solver (130 s against 101 s on KLU; doc/failures.md)
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu gminfactor=3
+.options {OPTIONS_77G} klu gminfactor=3
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB) i(VAR) i(VAV)
 .control
-tran 0.5p 5.25n 2n 0.5p
+tran {STEP_77G:g} 5.25n 2n {STEP_77G:g}
 meas tran ilo avg i(VAR) from=2n to=4n
 meas tran ilov avg i(VAV) from=2n to=4n
 echo "irail_lo = $&ilo"
@@ -311,7 +311,7 @@ wrdata b_window.txt vif vrf
 .endc
 """, sparse_retry=True)
 irail_lo, ivdd_lo = need(b, "irail_lo", "ivdd_lo")
-wb = bench.window("b_window.txt", 2, 6000)
+wb = bench.window("b_window.txt", 2, int(0.9 * 3.25e-9 / STEP_77G))
 
 
 def phasor(c, f):
@@ -391,16 +391,16 @@ XRF RFP_R RFN_R RFA_R RFB_R VBCE VBCB VCM RAIL_RF 0 rfbuf
 {routes("XW_RFP", "XW_RFN", "XW_RFA", "XW_RFB", "XLK_RFA", "XLK_RFB")}
 RRING RFA RFB {r_ring:.6g}
 CRING RFA RFB {c_ring:.6g}
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12
+.options {OPTIONS_77G}
 .save v(RFA) v(RFB)
 .control
-tran 0.5p {len(A2_LEVELS) * A2_T:.6g} 0 0.5p
+tran {STEP_77G:g} {len(A2_LEVELS) * A2_T:.6g} 0 {STEP_77G:g}
 linearize v(RFA) v(RFB)
 let vrf = v(RFA) - v(RFB)
 wrdata a2_window.txt vrf
 .endc
 """)
-wa2 = bench.window("a2_window.txt", 1, int(0.9 * len(A2_LEVELS) * A2_T / 0.5e-12))
+wa2 = bench.window("a2_window.txt", 1, int(0.9 * len(A2_LEVELS) * A2_T / STEP_77G))
 rf_gain = []
 for k, p in enumerate(A2_LEVELS):
     win = [r for r in wa2 if (k + 1) * A2_T - 0.4e-9 <= r[0] <= (k + 1) * A2_T]
@@ -631,13 +631,13 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
 .control
-tran 0.5p 2n 1n 0.5p
+tran {STEP_77G:g} 2n 1n {STEP_77G:g}
 linearize v(IFP) v(IFN)
 let vd = v(IFP) - v(IFN)
 wrdata e_window.txt vd
 .endc
 """, bias="", sparse_retry=True)
-we = bench.window("e_window.txt", 1, 1800)
+we = bench.window("e_window.txt", 1, int(0.9 * 1e-9 / STEP_77G))
 ce = fit([r[0] for r in we], [r[1] for r in we], [0.0, "ramp", F_CIF, 2 * F_CIF, 3 * F_CIF])
 chain_gain = bench.term(tone_gain_db, abs(complex(*ce[F_CIF])), -40)
 gain_error = bench.term(gain_error_db, model_cmp, chain_gain)     # signed: model - transistors

@@ -45,7 +45,7 @@ missing; nothing is estimated when a simulation does not answer.
 import math
 import sys
 
-from blocks import Bench, available_gain, available_power, dsb_cascade, noise_factor
+from blocks import OPTIONS_77G, STEP_77G, Bench, available_gain, available_power, dsb_cascade, noise_factor
 
 F_RF, F_LO, F_IF = 77.1e9, 77.0e9, 100e6
 
@@ -110,18 +110,18 @@ RDIB IFB_I VCM 1meg
 IIF IFB_I IFA_I dc 0 sin(0 10u {2 * F_IF} 0 0 0)
 * gminfactor 3: smaller gmin steps to the operating point, as in benches/chain.sp (at ff, 2.375 V,
 * 125 C the default steps failed; doc/failures.md, "Crossings")
-.options method=gear reltol=1e-3 trtol=50 rshunt=1e12 klu gminfactor=3
+.options {OPTIONS_77G} klu gminfactor=3
 .save v(IFA_I) v(IFB_I) v(RFA) v(RFB)
 .control
-tran 0.5p 7n 2n 0.5p
+tran {STEP_77G:g} 7n 2n {STEP_77G:g}
 linearize v(IFA_I) v(IFB_I) v(RFA) v(RFB)
 let vif = v(IFA_I) - v(IFB_I)
 let vrf = v(RFA) - v(RFB)
 wrdata b_window.txt vif vrf
 .endc
 """, sparse_retry=True)
-# 10,000 samples: 5 ns at 0.5 ps
-window = bench.window("b_window.txt", 2, 9000)
+# 5 ns at the step: 20,000 samples
+window = bench.window("b_window.txt", 2, int(0.9 * 5e-9 / STEP_77G))
 t_w = [w[0] for w in window]
 # IF port: DC and its drift (the open port's DC settles through 1 Mohm and 0.45 pF, 450 ns),
 # 100 MHz (the IF), 200 MHz (the probe); RF port: RF, image, LO

@@ -21,7 +21,7 @@ RRFP RFP 0 50
 RRFN RFN 0 50
 
 .save v(IFP) v(IFN)
-.tran 0.5p 1.2597n 1.0n 0.5p
+.tran 0.25p 1.2597n 1.0n 0.25p
 .control
 run
 echo "route series L scale lscale = $&route_lscale"

@@ -39,7 +39,7 @@ while n < 7
   let amp = 0.5*sqrt(800*1e-3*10^($pin/10))
   alter @VRFP[sin] = [ 0 $&amp 77.5G 0 0 0 ]
   alter @VRFN[sin] = [ 0 $&amp 77.5G 0 0 180 ]
-  tran 0.5p 4n 2n 0.5p
+  tran 0.25p 4n 2n 0.25p
   linearize v(IFP) v(IFN)
   let vd = v(IFP) - v(IFN)
   let w = 2*pi*500e6

@@ -9,7 +9,7 @@ RRFP RFP 0 50
 RRFN RFN 0 50
 
 .save i(VDD) v(VDD)
-.tran 0.5p 2.3n 0.9n 0.5p
+.tran 0.25p 2.3n 0.9n 0.25p
 .control
 run
 * 100 LO periods: 1.0 ns to 1.0 ns + 100/77 GHz

@@ -30,13 +30,12 @@ RRFN RFNS RFN 50
 + v(xdut.xrf.c2p) v(xdut.xrf.c2n) v(xdut.vbce) v(xdut.xrf.eref)
 + v(xdut.locp) v(xdut.locn) v(xdut.loe) v(xdut.xif.ea) v(xdut.xif.eb)
 + v(xdut.ga) v(xdut.gb) v(xdut.vg) v(xdut.rfa) v(xdut.rfb) v(xdut.ifa) v(xdut.ifb)
-* Step 0.25 ps, not the fixture's 0.5 ps (review X2): at 0.5 ps the run stopped under this
-* overdrive at the cold corners ("timestep too small" at ff_2v625_m40C once lobuf's neutralisation
-* had its resistors, and at the crossing ss MOS, bcs HBT, 2.625 V, -40 C), where one extracted ring
-* finger's non-quasi-static nodes ran away within a step while the circuit's nodes moved smoothly;
-* and 0.5 ps read the ring's Vgs peak about 50 mV low (1.13 V against 1.186 V at ff_2v625_m40C).
-* 0.25 ps lies within 6 mV of 0.125 ps (1.132 and 1.138 V) and costs about what 0.5 ps did:
-* 156-186 s a run here (2026-12-21 21:56-22:24 UTC; doc/failures.md, "The crossings' margins").
+* The fixture's integration (trapezoidal, 0.25 ps). With gear at 0.5 ps the run stopped under this
+* overdrive at the cold corners, where one extracted ring finger's non-quasi-static nodes ran away
+* within a step while the circuit's nodes moved smoothly, and read the ring's Vgs peak about 50 mV
+* low (review X2; doc/failures.md, "The crossings' margins"). At 0.25 ps Vce and Vgs lie within
+* 0.5 mV and 1.9 mV of half that step at tt and ss_2v375_125C (make halfstep, 2026-12-22
+* 16:14-16:19 UTC; doc/records.md, "The 77 GHz step").
 .tran 0.25p 4n 2n 0.25p
 .control
 run

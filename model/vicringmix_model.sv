@@ -13,12 +13,12 @@
 //   c(x) = 1 + alpha x^2 + beta x^4    alpha = -1/IP3^2, beta puts c(P1dB) at -1 dB; held at
 //                                      its peak beyond the turning point (smooth limiter)
 // The fit (benches/model.py, `make model`) writes a parameter file of "name = value" lines;
-// PARAMS names it; "" keeps the defaults below. Defaults: the typical figures of the CI run of
-// 2026-12-21 04:46-05:03 UTC where it gave them (gain, NF, offset, power, power-down current);
-// the block figures (poles, stage compressions, bias timing, IF common mode) of the model
-// bench's fit at tt_2v5_27C ("model fit, tt" below: decks of 2026-12-21 07:57-08:01 UTC, fitted
-// 08:01 UTC), whose own figures were gain 24.83 dB, NF 4.21 dB, offset -1.40 mV (sigma 2.52 mV,
-// ifamp only), 32.9 mA on and 1.1 nA in power-down.
+// PARAMS names it; "" keeps the defaults below. Defaults: the typical figures of the sign-off's
+// benches (CI: gain, noise, offset, power at tt; pd at ff_2v625_125C) and the block figures (poles,
+// stage compressions, bias timing, IF common mode) of the model bench's fit at tt_2v5_27C ("model
+// fit, tt" below), from signoff sim runs of 2026-12-22 16:05-16:23 UTC at the 77 GHz step of issue
+// 22 (trapezoidal, 0.25 ps); the fit's own figures were gain 25.27 dB, NF 4.89 dB, offset 1.33 mV
+// (sigma 3.48 mV, ifamp only), 31.4 mA on and 1.1 nA in power-down.
 `timescale 1ns / 1ps
 module vicringmix_model #(
     parameter string PARAMS = ""   // fitted parameter file ("name = value" lines); "" keeps the defaults
@@ -32,24 +32,24 @@ module vicringmix_model #(
     output logic bias_en, clamp, ready   // seq's outputs
 );
     // ---- parameters (the fit overrides them) ----
-    real gain_db        = 24.76;    // conversion gain at RF = LO + 100 MHz, dB (CI: gain bench, tt)
-    real rf_delta_hz    = -1.86e9;  // RF pole's centre above the LO, Hz (model fit, tt)
-    real rf_bw_hz       = 5.94e9;   // RF pole's half bandwidth, Hz (model fit, tt)
-    real if_fp_hz       = 510e6;    // IF pole, Hz (model fit, tt)
-    real rf_iip3_dbm    = 3.6;      // rfbuf's input IP3, source dBm (model fit, tt)
-    real rf_ip1db_dbm   = 99.0;     // rfbuf's input 1 dB point, source dBm (99: none up to -14 dBm; model fit, tt)
-    real ring_iip3_dbm  = -6.35;    // the ring's IP3, source-referred dBm (model fit, tt)
-    real ring_ip1db_dbm = -16.0;    // the ring's 1 dB point, source-referred dBm (model fit, tt)
-    real if_oip3_dbm    = 9.67;     // ifamp's output IP3 into 100 ohm, dBm (model fit, tt)
-    real if_op1db_dbm   = 0.24;     // ifamp's output 1 dB point, dBm (model fit, tt)
+    real gain_db        = 25.23;    // conversion gain at RF = LO + 100 MHz, dB (CI: gain bench, tt)
+    real rf_delta_hz    = -0.784e9; // RF pole's centre above the LO, Hz (model fit, tt)
+    real rf_bw_hz       = 6.36e9;   // RF pole's half bandwidth, Hz (model fit, tt)
+    real if_fp_hz       = 544e6;    // IF pole, Hz (model fit, tt)
+    real rf_iip3_dbm    = 5.86;     // rfbuf's input IP3, source dBm (model fit, tt)
+    real rf_ip1db_dbm   = -5.95;    // rfbuf's input 1 dB point, source dBm (model fit, tt; fitted from levels up to -14 dBm)
+    real ring_iip3_dbm  = -9.44;    // the ring's IP3, source-referred dBm (model fit, tt)
+    real ring_ip1db_dbm = -19.08;   // the ring's 1 dB point, source-referred dBm (model fit, tt)
+    real if_oip3_dbm    = 10.28;    // ifamp's output IP3 into 100 ohm, dBm (model fit, tt)
+    real if_op1db_dbm   = 0.55;     // ifamp's output 1 dB point, dBm (model fit, tt)
     real nf_dsb_db      = 4.96;     // DSB noise figure at 100 MHz IF, dB (CI: noise bench, tt)
     real if_bw_hz       = 200e6;    // noise bandwidth: the IF band of the specification
-    real offset_v       = 0.995e-3; // IF differential DC offset, mean (CI: offset bench, tt)
-    real offset_sigma_v = 3.64e-3;  // its sigma (CI: offset bench, 20 samples, tt)
-    real idd_on_a       = 33.16e-3; // VDD current on, LO applied (CI: power bench, 82.9 mW at 2.5 V)
+    real offset_v       = 2.56e-3;  // IF differential DC offset, mean (CI: offset bench, 20 samples, tt)
+    real offset_sigma_v = 4.19e-3;  // its sigma (CI: offset bench, 20 samples, tt)
+    real idd_on_a       = 31.55e-3; // VDD current on, LO applied (CI: power bench, 78.9 mW at 2.5 V)
     real idd_bias_a     = 1.18e-3;  // part of it that flows once BIAS_EN is high, before the rails (model fit, tt)
-    real idd_pd_a       = 1.66e-6;  // power-down current (CI: pd bench, ff_2v625_125C)
-    real ifcm_on_v      = 1.326;    // IF common mode on, V (model fit, tt)
+    real idd_pd_a       = 1.72e-6;  // power-down current (CI: pd bench, ff_2v625_125C)
+    real ifcm_on_v      = 1.325;    // IF common mode on, V (model fit, tt)
     real bias_delay_s   = 82.7e-9;  // BIAS_EN rise to the rails' start (model fit, tt)
     real bias_tau_s     = 10.7e-9;  // rails' rise time constant (model fit, tt)
     real bias_off_tau_s = 0.24e-9;  // rails' fall time constant (model fit, tt; resistive loads, no rail bypass)

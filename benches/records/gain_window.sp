@@ -14,7 +14,7 @@ VRFN RFNS 0 sin(0 {vrf} 77.1G 0 0 180)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 .save v(IFP) v(IFN)
-.tran 0.5p 20n 2n 0.5p
+.tran 0.25p 20n 2n 0.25p
 .control
 run
 linearize v(IFP) v(IFN)

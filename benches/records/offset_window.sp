@@ -7,7 +7,7 @@ vicringmix offset window record: the offset bench's window against one 6 ns late
 RRFP RFP 0 50
 RRFN RFN 0 50
 .save v(IFP) v(IFN)
-.tran 0.5p 10n 2n 0.5p
+.tran 0.25p 10n 2n 0.25p
 .control
 run
 meas tran vp1 avg v(IFP) from=2n to=2.2597n

@@ -30,8 +30,11 @@ collector network past a Q of 25. The macro stays off without its logic supply: 
 in each level shifter holds BIAS_EN and CLAMP low at 2.5 V while VDDD is absent, and the
 sequencer is held in reset while VDD is absent (bench pd_nologic, planted fault
 vddd_detect_dropped). Every measurement that the project writes (the damping fit, the tone fit,
-the gain and offset decks' Fourier and averaging, the noise cascade, the model's figures and
-`make times`' sum) has short tests with known answers, run by `make test` before the sign-off.
+the gain and offset decks' Fourier and averaging, the noise cascade, the model's figures,
+`make times`' sum and the half-step bench's halving of a deck's step) has short tests with known
+answers, run by `make test` before the sign-off. Every 77 GHz transient integrates by the
+trapezoidal rule at 0.25 ps, and the row gain_step_error holds the gain bench within 0.1 dB of the
+same deck at half that step.
 The real-number model is fitted at every corner from block simulations; the sequencer has its
 self-checking bench and its routed flow. The specification's crossings are recorded
 (`doc/crossings.md`, not CI). What stays open is in `signoff/pending`: targets of the plan that
@@ -192,8 +195,8 @@ Verilog, Magic, Netgen, KLayout, the ihp-sg13g2 kit under `$PDK_ROOT` and `signo
     make tb BENCH=gain CORNER=tt_2v5_27C   # the main job: one bench at one corner
     make test                              # the tests: make's own tests, the floor plan and its check, both sign-off runs, times, the pending list
 
-`make tb` takes any bench of `signoff/vicringmix.toml` (gain, soa, noise, p1db, offset, power,
-pd, wake, stab, model, seq_tb, seq_flow) and any corner of the locked limits; an unknown name stops at once with the valid
+`make tb` takes any bench of `signoff/vicringmix.toml` (gain, gain_halfstep, soa, noise, p1db,
+offset, power, pd, pd_nologic, wake, stab, model, seq_tb, seq_flow) and any corner of the locked limits; an unknown name stops at once with the valid
 ones. `.ci/run` checks the tools, installs what is missing and runs `make test`. Other targets:
 
 | target | what it does |
@@ -213,6 +216,7 @@ ones. `.ci/run` checks the tools, installs what is missing and runs `make test`.
 | `make seq-tb`, `make seq-flow` | the sequencer's self-checking bench (Icarus), and its OpenROAD flow (a few minutes on 2 cores) |
 | `make stab-neutralisation` | the stab bench with the neutralisation at −30 %, +30 % and none (and the sign-off's), its damping figure at every corner and at the crossing of fast HBTs with MIM at +10 %, against the row's 40 and the collector network's margin of 25: `doc/stab_neutralisation.md` |
 | `make record-windows` | the offset and gain windows' records (`doc/records.md`) |
+| `make halfstep` | record, not CI: the soa bench at tt and ss_2v375_125C and the p1db bench at tt, each at its own step and at half of it (`signoff/records/halfstep.toml`, `benches/halfstep.py`); `doc/records.md`, "The 77 GHz step" |
 | `make times` | every bench run of the last sign-off and their sum in thread-minutes (budget 120, issue 15; `benches/times.py`); a sum over the budget fails unless `signoff/pending` has its row `ci_thread_minutes`, and so do no run and a run whose log is missing or unreadable |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`SIGNOFF_BUILD=folder` for another); no simulation |
 | `make band` | record, not CI: the gain bench at tt with LO and RF moved together across 76–81 GHz (six points, IF 100 MHz), `doc/band.md` and `doc/band.png` |
@@ -228,6 +232,8 @@ conv_gain_core, and the layout fault vg_feed_open). Each includes an equal copy 
 limits. The vicringmix configuration adds the project's own rows `stab_q` (the damping figure:
 the Q of the least-damped mode above 10 GHz after kicks into the biased chain, at most 40, a Q
 that no passive network of these coils and routes reaches; `benches/stab.sp` states why),
+`gain_step_error` (the gain bench's deck at its own step and at half of it, at most 0.1 dB apart
+at tt and ss_2v375_125C: the 77 GHz transients converged in the step; `benches/halfstep.py`),
 `vgs_peak_wake`, `model_conv_gain` (at tt) and the four rows of `pd_nologic` (VDD current at most
 50 uA, BIAS_EN and CLAMP at 2.5 V under 0.2 V wherever VDDD is absent or EN low, READY low while
 VDD is absent; ff_2v625_125C and ss_2v375_m40C with mismatch samples), and five planted faults:
@@ -249,18 +255,21 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
   shared decks and the least-squares tone fit); `seq_tb.sv` the sequencer's self-checking bench;
   `geometry.py` the geometry sweep; `stab_fit.py` the stab bench's damping fit; `stab_record.py`,
   `route_spread_record.py`, `gate_z_record.py` and `crossings_record.py` write the records;
+  `halfstep.py` runs a chain deck at its own step and at half of it;
   `records/` the records' own decks (windows, gate impedance, the coil's .ac); `seq_cosim.sv`
   presents seq.sv to d_cosim.
 - `model/`: `vicringmix_model.sv` (the real-number model), `model_tb.sv` (its bench in the model
   bench), `twotone.py` (the two-tone record).
 - `flow/`: `seq_flow.sh` and its configuration, SDC and track files (the sequencer's flow).
 - `rtl/seq.sv`: the sequencer. `signoff/`: both configurations, their locked limits, the
-  records' configurations (`records/`: windows, crossings, route spread, gate impedance) and the
+  records' configurations (`records/`: windows, crossings, route spread, gate impedance, half
+  step) and the
   pending list.
 - `tests/`: `make_tb_args.sh` (make tb's refusals), `floorplan_check_test.py` (the floor plan
   check's own cases, inputs in `cases/floorplan/`), the measurements' own tests
   (`stab_fit_test.py`, `tone_fit_test.py`, `if_measure_test.py`, `noise_cascade_test.py`,
-  `model_figures_test.py`, `times_test.py`, inputs in `cases/`), `faults/` (planted faults).
+  `model_figures_test.py`, `times_test.py`, `halfstep_test.py`, inputs in `cases/`), `faults/`
+  (planted faults).
   `benches/times.py` is `make times`' sum.
 - `doc/`: `failures.md` (design failures: symptom, cause, fix), `review.md` (the review findings
   R1–R14, V1–V9 and W1–W6 and what shows each), `design_review.rst` (the plan's second review),

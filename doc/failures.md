@@ -811,7 +811,8 @@ average 1-15 on the eight cores).
   "Crossings". A deck cannot fall back to the sparse solver inside one run, since signoff voids
   a run that printed an error. Fix: none; gain, soa and offset stay on the sparse solver, which
   converged at every corner and sample.
-- **The gain figure moves with the time step (not changed, open).** The gain bench at tt, 7 ns,
+- **The gain figure moves with the time step (not changed then; mended in issue 22, section "The
+  77 GHz transients had not converged in the time step" below).** The gain bench at tt, 7 ns,
   KLU (hand runs, 21:22-21:30): gear at 0.75 ps 22.18 dB (4.3 iterations a step), 0.5 ps
   24.13 dB (the bench's step), 0.4 ps 24.57 dB; trapezoidal at 0.5 ps 25.00 dB; trapezoidal at
   0.75 ps stopped at 53 ps ("timestep too small" at xdut.rfa); gear with maxord 3 at 0.75 ps as
@@ -890,3 +891,35 @@ Runs of `signoff sim` (the stab bench, the soa bench, and copies of the soa deck
   only by the layout fault's build, never two at a time. Fix: none in the project; the 2-core run
   was started again at 22:56 UTC, once the other run had drawn its core (a new clone of the same
   commit).
+
+## The 77 GHz transients had not converged in the time step (issue 22)
+Runs of `signoff sim` on copies of the benches that differ only in the named setting, 2026-12-22,
+UTC, one ngspice thread a run, up to eight at once on the eight cores (doc/records.md, "The 77 GHz
+step").
+- **The chain's gain read about 1 dB low, and the model's check could not show it.** Symptom: the
+  gain bench (gear, reltol 1e-3, trtol 50, step held at 0.5 ps) read 24.312 dB at tt_2v5_27C and
+  17.462 dB at ss_2v375_125C; the same deck at 0.25 ps read 25.123 and 18.589 dB (bench
+  gain_halfstep, 16:03-16:07): 0.81 and 1.13 dB against the 0.1 dB of the new row
+  gain_step_error. Cause: gear's second-order damping at 26 points an LO period adds loss to the
+  77 GHz tanks (Q about 15) and detunes them (section "CI at half its cost" above). The model
+  was fitted from block transients at the same setting (decks B, A2, E) and compared with a chain
+  transient at that setting, so model_gain_error compared two figures that carried the same error
+  and read 0.08-0.42 dB; no bench had been run at half its step. Fix: every 77 GHz transient (the
+  chain fixture's benches gain, soa, offset, power and p1db; the model bench's decks B, A2 and E;
+  the noise bench's deck B) integrates by the trapezoidal rule at a step held at 0.25 ps.
+- **The trapezoidal rule at 0.5 ps was not enough.** Symptom: the gain bench by the trapezoidal
+  rule read 25.187 / 18.652 dB (tt / ss_2v375_125C) at 0.5 ps, 25.222 / 18.765 at 0.333 ps,
+  25.234 / 18.801 at 0.25 ps, 25.236 / 18.828 at 0.167 ps and 25.237 / 18.836 at 0.125 ps
+  (15:41-16:02): against half its step, 0.047 / 0.149 dB at 0.5 ps, 0.014 / 0.063 dB at 0.333 ps
+  and 0.003 / 0.035 dB at 0.25 ps. Cause: the trapezoidal rule does not damp a resonance, but it
+  warps its frequency by about (wh)^2/12 (0.5 % at 77 GHz and 0.5 ps), which moves the tanks most
+  where rfbuf's tank sits farthest from the RF (ss_2v375_125C); the error falls as the step
+  squared. Fix: 0.25 ps, a third of the row's 0.1 dB at ss_2v375_125C, the step that the soa bench
+  already took for its ring's non-quasi-static nodes. 0.333 ps cost 114-117 s a gain run against
+  140-147 s, but left 0.063 dB.
+- **The offset moved with the step too.** Symptom: three mismatch samples of the offset bench at
+  tt read 0.326, 6.107, 6.086 mV with gear at 0.5 ps; 0.030, 5.237, 5.173 mV by the trapezoidal
+  rule at 0.5 ps; -0.187, 4.892, 4.782 mV at 0.25 ps; -0.239, 4.808, 4.690 mV at 0.125 ps
+  (16:03-16:08). Cause: the same integration error of the 77 GHz transient (not traced to a
+  node). Fix: the offset bench at 0.25 ps with the others (within 0.09 mV of half its step in
+  those samples).

@@ -2,7 +2,9 @@
 
 Runs that CI does not repeat, kept with the make target that makes them again. Each names its
 run and the commit it was made on; those of 2026-12-20 simulated the schematic core, those of
-2026-12-21 the extracted core.
+2026-12-21 the extracted core. Until issue 22 the 77 GHz benches integrated by gear at 0.5 ps
+(the soa bench from issue 15 at 0.25 ps); since, by the trapezoidal rule at 0.25 ps ("The 77 GHz
+step"), so the figures of earlier records read the old setting.
 
 ## Measurement windows (review V5 and V6)
 
@@ -343,3 +345,60 @@ a sample against about 36 s); on two cores, two workers, the sum was 199.9 threa
 (largest shares: vicringmix's gain 31.8, core's gain 24.6, soa at 0.25 ps 21.4, model 19.9,
 offset 17.7, noise 16.8, pd_nologic 7.3 and its fault's four runs 22.9, run beside core's gain
 bench on the same two cores). Row ci_thread_minutes.
+
+## The 77 GHz step (issue 22)
+
+Runs of `signoff sim` on copies of the project that differ from the bench named only in the
+setting named (method, step), or on the benches as they now stand, 2026-12-22, UTC, on the extracted
+core; one ngspice thread a run, at most eight runs at once on the eight cores; a run's seconds are
+its log's last write less its command file's. Not run at half the step: the power bench (78.87 mW
+at tt at 0.25 ps, 16:13-16:14), the stab bench (trapezoidal at 0.5 ps, unchanged), the records'
+windows (benches/records/, now at 0.25 ps) and the geometry sweep (gear, 0.25 ps, unchanged).
+
+The gain bench, conv_gain_db (dB) and the run's seconds:
+
+| method, step | tt_2v5_27C | ss_2v375_125C | runs |
+|---|---|---|---|
+| gear, 0.5 ps (the bench before) | 24.312 (88 s) | 17.462 (86 s) | 15:52-15:53 |
+| trapezoidal, 0.5 ps | 25.187 (78 s) | 18.652 (80 s) | 15:41-15:42 |
+| trapezoidal, 0.333 ps | 25.222 (114 s) | 18.765 (117 s) | 15:52-15:54 |
+| trapezoidal, 0.25 ps (the bench now) | 25.234 (140 s) | 18.801 (147 s) | 15:41-15:43 |
+| trapezoidal, 0.167 ps | 25.236 (216 s) | 18.828 (220 s) | 15:58-16:02 |
+| trapezoidal, 0.125 ps | 25.237 (250 s) | 18.836 (272 s) | 15:52-15:56 |
+| bench gain_halfstep on the bench before: gear at 0.5 and at 0.25 ps | 24.312 and 25.123: 0.810 | 17.462 and 18.589: 1.126 | 16:03-16:07 (230 s, 236 s) |
+
+Against half its step the gain moves by 0.047 / 0.149 dB (tt / ss_2v375_125C) at 0.5 ps, 0.014 /
+0.063 dB at 0.333 ps and 0.003 / 0.035 dB at 0.25 ps by the trapezoidal rule. At the other three
+corners, trapezoidal at 0.5 ps read 23.752 dB (ss_2v375_m40C, 90 s), 28.949 dB (ff_2v625_m40C, 97
+s) and 25.086 dB (ff_2v625_125C, 78 s), 15:41-15:42; the benches as they now stand (0.25 ps),
+16:08-16:13: 25.234 (156 s), 23.905 (161 s), 18.801 (138 s), 28.869 (168 s), 24.986 dB (158 s) at
+tt, ss_2v375_m40C, ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C.
+
+The other 77 GHz benches at 0.25 ps against half that step: the soa and p1db benches by `make
+halfstep` (16:14-16:27), the noise and model benches from a copy with the decks' step
+(benches/blocks.py, STEP_77G) at 0.125 ps (16:13-16:17), the offset bench from a copy with its
+`.tran` at 0.125 ps (mismatch samples 1-3, 16:03-16:08).
+
+| bench, figure | corner | 0.25 ps | 0.125 ps | difference |
+|---|---|---|---|---|
+| soa, vce_max_v | tt_2v5_27C | 1.2379 | 1.2377 | 0.00013 V |
+| soa, vce_max_v | ss_2v375_125C | 1.2746 | 1.2741 | 0.00049 V |
+| soa, vgs_peak_v | tt_2v5_27C | 1.0914 | 1.0933 | 0.0019 V |
+| soa, vgs_peak_v | ss_2v375_125C | 0.98213 | 0.98339 | 0.0013 V |
+| p1db, op1db_dbm | tt_2v5_27C | -0.8247 | -0.7978 | 0.027 dB |
+| noise, nf_dsb_db | tt_2v5_27C | 4.955 | 4.959 | 0.004 dB |
+| noise, nf_dsb_db | ss_2v375_125C | 7.897 | 7.895 | 0.002 dB |
+| model, model_gain_db | tt_2v5_27C | 25.232 | 25.238 | 0.006 dB |
+| model, model_gain_db | ss_2v375_125C | 18.889 | 18.923 | 0.034 dB |
+| model, chain_gain_db (deck E, LO + 1 GHz) | tt_2v5_27C | 18.822 | 18.858 | 0.036 dB |
+| model, chain_gain_db (deck E, LO + 1 GHz) | ss_2v375_125C | 11.530 | 11.571 | 0.041 dB |
+| model, gain_error_db | tt_2v5_27C | 0.0892 | 0.0902 | 0.001 dB |
+| model, gain_error_db | ss_2v375_125C | 0.3644 | 0.3646 | 0.0002 dB |
+| offset, if_offset_mv, samples 1, 2, 3 | tt_2v5_27C | -0.187, 4.892, 4.782 | -0.239, 4.808, 4.690 | 0.052, 0.084, 0.092 mV |
+
+The model's conversion gain, fitted from block transients at 0.25 ps, now lies within 0.002 dB
+of the gain bench at tt (25.232 against 25.234 dB) and 0.09 dB at ss_2v375_125C (18.889 against
+18.801 dB). The soa bench by the trapezoidal rule at 0.25 ps ran at all five corners (15:58-16:00,
+103-114 s a run; Vce 1.227-1.322 V, Vgs 0.982-1.137 V); at tt it read Vce 1.2379 V and Vgs
+1.0914 V against 1.2333 V and 1.0854 V with gear at the same step (15:58-16:00). The offset bench's
+20 samples at tt (16:19-16:21): mean 2.564 mV, sigma 4.194 mV, -10.02 / +15.15 mV at three sigma.
