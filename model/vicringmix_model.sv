@@ -13,12 +13,11 @@
 //   c(x) = 1 + alpha x^2 + beta x^4    alpha = -1/IP3^2, beta puts c(P1dB) at -1 dB; held at
 //                                      its peak beyond the turning point (smooth limiter)
 // The fit (benches/model.py, `make model`) writes a parameter file of "name = value" lines;
-// PARAMS names it; "" keeps the defaults below. Defaults: the typical figures of the sign-off's
-// benches (CI: gain, noise, offset, power at tt; pd at ff_2v625_125C) and the block figures (poles,
-// stage compressions, bias timing, IF common mode) of the model bench's fit at tt_2v5_27C ("model
-// fit, tt" below), from signoff sim runs of 2026-12-22 16:05-16:23 UTC at the 77 GHz step of issue
-// 22 (trapezoidal, 0.25 ps); the fit's own figures were gain 25.27 dB, NF 4.89 dB, offset 1.33 mV
-// (sigma 3.48 mV, ifamp only), 31.4 mA on and 1.1 nA in power-down.
+// PARAMS names it; "" keeps the defaults below. Defaults: the typical figures of the CI run of
+// 2026-12-22 16:38-17:02 UTC ("CI" below: gain, noise, offset and power at tt, pd at ff_2v625_125C)
+// and the block figures (poles, stage compressions, bias timing, IF common mode) of that run's
+// model fit at tt_2v5_27C ("model fit, tt" below), whose own figures were gain 25.27 dB, NF
+// 4.89 dB, offset 1.33 mV (sigma 3.48 mV, ifamp only), 31.4 mA on and 1.1 nA in power-down.
 `timescale 1ns / 1ps
 module vicringmix_model #(
     parameter string PARAMS = ""   // fitted parameter file ("name = value" lines); "" keeps the defaults

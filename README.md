@@ -66,24 +66,28 @@ sign-off run of both configurations, with its plots (gain over corners and acros
 compression, noise terms, wake-up, the core's layout).
 
 Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME:
-2026-12-21 23:39 to 2026-12-22 00:23 UTC, commit "lvlshift: the VDDD detector's hold gated by DET
-itself ...", on cores 2–7 (six cores; a second clone ran the same commit on cores 0–1 beside it,
-for the 2-core record). Since that commit only comments, documents, records and the pending list
-changed. core: SIGNOFF PASS (DRC, LVS, the fault vg_feed_open, conv_gain_core at every corner).
-vicringmix: SIGNOFF PASS: every row is met at every corner it names, and the five planted faults
-are caught (enable_phase: pd_current 34.2 mA; clamp_count: seq_bench_failures 481;
-replica_source: model_conv_gain −43.0 dB at tt; neutralisation_dropped: stab_q 1e6, a mode that
-does not decay, at tt and both ff corners, 141 at ss_2v375_m40C, 25.0 at ss_2v375_125C;
-vddd_detect_dropped: pd_nologic_current 28.5–34.8 mA in all four runs). `make test` took 43.6
-minutes; `make times`: 103 runs, 240.7 thread-minutes against the budget of 120, over and listed
-(`ci_thread_minutes`). The 2-core run of the same commit (`taskset -c 0,1`, 23:39–01:01 UTC): exit
-0, both configurations SIGNOFF PASS with the same figures (values.csv equal), 81.6 minutes against the target of 70
-and 199.9 thread-minutes (`doc/records.md`, "CI of issue 15"). What stays open in
-`signoff/pending`: the CI budget and the 77 GHz bench time, the RF pins' placement, rfbuf's halves
-as drawn (its netlist joins the two halves at the tank's centre tap and the cascode bases, which
-the floor plan draws 101 um apart: the gain row's figures rest on it, about 3 dB at tt in the
-review's run), the VDD-present cell's place in the top and the floor plan (`vddok_in_floorplan`); no crossing case stays open (`doc/crossings.md`). `make signoff` runs
-vicringmix with one worker a core and core beside its planted faults.
+2026-12-22 16:38 to 17:02 UTC, commit "The 77 GHz transients by the trapezoidal rule at 0.25 ps:
+row gain_step_error met", on cores 2–7 (six cores; a second clone ran the same commit on cores 0–1
+beside it, for the 2-core record). Since that commit only comments, documents, records and the
+pending list changed. Every 77 GHz transient integrates by the trapezoidal rule at 0.25 ps; with
+gear at 0.5 ps, the setting before, the gain read 0.3–1.3 dB lower over the corners
+(doc/failures.md, "The 77 GHz transients had not converged in the time step"). core: SIGNOFF PASS (DRC, LVS, the fault
+vg_feed_open, conv_gain_core at every corner). vicringmix: SIGNOFF PASS: every row is met at every
+corner it names, and the five planted faults are caught (enable_phase: pd_current 34.2 mA;
+clamp_count: seq_bench_failures 481; replica_source: model_conv_gain −44.1 dB at tt;
+neutralisation_dropped: stab_q 1e6, a mode that does not decay, at tt and both ff corners, 141 at
+ss_2v375_m40C, 25.0 at ss_2v375_125C; vddd_detect_dropped: pd_nologic_current 28.5–34.8 mA in all
+four runs). `make test` took 24.6 minutes; `make times`: 105 runs, 114.3 thread-minutes against
+the budget of 120. The 2-core run of the same commit (`taskset -c 0,1`, 16:39–17:39 UTC): exit 0,
+both configurations SIGNOFF PASS with the same figures (values.csv equal), 59.5 minutes against
+the target of 70, and 148.9 thread-minutes, over the budget and listed (`ci_thread_minutes`;
+`doc/records.md`, "CI of issue 22"). What stays open in `signoff/pending`: the CI budget on two
+cores and the 77 GHz bench time, the RF pins' placement, rfbuf's halves as drawn (its netlist
+joins the two halves at the tank's centre tap and the cascode bases, which the floor plan draws
+101 um apart: the gain row's figures rest on it, about 3 dB at tt in the review's run), the
+VDD-present cell's place in the top and the floor plan (`vddok_in_floorplan`); no crossing case
+stays open in the last crossings record (`doc/crossings.md`, made with gear at 0.5 ps). `make
+signoff` runs vicringmix with one worker a core and core beside its planted faults.
 
 The table (`doc/results_table.py` on that run's `values.csv`) marks "extracted core" where the
 bench simulated the core's C-only extraction (`make layout`, then signoff's extraction) in the
@@ -96,64 +100,66 @@ is 1359.7 um² (core.area_um2, signoff's lvs); the macro's floor plan is 431.42 
 
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
 |---|---|---|---|---|---|---|---|---|---|
-| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 24.3 | 22.6 | 17.5 | 28.6 | 24.7 | met, extracted core; rfbuf's halves joined in its netlist (pending: rfbuf_halves_as_drawn) |
-| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 5.04 | 5.03 | 8.19 | 3.29 | 5.46 | met, extracted core |
-| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -1.01 | — | — | — | — | met, extracted core |
-| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -9.83 / 16.3 | — | — | — | — | met, extracted core |
-| vicringmix | supply_power | power.supply_mw | <= 140 mW | 78.7 | — | — | — | — | met, extracted core |
+| vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 25.2 | 23.9 | 18.8 | 28.9 | 25 | met, extracted core; rfbuf's halves joined in its netlist (pending: rfbuf_halves_as_drawn) |
+| vicringmix | nf_dsb | noise.nf_dsb_db | <= 14 dB | 4.96 | 4.88 | 7.9 | 3.26 | 5.43 | met, extracted core |
+| vicringmix | op1db | p1db.op1db_dbm | >= -12 dBm | -0.825 | — | — | — | — | met, extracted core |
+| vicringmix | if_offset | offset.if_offset_mv | >= -20 and <= 20 mV | 3sigma of 20 samples: -10 / 15.1 | — | — | — | — | met, extracted core |
+| vicringmix | supply_power | power.supply_mw | <= 140 mW | 78.9 | — | — | — | — | met, extracted core |
 | vicringmix | pd_current | pd.pd_current_ua | <= 50 uA | — | — | — | — | 1.72 | met, extracted core |
 | vicringmix | wake_time | wake.wake_ns | <= 500 ns | 431 | 431 | 431 | 431 | 431 | met, extracted core |
 | vicringmix | wake_bias_error | wake.bias_error_pct | <= 2 % | 0.000166 | 0.000368 | 0.00543 | 0 | 0.000688 | met, extracted core |
 | vicringmix | wake_ifcm_error | wake.ifcm_error_mv | <= 10 mV | 0.078 | 0.023 | 1.93 | 0.001 | 0.426 | met, extracted core |
-| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.23 | 1.31 | 1.27 | 1.32 | 1.23 | met, extracted core |
+| vicringmix | vce_max | soa.vce_max_v | <= 1.5 V | 1.24 | 1.31 | 1.27 | 1.32 | 1.23 | met, extracted core |
 | vicringmix | vce_max_wake | wake.vce_max_v | <= 1.5 V | 1.26 | 1.35 | 1.22 | 1.37 | 1.16 | met, extracted core |
-| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.09 | 1.1 | 0.977 | 1.13 | 1.02 | met, extracted core |
-| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.0984 | 0.116 | 0.423 | 0.0823 | 0.0826 | met, model (fitted from the blocks, extracted core) |
+| vicringmix | vgs_peak | soa.vgs_peak_v | <= 1.3 V | 1.09 | 1.11 | 0.982 | 1.14 | 1.02 | met, extracted core |
+| vicringmix | model_gain_error | model.gain_error_db | <= 0.5 dB | 0.0892 | 0.0972 | 0.364 | 0.0883 | 0.0994 | met, model (fitted from the blocks, extracted core) |
 | vicringmix | seq_bench_failures | seq_tb.failures | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_unknown_outputs | seq_tb.unknown_outputs | <= 0 | 0 | — | — | — | — | met, RTL (Icarus) |
 | vicringmix | seq_setup_slack | seq_flow.setup_slack_ns | >= 0 ns | 15 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | seq_hold_slack | seq_flow.hold_slack_ns | >= 0 ns | 0.256 | — | — | — | — | met, routed (OpenROAD flow) |
 | vicringmix | seq_route_violations | seq_flow.route_violations | <= 0 | 0 | — | — | — | — | met, routed (OpenROAD flow) |
-| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 24.3 | — | — | — | — | met, extracted core (stretch) |
-| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 8.93 | 8.58 | 6.89 | 9.13 | 8.82 | met, model (fitted from the blocks, extracted core) (stretch) |
+| vicringmix | conv_gain_stretch | gain.conv_gain_db | >= 10 dB (stretch) | 25.2 | — | — | — | — | met, extracted core (stretch) |
+| vicringmix | oip3 | model.oip3_dbm | >= 2 dBm (stretch) | 8.94 | 8.56 | 7.15 | 9.11 | 8.95 | met, model (fitted from the blocks, extracted core) (stretch) |
 | vicringmix | stab_q | stab.q_max | <= 40 | 11.6 | 10.2 | 9.84 | 13.9 | 10.7 | met, extracted core |
+| vicringmix | gain_step_error | gain_halfstep.conv_gain_db_step_error | <= 0.1 dB | 0.0034 | — | 0.0345 | — | — | met, extracted core |
 | vicringmix | vgs_peak_wake | wake.vgs_max_v | <= 1.3 V | 0.665 | 0.73 | 0.614 | 0.712 | 0.674 | met, extracted core |
 | vicringmix | pd_nologic_current | pd_nologic.nologic_idd_ua | <= 50 uA | — | sample 1: 0.0155, sample 2: 0.0157 | — | — | sample 1: 1.03, sample 2: 1.01 | met, extracted core |
 | vicringmix | pd_nologic_biasenh | pd_nologic.nologic_biasenh_v | <= 0.2 V | — | sample 1: 3.91e-12, sample 2: 4.04e-12 | — | — | sample 1: 7.33e-07, sample 2: 7.03e-07 | met, extracted core |
 | vicringmix | pd_nologic_clamph | pd_nologic.nologic_clamph_v | <= 0.2 V | — | sample 1: 2.45e-09, sample 2: 2.07e-09 | — | — | sample 1: 6.25e-07, sample 2: 6.31e-07 | met, extracted core |
 | vicringmix | pd_nologic_ready | pd_nologic.ready_before_vdd_v | <= 0.2 V | — | sample 1: 0, sample 2: 0 | — | — | sample 1: 0, sample 2: 0 | met, extracted core |
-| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 24.3 | — | — | — | — | met, model (fitted from the blocks, extracted core) |
-| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 24.3 | 22.6 | 17.5 | 28.6 | 24.7 | met, extracted core |
+| vicringmix | model_conv_gain | model.model_gain_db | >= 4 dB | 25.2 | — | — | — | — | met, model (fitted from the blocks, extracted core) |
+| core | conv_gain_core | gain.conv_gain_db | >= 4 dB | 25.2 | 23.9 | 18.8 | 28.9 | 25 | met, extracted core |
 
 More from the same run (information, no row):
-- LO gate amplitude (soa bench at 0.25 ps, half the peak-to-peak of v(GA) − VG): 0.435 V at tt,
-  0.385–0.472 V over the corners (−11.5 % to +8.5 %), with the 6.0 mA tail.
-- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.03–2.23 V over the
+- LO gate amplitude (soa bench, half the peak-to-peak of v(GA) − VG): 0.435 V at tt, 0.387–0.471 V
+  over the corners (−11.2 % to +8.2 %), with the 6.0 mA tail.
+- The ring's gate-to-bulk peak under −15 dBm RF (soa bench, review V8): 2.04–2.24 V over the
   corners, against the card's VGB_MAX of 1.6 V; its RF and IF terminals to bulk (review W6):
-  1.34–1.74 V and 1.27–1.53 V against VDB_MAX and VSB_MAX of 1.6 V, the RF terminals over them at
+  1.34–1.74 V and 1.27–1.54 V against VDB_MAX and VSB_MAX of 1.6 V, the RF terminals over them at
   both ff corners.
   The oxide over the channel sees Vgs and Vgd (row vgs_peak), since source and drain sit at VCM.
   For the datasheet's safe-operating note.
-- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 77.0 GHz at tt, 75.5–79.0 GHz
-  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 418 ohm ∥
-  33.4 fF differential at tt (385–452 ohm, 32.9–33.6 fF over the corners).
-- Noise terms at tt: F1 4.34 dB, G1 9.17 dB, L 8.59 dB, F3 1.27 dB (available-power quantities);
-  the ring counted at the corner's temperature (review W4): NF 8.19 dB at ss_2v375_125C.
-- OP1dB at tt: −1.01 dBm, from four transients.
+- rfbuf's tank with the extracted ring (noise bench `tank_f0_ghz`): 78.0 GHz at tt, 76.5–79.5 GHz
+  over the corners (the gain bench's RF is 77.1 GHz); the pumped ring's RF input 438 ohm ∥
+  32.4 fF differential at tt (400–478 ohm, 32.1–32.7 fF over the corners).
+- Noise terms at tt: F1 4.34 dB, G1 9.17 dB, L 8.12 dB, F3 1.24 dB (available-power quantities);
+  the ring counted at the corner's temperature (review W4): NF 7.90 dB at ss_2v375_125C.
+- OP1dB at tt: −0.825 dBm, from four transients.
+- The half-step check (row gain_step_error): the gain bench's deck at 0.25 and 0.125 ps reads
+  25.234 and 25.237 dB at tt, 18.801 and 18.836 dB at ss_2v375_125C.
 - The damping figure (stab bench, q_max): 9.8–13.9 over the corners, the least-damped mode at
   78–82 GHz (157 GHz at ff_2v625_m40C); the three reference resonators read Q 30.09, 30.29 and
   302.9 (30 and 300 set) in every run.
-- The model at each corner (model bench): NF 5.10, 5.13, 8.47, 3.28, 5.45 dB (tt, ss_2v375_m40C,
-  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 5.04, 5.03, 8.19,
-  3.29, 5.46 dB); offset sigma of ifamp's 20 mismatch copies 3.0–4.1 mV; IF pole 0.46–0.61 GHz.
+- The model at each corner (model bench): NF 4.89, 4.84, 7.88, 3.22, 5.34 dB (tt, ss_2v375_m40C,
+  ss_2v375_125C, ff_2v625_m40C, ff_2v625_125C; the noise bench's Friis estimate 4.96, 4.88, 7.90,
+  3.26, 5.43 dB); offset sigma of ifamp's 20 mismatch copies 3.0–4.1 mV; IF pole 0.46–0.64 GHz.
 - Power-down nodes (review W5; wake bench, 160 ns after the enable fall): the lowest of them
   −0.11 to −0.26 V, none conducting.
-- The slowest runs (six workers on six cores beside the 2-core run, so about twice a quiet
-  machine's seconds): p1db (668 s), soa at 0.25 ps (357–473 s a corner), the gain bench (364–454
-  s in vicringmix, 205–313 s in core), wake at ss_2v375_m40C (403 s), pd_nologic under its fault
-  (205–382 s), the model bench (189–275 s), noise (205–269 s); the offset bench's 20 samples took
-  70–88 s each. A 77 GHz transient still takes more than the plan's 2 minutes
-  (`bench_time_77ghz`).
+- The slowest runs (six workers on six cores beside the 2-core run): gain_halfstep (453 and 469
+  s), p1db (292 s), the gain bench (157–168 s in vicringmix, 158–170 s in core), the model bench
+  (143–166 s), pd_nologic under its fault (73–160 s), soa (102–107 s), noise (81–108 s), wake at
+  ss_2v375_m40C (94 s); the offset bench's 20 samples took 26–31 s each. A 77 GHz transient still
+  takes more than the plan's 2 minutes (`bench_time_77ghz`).
 
 ## Signal interface
 
@@ -351,11 +357,12 @@ model_conv_gain through the refit.
     make model CORNER=ss_2v375_m40C   # the fit: build/signoff/vicringmix.sim.model/spec/model/CORNER/vicringmix_model.params
     make twotone                      # record: two-tone and 1 dB runs of the model with the tt fit -> doc/twotone.md, doc/twotone.png
 
-The chain loses about 6 dB from 100 MHz to 1 GHz of IF (24.1 to 17.9 dB at tt): the ring's IF
-impedance (about 0.9 kohm) into ifamp's input capacitance makes a pole near 0.5 GHz, and the
-datasheet gives the gain at 200 MHz against 100 MHz at each corner.
+The chain loses about 6.4 dB from 100 MHz to 1 GHz of IF (25.2 to 18.8 dB at tt, the gain bench
+and the model bench's chain run in the CI run above): the ring's IF impedance (about 0.8 kohm)
+into ifamp's input capacitance makes a pole near 0.5 GHz, and the datasheet gives the gain at
+200 MHz against 100 MHz at each corner.
 
 What the model leaves out: the ring's, lobuf's and rfbuf's mismatch in the offset (its sigma is
-ifamp's alone: 3.0–4.1 mV over the corners in the CI run above, against 4.4 mV for the whole
+ifamp's alone: 3.0–4.1 mV over the corners in the CI run above, against 4.2 mV for the whole
 chain in the offset bench at tt), LO leakage and the LO's amplitude, even-order products, and
 memory in the compression.

@@ -402,3 +402,25 @@ of the gain bench at tt (25.232 against 25.234 dB) and 0.09 dB at ss_2v375_125C 
 103-114 s a run; Vce 1.227-1.322 V, Vgs 0.982-1.137 V); at tt it read Vce 1.2379 V and Vgs
 1.0914 V against 1.2333 V and 1.0854 V with gear at the same step (15:58-16:00). The offset bench's
 20 samples at tt (16:19-16:21): mean 2.564 mV, sigma 4.194 mV, -10.02 / +15.15 mV at three sigma.
+
+## CI of issue 22 (review X5)
+
+Two clean clones of main at commit "The 77 GHz transients by the trapezoidal rule at 0.25 ps: row
+gain_step_error met", each with a copy of shared/ beside it and an empty HOME, ran `.ci/run` side
+by side under `taskset`: one on cores 2-7 (six cores, so nproc gave six workers), one on cores
+0-1, started once the first had drawn its core (the kit's PCell library breaks when two layouts
+start together; doc/failures.md, "The CI records of issue 15").
+
+| run | cores | started | ended | `make test` | verdicts | `make times` |
+|---|---|---|---|---|---|---|
+| six cores | 2-7 | 2026-12-22 16:38:16 | 17:02:52 | 1475 s (24.6 min) | exit 0; core and vicringmix SIGNOFF PASS | 105 runs, 114.3 thread-minutes: within the budget of 120 |
+| two cores | 0-1 | 2026-12-22 16:39:21 | 17:38:51 | 3569 s (59.5 min) | exit 0; core and vicringmix SIGNOFF PASS | 105 runs, 148.9 thread-minutes: over the budget, listed |
+
+Both runs' values.csv are equal, for each configuration. Largest shares on six cores (thread-minutes):
+gain_halfstep 15.4 (two runs, 453 and 469 s), core's gain 13.7, gain 13.6, model 13.1, offset 9.5,
+the fault vddd_detect_dropped 8.9, soa 8.8, noise 7.8, p1db 4.9, pd_nologic 4.7. On two cores:
+core's gain 28.7 (197-401 s a run, beside the faults' runs: four runs on the two cores),
+vddd_detect_dropped 20.7, gain_halfstep 15.2, model 13.0, gain 12.8, offset 10.7. Against the
+targets of issue 15, part 1 (at most 120 thread-minutes; at most 25 minutes on eight cores and 70
+on two): the six-core run meets the sum and, on six cores, the eight-core time; the two-core run
+meets its time and not the sum. Row ci_thread_minutes.

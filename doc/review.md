@@ -70,6 +70,12 @@ same commit under `taskset -c 0,1` (doc/records.md, "CI of issue 15").
 | X5 | CI had no room left | `make times`; `.ci/run` on six and on two cores | not met: 240.7 thread-minutes over 103 runs (CI run of 23:39–00:23 UTC, 43.6 minutes on six cores beside the 2-core run) against 120; the 2-core run 199.9 thread-minutes and 81.6 minutes against 70 (23:39–01:01 UTC, SIGNOFF PASS; doc/records.md, "CI of issue 15"). The runs were cut (model_conv_gain at tt, shorter gain, offset, p1db and model windows, four p1db points) and measured at 115 thread-minutes at low load; under a full machine each run took about twice its quiet time, and this issue added pd_nologic (32 thread-minutes with its fault) and the soa bench's 0.25 ps step. Listed: ci_thread_minutes, bench_time_77ghz |
 | X6 | mended crossings stood in the pending list for good | `make crossings` on the final design (doc/crossings.md) | the crossing rows that the record shows mended left `signoff/pending`; in the record of 2026-12-22 00:25–00:45 UTC every bench ran at every crossing and met every row (the largest margins used: Vgs 1.256 V at ss MOS, bcs HBT, 2.625 V, −40 C; wake Vce 1.468 V at ff MOS, bcs HBT, wcs passives, 2.625 V, −40 C), so no crossing row stays listed |
 
+## Filed by the project's sessions
+
+| id | finding | bench or run that shows it | result today |
+|---|---|---|---|
+| 22 | gear at 0.5 ps read the chain's gain 0.8–1.1 dB low; the model, fitted alike, hid it | row gain_step_error: the gain deck at half its step | trapezoidal at 0.25 ps: 0.003 and 0.035 dB (CI run of 2026-12-22 16:38–17:02 UTC) |
+
 ## The crossings
 
 `make crossings` (`doc/crossings.md`, not CI) runs gain, soa, noise and wake at the
