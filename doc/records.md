@@ -403,6 +403,15 @@ of the gain bench at tt (25.232 against 25.234 dB) and 0.09 dB at ss_2v375_125C 
 1.0914 V against 1.2333 V and 1.0854 V with gear at the same step (15:58-16:00). The offset bench's
 20 samples at tt (16:19-16:21): mean 2.564 mV, sigma 4.194 mV, -10.02 / +15.15 mV at three sigma.
 
+Waveforms read (a copy of the gain bench that writes every step of the window, tt and
+ss_2v375_125C, 17:55-17:58; the same gains): the ring's gate GA, VG and its four terminals, the
+LO pair's collector LOCP and emitter LOE, rfbuf's plus side (C1P, C2P, E1P) and the IF pins show
+no step-to-step
+oscillation of the trapezoidal rule (the sign of the second difference alternates at 4-23 % of
+the steps, where such a ringing alternates at every step); the IF common mode drifts by 5.7 mV
+(tt) and 5.3 mV (ss_2v375_125C) over the 5 ns window, common to both pins, so the gain's
+differential reading does not take it in.
+
 ## CI of issue 22 (review X5)
 
 Two clean clones of main at commit "The 77 GHz transients by the trapezoidal rule at 0.25 ps: row
