@@ -411,6 +411,15 @@ oscillation of the trapezoidal rule (the sign of the second difference alternate
 the steps, where such a ringing alternates at every step); the IF common mode drifts by 5.7 mV
 (tt) and 5.3 mV (ss_2v375_125C) over the 5 ns window, common to both pins, so the gain's
 differential reading does not take it in.
+The soa bench's waveforms likewise (a copy that writes every step of the whole run, tt,
+ss_2v375_125C and ff_2v625_m40C, 18:10-18:13 UTC; the same figures as the CI run): every npn13G2's
+Vce (rfbuf's CE and CB a side and its reference, the LO pair a side, the IF pair a side), the
+ring's Vgs and Vgd on both gates, and the IF common mode at ifamp's end of the IF routes show no
+step-to-step oscillation (the sign of the second difference alternates at 4-15 % of the steps).
+Over 2-4 ns, Vce peaks at 1.238 V (rfbuf's CB at tt) and 1.322 V (the IF pair at ff_2v625_m40C),
+the soa row's figures; the IF pair's Vce falls to 0.39-0.51 V under the -15 dBm overdrive (its
+quasi-saturation, as doc/failures.md, "The crossings' margins", found with gear); the ring's
+gate-to-terminal voltage swings from -0.35 V to 1.14 V at ff_2v625_m40C.
 
 ## CI of issue 22 (review X5)
 
