@@ -3,7 +3,8 @@
 *        IFP IFN  IF outputs into 100 ohm differential || 0.3 pF a side
 *        VCM      ring common mode from biasgen (1.30 V)
 *        ITI      100 uA sourced by biasgen; MT0 is its diode, MT1 mirrors it x120 into the tail
-*        CLAMPH   2.5 V logic, high = outputs clamped together (wake); the inverter runs on RAIL
+*        CLAMPH   2.5 V logic, high = clamp on (wake): it damps the differential IF, it does not
+*                 null it; the inverter runs on RAIL
 *        RAIL     local rail RAIL_IF from biasgen's header (0 V in power-down)
 *        VSS
 * Gain: gm = 6 mA / 26 mV = 0.23 S a side; (re 4.3 + RE 5) ohm; (RL 190 || 50) / 9.3 = 4.3 (12.6 dB).
@@ -100,8 +101,8 @@ XRLB RAIL IFP VSS rppd w=4u l=2.65u b=0 ; 190 ohm (sheet 172 + heads 17.5)
 XMT0 ITI ITI VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 ; reference diode, 100 uA at Vov ~ 0.15 V
 XMT1 TAIL ITI VSS VSS sg13_lv_nmos w=1200u l=0.5u ng=240 ; x120: 12 mA, same L and finger as MT0
 * IF clamp: sg13_hv transmission gate across IFP-IFN, on while CLAMPH is high
-XMCN IFP CLAMPH IFN VSS sg13_hv_nmos w=20u l=0.45u ng=4 ; about 100 ohm on
-XMCP IFP CLAMPB IFN RAIL sg13_hv_pmos w=40u l=0.45u ng=8 ; parallel p side for the 1.5 V output CM
+XMCN IFP CLAMPH IFN VSS sg13_hv_nmos w=20u l=0.45u ng=4 ; n side; on, the pair loads the outputs, not shorts them
+XMCP IFP CLAMPB IFN RAIL sg13_hv_pmos w=40u l=0.45u ng=8 ; parallel p side: the output CM sits mid-rail
 XMIP CLAMPB CLAMPH RAIL RAIL sg13_hv_pmos w=2u l=0.45u ; clamp inverter on RAIL
 XMIN CLAMPB CLAMPH VSS VSS sg13_hv_nmos w=1u l=0.45u ; clamp inverter
 * TAIL pull-down (review W5): with RAIL and ITI at VSS in power-down nothing else holds TAIL, EA

@@ -647,6 +647,11 @@ def main(build):
       "(the other blocks schematics with their estimated route loads); *schematic* where every block was a "
       "schematic; *model* for the real-number model's figures.")
     w("")
+    w("The 77 GHz figures need the core's extraction. The schematic core (cells/core.sp) carries none of the drawn "
+      "core's wiring capacitance, so a chain run with it (`signoff sim --schematic`) is detuned, and its noise "
+      "estimate fails the noise row at ss_2v375_125C: 15.8 dB of gain at tt and an NF of 14.17 dB (records, "
+      "\"The schematic core\": 2026-12-22 18:30-18:32 UTC).")
+    w("")
     corner_table(w, ['config', 'row', 'figure', 'limit'], corners, ['made by', 'status'])
     for n in CONFIGS:
         for e in tables[n]:

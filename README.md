@@ -98,6 +98,11 @@ the mean minus and plus three sigma of 20 fixed-seed mismatch samples at typical
 is 1359.7 um² (core.area_um2, signoff's lvs); the macro's floor plan is 431.42 × 594.48 um
 (`make floorplan`).
 
+The 77 GHz figures need the core's extraction. `cells/core.sp` carries none of the drawn core's
+wiring capacitance, so a chain run with the schematic core (`signoff sim --schematic`) is
+detuned, and its noise estimate fails the noise row at ss_2v375_125C: 15.8 dB of gain at tt and
+an NF of 14.17 dB (2026-12-22 18:30–18:32 UTC; records, "The schematic core").
+
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | status |
 |---|---|---|---|---|---|---|---|---|---|
 | vicringmix | conv_gain | gain.conv_gain_db | >= 4 dB | 25.2 | 23.9 | 18.8 | 28.9 | 25 | met, extracted core; rfbuf's halves joined in its netlist (pending: rfbuf_halves_as_drawn) |
@@ -327,7 +332,7 @@ of the source EMF about the LO; the IF is the differential voltage at the pins.
 | lo_on | in | LO applied at 0 dBm (1) or held off (0: no conversion) |
 | ifp, ifn | out (real) | IF pins, V, into 100 ohm differential and 0.3 pF a side |
 | idd | out (real) | VDD current, A, the IREF path included |
-| bias_en, clamp, ready | out | seq's outputs; CLAMP holds IFP = IFN |
+| bias_en, clamp, ready | out | seq's outputs; CLAMP holds IFP = IFN in the model. On transistors the clamp only damps the differential IF |
 
 Parameters (`PARAMS`: a file of `name = value` lines; `""` keeps the defaults): `gain_db` (at RF =
 LO + 100 MHz), `rf_delta_hz` and `rf_bw_hz` (the RF pole), `if_fp_hz`, the stages' IP3 and 1 dB

@@ -71,11 +71,15 @@ What each run's spec check notes (signoff's words):
 
 signoff's own table and values.csv call a figure of the vicringmix run 'schematic' because blocks of its bench are schematics. The core in every run folder of those benches is the run's extraction of it (its netlists/core.spice, device for device, in each run's cells), so this datasheet marks those figures *extracted core*.
 
+Sources that differ from the ones the runs read (sha256 in report.json): cells/ifamp.sp. The figures are those runs'.
+
 ## Every row
 
 Figures of the vicringmix run (report 2026-12-22 17:02 UTC) and of the core run (report 2026-12-22 17:02 UTC), at the corners of each row.
 
 Made by: *extracted core* where the bench simulated the core's C-only extraction in the whole chain (the other blocks schematics with their estimated route loads); *schematic* where every block was a schematic; *model* for the real-number model's figures.
+
+The 77 GHz figures need the core's extraction. The schematic core (cells/core.sp) carries none of the drawn core's wiring capacitance, so a chain run with it (`signoff sim --schematic`) is detuned, and its noise estimate fails the noise row at ss_2v375_125C: 15.8 dB of gain at tt and an NF of 14.17 dB (records, "The schematic core": 2026-12-22 18:30-18:32 UTC).
 
 | config | row | figure | limit | tt 2.5 V 27 C | ss 2.375 V -40 C | ss 2.375 V 125 C | ff 2.625 V -40 C | ff 2.625 V 125 C | made by | status |
 |---|---|---|---|---|---|---|---|---|---|---|

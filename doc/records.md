@@ -442,3 +442,20 @@ vddd_detect_dropped 20.7, gain_halfstep 15.2, model 13.0, gain 12.8, offset 10.7
 targets of issue 15, part 1 (at most 120 thread-minutes; at most 25 minutes on eight cores and 70
 on two): the six-core run meets the sum and, on six cores, the eight-core time; the two-core run
 meets its time and not the sum. Row ci_thread_minutes.
+
+## The schematic core (issue 23)
+
+`signoff sim --schematic --corner tt_2v5_27C signoff/vicringmix.toml gain` and the same with
+`--corner ss_2v375_125C ... noise`, on commit af18938, 2026-12-22 18:30–18:32 UTC, against the
+CI run of issue 22 on the extracted core (same benches, trapezoidal at 0.25 ps):
+
+| figure | corner | schematic core | extracted core |
+|---|---|---|---|
+| gain, conv_gain_db | tt_2v5_27C | 15.81 | 25.23 |
+| noise, ring_cin_ff | ss_2v375_125C | 13.71 | 32.08 |
+| noise, tank_f0_ghz | ss_2v375_125C | 100.50 | 76.50 |
+| noise, l_db (the ring's loss) | ss_2v375_125C | 18.58 | 9.01 |
+| noise, nf_dsb_db | ss_2v375_125C | 14.17 (row: at most 14) | 7.90 |
+
+The ring's input lacks the drawn core's wiring capacitance, so rfbuf's tank resonates at 100.5
+GHz, not at the LO. Not run on the schematic core: the other benches and corners.

@@ -75,6 +75,7 @@ same commit under `taskset -c 0,1` (doc/records.md, "CI of issue 15").
 | id | finding | bench or run that shows it | result today |
 |---|---|---|---|
 | 22 | gear at 0.5 ps read the chain's gain 0.8–1.1 dB low; the model, fitted alike, hid it | row gain_step_error: the gain deck at half its step | trapezoidal at 0.25 ps: 0.003 and 0.035 dB (CI run of 2026-12-22 16:38–17:02 UTC) |
+| 23 | README and datasheet left the schematic core's detuned chain unstated; the model's IF clamp was claimed of the circuit | schematic-core runs, 2026-12-22 18:30–18:32 UTC | stated: 15.8 dB at tt, NF 14.17 dB at ss_2v375_125C; the clamp damps, not nulls |
 
 ## The crossings
 
