@@ -459,3 +459,13 @@ CI run of issue 22 on the extracted core (same benches, trapezoidal at 0.25 ps):
 
 The ring's input lacks the drawn core's wiring capacitance, so rfbuf's tank resonates at 100.5
 GHz, not at the LO. Not run on the schematic core: the other benches and corners.
+
+## CI of issue 23 (review X5)
+
+One clean clone of main at commit "Documents: the schematic core's detuned chain, the IF clamp,
+ifamp's clamp comments (issue 23)", with a copy of shared/ beside it and an empty HOME, ran
+`.ci/run` under `taskset -c 2-7` (six cores) from 2026-12-22 19:13:36 to 19:36:56 UTC: exit 0,
+core and vicringmix SIGNOFF PASS, `make test` 1400 s (23.3 min), `make times` 105 runs, 114.0
+thread-minutes (within the budget of 120). No two-core run was made for this commit. The
+datasheet regenerated from this run prints the same figures as the one from the six-core run of
+issue 22; only the run times differ.
