@@ -81,7 +81,9 @@ four runs). `make test` took 24.6 minutes; `make times`: 105 runs, 114.3 thread-
 the budget of 120. The 2-core run of the same commit (`taskset -c 0,1`, 16:39–17:39 UTC): exit 0,
 both configurations SIGNOFF PASS with the same figures (values.csv equal), 59.5 minutes against
 the target of 70, and 148.9 thread-minutes, over the budget and listed (`ci_thread_minutes`;
-`doc/records.md`, "CI of issue 22"). What stays open in `signoff/pending`: the CI budget on two
+`doc/records.md`, "CI of issue 22"). The CI runs of 2026-12-22 19:53–20:49 UTC, on the commit "Datasheet from the CI run of issue 23",
+read the same figures: 21.4 minutes and 100.9 thread-minutes on six cores, 52.6 minutes and 131.9
+thread-minutes on two, again over the budget (`doc/records.md`, "CI of issue 23"). What stays open in `signoff/pending`: the CI budget on two
 cores and the 77 GHz bench time, the RF pins' placement, rfbuf's halves as drawn (its netlist
 joins the two halves at the tank's centre tap and the cascode bases, which the floor plan draws
 101 um apart: the gain row's figures rest on it, about 3 dB at tt in the review's run), the

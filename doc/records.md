@@ -462,10 +462,20 @@ GHz, not at the LO. Not run on the schematic core: the other benches and corners
 
 ## CI of issue 23 (review X5)
 
-One clean clone of main at commit "Documents: the schematic core's detuned chain, the IF clamp,
-ifamp's clamp comments (issue 23)", with a copy of shared/ beside it and an empty HOME, ran
-`.ci/run` under `taskset -c 2-7` (six cores) from 2026-12-22 19:13:36 to 19:36:56 UTC: exit 0,
-core and vicringmix SIGNOFF PASS, `make test` 1400 s (23.3 min), `make times` 105 runs, 114.0
-thread-minutes (within the budget of 120). No two-core run was made for this commit. The
-datasheet regenerated from this run prints the same figures as the one from the six-core run of
-issue 22; only the run times differ.
+Clean clones of main, each with an empty HOME, ran `.ci/run` under `taskset`. The first, at commit
+"Documents: the schematic core's detuned chain, ...", had no shared/ beside it, and signoff listed
+its lock check as not applicable. The other two, at commit "Datasheet from the CI run of issue
+23", had a copy of shared/ beside them and ran side by side, the second started once the first had
+drawn its core. In those two runs the lock check ran and passed.
+
+| run | cores | started | ended | `make test` | verdicts | `make times` |
+|---|---|---|---|---|---|---|
+| six cores, no shared/ | 2-7 | 2026-12-22 19:13:36 | 19:36:56 | 1400 s (23.3 min) | exit 0; core and vicringmix SIGNOFF PASS (lock not applicable) | 105 runs, 114.0 thread-minutes: within the budget |
+| six cores | 2-7 | 2026-12-22 19:53:33 | 20:14:56 | 1283 s (21.4 min) | exit 0; core and vicringmix SIGNOFF PASS (lock passed) | 105 runs, 100.9 thread-minutes: within the budget |
+| two cores | 0-1 | 2026-12-22 19:56:06 | 20:48:44 | 3157 s (52.6 min) | exit 0; core and vicringmix SIGNOFF PASS (lock passed) | 105 runs, 131.9 thread-minutes: over the budget, listed |
+
+The figures in report.json are equal in all three runs, for each configuration. The datasheet is
+generated from the second (six cores, lock passed); its figures are those of the issue 22 run. On two cores
+the longest runs were gain_halfstep (457 and 421 s), the fault vddd_detect_dropped's pd_nologic at
+ss_2v375_m40C (454 s), and core's gain (165-360 s, with core's gain beside the faults' runs). Row
+ci_thread_minutes.
